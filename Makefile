@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile    Builds the layouts and runs the project's checks
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    := tclsh
+SIGNOFF  := signoff
+JOBS     ?= $(shell expr 2 \* $$(nproc))
+
+export PDK_ROOT PDK
+
+.PHONY: all layout check test signoff clean
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+all: layout
+
+layout: build/layout/dac_cell.gds
+
+build/layout/dac_cell.gds: layout/dac_cell.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/dac_cell.tcl
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+check: test signoff
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+test:
+	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
+	echo "==== stage test took $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: layout
+	@start=$$(date +%s); $(SIGNOFF) run signoff/synapse_dac.toml -j $(JOBS); status=$$?; \
+	echo "==== stage signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+Cell bench: half currents, saturation margins and output impedance of dac_cell
+* ============================================================================
+* cell.sp    Bench of the 16-unit current cell
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+
+* lowest output, full scale across the high-end load
+.param vdd        = 1.8
+.param out_drop   = 0.56
+
+* output-impedance rule
+.param f_tone     = 2.5meg
+.param n_bits     = 10
+.param r_load     = 2k
+.param sfdr_dbc   = 60
+.param units_half = 8
+
+.csparam f_tone       = {f_tone}
+.csparam zo_gain      = {pow(2, 2 - n_bits) * units_half * 1e6 / r_load}
+.csparam zo_rule_mohm = {r_load * pow(10, sfdr_dbc/20) * pow(2, n_bits - 2) / units_half / 1e6}
+
+* ----------------------------------------------------------------------------
+* Supply, outputs and switch gates
+* ----------------------------------------------------------------------------
+* The reference cell steers both halves to its OUTN, so its OUTP carries only
+* the off switches.
+
+vdd   vdd   0  {vdd}
+voutp outp  0  dc {vdd - out_drop}  ac 1
+voutn outn  0  dc {vdd - out_drop}
+vrefp refp  0  dc {vdd - out_drop}  ac 1
+vrefn refn  0  dc {vdd - out_drop}
+
+* half A to OUTP, half B to OUTN
+vgap  gap   0  {vdd}
+vgan  gan   0  0
+vgbp  gbp   0  0
+vgbn  gbn   0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Bias replica
+* ----------------------------------------------------------------------------
+* The 16-unit diode stands under a copy of the cell's cascode at the same
+* current density, so its units see the cell's drain voltage. The cascode
+* gate comes from a diode copy of the cell's cascode at the cell's current,
+* on a long device gated by VBC whose drop follows the unit's Vdsat over
+* process and temperature. That copy takes its own ideal 2 uA. Devices with m
+* repeat it in mult, which scales the kit's mismatch draw.
+
+.subckt bias_replica vdd vbs vbc
+ibias   vdd  vbs     dc 4u
+xcas    vbs  vbc     bias_s  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1    m=2   mult=2
+xunit   bias_s  vbs  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=16   m=16  mult=16
+icopy   vdd  vbc     dc 2u
+xcopy   vbc  vbc     copy_s  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1
+xfoot   copy_s  vbc  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=8.5
+.ends bias_replica
+
+* The ideal 4 uA also balances against the models with VBS near 100 V, and
+* ngspice settled there at ss_85 once the replica current was moved by 10 %.
+* The nodesets start Newton near the real solution.
+.nodeset v(vbs)=0.85 v(vbc)=1.35 v(refvbs)=0.85 v(refvbc)=1.35
+
+* ----------------------------------------------------------------------------
+* Cells under test
+* ----------------------------------------------------------------------------
+* Each cell has its own replica, so that the ac excitation of one output
+* reaches the other cell through neither bias line.
+
+xbias  vdd  vbs     vbc     bias_replica
+xrbias vdd  refvbs  refvbc  bias_replica
+
+xdut  outp  outn  gap  gan  gbp  gbn  vbs     vbc     0  dac_cell
+xref  refp  refn  gan  gap  gbp  gbn  refvbs  refvbc  0  dac_cell
+
+* ----------------------------------------------------------------------------
+* Saturation probes
+* ----------------------------------------------------------------------------
+* The extracted cell renumbers its devices, so Vdsat is read from copies
+* biased at the cell's node voltages.
+
+esa  probe_sa  0  xdut.sa  0  1
+exa  probe_xa  0  xdut.xa  0  1
+esb  probe_sb  0  xdut.sb  0  1
+exb  probe_xb  0  xdut.xb  0  1
+
+xprobe_unit_a  probe_sa  vbs  0         0  sky130_fd_pr__nfet_01v8  w=0.42  l=16  m=8  mult=8
+xprobe_cas_a   probe_xa  vbc  probe_sa  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1
+xprobe_unit_b  probe_sb  vbs  0         0  sky130_fd_pr__nfet_01v8  w=0.42  l=16  m=8  mult=8
+xprobe_cas_b   probe_xb  vbc  probe_sb  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+
+.control
+op
+
+* half currents
+let ia_ua = -1e6 * i(voutp)
+let ib_ua = -1e6 * i(voutn)
+
+* saturation margins, least of the two halves
+let source_a  = v(xdut.sa) - @m.xprobe_unit_a.msky130_fd_pr__nfet_01v8[vdsat]
+let source_b  = v(xdut.sb) - @m.xprobe_unit_b.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_a = v(xdut.xa) - v(xdut.sa) - @m.xprobe_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_b = v(xdut.xb) - v(xdut.sb) - @m.xprobe_cas_b.msky130_fd_pr__nfet_01v8[vdsat]
+compose sources  values $&source_a  $&source_b
+compose cascodes values $&cascode_a $&cascode_b
+let margin_source_mv  = 1e3 * vecmin(sources)
+let margin_cascode_mv = 1e3 * vecmin(cascodes)
+let dab_na  = 1e3 * (ia_ua - ib_ua)
+let gmid_unit = @m.xprobe_unit_a.msky130_fd_pr__nfet_01v8[gm] / @m.xprobe_unit_a.msky130_fd_pr__nfet_01v8[id]
+print ia_ua ib_ua dab_na gmid_unit margin_source_mv margin_cascode_mv
+
+* output impedance of half A
+* OUTP's own wiring and the off switches load the output at every code, so
+* half A's impedance is the change of the OUTP admittance that it brings.
+ac lin 1 $&f_tone $&f_tone
+let zo_mohm = 1e-6 / abs(i(voutp) - i(vrefp))
+let zo_plain_mohm = 1e-6 / abs(i(voutp))
+let sfdr_rule_dbc = db(zo_gain * zo_mohm)
+print zo_mohm zo_plain_mohm zo_rule_mohm sfdr_rule_dbc
+.endc
+
+.end

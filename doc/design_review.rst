@@ -1,0 +1,128 @@
+.. ============================================================================
+.. design_review.rst    Findings of the plan's reviews and their coverage
+.. ============================================================================
+
+=====================
+Design review table
+=====================
+
+1. Scope
+========
+
+This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1) and every case of the second review of the plan. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
+
+2. Findings of the design review
+================================
+
+The findings R1 to R11 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A cascode gate fixed at 1.0 V leaves the unit sources in triode, because body effect raises the switch and cascode gate-source voltages. Full scale falls to 201 to 239 µA and the carry DNL reaches −1.45 LSB at tt_27.
+     - serious
+     - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
+     - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``ia``, ``ib``, ``margin_source`` and ``margin_cascode``. Later the dc bench margins.
+     - STATUS_R1
+   * - R2
+     - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
+     - serious
+     - The unit is sized at the corner of highest gm/Id for a predicted yield of 98 % or more on both rows, by a numeric Monte Carlo.
+     - Tool test on a case of known σ, predicted yield printed beside the ngspice Monte Carlo.
+     - not yet built (pending ``fieldsizer:sizing``, ``fieldsizer:yield_prediction``)
+   * - R3
+     - Mismatch sampled at tt_27 alone lets a design that fails at ff_m40 pass.
+     - serious
+     - ff_m40 is a corner of both yield rows in the locked specification.
+     - ``signoff run``, rows ``inl_yield`` and ``dnl_yield``.
+     - in the locked specification; the rows are pending until the static bench exists
+   * - R4
+     - The gain error of each local bias group of 256 units enters every major carry in full, so the DNL yield falls to 0.70 to 0.87.
+     - serious
+     - The group error is part of the sizing and prediction Monte Carlo, and the replica grows at the unit's current density within a 90 µA bias budget.
+     - Tool test with a group-error case, row ``dnl_yield``.
+     - not yet built (pending ``fieldsizer:sizing``, ``cells:bias_local``)
+   * - R5
+     - A static run of the extracted row costs far more than the first budget, and the DNL fault alone would take about 100 minutes on a third of the cores.
+     - serious
+     - Levels are solved as operating points with CLK held, ``signoff run -j`` is given twice the core count, and the CI table is rebuilt from timed runs.
+     - Timed run on the first extracted netlist, stage times printed by ``.ci/run``.
+     - STATUS_R5
+   * - R6
+     - In random return-to-zero mode one half carries the code, so the full scale is halved. Two full sub-DACs would exceed the 350 µA supply limit.
+     - serious
+     - Half scale is the design's choice, stated in the datasheet and the Verilog-A model.
+     - dc bench in both modes, stretch row ``full_scale_rz``.
+     - not yet built (pending ``synapse_dac:spec:full_scale``, ``views:datasheet``)
+   * - R7
+     - A gradient check with one sign of each term passes an order that fails on a die turned by 180°.
+     - serious
+     - Worst case over the four sign combinations and over two reference models, budget 0.2 LSB.
+     - Tool tests with both signs and unequal amplitudes in both orders, fault ``sequential_order``.
+     - not yet built (pending ``fieldsizer:gradient_check``, ``fault:sequential_order``)
+   * - R8
+     - tcllib's inverse normal accepts any probability, so a yield typed as 90 or 0 writes an absurd unit size.
+     - serious
+     - A yield outside (0, 1), a non-integer resolution and any non-finite or non-positive result are rejected before writing.
+     - Tool tests at 0, 1, 90 and just inside the range, and a garbled input file.
+     - not yet built (pending ``fieldsizer:yield_rule``)
+   * - R9
+     - With a record of M = 64 updates the quantization floor of an ideal 10-bit DAC is 65.0 dBc, below the 66 dBc stretch row.
+     - minor
+     - The shortest record whose ideal-quantizer floor is 72 dBc or more.
+     - sfdr bench test on an ideal quantizer.
+     - not yet built (pending ``synapse_dac:spec:sfdr``)
+   * - R10
+     - The impedance rule needs 1.02 GΩ per unit for 66 dBc, while a half is about 100 MΩ at the tone frequency. A Zo taken at DC overstates the SFDR by 37 dB.
+     - minor
+     - Zo is taken at the tone frequency on the extracted cell, and the switch length is studied.
+     - Cell bench ``cell``, rows ``zo_half`` and ``zo_rule``.
+     - STATUS_R10
+   * - R11
+     - The dc bench held both outputs at 1.5 V while it measured the supply current, so it read load current as well.
+     - minor
+     - Full scale with the outputs held, supply current with the outputs free.
+     - dc bench.
+     - not yet built (pending ``synapse_dac:spec:supply``)
+
+3. Cases of the second review
+=============================
+
+The second review of the plan was made by reading the plan and the specification, without simulation. Its three cases were checked here by hand calculation, because none of the parts that they concern is built yet. Each held for the plan. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The latch phase and the decoder's output edge are not defined. If the lines change while the latches are transparent, each line's own delay reaches its switch. By the skew rule, 1 ns of spread gives 42.1 dB at 2.5 MHz, and 60 dBc needs less than 0.13 ns. A decoder in ``d_cosim`` without delays hides this.
+     - serious
+     - Latches transparent while CLK is high. Decoder and swapper outputs change only after the falling edge, with setup and hold times to the latch. Both sfdr benches spread the line delays by several ns.
+     - sfdr and sfdr_rz benches with spread line delays, decoder testbench for the output edge.
+     - not yet built (pending ``rtl:decoder``, ``cells:dac_cell``, ``synapse_dac:spec:sfdr``)
+   * - S2
+     - In random return-to-zero mode a gain difference between halves A and B puts an image at fs/2 − f. With σ(I)/I = 2 % and 512 units per half the difference has σ = 0.125 %, and the image after the hold response is −66.0 dBc at one sigma, so about 32 % of dies miss the 66 dBc row. A bench without mismatch cannot show it.
+     - serious
+     - The A/B gain image is part of the sizing Monte Carlo, with at least 90 % of samples at 66 dBc or more, and sfdr_rz is also run with mismatch.
+     - Sizing Monte Carlo, sfdr_rz with mismatch samples.
+     - not yet built (pending ``fieldsizer:sizing:ab_image``)
+   * - S3
+     - A neuron in random return-to-zero mode with every weight at code 0 still draws 64 µA per DAC from OUTP, because the returning half sends one element of each pair there. Four DACs draw 256 µA into a single-ended capacitor, and the neuron fires.
+     - serious
+     - The neuron's input is OUTP alone, with OUTN tied to VDDA. Code 0 draws no current from OUTP, and the neuron's DACs stay in normal mode.
+     - Neuron bench at code 0.
+     - not yet built (pending ``release3:neuron:outp_only``)

@@ -1,0 +1,531 @@
+# ============================================================================
+# dac_cell.tcl    Layout generator of the 16-unit current cell
+# ============================================================================
+
+namespace eval dac_cell {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable defaults {
+        units_a    8
+        units_b    8
+        unit_w     0.42
+        unit_l     16
+        cascode_w  0.42
+        cascode_l  1
+        switch_w   0.42
+        switch_l   0.15
+    }
+    variable footprint 8
+
+    # Slots from the bottom. Each group of four starts and ends with the
+    # same half, so both halves share the centre and hold as many mirrored
+    # units as upright ones.
+    variable order {A B B A A B B A A B B A A B B A}
+
+    # Slots that turn into dummies first when a half has fewer units
+    variable dummy_order {
+        A {15 0 12 3 11 4 8 7}
+        B {14 1 13 2 10 5 9 6}
+    }
+
+    # ------------------------------------------------------------------------
+    # Drawing rules, um
+    # ------------------------------------------------------------------------
+    variable edge_margin     0.16   ;# diffusion to cell side
+    variable contact_offset  0.145  ;# gate edge to diffusion contact centre
+    variable diffusion_end   0.29   ;# gate edge to diffusion end
+    variable pad_half        0.115  ;# metal 1 on a diffusion contact
+    variable gate_to_diff    0.275  ;# poly contact centre to diffusion
+    variable gate_extension  0.13   ;# poly past diffusion
+    variable contact_half    0.165  ;# poly past poly contact centre
+    variable tap_half        0.085  ;# tap strip
+    variable tap_to_gate     0.42   ;# tap centre to poly contact centre
+    variable pair_gap        0.47   ;# diffusion gap inside a pair of units
+    variable tap_to_row      0.385  ;# top tap centre to cascode diffusion
+    variable riser_offset    0.3    ;# cascode drain contact to its riser
+    variable switch_gap      0.27   ;# diffusion gap inside a switch pair
+    variable strap_half      0.1    ;# drain strap of a unit
+    variable line_width      0.4    ;# metal 3 lines
+    variable line_pitch      0.72
+    variable via_shift       0.015  ;# gate via off the diffusion side
+    variable top_margin      0.2
+}
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+proc dac_cell::settings {} {
+    variable defaults
+    variable footprint
+    variable root
+
+    # Environment overrides
+    set names {
+        units_a    DAC_UNITS_A      units_b    DAC_UNITS_B
+        unit_w     DAC_UNIT_W       unit_l     DAC_UNIT_L
+        cascode_w  DAC_CASCODE_W    cascode_l  DAC_CASCODE_L
+        switch_w   DAC_SWITCH_W     switch_l   DAC_SWITCH_L
+    }
+    set config $defaults
+    foreach {key variable} $names {
+        if {[info exists ::env($variable)]} {
+            dict set config $key [string trim $::env($variable)]
+        }
+    }
+
+    # Numbers are read with scan, so that a leading zero is not octal
+    foreach key {units_a units_b} {
+        set text [dict get $config $key]
+        if {![regexp {^[0-9]+$} $text] || [scan $text %d count] != 1
+                || $count < 1 || $count > $footprint} {
+            error "$key must be an integer from 1 to $footprint, not '$text'"
+        }
+        dict set config $key $count
+    }
+
+    # Sizes on a 0.01 um grid keep centred devices on the 0.005 um grid
+    foreach {key least} {
+        unit_w     0.42    unit_l     0.15
+        cascode_w  0.42    cascode_l  0.15
+        switch_w   0.42    switch_l   0.15
+    } {
+        set text [dict get $config $key]
+        if {![regexp {^[0-9]+(\.[0-9]+)?$} $text] || [scan $text %f value] != 1} {
+            error "$key must be a size in um, not '$text'"
+        }
+        set hundredths [expr {round($value * 100.0)}]
+        if {abs($value * 100.0 - $hundredths) > 1e-6} {
+            error "$key must be a multiple of 0.01 um, not '$text'"
+        }
+        if {$hundredths < round($least * 100)} {
+            error "$key must be at least $least um, not '$text'"
+        }
+        dict set config $key [expr {$hundredths / 100.0}]
+    }
+    if {[dict get $config unit_l] < 2.0} {
+        error "unit_l must be at least 2 um to leave room for the drain and gate columns"
+    }
+
+    if {[info exists ::env(DAC_GDS)] && $::env(DAC_GDS) ne ""} {
+        dict set config gds [file normalize $::env(DAC_GDS)]
+    } else {
+        dict set config gds [file join $root build layout dac_cell.gds]
+    }
+    return $config
+}
+
+# ----------------------------------------------------------------------------
+# Geometry helpers
+# ----------------------------------------------------------------------------
+
+proc dac_cell::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc dac_cell::um {value} {
+    return "[format %.3f [grid $value]]um"
+}
+
+proc dac_cell::internal {value} {
+    return [expr {round($value / 0.005)}]
+}
+
+proc dac_cell::rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# Via 1 of 0.26 um; each metal overlaps it by 0.03 um along one axis
+proc dac_cell::via1 {x y {m1_axis h} {m2_axis v}} {
+    set x    [grid $x]
+    set y    [grid $y]
+    set half 0.13
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach {layer axis} [list metal1 $m1_axis metal2 $m2_axis] {
+        if {$axis eq "h"} {
+            rect $layer [expr {$x - $half - 0.03}] [expr {$y - $half}] \
+                        [expr {$x + $half + 0.03}] [expr {$y + $half}]
+        } else {
+            rect $layer [expr {$x - $half}] [expr {$y - $half - 0.03}] \
+                        [expr {$x + $half}] [expr {$y + $half + 0.03}]
+        }
+    }
+}
+
+# Via 2 of 0.28 um
+proc dac_cell::via2 {x y {m2_axis v}} {
+    set x    [grid $x]
+    set y    [grid $y]
+    set half 0.14
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$m2_axis eq "h"} {
+        rect metal2 [expr {$x - $half - 0.045}] [expr {$y - $half}] \
+                    [expr {$x + $half + 0.045}] [expr {$y + $half}]
+    } else {
+        rect metal2 [expr {$x - $half}] [expr {$y - $half - 0.045}] \
+                    [expr {$x + $half}] [expr {$y + $half + 0.045}]
+    }
+    rect metal3 [expr {$x - $half - 0.025}] [expr {$y - $half - 0.025}] \
+                [expr {$x + $half + 0.025}] [expr {$y + $half + 0.025}]
+}
+
+# Substrate tap strip with metal 1 over its whole length
+proc dac_cell::tap_strip {x0 x1 y} {
+    variable tap_half
+    set y0 [expr {$y - $tap_half}]
+    set y1 [expr {$y + $tap_half}]
+    rect psubdiff      $x0                   $y0 $x1                   $y1
+    rect psubdiffcont  [expr {$x0 + 0.12}]   $y0 [expr {$x1 - 0.12}]   $y1
+    rect locali        $x0                   $y0 $x1                   $y1
+    rect mcon          [expr {$x0 + 0.18}]   $y0 [expr {$x1 - 0.18}]   $y1
+    rect metal1        $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+}
+
+proc dac_cell::pin {name index layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $index
+    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
+    port class [expr {[string match OUT* $name] ? "output" : "input"}]
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# One nfet_01v8 from the kit generator, without guard ring, with one gate
+# contact on the side given and the smallest metal pad on that contact.
+proc dac_cell::nfet {w l side} {
+    set parameters [dict create w $w l $l m 1 nf 1 guard 0 \
+                        topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
+                        viagate 1 viasrc 100 viadrn 100]
+
+    # The kit's check clamps a size silently, so a change is an error here
+    set full    [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters]
+    set checked [sky130::sky130_fd_pr__nfet_01v8_check $full]
+    foreach key {w l} {
+        if {abs([dict get $checked $key] - [dict get $parameters $key]) > 1e-6} {
+            error "the kit generator refuses nfet_01v8 $key = [dict get $parameters $key]"
+        }
+    }
+
+    # The kit's drawing procedures read the box in internal units
+    set saved [units]
+    units internal
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$parameters]
+    units {*}$saved
+    return $cell
+}
+
+# Place a device so that its diffusion spans y0 to y0 + w, centred on x
+proc dac_cell::place {cell name x y0 w l side} {
+    variable gate_extension
+    variable gate_to_diff
+    variable contact_half
+    variable diffusion_end
+
+    set height [expr {$w + $gate_extension + $gate_to_diff + $contact_half}]
+    if {$side eq "top"} {
+        set bottom [expr {$y0 - $gate_extension}]
+    } else {
+        set bottom [expr {$y0 - $gate_to_diff - $contact_half}]
+    }
+    set half [expr {$l / 2.0 + $diffusion_end}]
+
+    units microns
+    box values 0 0 0 0
+    getcell $cell child ll parent [format %.3f [expr {$x - $half}]] [format %.3f $bottom]
+    identify $name
+
+    # Outline check
+    lassign [box values] bx0 by0 bx1 by1
+    if {abs($bx0 - ($x - $half)) > 0.003 || abs($bx1 - ($x + $half)) > 0.003
+            || abs($by0 - $bottom) > 0.003 || abs($by1 - ($bottom + $height)) > 0.003} {
+        error "device $name: outline $bx0 $by0 $bx1 $by1 differs from the plan"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+proc dac_cell::draw {config} {
+    foreach name [info vars [namespace current]::*] {
+        variable [namespace tail $name]
+    }
+    dict with config {}
+    set unit_half [expr {$unit_l / 2.0}]
+
+    # Dummies
+    set dummies {}
+    foreach {half units} [list A $units_a B $units_b] {
+        lappend dummies {*}[lrange [dict get $dummy_order $half] 0 \
+                                [expr {$footprint - $units - 1}]]
+    }
+
+    # Outline
+    set width     [expr {ceil(($unit_l + 2 * $diffusion_end + 2 * $edge_margin) * 100.0 - 1e-6) / 100.0}]
+    set x_centre  [expr {$width / 2.0}]
+    set pitch     [expr {2 * ($tap_to_gate + $gate_to_diff + $unit_w) + $pair_gap}]
+    set first_tap 0.115
+
+    # Columns
+    set x_drain  [expr {$x_centre - $unit_half - $contact_offset}]
+    set x_source [expr {$x_centre + $unit_half + $contact_offset}]
+    set x_sa     $x_drain
+    set x_sb     [expr {$x_centre + $unit_half - 0.45}]
+
+    cellname create dac_cell
+    load dac_cell
+    units microns
+
+    set unit_up   [nfet $unit_w $unit_l top]
+    set unit_down [nfet $unit_w $unit_l bottom]
+
+    # ---- Unit sources -------------------------------------------------------
+
+    set drains    {A {} B {} dummy {}}
+    set diff_rows {}
+    set gate_vias {}
+    for {set slot 0} {$slot < 2 * $footprint} {incr slot} {
+        set tap [expr {$first_tap + ($slot / 2) * $pitch}]
+        if {$slot % 2 == 0} {
+            set side   bottom
+            set gate_y [expr {$tap + $tap_to_gate}]
+            set y0     [expr {$gate_y + $gate_to_diff}]
+            set near   $tap
+        } else {
+            set side   top
+            set y0     [expr {$tap + $tap_to_gate + $gate_to_diff + $unit_w + $pair_gap}]
+            set gate_y [expr {$y0 + $unit_w + $gate_to_diff}]
+            set near   [expr {$tap + $pitch}]
+        }
+        set y1 [expr {$y0 + $unit_w}]
+        lappend diff_rows $y0 $y1
+
+        set half [lindex $order $slot]
+        set name "unit_${half}_$slot"
+        if {$slot in $dummies} {
+            set half dummy
+            set name "dummy_$slot"
+        }
+        place [expr {$side eq "top" ? $unit_up : $unit_down}] $name $x_centre $y0 \
+              $unit_w $unit_l $side
+
+        # Drain strap along the whole channel, the same on every unit. It
+        # is kept narrow because it couples the drain to the gate below.
+        set middle [expr {($y0 + $y1) / 2.0}]
+        rect metal1 $x_drain [expr {$middle - $strap_half}] $x_sb [expr {$middle + $strap_half}]
+        dict lappend drains $half $middle
+
+        # Gate to VBS, or every terminal of a dummy to its tap
+        if {$half eq "dummy"} {
+            rect metal1 [expr {$x_centre - 0.145}] [expr {min($near, $gate_y)}] \
+                        [expr {$x_centre + 0.145}] [expr {max($near, $gate_y)}]
+            rect metal1 [expr {$x_drain - $pad_half}] [expr {min($near, $y0)}] \
+                        [expr {$x_drain + $pad_half}] [expr {max($near, $y1)}]
+        } else {
+            set via_y [expr {$gate_y + ($near < $gate_y ? -0.01 : 0.01)}]
+            via1 $x_centre $via_y h v
+            lappend gate_vias $via_y
+        }
+    }
+
+    # Tap strips and the source spine
+    set top_tap [expr {$first_tap + $footprint * $pitch}]
+    for {set pair 0} {$pair <= $footprint} {incr pair} {
+        tap_strip 0 $width [expr {$first_tap + $pair * $pitch}]
+    }
+    rect metal1 [expr {$x_source - $pad_half}] $first_tap \
+                [expr {$x_source + $pad_half}] $top_tap
+
+    # Drain columns up to the cascodes
+    set cascode_y0     [expr {$top_tap + $tap_to_row}]
+    set cascode_y1     [expr {$cascode_y0 + $cascode_w}]
+    set cascode_middle [expr {($cascode_y0 + $cascode_y1) / 2.0}]
+    set cascode_gate   [expr {$cascode_y1 + $gate_to_diff}]
+    foreach {half x} [list A $x_sa B $x_sb] {
+        foreach y [dict get $drains $half] {
+            via1 $x $y v v
+        }
+        set lowest [tcl::mathfunc::min {*}[dict get $drains $half]]
+        rect metal2 [expr {$x - 0.13}] $lowest [expr {$x + 0.13}] $cascode_middle
+    }
+
+    # ---- Cascodes -----------------------------------------------------------
+
+    set cascode_half [expr {$cascode_l / 2.0 + $contact_offset}]
+    set x_cascode_a  [expr {$x_sa + $cascode_half}]
+    set x_cascode_b  [expr {$x_sb - $cascode_half}]
+    set x_xa         [expr {$x_cascode_a + $cascode_half}]
+    set x_xb         [expr {$x_cascode_b - $cascode_half}]
+    set x_riser_a    [expr {$x_xa + $riser_offset}]
+    set x_riser_b    [expr {$x_xb - $riser_offset}]
+
+    set cascode [nfet $cascode_w $cascode_l top]
+    place $cascode cascode_A $x_cascode_a $cascode_y0 $cascode_w $cascode_l top
+    place $cascode cascode_B $x_cascode_b $cascode_y0 $cascode_w $cascode_l top
+
+    foreach {x column x_drain_pad riser} [list \
+            $x_cascode_a $x_sa $x_xa $x_riser_a \
+            $x_cascode_b $x_sb $x_xb $x_riser_b] {
+        via1 $column $cascode_middle v v
+        set via_y [expr {$cascode_gate + $via_shift}]
+        via1 $x $via_y h h
+        via2 $x $via_y h
+        rect metal1 [expr {min($x_drain_pad, $riser) - $pad_half}] $cascode_y0 \
+                    [expr {max($x_drain_pad, $riser) + $pad_half}] $cascode_y1
+    }
+
+    # ---- Switches -----------------------------------------------------------
+
+    set switch_y0 [expr {max($cascode_gate + $contact_half + 0.21 + $gate_extension,
+                             $cascode_gate + $line_pitch - $switch_w / 2.0)}]
+    set switch_y0     [expr {ceil($switch_y0 / 0.005 - 1e-6) * 0.005}]
+    set switch_y1     [expr {$switch_y0 + $switch_w}]
+    set switch_middle [expr {($switch_y0 + $switch_y1) / 2.0}]
+    set switch_gate   [expr {$switch_y1 + $gate_to_diff}]
+    set switch_half   [expr {$switch_l / 2.0 + $diffusion_end}]
+    set switch_pad    [expr {$switch_l / 2.0 + $contact_offset}]
+    set spread        [expr {$switch_half + $switch_gap / 2.0}]
+
+    set y_outp [expr {$cascode_gate - $line_pitch}]
+    set y_vbc  $cascode_gate
+    set y_outn $switch_middle
+    set height [expr {ceil(($switch_gate + $contact_half + $top_margin) * 100.0 - 1e-6) / 100.0}]
+
+    # The cascodes, switch pairs and output stubs of both halves must fit
+    # between the drain columns
+    set cascode_a_right [expr {$x_xa + $contact_offset}]
+    set cascode_b_left  [expr {$x_xb - $contact_offset}]
+    set x_outp_a        [expr {$x_riser_a + $spread + $switch_pad}]
+    set x_outp_b        [expr {$x_riser_b - $spread - $switch_pad}]
+    if {$cascode_a_right + 0.27 > $cascode_b_left
+            || $x_riser_a + $spread + $switch_half + $switch_gap > $x_riser_b - $spread - $switch_half
+            || $x_outp_a + 0.325 > $cascode_b_left || $x_outp_b - 0.325 < $cascode_a_right
+            || $x_riser_a - $spread - $switch_half < $edge_margin
+            || $x_riser_b + $spread + $switch_half > $width - $edge_margin} {
+        error "the cascodes and switches do not fit beside units of L = $unit_l um"
+    }
+
+    set switch [nfet $switch_w $switch_l top]
+    set gate_lines {}
+    foreach {half riser sign outp_gate outn_gate} [list \
+            A $x_riser_a  1 GAP GAN \
+            B $x_riser_b -1 GBP GBN] {
+        set x_n [expr {$riser - $sign * $spread}]
+        set x_p [expr {$riser + $sign * $spread}]
+        place $switch switch_${half}N $x_n $switch_y0 $switch_w $switch_l top
+        place $switch switch_${half}P $x_p $switch_y0 $switch_w $switch_l top
+
+        # Common node strap and riser from the cascode drain
+        rect metal1 [expr {min($x_n, $x_p) + $switch_pad - $pad_half}] $switch_y0 \
+                    [expr {max($x_n, $x_p) - $switch_pad + $pad_half}] $switch_y1
+        rect metal1 [expr {$riser - $pad_half}] $cascode_y0 \
+                    [expr {$riser + $pad_half}] $switch_y1
+
+        # Outputs
+        set x_outn [expr {$x_n - $sign * $switch_pad}]
+        set x_outp [expr {$x_p + $sign * $switch_pad}]
+        via1 $x_outn $switch_middle v h
+        via2 $x_outn $switch_middle h
+        via1 $x_outp $switch_middle v v
+        via2 $x_outp $y_outp v
+        rect metal2 [expr {$x_outp - 0.13}] $y_outp [expr {$x_outp + 0.13}] $switch_middle
+
+        # Gate lines from the top side
+        foreach {x name} [list $x_p $outp_gate $x_n $outn_gate] {
+            set via_y [expr {$switch_gate + $via_shift}]
+            via1 $x $via_y h h
+            rect metal2 [expr {$x - 0.16}] [expr {$via_y - 0.13}] [expr {$x + 0.16}] $height
+            lappend gate_lines $name $x
+        }
+    }
+
+    # ---- Bias and supply lines ----------------------------------------------
+
+    set y_vss [expr {$first_tap + ($footprint / 2) * $pitch}]
+    set y_vbs [expr {$y_vss - $pitch / 2.0}]
+
+    set strap_low  [expr {min($y_vbs, [tcl::mathfunc::min {*}$gate_vias]) - 0.16}]
+    set strap_high [expr {max($y_vbs, [tcl::mathfunc::max {*}$gate_vias]) + 0.16}]
+    rect metal2 [expr {$x_centre - 0.13}] $strap_low [expr {$x_centre + 0.13}] $strap_high
+    via2 $x_centre $y_vbs v
+
+    foreach x [list [expr {($x_sa + $x_centre) / 2.0}] [expr {($x_centre + $x_sb) / 2.0}]] {
+        via1 $x $y_vss h h
+        via2 $x $y_vss h
+    }
+
+    set lines [list OUTP $y_outp OUTN $y_outn VBS $y_vbs VBC $y_vbc VSS $y_vss]
+    foreach {name y} $lines {
+        rect metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
+    }
+
+    # ---- Ports --------------------------------------------------------------
+
+    set index 0
+    foreach name {OUTP OUTN GAP GAN GBP GBN VBS VBC VSS} {
+        incr index
+        if {[dict exists $gate_lines $name]} {
+            set x [dict get $gate_lines $name]
+            pin $name $index metal2 [expr {$x - 0.16}] [expr {$height - 0.32}] \
+                                    [expr {$x + 0.16}] $height
+        } else {
+            set y [dict get $lines $name]
+            pin $name $index metal3 0 [expr {$y - $line_width / 2.0}] \
+                                    $width [expr {$y + $line_width / 2.0}]
+        }
+    }
+
+    # ---- Implant and outline ------------------------------------------------
+
+    # The N+ implant of each pair of unit rows is run out to both sides.
+    # Otherwise the implants of two cells side by side stay apart by less
+    # than the 0.38 um that the kit's deck allows.
+    set x_left  [internal [expr {$x_centre - $unit_half - $diffusion_end + 0.125}]]
+    set x_right [internal [expr {$x_centre + $unit_half + $diffusion_end - 0.125}]]
+    set hints {}
+    foreach {y0 - - y1} $diff_rows {
+        set bottom [internal [expr {$y0 - 0.125}]]
+        set top    [internal [expr {$y1 + 0.125}]]
+        lappend hints 0 $bottom $x_left $top $x_right $bottom [internal $width] $top
+    }
+
+    units internal
+    property MASKHINTS_NSDM $hints
+    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    units microns
+    return [list $width $height]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+proc dac_cell::main {} {
+    set config [settings]
+    lassign [draw $config] width height
+
+    # Write beside the target and move, so that a failed run leaves no GDS
+    set gds [dict get $config gds]
+    file mkdir [file dirname $gds]
+    set partial "$gds.partial"
+    file delete $partial
+    load dac_cell
+    gds write $partial
+    if {![file exists $partial]} {
+        error "magic wrote no GDS"
+    }
+    file rename -force $partial $gds
+
+    puts [format "dac_cell: %.2f x %.2f um, %d + %d units, %s" \
+              $width $height [dict get $config units_a] [dict get $config units_b] $gds]
+}
+
+if {[catch {dac_cell::main} message]} {
+    puts stderr "dac_cell: $message"
+    exit 1
+}
+exit 0

@@ -1,0 +1,118 @@
+# ============================================================================
+# cost.test    Time split script of the cost bench
+# ============================================================================
+
+package require tcltest 2.5
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set runs [file join $root build tests cost]
+set kit  [file join $env(PDK_ROOT) sky130A libs.tech combined]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc write {path text} {
+    set stream [open $path w]
+    puts $stream $text
+    close $stream
+}
+
+# Run cost.sh on a header and a netlist in a folder of its own; return the
+# exit code and the output.
+proc cost {case header netlist} {
+    global env root runs
+
+    set folder [file join $runs $case]
+    file delete -force $folder
+    file mkdir $folder
+    write [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
+    if {$header ne ""} {
+        write [file join $folder header.spice] $header
+    }
+    if {$netlist ne ""} {
+        write [file join $folder cells.spice] $netlist
+    }
+
+    set env(SIGNOFF_DIR)       $folder
+    set env(SIGNOFF_HEADER)    [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST)   [file join $folder cells.spice]
+    set env(SPICE_USERINIT_DIR) $folder
+    set code [catch {exec bash [file join $root benches cost.sh] 2>@1} output options]
+    if {$code} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : -1}]
+    }
+    return [list $code $output]
+}
+
+# The typical FET models alone, as the sign-off header loads them; the whole
+# library takes about 10 s a run.
+set header "* tt
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include $kit/continuous/parameters_fet_tt.spice
+.include $kit/continuous/parameters_res_nom.spice
+.include $kit/continuous/parameters_cap_nom.spice
+.include $kit/continuous/models_global.spice
+.include $kit/continuous/models_fet.spice
+.include $kit/corners/tt.spice
+.param vdd=1.8"
+
+set cell {
+.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
+XM1 SA VBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16
+XM2 XA VBC SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XM3 OUTP GAP XA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM4 OUTN GAN XA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends dac_cell
+}
+
+set resistors {
+.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
+R1 OUTP VSS 1meg
+R2 OUTN VSS 1meg
+.ends dac_cell
+}
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+tcltest::test cost-figures {every figure of a good run} -body {
+    lassign [cost good $header $cell] code output
+    set names {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = ([-0-9.e+]+)$} $line -> name value]} {
+            lappend names $name
+        }
+    }
+    list $code [regexp -line {^devices_per_cell = 4$} $output] [llength $names]
+} -result {0 1 10}
+
+tcltest::test cost-no-netlist {missing netlist} -body {
+    lindex [cost no_netlist $header ""] 0
+} -result 1
+
+tcltest::test cost-no-header {missing header} -body {
+    lindex [cost no_header "" $cell] 0
+} -result 1
+
+tcltest::test cost-no-transistor {netlist without a transistor} -body {
+    lindex [cost no_transistor $header $resistors] 0
+} -result 1
+
+tcltest::test cost-garbled-header {header with a broken card} -body {
+    lindex [cost garbled "$header\n.lib" $cell] 0
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Result
+# ----------------------------------------------------------------------------
+
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+exit [expr {$failed > 0}]

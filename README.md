@@ -1,0 +1,32 @@
+# fieldsizer
+
+fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for linearity and dynamic range. The sizing is proved on a 10-bit synapse DAC that fieldsizer sizes, that is drawn by Magic Tcl generators in this repository, and that is signed off after extraction. A neuron that sums four such DACs follows.
+
+## 1. Set-up
+
+The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib, and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
+
+The two set-up commands are given below.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source into `build/` |
+| `make check` | runs every test, then `signoff run signoff/synapse_dac.toml`, and prints `signoff/pending` |
+
+`make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
+
+## 2. Layout of the repository
+
+The folders are listed in the following table.
+
+| Path | Contents |
+|---|---|
+| `design/synapse_dac/` | hand-written leaf cell netlists |
+| `layout/` | Magic Tcl layout generators |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configuration, the locked specification and the pending list |
+| `doc/` | design review table and study reports |
+| `tests/` | tcltest suites, own inputs in `cases/`, taken files in `fixtures/`, deliberate test bugs in `faults/` |
+| `.ci/run` | continuous integration script |
+
+`signoff/synapse_dac.limits.toml` and the keys of `signoff/pending` are locked copies of the specification and are never edited here, apart from dropping or narrowing pending rows.
