@@ -30,8 +30,8 @@ The findings R1 to R11 are listed in the following table.
      - A cascode gate fixed at 1.0 V leaves the unit sources in triode, because body effect raises the switch and cascode gate-source voltages. Full scale falls to 201 to 239 µA and the carry DNL reaches −1.45 LSB at tt_27.
      - serious
      - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
-     - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``ia``, ``ib``, ``margin_source`` and ``margin_cascode``. Later the dc bench margins.
-     - STATUS_R1
+     - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``cell_ia``, ``cell_ib``, ``cell_margin_source`` and ``cell_margin_cascode``. Later the dc bench margins.
+     - met for the cell: on the extracted ``dac_cell`` at all nine corners the half currents are 1.9998 to 2.0004 µA, the least source margin is 90 mV (ff_m40) and the least cascode margin 94 mV (ss_85), in ``signoff run``. The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
    * - R2
      - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
      - serious
@@ -55,7 +55,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - Levels are solved as operating points with CLK held, ``signoff run -j`` is given twice the core count, and the CI table is rebuilt from timed runs.
      - Timed run on the first extracted netlist, stage times printed by ``.ci/run``.
-     - STATUS_R5
+     - started: one run on the extracted cell is timed and scaled to 3000 transistors in *Mismatch and cost facts of dac_cell*, section 3. A static run is estimated at 60 to 76 s with KLU, which is now set for every simulation, against the 50 s target. ``.ci/run`` prints its stage times. The static bench is not yet built (pending ``synapse_dac:spec:inl_nominal``).
    * - R6
      - In random return-to-zero mode one half carries the code, so the full scale is halved. Two full sub-DACs would exceed the 350 µA supply limit.
      - serious
@@ -84,8 +84,8 @@ The findings R1 to R11 are listed in the following table.
      - The impedance rule needs 1.02 GΩ per unit for 66 dBc, while a half is about 100 MΩ at the tone frequency. A Zo taken at DC overstates the SFDR by 37 dB.
      - minor
      - Zo is taken at the tone frequency on the extracted cell, and the switch length is studied.
-     - Cell bench ``cell``, rows ``zo_half`` and ``zo_rule``.
-     - STATUS_R10
+     - Cell bench ``cell``, row ``cell_sfdr_rule`` and the stretch rows ``cell_zo``, ``cell_zo_rule`` and ``cell_zo_plain``.
+     - started: Zo of half A at 2.5 MHz on the extracted cell is 201 MΩ (ff_m40) to 270 MΩ, taken as the change of the OUTP admittance when the half is steered there. The rule needs 64 MΩ for 60 dBc and gives 69.9 dBc or more. The plain impedance at OUTP is 10.5 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
    * - R11
      - The dc bench held both outputs at 1.5 V while it measured the supply current, so it read load current as well.
      - minor

@@ -41,12 +41,15 @@ namespace eval dac_cell {
     variable tap_half        0.085  ;# tap strip
     variable tap_to_gate     0.42   ;# tap centre to poly contact centre
     variable pair_gap        0.47   ;# diffusion gap inside a pair of units
-    variable tap_to_row      0.385  ;# top tap centre to cascode diffusion
     variable riser_offset    0.3    ;# cascode drain contact to its riser
     variable switch_gap      0.27   ;# diffusion gap inside a switch pair
     variable strap_half      0.1    ;# drain strap of a unit
     variable line_width      0.4    ;# metal 3 lines
-    variable line_pitch      0.72
+    variable narrow_width    0.34   ;# VBC and the shields, which carry no current
+    variable narrow_pitch    0.67   ;# output line to VBC or a shield
+    variable metal_space     0.14   ;# metal 1 and metal 2
+    variable poly_space      0.21
+    variable tap_space       0.27   ;# diffusion to tap
     variable via_shift       0.015  ;# gate via off the diffusion side
     variable top_margin      0.2
 }
@@ -319,12 +322,12 @@ proc dac_cell::draw {config} {
         rect metal1 $x_drain [expr {$middle - $strap_half}] $x_sb [expr {$middle + $strap_half}]
         dict lappend drains $half $middle
 
-        # Gate to VBS, or every terminal of a dummy to its tap
+        # Gate to VBS, or every terminal of a dummy to its tap. A dummy's
+        # drain strap goes to the tap at the centre, because the top tap
+        # stops short of the drain column.
         if {$half eq "dummy"} {
-            rect metal1 [expr {$x_centre - 0.145}] [expr {min($near, $gate_y)}] \
-                        [expr {$x_centre + 0.145}] [expr {max($near, $gate_y)}]
-            rect metal1 [expr {$x_drain - $pad_half}] [expr {min($near, $y0)}] \
-                        [expr {$x_drain + $pad_half}] [expr {max($near, $y1)}]
+            rect metal1 [expr {$x_centre - 0.145}] [expr {min($near, $middle)}] \
+                        [expr {$x_centre + 0.145}] [expr {max($near, $middle)}]
         } else {
             set via_y [expr {$gate_y + ($near < $gate_y ? -0.01 : 0.01)}]
             via1 $x_centre $via_y h v
@@ -332,16 +335,17 @@ proc dac_cell::draw {config} {
         }
     }
 
-    # Tap strips and the source spine
+    # Tap strips below the top one, and the source spine
     set top_tap [expr {$first_tap + $footprint * $pitch}]
-    for {set pair 0} {$pair <= $footprint} {incr pair} {
+    for {set pair 0} {$pair < $footprint} {incr pair} {
         tap_strip 0 $width [expr {$first_tap + $pair * $pitch}]
     }
     rect metal1 [expr {$x_source - $pad_half}] $first_tap \
                 [expr {$x_source + $pad_half}] $top_tap
 
-    # Drain columns up to the cascodes
-    set cascode_y0     [expr {$top_tap + $tap_to_row}]
+    # Drain columns up to the cascodes, which sit beside the top tap as
+    # close to the top unit gates as poly spacing allows
+    set cascode_y0     [expr {$top_tap - $tap_to_gate + $contact_half + $poly_space + $gate_extension}]
     set cascode_y1     [expr {$cascode_y0 + $cascode_w}]
     set cascode_middle [expr {($cascode_y0 + $cascode_y1) / 2.0}]
     set cascode_gate   [expr {$cascode_y1 + $gate_to_diff}]
@@ -353,15 +357,66 @@ proc dac_cell::draw {config} {
         rect metal2 [expr {$x - 0.13}] $lowest [expr {$x + 0.13}] $cascode_middle
     }
 
+    # ---- Rails and rows -----------------------------------------------------
+
+    # VBC runs between OUTP and OUTN, and a VSS shield runs outside each
+    # output, so that both outputs have the same neighbours. The low shield
+    # lies over the top tap and hides the unit gates and drain columns from
+    # OUTP; the top one lies over the switch pairs and hides their gates
+    # from OUTN.
+    set y_shield_low $top_tap
+    set y_outp       [expr {$y_shield_low + $narrow_pitch}]
+    set y_vbc        [expr {$y_outp + $narrow_pitch}]
+    set y_outn       [expr {$y_vbc + $narrow_pitch}]
+    set y_shield_top [expr {$y_outn + $narrow_pitch}]
+
+    set switch_y0     [expr {$y_shield_top - $switch_w / 2.0}]
+    set switch_y1     [expr {$switch_y0 + $switch_w}]
+    set switch_middle [expr {($switch_y0 + $switch_y1) / 2.0}]
+    set switch_gate   [expr {$switch_y1 + $gate_to_diff}]
+    set switch_half   [expr {$switch_l / 2.0 + $diffusion_end}]
+    set switch_pad    [expr {$switch_l / 2.0 + $contact_offset}]
+    set spread        [expr {$switch_half + $switch_gap / 2.0}]
+    set height [expr {ceil(($switch_gate + $contact_half + $top_margin) * 100.0 - 1e-6) / 100.0}]
+
     # ---- Cascodes -----------------------------------------------------------
 
+    # Each riser is placed so that the OUTN stub beside it clears the
+    # cascode's gate via
     set cascode_half [expr {$cascode_l / 2.0 + $contact_offset}]
     set x_cascode_a  [expr {$x_sa + $cascode_half}]
     set x_cascode_b  [expr {$x_sb - $cascode_half}]
     set x_xa         [expr {$x_cascode_a + $cascode_half}]
     set x_xb         [expr {$x_cascode_b - $cascode_half}]
-    set x_riser_a    [expr {$x_xa + $riser_offset}]
-    set x_riser_b    [expr {$x_xb - $riser_offset}]
+    set stub_offset  [expr {0.16 + $metal_space + 0.13 + $switch_pad + $spread}]
+    set x_riser_a    [expr {max($x_xa + $riser_offset, $x_cascode_a + $stub_offset)}]
+    set x_riser_b    [expr {min($x_xb - $riser_offset, $x_cascode_b - $stub_offset)}]
+
+    # The cascodes and switch pairs of both halves must fit between the
+    # drain columns, with the top tap between the risers under the dummy
+    # column at the centre
+    set pair_a_left  [expr {$x_riser_a - $spread - $switch_half}]
+    set pair_a_right [expr {$x_riser_a + $spread + $switch_half}]
+    set pair_b_left  [expr {$x_riser_b - $spread - $switch_half}]
+    set pair_b_right [expr {$x_riser_b + $spread + $switch_half}]
+    set tap_left     [expr {$x_riser_a + $pad_half + $metal_space}]
+    set tap_right    [expr {$x_riser_b - $pad_half - $metal_space}]
+    if {$pair_a_left < $edge_margin || $pair_b_right > $width - $edge_margin
+            || $pair_a_right + $tap_space > $pair_b_left
+            || $tap_left > $x_centre - 0.5 || $tap_right < $x_centre + 0.5} {
+        error "the cascodes and switches do not fit beside units of L = $unit_l um"
+    }
+    tap_strip $tap_left $tap_right $top_tap
+
+    # Taps under the top shield beside the pairs
+    set shield_taps [list 0 [expr {$pair_a_left - $tap_space}] \
+                          [expr {$pair_b_right + $tap_space}] $width]
+    if {$pair_b_left - $pair_a_right > 2 * $tap_space + 0.5} {
+        lappend shield_taps [expr {$pair_a_right + $tap_space}] [expr {$pair_b_left - $tap_space}]
+    }
+    foreach {x0 x1} $shield_taps {
+        tap_strip $x0 $x1 $y_shield_top
+    }
 
     set cascode [nfet $cascode_w $cascode_l top]
     place $cascode cascode_A $x_cascode_a $cascode_y0 $cascode_w $cascode_l top
@@ -373,41 +428,14 @@ proc dac_cell::draw {config} {
         via1 $column $cascode_middle v v
         set via_y [expr {$cascode_gate + $via_shift}]
         via1 $x $via_y h h
-        via2 $x $via_y h
+        via2 $x $y_vbc v
+        rect metal2 [expr {$x - 0.13}] [expr {min($via_y, $y_vbc)}] \
+                    [expr {$x + 0.13}] [expr {max($via_y, $y_vbc)}]
         rect metal1 [expr {min($x_drain_pad, $riser) - $pad_half}] $cascode_y0 \
                     [expr {max($x_drain_pad, $riser) + $pad_half}] $cascode_y1
     }
 
     # ---- Switches -----------------------------------------------------------
-
-    set switch_y0 [expr {max($cascode_gate + $contact_half + 0.21 + $gate_extension,
-                             $cascode_gate + $line_pitch - $switch_w / 2.0)}]
-    set switch_y0     [expr {ceil($switch_y0 / 0.005 - 1e-6) * 0.005}]
-    set switch_y1     [expr {$switch_y0 + $switch_w}]
-    set switch_middle [expr {($switch_y0 + $switch_y1) / 2.0}]
-    set switch_gate   [expr {$switch_y1 + $gate_to_diff}]
-    set switch_half   [expr {$switch_l / 2.0 + $diffusion_end}]
-    set switch_pad    [expr {$switch_l / 2.0 + $contact_offset}]
-    set spread        [expr {$switch_half + $switch_gap / 2.0}]
-
-    set y_outp [expr {$cascode_gate - $line_pitch}]
-    set y_vbc  $cascode_gate
-    set y_outn $switch_middle
-    set height [expr {ceil(($switch_gate + $contact_half + $top_margin) * 100.0 - 1e-6) / 100.0}]
-
-    # The cascodes, switch pairs and output stubs of both halves must fit
-    # between the drain columns
-    set cascode_a_right [expr {$x_xa + $contact_offset}]
-    set cascode_b_left  [expr {$x_xb - $contact_offset}]
-    set x_outp_a        [expr {$x_riser_a + $spread + $switch_pad}]
-    set x_outp_b        [expr {$x_riser_b - $spread - $switch_pad}]
-    if {$cascode_a_right + 0.27 > $cascode_b_left
-            || $x_riser_a + $spread + $switch_half + $switch_gap > $x_riser_b - $spread - $switch_half
-            || $x_outp_a + 0.325 > $cascode_b_left || $x_outp_b - 0.325 < $cascode_a_right
-            || $x_riser_a - $spread - $switch_half < $edge_margin
-            || $x_riser_b + $spread + $switch_half > $width - $edge_margin} {
-        error "the cascodes and switches do not fit beside units of L = $unit_l um"
-    }
 
     set switch [nfet $switch_w $switch_l top]
     set gate_lines {}
@@ -425,14 +453,15 @@ proc dac_cell::draw {config} {
         rect metal1 [expr {$riser - $pad_half}] $cascode_y0 \
                     [expr {$riser + $pad_half}] $switch_y1
 
-        # Outputs
-        set x_outn [expr {$x_n - $sign * $switch_pad}]
-        set x_outp [expr {$x_p + $sign * $switch_pad}]
-        via1 $x_outn $switch_middle v h
-        via2 $x_outn $switch_middle h
-        via1 $x_outp $switch_middle v v
-        via2 $x_outp $y_outp v
-        rect metal2 [expr {$x_outp - 0.13}] $y_outp [expr {$x_outp + 0.13}] $switch_middle
+        # Outputs. The OUTN stub runs on down to OUTP, so that both outputs
+        # pass VBC and the riser alike.
+        foreach {x rail} [list \
+                [expr {$x_n - $sign * $switch_pad}] $y_outn \
+                [expr {$x_p + $sign * $switch_pad}] $y_outp] {
+            via1 $x $switch_middle v v
+            via2 $x $rail v
+            rect metal2 [expr {$x - 0.13}] $y_outp [expr {$x + 0.13}] $switch_middle
+        }
 
         # Gate lines from the top side
         foreach {x name} [list $x_p $outp_gate $x_n $outn_gate] {
@@ -458,9 +487,25 @@ proc dac_cell::draw {config} {
         via2 $x $y_vss h
     }
 
-    set lines [list OUTP $y_outp OUTN $y_outn VBS $y_vbs VBC $y_vbc VSS $y_vss]
-    foreach {name y} $lines {
-        rect metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
+    # Shields to the source spine and to the tap beside it
+    foreach y [list $y_shield_low $y_shield_top] {
+        via1 $x_source $y h h
+        via2 $x_source $y h
+    }
+
+    # Lines as centre and half width
+    set lines [dict create \
+        OUTP [list $y_outp [expr {$line_width / 2.0}]] \
+        OUTN [list $y_outn [expr {$line_width / 2.0}]] \
+        VBS  [list $y_vbs  [expr {$line_width / 2.0}]] \
+        VBC  [list $y_vbc  [expr {$narrow_width / 2.0}]] \
+        VSS  [list $y_vss  [expr {$line_width / 2.0}]]]
+    set shields [list \
+        [list $y_shield_low [expr {$narrow_width / 2.0}]] \
+        [list $y_shield_top [expr {$narrow_width / 2.0}]]]
+    foreach line [list {*}[dict values $lines] {*}$shields] {
+        lassign $line y half
+        rect metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
     }
 
     # ---- Ports --------------------------------------------------------------
@@ -473,9 +518,8 @@ proc dac_cell::draw {config} {
             pin $name $index metal2 [expr {$x - 0.16}] [expr {$height - 0.32}] \
                                     [expr {$x + 0.16}] $height
         } else {
-            set y [dict get $lines $name]
-            pin $name $index metal3 0 [expr {$y - $line_width / 2.0}] \
-                                    $width [expr {$y + $line_width / 2.0}]
+            lassign [dict get $lines $name] y half
+            pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
         }
     }
 
