@@ -96,7 +96,7 @@ The findings R1 to R11 are listed in the following table.
 3. Cases of the second review
 =============================
 
-The second review of the plan was made by reading the plan and the specification, without simulation. Its three cases were checked here by hand calculation, because none of the parts that they concern is built yet. Each held for the plan. The following table lists them.
+The second review of the plan was made by reading the plan and the specification, without simulation. None of the parts that its three cases concern is built yet, so each case was recomputed from the plan's figures with the skew rule, the hold response and the element counts, and each held for the plan. The following table lists them.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +126,25 @@ The second review of the plan was made by reading the plan and the specification
      - The neuron's input is OUTP alone, with OUTN tied to VDDA. Code 0 draws no current from OUTP, and the neuron's DACs stay in normal mode.
      - Neuron bench at code 0.
      - not yet built (pending ``release3:neuron:outp_only``)
+
+4. Cases found sound
+====================
+
+The design review also worked three cases that did not fail. The following table gives the test that holds each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Case
+     - Covered by
+     - Status
+   * - A 15-unit MSB cell gives −1 LSB of DNL at its transition, so it cannot escape the DNL row.
+     - Fault ``msb_15_units``, which must fail ``spec:dnl_yield``.
+     - not yet built (pending ``fault:msb_15_units``)
+   * - A metal strap across a cascode is caught by LVS, because the shorted device is dropped and one net disappears.
+     - Fault ``cascode_short`` (``tests/faults/cascode_short.patch``), which must fail ``lvs``.
+     - caught by ``lvs`` of ``dac_cell`` in ``signoff run``
+   * - The LFSR's period is exactly 2^35 − 1, so all zeros is its only lock-up state, and reset loads a non-zero seed.
+     - LFSR testbench against a Tcl reference model.
+     - not yet built (pending ``rtl:lfsr``)
