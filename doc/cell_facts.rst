@@ -76,7 +76,7 @@ ngspice's ``m`` on an instance of the kit's subcircuit multiplies the current bu
 3.1 Method
 ----------
 
-The bench ``cost`` (``benches/cost.sh``) reads the sign-off header and the extracted netlist, and runs decks of 1 and of 64 cells. Each deck solves two operating points, with each of ngspice's two direct solvers, the default sparse solver and KLU. The time of a part per device is the difference between the 64-cell and the 1-cell deck, divided by the 63 × 22 added transistors. The extracted cell's 60 capacitors are counted with its transistors. The row figures scale linearly to 3000 transistors and assume 40 Newton iterations an operating point, the figure for an operating point after ``alter`` in *fieldsizer architecture*, section 8.1. Ordering is per analysis, and per iteration counts matrix load, factor and solve. The figures come from ``signoff sim signoff/synapse_dac.toml cost --corner tt_27 --samples 3 -j 1``. Repeated runs on this machine spread by about ±25 %, so ranges are given.
+The bench ``cost`` (``benches/cost.sh``) reads the sign-off header and the extracted netlist, and runs decks of 1 and of 64 cells. ``benches/cost_figures.tcl`` turns ngspice's own timers into the figures, and its arithmetic is compared with a hand calculation on made-up logs in ``tests/cost.test``. Each deck solves two operating points, with each of ngspice's two direct solvers, the default sparse solver and KLU. The time of a part per device is the difference between the 64-cell and the 1-cell deck, divided by the 63 × 22 added transistors. The extracted cell's 60 capacitors are counted with its transistors. The row figures scale linearly to 3000 transistors and assume 40 Newton iterations an operating point, the figure for an operating point after ``alter`` in *fieldsizer architecture*, section 8.1. Ordering is per analysis, and per iteration counts matrix load, factor and solve. The figures come from ``signoff sim signoff/synapse_dac.toml cost --corner tt_27 --samples 3 -j 1``. Repeated runs on this machine spread by about ±25 %, so ranges are given.
 
 3.2 Results
 -----------

@@ -110,6 +110,79 @@ tcltest::test cost-garbled-header {header with a broken card} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Figures from logs
+# ----------------------------------------------------------------------------
+# The logs in tests/cases/cost_figures give 10 devices a cell and round
+# figures: expansion 6.3 s over 630 added devices is 10 ms each, and the
+# added load, factor and solve time per iteration is 6.3 ms (KLU) and
+# 12.6 ms (sparse) over 630 devices. A first 'Total iterations = 1' line in
+# cost_klu_64.log stands before the rusage block, which must win.
+
+set cases [file join $root tests cases cost_figures]
+
+# Copy the case logs, let a script edit one, and run the figure step
+proc figures {case {edit {}} {devices 10}} {
+    global cases root runs
+    set folder [file join $runs figures_$case]
+    file delete -force $folder
+    file mkdir $folder
+    foreach log [glob -directory $cases *.log] {
+        file copy $log $folder
+    }
+    if {$edit ne ""} {
+        apply [list {folder} $edit] $folder
+    }
+    set code [catch {exec tclsh [file join $root benches cost_figures.tcl] $folder $devices 2>@1} output]
+    return [list $code $output]
+}
+
+tcltest::test figures-hand {figures against the hand values} -body {
+    lassign [figures hand] code output
+    list $code $output
+} -result {0 {devices_per_cell = 10
+load_s = 0.300
+expand_ms_per_device = 10.000
+row_setup_s = 30.30
+iteration_ms_per_kdevice_sparse = 20.000
+reorder_ms_per_device_sparse = 0.5000
+row_op_s_sparse = 3.90
+iteration_ms_per_kdevice_klu = 10.000
+reorder_ms_per_device_klu = 0.0100
+row_op_s_klu = 1.23}}
+
+tcltest::test figures-missing-log {one log missing} -body {
+    lindex [figures missing {file delete [file join $folder cost_sparse_64.log]}] 0
+} -result 1
+
+tcltest::test figures-garbled {a field that is no number} -body {
+    lindex [figures garbled {
+        set path [file join $folder cost_klu_1.log]
+        set stream [open $path]
+        set text [read $stream]
+        close $stream
+        set stream [open $path w]
+        puts $stream [string map {{Matrix solve time = 0.005} {Matrix solve time = fast}} $text]
+        close $stream
+    }] 0
+} -result 1
+
+tcltest::test figures-no-field {a field left out} -body {
+    lindex [figures no_field {
+        set path [file join $folder cost_sparse_1.log]
+        set stream [open $path]
+        set lines [lsearch -all -inline -not [split [read $stream] \n] {Matrix reorder*}]
+        close $stream
+        set stream [open $path w]
+        puts $stream [join $lines \n]
+        close $stream
+    }] 0
+} -result 1
+
+tcltest::test figures-devices {device count that is no positive integer} -body {
+    list [lindex [figures zero {} 0] 0] [lindex [figures word {} ten] 0]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
 # Result
 # ----------------------------------------------------------------------------
 
