@@ -37,7 +37,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The unit is sized at the corner of highest gm/Id for a predicted yield of 98 % or more on both rows, by a numeric Monte Carlo.
      - Tool test on a case of known σ, predicted yield printed beside the ngspice Monte Carlo.
-     - not yet built (pending ``fieldsizer:sizing``, ``fieldsizer:yield_prediction``)
+     - started: the printed yield rule gives 2.43661 % at 10 bits and 90 % in ``tests/rules.test`` (case ``hand-yield-10``). The numeric Monte Carlo and the sizing at the corner of highest gm/Id are not yet built (pending ``fieldsizer:sizing``, ``fieldsizer:yield_prediction``).
    * - R3
      - Mismatch sampled at tt_27 alone lets a design that fails at ff_m40 pass.
      - serious
@@ -73,7 +73,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - A yield outside (0, 1), a non-integer resolution and any non-finite or non-positive result are rejected before writing.
      - Tool tests at 0, 1, 90 and just inside the range, and a garbled input file.
-     - not yet built (pending ``fieldsizer:yield_rule``)
+     - met for the rules: ``tests/rules.test`` refuses a yield of 0, 1, 90 and −0.1, accepts 10⁻⁶ and 0.999999, refuses a resolution that is no positive integer, every other input at and just below zero, and every result that is not finite and positive. ``tests/front_end.test`` shows that a bad, garbled, missing or incomplete specification file exits 1 and leaves the output file unwritten (*Sizing rules of fieldsizer*, section 5). The same checks on the sizing step are not yet built (pending ``fieldsizer:sizing``).
    * - R9
      - With a record of M = 64 updates the quantization floor of an ideal 10-bit DAC is 65.0 dBc, below the 66 dBc stretch row.
      - minor

@@ -1,0 +1,10 @@
+# ============================================================================
+# pkgIndex.tcl    Package index of the fieldsizer sizing engine
+# ============================================================================
+
+package ifneeded fieldsizer 0.1 [list apply {{folder} {
+    source [file join $folder checks.tcl]
+    source [file join $folder rules.tcl]
+    source [file join $folder spec.tcl]
+    package provide fieldsizer 0.1
+}} $dir]

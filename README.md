@@ -4,7 +4,7 @@ fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for lineari
 
 ## 1. Set-up
 
-The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib, and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
+The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib (`math::special`), and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
 
 The two set-up commands are given below.
 
@@ -21,6 +21,8 @@ The folders are listed in the following table.
 
 | Path | Contents |
 |---|---|
+| `fieldsizer/` | Tcl package of the sizing engine |
+| `bin/fieldsizer` | command-line front end of the engine |
 | `design/synapse_dac/` | hand-written leaf cell netlists |
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | ngspice decks that `signoff` runs |
@@ -28,5 +30,7 @@ The folders are listed in the following table.
 | `doc/` | design review table and study reports |
 | `tests/` | tcltest suites, own inputs in `cases/`, taken files in `fixtures/`, deliberate test bugs in `faults/` |
 | `.ci/run` | continuous integration script |
+
+The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*. `bin/fieldsizer help` lists its commands.
 
 `signoff/synapse_dac.limits.toml` and the keys of `signoff/pending` are locked copies of the specification and are never edited here, apart from dropping or narrowing pending rows.
