@@ -1,9 +1,7 @@
 # ============================================================================
 # rules.tcl    Yield, area, impedance and skew rules with inverses
 # ============================================================================
-# Units: sigma and yield as fractions, A_VT in mV.um, A_beta in %.um,
-# overdrive in V, area in um2, resistance and impedance in ohm, SFDR in dB,
-# frequency in Hz, skew in s.
+# Units are those of *Sizing rules of fieldsizer*, section 3.
 
 package require math::special
 

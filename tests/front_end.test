@@ -179,7 +179,7 @@ tcltest::test rules-bad-files {bad specifications write nothing} -body {
     close $stream
 
     set out {}
-    foreach case {absent garbled odd_words missing_key unknown_key twice percent empty} {
+    foreach case {absent garbled odd_words missing_key unknown_key twice two_words percent empty} {
         lassign [run rules [file join $cases $case.tcl] -out $path] code output
         set stream [open $path]
         set after [read $stream]
@@ -188,7 +188,12 @@ tcltest::test rules-bad-files {bad specifications write nothing} -body {
                          [llength [glob -nocomplain -directory $runs *.partial]]]
     }
     set out
-} -result {{absent 1 1 1 0} {garbled 1 1 1 0} {odd_words 1 1 1 0} {missing_key 1 1 1 0} {unknown_key 1 1 1 0} {twice 1 1 1 0} {percent 1 1 1 0} {empty 1 1 1 0}}
+} -result {{absent 1 1 1 0} {garbled 1 1 1 0} {odd_words 1 1 1 0} {missing_key 1 1 1 0} {unknown_key 1 1 1 0} {twice 1 1 1 0} {two_words 1 1 1 0} {percent 1 1 1 0} {empty 1 1 1 0}}
+
+tcltest::test rules-unwritable {output folder that does not exist} -body {
+    lassign [run rules [file join $cases first_cut.tcl] -out [file join $runs absent first_cut.rules]] code output
+    list $code [string match "fieldsizer: cannot write *" $output]
+} -result {1 1}
 
 tcltest::test rules-new-file {a bad specification creates no file} -body {
     set path [file join $runs never.rules]
@@ -204,11 +209,12 @@ tcltest::test rules-messages {each bad file names its fault} -body {
         missing_key {*no 'load'*}
         unknown_key {*unknown key 'yeild'*}
         twice       {*'yield' twice*}
+        two_words   {*'load' a value that is not one word*}
     } {
         lappend out [string match $pattern [lindex [run rules [file join $cases $case.tcl]] 1]]
     }
     set out
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 # ----------------------------------------------------------------------------
 # Result
