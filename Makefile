@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile    Builds the layouts and runs the project's checks
+# Makefile    Fits, builds the layouts and runs the project's checks
 # ============================================================================
 
 PDK_ROOT ?= /opt/pdk
@@ -9,16 +9,26 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh
 SIGNOFF  := signoff
 JOBS     ?= $(shell expr 2 \* $$(nproc))
+FIT_JOBS ?= $(shell nproc)
 
 export PDK_ROOT PDK
 
-.PHONY: all layout check test signoff clean
+.PHONY: all fit layout check test signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: layout
+all: fit layout
+
+# The committed fit/mismatch.tcl is a copy of build/fit/mismatch.tcl, and
+# signoff's rebuilt check compares the two.
+fit: build/fit/mismatch.tcl
+
+build/fit/mismatch.tcl: $(wildcard fit/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/fit
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit -runs build/fit/runs -jobs $(FIT_JOBS) -out $@; \
+	status=$$?; echo "==== stage fit took $$(( $$(date +%s) - start )) s"; exit $$status
 
 layout: build/layout/dac_cell.gds
 
@@ -38,7 +48,7 @@ test:
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "==== stage test took $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: layout
+signoff: fit layout
 	@start=$$(date +%s); $(SIGNOFF) run signoff/synapse_dac.toml -j $(JOBS); status=$$?; \
 	echo "==== stage signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -1,0 +1,270 @@
+.. ============================================================================
+.. mismatch_fit.rst    Fit of the mismatch constants and its cross-checks
+.. ============================================================================
+
+==============================
+Mismatch fit of ``nfet_01v8``
+==============================
+
+1. Scope
+========
+
+This report describes how ``fieldsizer fit`` obtains the constants A_VT and A_β of the area rule from Monte Carlo runs of ``nfet_01v8`` pairs, and how far they agree with the kit's own mismatch model. Unless a section names another command, every figure comes from ``make fit`` on 2026-12-19 on this machine (8 cores), with ngspice 45 and the SKY130A kit under ``$PDK_ROOT``, at the revision that adds this report. That run wrote ``build/fit/mismatch.tcl``, which is committed as ``fit/mismatch.tcl``.
+
+2. Method
+=========
+
+2.1 Decks
+---------
+
+Each deck in ``fit/`` holds a bank of 200 pairs of one geometry (``fit/bank.spice``). The kit's subcircuit draws one threshold offset per instance, so one run gives 400 independent devices. The models are the kit's continuous FET models at tt with ``MC_MM_SWITCH`` set (``fit/models_tt_mm.spice``), at 27 °C. A deck's name gives its role, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Role
+     - W (µm)
+     - L (µm)
+     - Area (µm²)
+     - Seed
+   * - ``fit_l4.sp``
+     - fit
+     - 0.42
+     - 4
+     - 1.68
+     - 1004
+   * - ``fit_l8.sp``
+     - fit
+     - 0.42
+     - 8
+     - 3.36
+     - 1008
+   * - ``fit_l20.sp``
+     - fit
+     - 0.42
+     - 20
+     - 8.40
+     - 1020
+   * - ``unseen_l16.sp``
+     - unseen, inside the family
+     - 0.42
+     - 16
+     - 6.72
+     - 1016
+   * - ``outside_l0p15.sp``
+     - outside the family
+     - 0.42
+     - 0.15
+     - 0.063
+     - 1015
+
+The family is W = 0.42 µm, the unit source's width, because the kit's width factor changes fastest near that width. The fit lengths bracket the unit source of 0.42/16, and the unseen deck is that unit source itself. The longest fit length is 20 µm, because the longest model bin of ``nfet_01v8`` ends at 20.2 µm and a deck of 0.42/32 stops with no valid model. The outside deck is the switch device of ``dac_cell``.
+
+2.2 Measurement
+---------------
+
+Every drain sits at 1.8 V, behind its own zero-volt source. The bank is solved at two gate voltages and 5 mV either side of each (``fit/measure.spice``). The first, 0.84 V, is the gate voltage at which one 0.42/16 device carries the unit current of 250 nA at tt and 27 °C. The second, 1.8 V, inverts the channel strongly. At each gate voltage the spread is the sample standard deviation of 2(I₁ − I₂)/(I₁ + I₂) over the 200 pairs, and gm/Id is the central difference of the bank's mean current, divided by the mean current.
+
+2.3 Fit
+-------
+
+The pair model is σ²(ΔI/I)·W·L = A_β² + (gm/Id)²·A_VT², with A_VT and A_β as pair constants, as in the area rule. The three fit decks give six samples, and the two squared constants are solved by weighted least squares. A sample variance of n pairs has a relative error of √(2/(n − 1)), so each sample is weighted by the inverse square of its fitted value, in two passes. A negative A_β² is set to zero and A_VT fitted alone. The unseen deck must then be predicted within 20 % at both gate voltages, or the fit fails and writes nothing. An outside deck is only reported.
+
+``bin/fieldsizer fit`` fails without writing if ngspice is missing, if a run exits with an error or logs one, or if any line of a run's output does not read ``name = number``. ``tests/fit.test`` holds those cases, the least squares on synthetic samples, and the hand case of section 4.4.
+
+3. Results
+==========
+
+3.1 Constants
+-------------
+
+The fitted constants are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - A_VT
+     - 7.5409 mV·µm
+   * - A_β
+     - 0.83674 %·µm
+   * - width family
+     - W = 0.42 µm, L = 4 to 20 µm
+
+3.2 Every geometry
+------------------
+
+The measured spread of each deck and the spread that the fitted constants predict are given in the following table. The error is the predicted spread over the measured one, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Gate (V)
+     - gm/Id (1/V)
+     - Measured σ(ΔI/I) (%)
+     - Predicted (%)
+     - Error (%)
+   * - ``fit_l4``
+     - 0.84
+     - 6.2562
+     - 3.7789
+     - 3.6966
+     - −2.18
+   * - ``fit_l4``
+     - 1.8
+     - 1.3915
+     - 1.0294
+     - 1.0354
+     - +0.59
+   * - ``fit_l8``
+     - 0.84
+     - 6.2868
+     - 2.7229
+     - 2.6263
+     - −3.55
+   * - ``fit_l8``
+     - 1.8
+     - 1.4196
+     - 0.7776
+     - 0.7412
+     - −4.68
+   * - ``fit_l20``
+     - 0.84
+     - 6.0833
+     - 1.5090
+     - 1.6089
+     - +6.62
+   * - ``fit_l20``
+     - 1.8
+     - 1.4263
+     - 0.4489
+     - 0.4702
+     - +4.74
+   * - ``unseen_l16``
+     - 0.84
+     - 6.1178
+     - 1.6711
+     - 1.8087
+     - +8.24
+   * - ``unseen_l16``
+     - 1.8
+     - 1.4254
+     - 0.4937
+     - 0.5255
+     - +6.43
+   * - ``outside_l0p15``
+     - 0.84
+     - 8.7745
+     - 67.106
+     - 26.572
+     - −60.40
+   * - ``outside_l0p15``
+     - 1.8
+     - 1.0378
+     - 10.320
+     - 4.5645
+     - −55.77
+
+A standard deviation from 200 pairs has a standard error of about 5 %, so the residuals of the fit decks lie within about 1.3 standard errors.
+
+3.3 Unseen geometry
+-------------------
+
+The unit source of 0.42/16 was not used by the fit and is predicted within +8.24 % at 0.84 V and +6.43 % at 1.8 V, inside the 20 % limit.
+
+3.4 Geometry outside the family
+-------------------------------
+
+The switch device of 0.42/0.15 is predicted 60.4 % low at 0.84 V and 55.8 % low at 1.8 V. This is a listed miss. It is expected from the kit's model, whose length factor is 1.419 and area factor 1.888 at this size against 0.996 and 1.007 at the unit source, so one Pelgrom constant cannot hold across both. The fitted constants are therefore used only for devices of W = 0.42 µm and L of 4 to 20 µm.
+
+4. Cross-checks
+===============
+
+4.1 A_VT against the kit's model
+--------------------------------
+
+The kit's ``nfet_01v8`` card draws ``delvto`` = ``sw_mm_vth0`` · g / √(W·L·mult), with g a unit Gaussian, ``sw_mm_vth0`` = 3.356 mV·µm, and the length, width and area factors (0.008·8/L + 0.992), (0.035·7/W + 0.965) and (0.001·56/(W·L) + 0.999). A pair difference carries √2 times one device's offset, so the kit's pair constant of a geometry is √2 · 3.356 mV·µm times the three factors. The following table gives that hand value beside the constant that each deck shows alone at 0.84 V, σ(ΔI/I)·√(W·L)/(gm/Id).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Geometry
+     - Factors L, W, area
+     - Kit pair constant (mV·µm)
+     - Measured at 0.84 V (mV·µm)
+     - Ratio
+   * - 0.42/4
+     - 1.008, 1.548, 1.032
+     - 7.647
+     - 7.829
+     - 1.024
+   * - 0.42/8
+     - 1.000, 1.548, 1.016
+     - 7.464
+     - 7.939
+     - 1.064
+   * - 0.42/16
+     - 0.996, 1.548, 1.007
+     - 7.373
+     - 7.081
+     - 0.960
+   * - 0.42/20
+     - 0.995, 1.548, 1.006
+     - 7.355
+     - 7.189
+     - 0.977
+   * - 0.42/0.15
+     - 1.419, 1.548, 1.888
+     - 19.68
+     - 19.20
+     - 0.975
+
+Every ratio lies within 1.3 standard errors of one. The fitted A_VT of 7.5409 mV·µm lies within the kit's hand values of the family, 7.355 to 7.647 mV·µm, and 2.3 % above the value at the unit source.
+
+4.2 A_β
+-------
+
+The kit draws no current-factor offset, yet the fit returns A_β = 0.837 %·µm. At 1.8 V each fit deck's own constant is 22 to 27 % above its value at 0.84 V (9.59, 10.04 and 9.12 mV·µm for L = 4, 8 and 20 µm), so the threshold offset moves the current by more than gm/Id per volt in strong inversion. A second simulation, ``fit/check/sensitivity.sp``, measures that directly. It runs one device of each fit length without mismatch, raises the kit's global threshold shift by 1 mV, and compares −ΔI/I per volt of ``delvto`` with the device's own gm/Id. It was run as ``ngspice -b ../../../fit/check/sensitivity.sp`` in ``build/fit/check`` with the fit's ``.spiceinit``. The ratios are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate (V)
+     - L = 4 µm
+     - L = 8 µm
+     - L = 20 µm
+   * - 0.84
+     - 1.013
+     - 1.004
+     - 0.995
+   * - 1.8
+     - 1.240
+     - 1.270
+     - 1.264
+
+Near the unit's operating point the threshold offset acts through gm/Id alone. In strong inversion it also changes the mobility, because the kit's mobility degradation grows with the threshold voltage. A sensitivity k times gm/Id adds (k² − 1)·(gm/Id·A_VT)² to the pair variance, which the two-term model reads as A_β². With the kit's pair constants and the gm/Id of section 3.2 this gives A_β of 0.78, 0.83 and 0.81 %·µm for the three lengths, so the fitted 0.837 %·µm is this effect and not noise. At the unit's gm/Id of about 6.1 it adds 1.7 % to the predicted σ(I)/I, which errs on the safe side.
+
+4.3 gm/Id
+---------
+
+The same deck prints each device's own gm/Id. At 0.84 V it reads 6.2675, 6.2965 and 6.0891 for L = 4, 8 and 20 µm, and at 1.8 V 1.3990, 1.4237 and 1.4280. The bank's central differences of section 3.2 lie within 0.2 % and 0.6 % of these.
+
+4.4 Spread and gm/Id of the reader
+----------------------------------
+
+The case ``hand`` in ``tests/cases/fit`` holds three pairs whose spread and gm/Id were computed by hand (0.02 and 6.0 at the first gate voltage, 0.01 and 2.8 at the second). ``tests/fit.test`` reads it back to 1e-6.
+
+5. Use in the area rule
+=======================
+
+The area rule takes the overdrive of the square law, for which gm/Id = 2/(Vgs − Vth). With the fitted constants, one unit source of 0.42/16 at the cell bench's gm/Id of 6.08 at tt_27 gives σ(I)/I = 1.271 % (``bin/fieldsizer area -avt 7.5409 -abeta 0.83674 -overdrive 0.328947 -area 6.72``). The hand value of *Mismatch and cost facts of dac_cell*, section 2.2, from the kit's factors alone, is 1.22 %.
+
+A unit of larger area in this family is limited by the longest model bin of 20.2 µm. A larger area needs another width family, which the fit does not yet cover.
+
+6. Run time
+===========
+
+``make fit`` runs the five decks side by side in 9 to 11 s on this machine. One run of ``bin/fieldsizer fit -jobs 1`` took 34 s, so the fit stays well under the two minutes allowed for it and inside the build stage of *fieldsizer architecture*, section 8.2.
