@@ -190,9 +190,9 @@ proc fieldsizer::fit_mismatch {samples} {
     }
     foreach pass {1 2} {
         lassign {0.0 0.0 0.0 0.0 0.0} s sx sy sxx sxy
-        foreach point $points weight_of $fitted {
+        foreach point $points value $fitted {
             lassign $point x y
-            set weight [expr {1.0 / $weight_of ** 2}]
+            set weight [expr {1.0 / $value ** 2}]
             set s   [expr {$s + $weight}]
             set sx  [expr {$sx + $weight * $x}]
             set sy  [expr {$sy + $weight * $y}]
