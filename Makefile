@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile    Fits, builds the layouts and runs the project's checks
+# Makefile    Fits, sizes, draws and runs the project's checks
 # ============================================================================
 
 PDK_ROOT ?= /opt/pdk
@@ -10,29 +10,50 @@ TCLSH    := tclsh
 SIGNOFF  := signoff
 JOBS     ?= $(shell expr 2 \* $$(nproc))
 FIT_JOBS ?= $(shell nproc)
+SIZE_JOBS ?= $(shell nproc)
 
 export PDK_ROOT PDK
 
-.PHONY: all fit layout check test signoff clean
+.PHONY: all fit size netlist layout check test signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: fit layout
+all: fit size netlist layout
 
-# The committed fit/mismatch.tcl is a copy of build/fit/mismatch.tcl, and
-# signoff's rebuilt check compares the two.
-fit: build/fit/mismatch.tcl
+# Each generated file is committed as a copy, and signoff's rebuilt check
+# compares the copy with the file built here: fit/mismatch.tcl,
+# fit/w2/mismatch.tcl, design/synapse_dac/sizes.tcl and dac_cell.spice.
+fit: build/fit/mismatch.tcl build/fit/w2/mismatch.tcl
 
 build/fit/mismatch.tcl: $(wildcard fit/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
 	@mkdir -p build/fit
 	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit -runs build/fit/runs -jobs $(FIT_JOBS) -out $@; \
 	status=$$?; echo "==== stage fit took $$(( $$(date +%s) - start )) s"; exit $$status
 
+build/fit/w2/mismatch.tcl: $(wildcard fit/w2/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/fit/w2
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit/w2 -runs build/fit/w2/runs -jobs $(FIT_JOBS) -out $@; \
+	status=$$?; echo "==== stage fit w2 took $$(( $$(date +%s) - start )) s"; exit $$status
+
+size: build/size/sizes.tcl
+
+build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits.toml \
+		build/fit/mismatch.tcl build/fit/w2/mismatch.tcl $(wildcard fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/size
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer size design/synapse_dac/dac_spec.tcl \
+		-runs build/size/runs -jobs $(SIZE_JOBS) -out $@; \
+	status=$$?; echo "==== stage size took $$(( $$(date +%s) - start )) s"; exit $$status
+
+netlist: build/design/dac_cell.spice
+
+build/design/dac_cell.spice: build/size/sizes.tcl design/synapse_dac/netlist.tcl $(wildcard fieldsizer/*.tcl)
+	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design
+
 layout: build/layout/dac_cell.gds
 
-build/layout/dac_cell.gds: layout/dac_cell.tcl
+build/layout/dac_cell.gds: layout/dac_cell.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_cell.tcl
 
@@ -48,7 +69,7 @@ test:
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "==== stage test took $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: fit layout
+signoff: all
 	@start=$$(date +%s); $(SIGNOFF) run signoff/synapse_dac.toml -j $(JOBS); status=$$?; \
 	echo "==== stage signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -52,10 +52,10 @@ vgbn  gbn   0  {vdd}
 
 .subckt bias_replica vdd vbs vbc
 ibias   vdd  vbs     dc 4u
-xcas    vbs  vbc     bias_s  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1    m=2   mult=2
-xunit   bias_s  vbs  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=16   m=16  mult=16
+xcas    vbs  vbc     bias_s  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}   m=2   mult=2
+xunit   bias_s  vbs  0       0  sky130_fd_pr__nfet_01v8  w={unit_w}  l={unit_l}  m=16  mult=16
 icopy   vdd  vbc     dc 2u
-xcopy   vbc  vbc     copy_s  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1
+xcopy   vbc  vbc     copy_s  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
 xfoot   copy_s  vbc  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=8.5
 .ends bias_replica
 
@@ -87,10 +87,10 @@ exa  probe_xa  0  xdut.xa  0  1
 esb  probe_sb  0  xdut.sb  0  1
 exb  probe_xb  0  xdut.xb  0  1
 
-xprobe_unit_a  probe_sa  vbs  0         0  sky130_fd_pr__nfet_01v8  w=0.42  l=16  m=8  mult=8
-xprobe_cas_a   probe_xa  vbc  probe_sa  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1
-xprobe_unit_b  probe_sb  vbs  0         0  sky130_fd_pr__nfet_01v8  w=0.42  l=16  m=8  mult=8
-xprobe_cas_b   probe_xb  vbc  probe_sb  0  sky130_fd_pr__nfet_01v8  w=0.42  l=1
+xprobe_unit_a  probe_sa  vbs  0         0  sky130_fd_pr__nfet_01v8  w={unit_w}  l={unit_l}  m=8  mult=8
+xprobe_cas_a   probe_xa  vbc  probe_sa  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
+xprobe_unit_b  probe_sb  vbs  0         0  sky130_fd_pr__nfet_01v8  w={unit_w}  l={unit_l}  m=8  mult=8
+xprobe_cas_b   probe_xb  vbc  probe_sb  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
 
 * ----------------------------------------------------------------------------
 * Analyses

@@ -31,13 +31,13 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
      - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``cell_ia``, ``cell_ib``, ``cell_margin_source`` and ``cell_margin_cascode``. Later the dc bench margins.
-     - met for the cell: on the extracted ``dac_cell`` at all nine corners the half currents are 1.9998 to 2.0004 µA, the least source margin is 90 mV (ff_m40) and the least cascode margin 94 mV (ss_85), in ``signoff run``. The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the cell: on the extracted ``dac_cell`` of the sized unit (2/14) at all nine corners the half currents are 2.0001 to 2.0017 µA, the least source margin is 212 mV (ff_m40) and the least cascode margin 93 mV (ss_85), in ``signoff sim`` at each corner. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
    * - R2
      - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
      - serious
      - The unit is sized at the corner of highest gm/Id for a predicted yield of 98 % or more on both rows, by a numeric Monte Carlo.
      - Tool test on a case of known σ, predicted yield printed beside the ngspice Monte Carlo.
-     - started: the printed yield rule gives 2.43661 % at 10 bits and 90 % in ``tests/rules.test`` (case ``hand-yield-10``). The numeric Monte Carlo and the sizing at the corner of highest gm/Id are not yet built (pending ``fieldsizer:sizing``, ``fieldsizer:yield_prediction``).
+     - met for the sizing: the numeric Monte Carlo at the printed rule's 2.44 % reads an INL yield of 0.920, and 0.746 at 1.25 times that σ, against 0.926 and 0.757 by hand (``tests/size.test``, cases ``r2-printed`` and ``r2-ff-m40``). ``make size`` sizes the unit at ff_m40, the corner of highest gm/Id, where the INL and DNL yields are 1.000 (*Sizing of the synapse DAC*, section 3.2). The predicted yield beside the ngspice Monte Carlo needs the static bench (pending ``fieldsizer:yield_prediction``).
    * - R3
      - Mismatch sampled at tt_27 alone lets a design that fails at ff_m40 pass.
      - serious
@@ -49,7 +49,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The group error is part of the sizing and prediction Monte Carlo, and the replica grows at the unit's current density within a 90 µA bias budget.
      - Tool test with a group-error case, row ``dnl_yield``.
-     - not yet built (pending ``fieldsizer:sizing``, ``cells:bias_local``)
+     - met for the sizing: a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield of the Monte Carlo from 0.989 to 0.705 (``tests/size.test``, case ``r4-groups``), and the sizing grows the replica only while the DNL row misses (case ``replica-least``). At the chosen σ the DNL yield is 1.000 with a 16-unit replica and 26 µA of bias. The drawn local block and its measured group σ are not yet built (pending ``cells:bias_local``).
    * - R5
      - A static run of the extracted row costs far more than the first budget, and the DNL fault alone would take about 100 minutes on a third of the cores.
      - serious
@@ -73,7 +73,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - A yield outside (0, 1), a non-integer resolution and any non-finite or non-positive result are rejected before writing.
      - Tool tests at 0, 1, 90 and just inside the range, and a garbled input file.
-     - met for the rules: ``tests/rules.test`` refuses a yield of 0, 1, 90 and −0.1, accepts 10⁻⁶ and 0.999999, refuses a resolution that is no positive integer, every other input at and just below zero, and every result that is not finite and positive. ``tests/front_end.test`` shows that a bad, garbled, missing or incomplete specification file exits 1 and leaves the output file unwritten (*Sizing rules of fieldsizer*, section 5). The same checks on the sizing step are not yet built (pending ``fieldsizer:sizing``).
+     - met for the rules: ``tests/rules.test`` refuses a yield of 0, 1, 90 and −0.1, accepts 10⁻⁶ and 0.999999, refuses a resolution that is no positive integer, every other input at and just below zero, and every result that is not finite and positive. ``tests/front_end.test`` shows that a bad, garbled, missing or incomplete specification file exits 1 and leaves the output file unwritten (*Sizing rules of fieldsizer*, section 5). ``tests/size.test`` shows the same for the sizing step: a yield of 0, 1 or 98, a garbled number, a non-integer resolution, a missing key, fit file or limits file each exit 1 and write neither the sizes nor a run folder.
    * - R9
      - With a record of M = 64 updates the quantization floor of an ideal 10-bit DAC is 65.0 dBc, below the 66 dBc stretch row.
      - minor
@@ -85,7 +85,7 @@ The findings R1 to R11 are listed in the following table.
      - minor
      - Zo is taken at the tone frequency on the extracted cell, and the switch length is studied.
      - Cell bench ``cell``, row ``cell_sfdr_rule`` and the stretch rows ``cell_zo``, ``cell_zo_rule`` and ``cell_zo_plain``.
-     - started: Zo of half A at 2.5 MHz on the extracted cell is 201 MΩ (ff_m40) to 270 MΩ, taken as the change of the OUTP admittance when the half is steered there. The rule needs 64 MΩ for 60 dBc and gives 69.9 dBc or more. The plain impedance at OUTP is 10.5 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
+     - started: Zo of half A at 2.5 MHz on the extracted cell of the sized unit is 250 MΩ (ff_85) to 327 MΩ, taken as the change of the OUTP admittance when the half is steered there. The rule needs 64 MΩ for 60 dBc and gives 71.8 dBc or more. The plain impedance at OUTP is 11.3 to 11.6 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
    * - R11
      - The dc bench held both outputs at 1.5 V while it measured the supply current, so it read load current as well.
      - minor
@@ -119,7 +119,7 @@ The second review of the plan was made by reading the plan and the specification
      - serious
      - The A/B gain image is part of the sizing Monte Carlo, with at least 90 % of samples at 66 dBc or more, and sfdr_rz is also run with mismatch.
      - Sizing Monte Carlo, sfdr_rz with mismatch samples.
-     - not yet built (pending ``fieldsizer:sizing:ab_image``)
+     - met for the sizing: with the zero-order hold of the output, the Monte Carlo's image share at σ = 2 % is 0.664, so a third of dies miss as the case says, and it agrees with a numerical integral of the image's Gaussian within 0.001 (``tests/size.test``, cases ``s2-share-0.02`` and ``s2-integral``). The sized unit keeps 0.912 of dies below −66 dBc at ff_m40 with σ = 1.13 %. sfdr_rz with mismatch is not yet built (pending ``fieldsizer:sizing:ab_image``).
    * - S3
      - A neuron in random return-to-zero mode with every weight at code 0 still draws 64 µA per DAC from OUTP, because the returning half sends one element of each pair there. Four DACs draw 256 µA into a single-ended capacitor, and the neuron fires.
      - serious

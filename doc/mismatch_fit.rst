@@ -64,7 +64,7 @@ The family is W = 0.42 µm, the unit source's width, because the kit's width fac
 2.2 Measurement
 ---------------
 
-Every drain sits at 1.8 V, behind its own zero-volt source. The bank is solved at two gate voltages and 5 mV either side of each (``fit/measure.spice``). The first, 0.84 V, is the gate voltage at which one 0.42/16 device carries the unit current of 250 nA at tt and 27 °C. The second, 1.8 V, inverts the channel strongly. At each gate voltage the spread is the sample standard deviation of 2(I₁ − I₂)/(I₁ + I₂) over the 200 pairs, and gm/Id is the central difference of the bank's mean current, divided by the mean current.
+Every drain sits at 1.8 V, behind its own zero-volt source. The bank is solved at two gate voltages and 5 mV either side of each (``fit/measure.spice``). The first, 0.84 V, is the gate voltage at which one 0.42/16 device carries the unit current of 250 nA at tt and 27 °C. Each deck sets it as ``vg_unit``. The second, 1.8 V, inverts the channel strongly. At each gate voltage the spread is the sample standard deviation of 2(I₁ − I₂)/(I₁ + I₂) over the 200 pairs, and gm/Id is the central difference of the bank's mean current, divided by the mean current.
 
 2.3 Fit
 -------
@@ -260,11 +260,125 @@ The case ``hand`` in ``tests/cases/fit`` holds three pairs whose spread and gm/I
 5. Use in the area rule
 =======================
 
-The area rule takes the overdrive of the square law, for which gm/Id = 2/(Vgs − Vth). With the fitted constants, one unit source of 0.42/16 at the cell bench's gm/Id of 6.08 at tt_27 gives σ(I)/I = 1.271 % (``bin/fieldsizer area -avt 7.5409 -abeta 0.83674 -overdrive 0.328947 -area 6.72``). The hand value of *Mismatch and cost facts of dac_cell*, section 2.2, from the kit's factors alone, is 1.22 %.
+The area rule takes the overdrive of the square law, for which gm/Id = 2/(Vgs − Vth). With the fitted constants, the first-cut unit source of 0.42/16 at the cell bench's gm/Id of 6.08 at tt_27 gives σ(I)/I = 1.271 % (``bin/fieldsizer area -avt 7.5409 -abeta 0.83674 -overdrive 0.328947 -area 6.72``). The hand value of *Mismatch and cost facts of dac_cell*, section 2.2, from the kit's factors alone, is 1.22 %.
 
-A unit of larger area in this family is limited by the longest model bin of 20.2 µm. A larger area needs another width family, which the fit does not yet cover.
+A unit of larger area in this family is limited by the longest model bin of 20.2 µm. Larger units come from the second family of section 7.
 
 6. Run time
 ===========
 
-``make fit`` runs the five decks side by side in 9 to 11 s on this machine. One run of ``bin/fieldsizer fit -jobs 1`` took 34 s, so the fit stays well under the two minutes allowed for it and inside the build stage of *fieldsizer architecture*, section 8.2.
+``make fit`` runs the five decks of this family side by side in 9 to 11 s on this machine, and the four decks of section 7 in about 10 s more. One run of ``bin/fieldsizer fit -jobs 1`` took 34 s, so the fit stays well under the two minutes allowed for it and inside the build stage of *fieldsizer architecture*, section 8.2.
+
+7. Second width family, W = 2 µm
+================================
+
+7.1 Decks
+---------
+
+The sizing of the synapse DAC (*Sizing of the synapse DAC*, section 3) needs a unit of lower σ(I)/I than the W = 0.42 µm family reaches at ff_m40, so a second family of W = 2 µm is fitted from the decks in ``fit/w2/``. They share the bank, models and measurement of section 2 and differ in geometry, seed and gate voltage, as the following table shows. The gate voltage near the unit's operating point is 0.67 V, at which one 2/18 device carries 250 nA at tt and 27 °C. ``make fit`` runs the folder as a fit of its own and writes ``build/fit/w2/mismatch.tcl``, committed as ``fit/w2/mismatch.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Role
+     - W (µm)
+     - L (µm)
+     - Area (µm²)
+     - Seed
+   * - ``fit_l4.sp``
+     - fit
+     - 2
+     - 4
+     - 8
+     - 2004
+   * - ``fit_l8.sp``
+     - fit
+     - 2
+     - 8
+     - 16
+     - 2008
+   * - ``fit_l20.sp``
+     - fit
+     - 2
+     - 20
+     - 40
+     - 2020
+   * - ``unseen_l16.sp``
+     - unseen, inside the family
+     - 2
+     - 16
+     - 32
+     - 2016
+
+7.2 Results
+-----------
+
+The constants of ``make fit`` on 2026-12-19 are A_VT = 4.9934 mV·µm and A_β = 0.58302 %·µm, for L = 4 to 20 µm. The spread of each deck is compared with the prediction in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Point
+     - gm/Id (V⁻¹)
+     - σ measured (%)
+     - σ predicted (%)
+     - Error (%)
+   * - ``fit_l4``
+     - unit
+     - 13.808
+     - 2.5270
+     - 2.4464
+     - −3.19
+   * - ``fit_l4``
+     - strong
+     - 1.3911
+     - 0.3265
+     - 0.3206
+     - −1.80
+   * - ``fit_l8``
+     - unit
+     - 12.976
+     - 1.7463
+     - 1.6263
+     - −6.87
+   * - ``fit_l8``
+     - strong
+     - 1.4211
+     - 0.2474
+     - 0.2296
+     - −7.18
+   * - ``fit_l20``
+     - unit
+     - 12.854
+     - 0.9021
+     - 1.0191
+     - +12.96
+   * - ``fit_l20``
+     - strong
+     - 1.4388
+     - 0.1307
+     - 0.1463
+     - +11.90
+   * - ``unseen_l16``
+     - unit
+     - 12.872
+     - 1.1188
+     - 1.1409
+     - +1.97
+   * - ``unseen_l16``
+     - strong
+     - 1.4358
+     - 0.1615
+     - 0.1634
+     - +1.13
+
+The unseen geometry is predicted within 2 %, well inside the 20 % limit.
+
+7.3 Against the kit's model
+---------------------------
+
+At W = 2 µm the kit's width factor is 1.0875, against 1.548 at 0.42 µm, and the length and area factors lie between 1.000 and 1.008. The kit's pair constant, √2 × ``sw_mm_vth0`` × the three factors, is therefore 5.18 to 5.23 mV·µm over the family. The fitted A_VT is 0.955 to 0.965 of it. Taken from each unit point alone as σ·√(W·L)/(gm/Id), the constant reads 5.18 (L = 4), 5.38 (L = 8), 4.44 (L = 20) and 4.92 mV·µm (L = 16). The 20 µm deck reads 14 % below the kit, against a sampling error of about 5 % for 200 pairs, so the fit predicts that length 13 % high. The error is on the safe side for sizing, and no geometry of the family is predicted low by more than 7.2 %.
+
+As in the first family, A_β is the apparent term that the kit's mobility coupling gives in strong inversion (section 4.2), since the kit draws a threshold offset alone.

@@ -258,7 +258,7 @@ proc fieldsizer::worst_error {errors} {
 proc fieldsizer::ngspice {} {
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
-        fail "ngspice is not on the PATH, so the fit decks cannot run"
+        fail "ngspice is not on the PATH, so no deck can run"
     }
     return $ngspice
 }
@@ -272,6 +272,20 @@ proc fieldsizer::ngspice_version {} {
 }
 
 proc fieldsizer::run_decks {decks runs jobs} {
+    set outcomes [run_decks_outcomes $decks $runs $jobs]
+    set folders [dict keys $outcomes]
+    foreach folder $folders {
+        set message [dict get $outcomes $folder]
+        if {$message ne ""} {
+            fail $message
+        }
+    }
+    return $folders
+}
+
+# Runs every deck and returns each folder with its failure, or an empty
+# string for a run that passed
+proc fieldsizer::run_decks_outcomes {decks runs jobs} {
     variable running
     variable outcomes
     if {![regexp {^[1-9][0-9]*$} $jobs]} {
@@ -311,13 +325,11 @@ proc fieldsizer::run_decks {decks runs jobs} {
         }
     }
 
+    set result {}
     foreach folder $folders {
-        set message [dict get $outcomes $folder]
-        if {$message ne ""} {
-            fail $message
-        }
+        dict set result $folder [dict get $outcomes $folder]
     }
-    return $folders
+    return $result
 }
 
 proc fieldsizer::launch {ngspice deck folder} {

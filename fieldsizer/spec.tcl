@@ -1,10 +1,11 @@
 # ============================================================================
 # spec.tcl    Reader of specification files
 # ============================================================================
-# A specification file is a Tcl dict of single-word values. Lines that start
-# with '#' are comments.
+# A specification file is a Tcl dict of single-word values, apart from the
+# keys named in lists, which may hold a list. Lines that start with '#' are
+# comments.
 
-proc fieldsizer::read_spec {path required {optional {}}} {
+proc fieldsizer::read_spec {path required {optional {}} {lists {}}} {
     if {[catch {open $path} stream]} {
         fail "cannot read specification $path"
     }
@@ -29,7 +30,7 @@ proc fieldsizer::read_spec {path required {optional {}}} {
         if {[dict exists $spec $key]} {
             fail "specification $path gives '$key' twice"
         }
-        if {[llength $value] != 1} {
+        if {$key ni $lists && [llength $value] != 1} {
             fail "specification $path gives '$key' a value that is not one word"
         }
         dict set spec $key $value

@@ -3,9 +3,10 @@ Pair mismatch of nfet_01v8, W = 0.42 um, L = 20 um
 * fit_l20.sp    Fit deck, 200 pairs of 0.42/20
 * ============================================================================
 
-.param w_pair = 0.42
-.param l_pair = 20
-.option seed  = 1020
+.param w_pair  = 0.42
+.param l_pair  = 20
+.param vg_unit = 0.84
+.option seed   = 1020
 
 .include models_tt_mm.spice
 .include bank.spice

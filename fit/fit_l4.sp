@@ -3,9 +3,10 @@ Pair mismatch of nfet_01v8, W = 0.42 um, L = 4 um
 * fit_l4.sp    Fit deck, 200 pairs of 0.42/4
 * ============================================================================
 
-.param w_pair = 0.42
-.param l_pair = 4
-.option seed  = 1004
+.param w_pair  = 0.42
+.param l_pair  = 4
+.param vg_unit = 0.84
+.option seed   = 1004
 
 .include models_tt_mm.spice
 .include bank.spice

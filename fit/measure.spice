@@ -3,11 +3,10 @@
 * ============================================================================
 * The bank is solved at two gate voltages and 5 mV either side of each, so
 * the fit reads gm/Id from the bank's mean current as well as the pair
-* spread. 0.84 V is the gate voltage of one 0.42/16 unit source at 250 nA at
-* tt and 27 C, and 1.8 V inverts the channel strongly. The offsets are drawn
-* when the netlist is expanded and survive alter.
+* spread. Each deck sets vg_unit to the gate voltage of a unit source of its
+* family at 250 nA at tt and 27 C, and 1.8 V inverts the channel strongly.
+* The offsets are drawn when the netlist is expanded and survive alter.
 
-.param vg_unit   = 0.84
 .param vg_strong = 1.8
 .param vg_step   = 5m
 .param v_drain   = 1.8

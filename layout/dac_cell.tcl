@@ -4,17 +4,10 @@
 
 namespace eval dac_cell {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    set ::auto_path [linsert $::auto_path 0 $root]
+    package require fieldsizer
 
-    variable defaults {
-        units_a    8
-        units_b    8
-        unit_w     0.42
-        unit_l     16
-        cascode_w  0.42
-        cascode_l  1
-        switch_w   0.42
-        switch_l   0.15
-    }
+    variable size_keys {units_a units_b unit_w unit_l cascode_w cascode_l switch_w switch_l}
     variable footprint 8
 
     # Slots from the bottom. Each group of four starts and ends with the
@@ -59,9 +52,17 @@ namespace eval dac_cell {
 # ----------------------------------------------------------------------------
 
 proc dac_cell::settings {} {
-    variable defaults
+    variable size_keys
     variable footprint
     variable root
+
+    # Sizes file of the sizing engine
+    if {[info exists ::env(DAC_SIZES)] && $::env(DAC_SIZES) ne ""} {
+        set path [file normalize $::env(DAC_SIZES)]
+    } else {
+        set path [file join $root build size sizes.tcl]
+    }
+    set config [fieldsizer::read_sizes $path $size_keys]
 
     # Environment overrides
     set names {
@@ -70,7 +71,6 @@ proc dac_cell::settings {} {
         cascode_w  DAC_CASCODE_W    cascode_l  DAC_CASCODE_L
         switch_w   DAC_SWITCH_W     switch_l   DAC_SWITCH_L
     }
-    set config $defaults
     foreach {key variable} $names {
         if {[info exists ::env($variable)]} {
             dict set config $key [string trim $::env($variable)]

@@ -314,7 +314,7 @@ tcltest::test front-no-ngspice {without ngspice the fit fails and writes nothing
     set out [file join $runs no_ngspice.tcl]
     lassign [run /usr/bin:/bin fit -decks $root/fit -runs $runs/no_ngspice -out $out] code output
     list $code $output [file exists $out]
-} -result {1 {fieldsizer: ngspice is not on the PATH, so the fit decks cannot run} 0}
+} -result {1 {fieldsizer: ngspice is not on the PATH, so no deck can run} 0}
 
 tcltest::test front-failed-run {a deck that ngspice cannot read fails the fit} -body {
     set out [file join $runs broken.tcl]

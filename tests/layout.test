@@ -11,10 +11,12 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set runs    [file join $root build tests layout]
+set cases   [file join $root tests cases layout]
 
 foreach name [array names env DAC_*] {
     unset env($name)
 }
+set env(DAC_SIZES) [file join $cases sizes.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -30,6 +32,7 @@ proc generate {case settings} {
     file mkdir $folder
     set gds [file join $folder dac_cell.gds]
 
+    set saved [array get env DAC_*]
     foreach {name value} $settings {
         set env($name) $value
     }
@@ -38,10 +41,10 @@ proc generate {case settings} {
         exec magic -dnull -noconsole -rcfile $magicrc \
             [file join $root layout dac_cell.tcl] < /dev/null 2>@1
     } output options]
-    foreach {name value} $settings {
+    foreach name [array names env DAC_*] {
         unset env($name)
     }
-    unset env(DAC_GDS)
+    array set env $saved
 
     set code 0
     if {$status} {
@@ -92,6 +95,21 @@ tcltest::test units-seven {one half of seven units} -body {
     list [dict get $result code] [dict get $result gds] \
          [string match "*7 + 8 units*" [dict get $result output]]
 } -result {0 1 1}
+
+tcltest::test sizes-missing {no sizes file} -body {
+    refused [generate sizes_missing [list DAC_SIZES [file join $cases no_such_sizes.tcl]]] sizes
+} -result 1
+
+tcltest::test sizes-incomplete {a sizes file without unit_l} -body {
+    set result [generate sizes_incomplete [list DAC_SIZES [file join $cases sizes_no_unit_l.tcl]]]
+    list [dict get $result code] [dict get $result gds] \
+         [string match "*has no 'unit_l'*" [dict get $result output]]
+} -result {1 0 1}
+
+tcltest::test sizes-read {the sizes file sets the unit} -body {
+    set result [generate sizes_read {}]
+    list [dict get $result code] [string match "*14.90 x *8 + 8 units*" [dict get $result output]]
+} -result {0 1}
 
 # ----------------------------------------------------------------------------
 # Result

@@ -1,0 +1,11 @@
+# ============================================================================
+# sizes_no_unit_l.tcl    Sizes file without unit_l, which must fail
+# ============================================================================
+
+unit_w      2
+units_a     8
+units_b     8
+cascode_w   0.42
+cascode_l   1
+switch_w    0.42
+switch_l    0.15

@@ -1,0 +1,53 @@
+# ============================================================================
+# dac_spec.tcl    Good sizing specification for the size suite
+# ============================================================================
+# The synapse DAC's specification with two corners of the suite's limits
+# file, fewer dies and paths relative to the repository root. The suite
+# makes each bad case from an edited copy.
+
+# Resolution and segmentation
+bits               10
+thermometer_bits   6
+unit_current       250e-9
+
+# Rows and corners
+limits             tests/cases/size/limits.toml
+corners            {tt_27 ff_m40}
+inl_yield          0.98
+dnl_yield          0.98
+
+# A/B image of random return-to-zero mode
+image_dbc          -66
+image_share        0.90
+record             256
+cycles             31
+
+# Numeric Monte Carlo
+dies               1000
+seed               20261219
+
+# Fitted width families of the unit source
+fits               {fit/mismatch.tcl tests/cases/size/mismatch_w2.tcl}
+length_step        1
+
+# Local bias groups and the bias budget
+groups             4
+replica_units      {64 16 48 32}
+tracking_current   2e-6
+global_current     2e-6
+bias_first         30e-6
+bias_max           90e-6
+
+# Headroom
+output_low         1.24
+load_spread        0.14
+margin             0.05
+source_target      0.1
+
+# Fixed devices
+cascode_w          0.42
+cascode_l          1
+switch_w           0.42
+switch_l           0.15
+splitter_w         0.42
+splitter_l         4
