@@ -223,7 +223,7 @@ The image is the binding target. At 2/13 the σ at ff_m40 is 1.197 % and the ima
 3.3 Candidates not chosen
 -------------------------
 
-The W = 0.42 µm family cannot reach the image target. Its longest simulable unit at every corner, 0.42/19, gives σ(I)/I = 1.331 % at ff_m40 and an image share of 0.854, and 0.42/20 is dropped because the kit fails at the ss corners. At 250 nA a longer channel lowers gm/Id and σ together, and a wider one lowers σ only through the kit's width factor, so the second family was fitted at W = 2 µm, where that factor falls from 1.548 to 1.088. The worst-corner σ of every candidate is written by ``make size`` in its run folder, and the W = 2 µm family spans 2.94 % (2/4) to 0.83 % (2/20).
+The W = 0.42 µm family cannot reach the image target. Its longest simulable unit at every corner, 0.42/19, gives σ(I)/I = 1.331 % at ff_m40 and an image share of 0.854, and 0.42/20 is dropped because the kit fails at the ss corners. At 250 nA a longer channel lowers gm/Id and σ together, and a wider one lowers σ only through the kit's width factor, so the second family was fitted at W = 2 µm, where that factor falls from 1.548 to 1.088. ``make size`` prints the worst-corner σ of every candidate. The W = 2 µm family spans 2.94 % (2/4) to 0.83 % (2/20).
 
 3.4 Area
 --------

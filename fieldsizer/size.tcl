@@ -14,7 +14,7 @@ namespace eval fieldsizer {
     # Keys of a sizes file
     variable size_keys {unit_w unit_l units_a units_b cascode_w cascode_l switch_w switch_l
         splitter_w splitter_l replica_units load_ohm load_high_ohm worst_corner unit_sigma
-        group_sigma copy_sigma bias_current unit_area_um2 source_area_um2}
+        group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2}
 
     variable device sky130_fd_pr__nfet_01v8
 }
@@ -589,7 +589,7 @@ proc fieldsizer::size_dac {spec runs jobs} {
 
     # Bisect the candidates ordered by worst sigma for the largest that
     # passes; the yields fall as the sigma grows
-    set ordered [lsort -real -command {apply {{a b} {
+    set ordered [lsort -command {apply {{a b} {
         expr {[dict get $a sigma] < [dict get $b sigma] ? -1 : [dict get $a sigma] > [dict get $b sigma]}
     }}} $usable]
     set low -1
@@ -614,7 +614,7 @@ proc fieldsizer::size_dac {spec runs jobs} {
 
     # Least area among those at or below the passing sigma, each confirmed
     set passing [lrange $ordered 0 $low]
-    set by_area [lsort -real -command {apply {{a b} {
+    set by_area [lsort -command {apply {{a b} {
         expr {[dict get $a area] < [dict get $b area] ? -1 : [dict get $a area] > [dict get $b area]}
     }}} $passing]
     set chosen ""
@@ -707,6 +707,19 @@ proc fieldsizer::corner_lines {spec table} {
     return $lines
 }
 
+# Every candidate that kept its corners, by family and length
+proc fieldsizer::candidate_lines {sized} {
+    set lines [list [format "%-10s %8s %-8s %9s %8s" candidate area_um2 worst sigma_% headroom]]
+    foreach candidate [dict get $sized assessed] {
+        lappend lines [format "%-10s %8.2f %-8s %9.4f %8s" \
+            [format %g/%g [dict get $candidate w] [dict get $candidate l]] \
+            [dict get $candidate area] [dict get $candidate worst] \
+            [expr {100 * [dict get $candidate sigma]}] \
+            [expr {[dict get $candidate headroom] ? "kept" : "lost"}]]
+    }
+    return $lines
+}
+
 proc fieldsizer::sizes_figures {spec sized} {
     set chosen  [dict get $sized chosen]
     set replica [dict get $sized replica]
@@ -737,6 +750,7 @@ proc fieldsizer::sizes_figures {spec sized} {
         group_sigma     [format %.4g $group] \
         copy_sigma      [format %.4g [expr {$sigma / sqrt($replica)}]] \
         bias_current    [format %.4g [bias_current $spec $replica]] \
+        bias_first      [format %.4g [dict get $spec bias_first]] \
         unit_area_um2   [format %.4g [dict get $chosen area]] \
         source_area_um2 [format %.5g [expr {$count * [dict get $chosen area]}]]
 }

@@ -716,6 +716,24 @@ tcltest::test sizes-missing {a missing sizes file names make size} -body {
     refused fieldsizer::read_sizes [file join $runs no_such_sizes.tcl]
 } -match glob -result {{FIELDSIZER INPUT} {*run 'make size'}}
 
+tcltest::test sizes-unknown-key {a sizes file with a key the sizing never writes fails} -body {
+    set path [file join $runs unknown_key.tcl]
+    set stream [open $path w]
+    puts $stream "unit_w 2\nunit_l 14\nreplica_units 16\nunit_width 2"
+    close $stream
+    lindex [refused fieldsizer::read_sizes $path] 0
+} -result {FIELDSIZER INPUT}
+
+tcltest::test candidate-lines {one line per candidate with its worst sigma and headroom} -body {
+    fieldsizer::candidate_lines [dict create assessed {
+        {w 0.42 l 19.0 area 7.98 worst ff_m40 sigma 0.013306 headroom 1}
+        {w 2.0 l 14.0 area 28.0 worst ss_m40 sigma 0.011256 headroom 0}
+    }]
+} -result [list \
+    {candidate  area_um2 worst      sigma_% headroom} \
+    {0.42/19        7.98 ff_m40      1.3306     kept} \
+    {2/14          28.00 ss_m40      1.1256     lost}]
+
 # ----------------------------------------------------------------------------
 # Result
 # ----------------------------------------------------------------------------

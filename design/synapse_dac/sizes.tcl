@@ -37,5 +37,6 @@ unit_sigma       0.01126
 group_sigma      0.00398
 copy_sigma       0.002814
 bias_current     2.6e-05
+bias_first       3e-05
 unit_area_um2    28
 source_area_um2  28672
