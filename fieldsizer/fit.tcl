@@ -571,3 +571,50 @@ proc fieldsizer::read_constants {path} {
         length_min [positive "family least length of $path" [dict get $spec family_length_min_um]] \
         length_max [positive "family greatest length of $path" [dict get $spec family_length_max_um]]
 }
+
+# ----------------------------------------------------------------------------
+# Constants between fitted widths
+# ----------------------------------------------------------------------------
+# The kit scales a device's threshold offset by a factor linear in 1/W, so
+# A_VT and A_beta are interpolated linearly in 1/W between the two nearest
+# fitted widths. A width outside the fitted ones is refused. The lengths are
+# those that both neighbours fitted.
+
+proc fieldsizer::width_constants {families width} {
+    set width [positive "width" $width]
+    if {[llength $families] == 0} {
+        fail "there is no fitted width family"
+    }
+    set sorted [lsort -real -index 1 [lmap family $families {list $family [dict get $family width]}]]
+    set least    [lindex $sorted 0 1]
+    set greatest [lindex $sorted end 1]
+    if {$width < $least * (1 - 1e-9) || $width > $greatest * (1 + 1e-9)} {
+        fail "width $width um lies outside the fitted widths, $least to $greatest um"
+    }
+    foreach item $sorted {
+        lassign $item family fitted
+        if {abs($fitted - $width) <= 1e-9 * $width} {
+            return [dict create avt [dict get $family avt] abeta [dict get $family abeta] \
+                length_min [dict get $family length_min] length_max [dict get $family length_max] \
+                widths [list $fitted]]
+        }
+    }
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        lassign $low narrow narrow_width
+        lassign $high wide wide_width
+        if {$width > $narrow_width && $width < $wide_width} {
+            break
+        }
+    }
+    set t [expr {(1.0 / $width - 1.0 / $wide_width) / (1.0 / $narrow_width - 1.0 / $wide_width)}]
+    set constants [dict create widths [list $narrow_width $wide_width]]
+    foreach key {avt abeta} {
+        dict set constants $key [expr {[dict get $wide $key] + $t * ([dict get $narrow $key] - [dict get $wide $key])}]
+    }
+    dict set constants length_min [expr {max([dict get $narrow length_min], [dict get $wide length_min])}]
+    dict set constants length_max [expr {min([dict get $narrow length_max], [dict get $wide length_max])}]
+    if {[dict get $constants length_min] > [dict get $constants length_max]} {
+        fail "the families of W = $narrow_width and $wide_width um fit no common length"
+    }
+    return $constants
+}
