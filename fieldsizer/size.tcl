@@ -12,7 +12,7 @@ namespace eval fieldsizer {
     variable dac_lists {corners fits replica_units}
 
     # Keys of a sizes file
-    variable size_keys {unit_w unit_l units_a units_b cascode_w cascode_l switch_w switch_l
+    variable size_keys {unit_w unit_l unit_series units_a units_b output_low cascode_w cascode_l switch_w switch_l
         splitter_w splitter_l replica_units load_ohm load_high_ohm worst_corner unit_sigma
         group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2}
 
