@@ -23,9 +23,13 @@ export PDK_ROOT PDK
 all: fit size netlist layout
 
 # Each generated file is committed as a copy, and signoff's rebuilt check
-# compares the copy with the file built here: fit/mismatch.tcl,
-# fit/w2/mismatch.tcl, design/synapse_dac/sizes.tcl and dac_cell.spice.
-fit: build/fit/mismatch.tcl build/fit/w2/mismatch.tcl
+# compares the copy with the file built here: fit/mismatch.tcl, the
+# mismatch.tcl of fit/w1, fit/w2 and fit/w4, design/synapse_dac/sizes.tcl
+# and dac_cell.spice.
+FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
+	build/fit/w4/mismatch.tcl
+
+fit: $(FITS)
 
 build/fit/mismatch.tcl: $(wildcard fit/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
 	@mkdir -p build/fit
@@ -36,6 +40,16 @@ build/fit/w2/mismatch.tcl: $(wildcard fit/w2/*.sp fit/*.spice fieldsizer/*.tcl) 
 	@mkdir -p build/fit/w2
 	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit/w2 -runs build/fit/w2/runs -jobs $(FIT_JOBS) -out $@; \
 	status=$$?; echo "==== stage fit w2 took $$(( $$(date +%s) - start )) s"; exit $$status
+
+build/fit/w1/mismatch.tcl: $(wildcard fit/w1/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/fit/w1
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit/w1 -runs build/fit/w1/runs -jobs $(FIT_JOBS) -out $@; \
+	status=$$?; echo "==== stage fit w1 took $$(( $$(date +%s) - start )) s"; exit $$status
+
+build/fit/w4/mismatch.tcl: $(wildcard fit/w4/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/fit/w4
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit/w4 -runs build/fit/w4/runs -jobs $(FIT_JOBS) -out $@; \
+	status=$$?; echo "==== stage fit w4 took $$(( $$(date +%s) - start )) s"; exit $$status
 
 size: build/size/sizes.tcl
 
