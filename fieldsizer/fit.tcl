@@ -586,6 +586,11 @@ proc fieldsizer::width_constants {families width} {
         fail "there is no fitted width family"
     }
     set sorted [lsort -real -index 1 [lmap family $families {list $family [dict get $family width]}]]
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        if {[lindex $low 1] == [lindex $high 1]} {
+            fail "two families are fitted at W = [lindex $low 1] um"
+        }
+    }
     set least    [lindex $sorted 0 1]
     set greatest [lindex $sorted end 1]
     if {$width < $least * (1 - 1e-9) || $width > $greatest * (1 + 1e-9)} {
@@ -618,3 +623,4 @@ proc fieldsizer::width_constants {families width} {
     }
     return $constants
 }
+

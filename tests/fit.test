@@ -307,6 +307,66 @@ tcltest::test constants-garbled {a constants file with a garbled value fails} -b
 } -result {FIELDSIZER INPUT}
 
 # ----------------------------------------------------------------------------
+# Constants between fitted widths
+# ----------------------------------------------------------------------------
+
+proc family {width avt abeta {length_min 4} {length_max 20}} {
+    dict create avt $avt abeta $abeta width $width length_min $length_min length_max $length_max
+}
+
+set families [list \
+    [family 0.42 7.5 0.84] [family 1 6.0 0.7] [family 2 5.0 0.5] [family 4 5.1 0.6]]
+
+tcltest::test widths-fitted {a fitted width gives its own family} -body {
+    set constants [width_constants $families 2]
+    list [dict get $constants avt] [dict get $constants abeta] [dict get $constants widths] \
+        [dict get $constants length_min] [dict get $constants length_max]
+} -result {5.0 0.5 2 4 20}
+
+# At W = 1.5 um, 1/W lies a third of the way from 1/2 to 1/1, so
+# A_VT = 5 + (6 - 5)/3 = 5.33333 and A_beta = 0.5 + (0.7 - 0.5)/3 = 0.566667.
+# Interpolation linear in W would give 5.5, and swapped neighbours 5.66667.
+tcltest::test widths-hand {between two widths by hand} -body {
+    set constants [width_constants $families 1.5]
+    list [near [dict get $constants avt] 5.333333] [near [dict get $constants abeta] 0.5666667] \
+        [dict get $constants widths]
+} -result {ok ok {1 2}}
+
+tcltest::test widths-ends {the end widths are accepted and just past them refused} -body {
+    list [dict get [width_constants $families 0.42] widths] [dict get [width_constants $families 4] widths] \
+        [lindex [refused width_constants $families 0.4199] 0] \
+        [lindex [refused width_constants $families 4.001] 0]
+} -result {0.42 4 {FIELDSIZER INPUT} {FIELDSIZER INPUT}}
+
+tcltest::test widths-orders {families in both orders give one result} -body {
+    set forward [width_constants $families 3]
+    set backward [width_constants [lreverse $families] 3]
+    list [expr {$forward eq $backward}] [dict get $forward widths] \
+        [near [dict get $forward avt] [expr {5.1 + (1.0 / 3 - 0.25) / 0.25 * (5.0 - 5.1)}]]
+} -result {1 {2 4} ok}
+
+tcltest::test widths-lengths {the lengths are those both neighbours fit} -body {
+    set constants [width_constants [list [family 1 6.0 0.7 4 16] [family 2 5.0 0.5 8 20]] 1.5]
+    list [dict get $constants length_min] [dict get $constants length_max]
+} -result {8 16}
+
+tcltest::test widths-no-common-length {neighbours without a common length fail} -body {
+    lindex [refused width_constants [list [family 1 6.0 0.7 4 8] [family 2 5.0 0.5 10 20]] 1.5] 0
+} -result {FIELDSIZER INPUT}
+
+tcltest::test widths-no-family {no family fails} -body {
+    refused width_constants {} 1.5
+} -result {{FIELDSIZER INPUT} {there is no fitted width family}}
+
+tcltest::test widths-twice {two families of one width fail} -body {
+    lindex [refused width_constants [list [family 1 6.0 0.7] [family 1 5.8 0.6] [family 2 5.0 0.5]] 1.5] 0
+} -result {FIELDSIZER INPUT}
+
+tcltest::test widths-garbled-width {a width that is no number fails} -body {
+    lindex [refused width_constants $families 1.5x] 0
+} -result {FIELDSIZER INPUT}
+
+# ----------------------------------------------------------------------------
 # Front end
 # ----------------------------------------------------------------------------
 
