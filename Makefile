@@ -24,12 +24,12 @@ all: fit size netlist layout
 
 # Each generated file is committed as a copy, and signoff's rebuilt check
 # compares the copy with the file built here: fit/mismatch.tcl, the
-# mismatch.tcl of fit/w1, fit/w2 and fit/w4, design/synapse_dac/sizes.tcl
-# and dac_cell.spice.
+# mismatch.tcl of fit/w1, fit/w2 and fit/w4, fit/widths.tcl,
+# design/synapse_dac/sizes.tcl and dac_cell.spice.
 FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
 	build/fit/w4/mismatch.tcl
 
-fit: $(FITS)
+fit: $(FITS) build/fit/widths.tcl
 
 build/fit/mismatch.tcl: $(wildcard fit/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
 	@mkdir -p build/fit
@@ -50,6 +50,12 @@ build/fit/w4/mismatch.tcl: $(wildcard fit/w4/*.sp fit/*.spice fieldsizer/*.tcl) 
 	@mkdir -p build/fit/w4
 	@start=$$(date +%s); $(TCLSH) bin/fieldsizer fit -decks fit/w4 -runs build/fit/w4/runs -jobs $(FIT_JOBS) -out $@; \
 	status=$$?; echo "==== stage fit w4 took $$(( $$(date +%s) - start )) s"; exit $$status
+
+build/fit/widths.tcl: $(FITS) $(wildcard fit/widths/*.sp fit/*.spice fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/fit/widths
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer widths -fits "$(FITS)" -decks fit/widths \
+		-runs build/fit/widths/runs -jobs $(FIT_JOBS) -out $@; \
+	status=$$?; echo "==== stage fit widths took $$(( $$(date +%s) - start )) s"; exit $$status
 
 size: build/size/sizes.tcl
 

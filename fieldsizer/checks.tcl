@@ -7,7 +7,7 @@ namespace eval fieldsizer {
         area_for_sigma sigma_for_area sfdr_for_impedance impedance_for_sfdr \
         sfdr_for_skew skew_for_sfdr read_spec \
         read_run fit_mismatch predicted_spread worst_error fit_runs fit_decks \
-        write_constants read_constants width_constants
+        write_constants read_constants width_constants width_check width_decks
 
     # Plain decimal numbers only. Tcl would also read hexadecimal, octal,
     # padded and non-finite strings as doubles, and a typing slip of that kind

@@ -624,3 +624,134 @@ proc fieldsizer::width_constants {families width} {
     return $constants
 }
 
+# ----------------------------------------------------------------------------
+# Width check
+# ----------------------------------------------------------------------------
+# Decks at widths that no family fits are predicted from the constants
+# interpolated between the two fitted widths around them, and must meet the
+# unseen deck's limit. A deck at a fitted width or outside the fitted widths
+# or lengths would not test the interpolation, so it fails the check.
+
+proc fieldsizer::width_check {runs families} {
+    variable unseen_limit
+    if {[dict size $runs] == 0} {
+        fail "there is no width check deck"
+    }
+    set errors {}
+    foreach name [lsort [dict keys $runs]] {
+        set run [dict get $runs $name]
+        set w [dict get $run w]
+        set l [dict get $run l]
+        set constants [width_constants $families $w]
+        if {[llength [dict get $constants widths]] != 2} {
+            fail "deck $name has W = $w um, a fitted width, so it does not test the interpolation"
+        }
+        if {$l < [dict get $constants length_min] || $l > [dict get $constants length_max]} {
+            fail "deck $name has L = $l um, outside the lengths\
+                [dict get $constants length_min] to [dict get $constants length_max] um\
+                that W = [join [dict get $constants widths] { and }] um fit"
+        }
+        dict set runs $name widths [dict get $constants widths]
+        dict set runs $name avt [dict get $constants avt]
+        dict set runs $name abeta [dict get $constants abeta]
+
+        foreach overdrive {unit strong} {
+            set predicted [predicted_spread [dict get $constants avt] [dict get $constants abeta] \
+                [dict get $run $overdrive gm_id] [dict get $run area]]
+            set error [expr {$predicted / [dict get $run $overdrive spread] - 1.0}]
+            dict set runs $name $overdrive predicted $predicted
+            dict set runs $name $overdrive error $error
+            dict set errors "$name $overdrive" $error
+        }
+    }
+
+    set worst [worst_error $errors]
+    if {abs([lindex $worst 1]) > $unseen_limit} {
+        fail [format "the width model misses %s by %+.1f %%, beyond %.0f %%" \
+            [lindex $worst 0] [expr {100 * [lindex $worst 1]}] [expr {100 * $unseen_limit}]]
+    }
+    dict create runs $runs worst $worst
+}
+
+proc fieldsizer::width_decks {fits folder runs jobs} {
+    if {[llength $fits] == 0} {
+        fail "there is no fit file to predict from"
+    }
+    set families {}
+    foreach file $fits {
+        lappend families [read_constants $file]
+    }
+    if {![file isdirectory $folder]} {
+        fail "deck folder $folder does not exist"
+    }
+    set decks [lsort [glob -nocomplain -directory $folder *.sp]]
+    if {[llength $decks] == 0} {
+        fail "there is no deck in $folder"
+    }
+    set version [ngspice_version]
+    set folders [run_decks $decks $runs $jobs]
+
+    set results {}
+    foreach deck $decks folder $folders {
+        dict set results [file rootname [file tail $deck]] [read_run $folder]
+    }
+    set check [width_check $results $families]
+    dict set check ngspice $version
+    dict set check decks [lmap deck $decks {file tail $deck}]
+    dict set check fits $fits
+    return $check
+}
+
+# One table line per deck and overdrive, by rising width, with a heading
+proc fieldsizer::width_table {runs} {
+    set lines [list [format "%-12s %6s %6s %-7s %7s %7s %7s %9s %9s %8s  %s" \
+        deck W_um L_um point gm/Id avt abeta sigma_% predict_% error_% fits_W_um]]
+    set keys [lmap name [dict keys $runs] {list [dict get $runs $name w] [dict get $runs $name l] $name}]
+    foreach key [lsort -real -index 0 [lsort -real -index 1 $keys]] {
+        set name [lindex $key 2]
+        set run [dict get $runs $name]
+        foreach overdrive {unit strong} {
+            lappend lines [format "%-12s %6.4g %6.4g %-7s %7.4f %7.4f %7.4f %9.4f %9.4f %+8.2f  %s" \
+                $name [dict get $run w] [dict get $run l] $overdrive \
+                [dict get $run $overdrive gm_id] [dict get $run avt] [dict get $run abeta] \
+                [expr {100 * [dict get $run $overdrive spread]}] \
+                [expr {100 * [dict get $run $overdrive predicted]}] \
+                [expr {100 * [dict get $run $overdrive error]}] \
+                [join [lmap width [dict get $run widths] {format %.4g $width}] ,]]
+        }
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Width check file
+# ----------------------------------------------------------------------------
+# A dict of one-word values with comments, so read_spec reads it back
+
+proc fieldsizer::width_text {check source} {
+    variable unseen_limit
+    set runs  [dict get $check runs]
+    set pairs [lsort -unique [lmap name [dict keys $runs] {dict get $runs $name pairs}]]
+    lassign [dict get $check worst] place error
+    set lines [list \
+        "# [string repeat = 76]" \
+        "# widths.tcl    Mismatch constants checked at widths no family fits" \
+        "# [string repeat = 76]" \
+        "# Generated by bin/fieldsizer widths (fieldsizer/fit.tcl); do not edit." \
+        "# Run: the decks [join [dict get $check decks] {, }] in the folder $source," \
+        "# predicted from [join [dict get $check fits] {, }]," \
+        "# [dict get $check ngspice], tt at 27 C, [join $pairs { and }] pairs a deck, seeds as in each deck." \
+        "# A_VT (avt, mV.um) and A_beta (abeta, %.um) are interpolated linearly in 1/W" \
+        "# between the fitted widths of the last column." \
+        "#"]
+    foreach line [width_table $runs] {
+        lappend lines "# $line"
+    }
+    lappend lines "" \
+        [format "%-22s %.2f" width_error_pct [expr {100 * $error}]] \
+        [format "%-22s %s" width_error_deck [lindex $place 0]] \
+        [format "%-22s %s" width_error_point [lindex $place 1]] \
+        [format "%-22s %.0f" width_limit_pct [expr {100 * $unseen_limit}]] \
+        [format "%-22s %d" width_decks [dict size $runs]]
+    join $lines \n
+}

@@ -367,6 +367,109 @@ tcltest::test widths-garbled-width {a width that is no number fails} -body {
 } -result {FIELDSIZER INPUT}
 
 # ----------------------------------------------------------------------------
+# Width check
+# ----------------------------------------------------------------------------
+# A deck whose spreads the constants at its width give, scaled by s, is
+# predicted with an error of 1/s - 1.
+
+proc width_run {w l error} {
+    set constants [width_constants $::families $w]
+    synthetic width $w $l [dict get $constants avt] [dict get $constants abeta] [expr {1.0 / (1.0 + $error)}]
+}
+
+# The deck of 1.5/12 has the constants of widths-hand. At gm/Id = 12,
+# sqrt(0.566667e-2^2 + (12 x 5.33333e-3)^2) / sqrt(18) = 0.0642504 / 4.24264
+# = 1.51440 %, which against 1.6 % measured is -5.350 %. At gm/Id = 1.4,
+# sqrt(0.566667e-2^2 + 7.46667e-3^2) / sqrt(18) = 0.220935 %, which against
+# 0.2 % measured is +10.468 %.
+tcltest::test width-hand {a deck between two widths is predicted as by hand} -body {
+    set run [dict create w 1.5 l 12 area 18.0 pairs 200 \
+        unit   [dict create gate 0.66 gm_id 12.0 spread 0.016] \
+        strong [dict create gate 1.8 gm_id 1.4 spread 0.002]]
+    set check [width_check [dict create w1p5_l12 $run] $families]
+    set run [dict get $check runs w1p5_l12]
+    list [near [dict get $run unit predicted] 0.0151440 1e-5] [format %.3f [expr {100 * [dict get $run unit error]}]] \
+        [near [dict get $run strong predicted] 0.00220935 1e-5] [format %.3f [expr {100 * [dict get $run strong error]}]] \
+        [dict get $run widths] [lindex [dict get $check worst] 0] [format %.3f [lindex [dict get $check worst] 1]]
+} -result {ok -5.350 ok 10.468 {1 2} {w1p5_l12 strong} 0.105}
+
+# At 0.55 um, 1/W lies (1/0.55 - 1)/(1/0.42 - 1) = 0.59248 of the way from
+# 1/1 to 1/0.42, so A_VT = 6 + 0.59248 x 1.5 = 6.8887 and A_beta = 0.7 +
+# 0.59248 x 0.14 = 0.7829. At 3 um the step from 1/4 is a third of the way
+# to 1/2, so A_VT = 5.1 - 0.1/3 = 5.0667 and A_beta = 0.5667.
+tcltest::test width-table {the table lists each deck by rising width with its families} -body {
+    set check [width_check [dict create \
+        w3_l10    [width_run 3 10 0.05] \
+        w0p55_l14 [width_run 0.55 14 -0.02]] $families]
+    set lines [fieldsizer::width_table [dict get $check runs]]
+    list [llength $lines] [lindex $lines 0] \
+        [lrange [lindex $lines 1] 0 3] [lrange [lindex $lines 1] 5 6] [lrange [lindex $lines 1] 9 10] \
+        [lrange [lindex $lines 4] 0 3] [lrange [lindex $lines 4] 5 6] [lrange [lindex $lines 4] 9 10]
+} -result [list 5 \
+    "deck           W_um   L_um point     gm/Id     avt   abeta   sigma_% predict_%  error_%  fits_W_um" \
+    {w0p55_l14 0.55 14 unit} {6.8887 0.7829} {-2.00 0.42,1} {w3_l10 3 10 strong} {5.0667 0.5667} {+5.00 2,4}]
+
+foreach {name first second worst} {
+    high-first   0.12 -0.15 {w3_l10 unit}
+    high-second -0.15  0.12 {w0p55_l14 unit}
+} {
+    tcltest::test width-worst-$name "the greatest error is picked, $name" -body {
+        set forward [dict create w0p55_l14 [width_run 0.55 14 $first] w3_l10 [width_run 3 10 $second]]
+        set backward [dict create w3_l10 [width_run 3 10 $second] w0p55_l14 [width_run 0.55 14 $first]]
+        set one [dict get [width_check $forward $families] worst]
+        set two [dict get [width_check $backward $families] worst]
+        list [lindex $one 0] [format %.3f [lindex $one 1]] [expr {$one eq $two}]
+    } -result [list $worst -0.150 1]
+}
+
+foreach {name error verdict} {
+    inside-high   0.199 ok
+    inside-low   -0.199 ok
+    past-high     0.201 refused
+    past-low     -0.201 refused
+} {
+    tcltest::test width-limit-$name "a deck predicted with error $error" -body {
+        set decks [dict create w1p5_l12 [width_run 1.5 12 $error] w3_l10 [width_run 3 10 0.01]]
+        set result [catch {width_check $decks $families} check]
+        list [expr {$result ? "refused" : "ok"}] \
+            [expr {$result ? [lindex $::errorCode 0] : [format %.3f [lindex [dict get $check worst] 1]]}]
+    } -result [list $verdict [expr {$verdict eq "ok" ? [format %.3f $error] : "FIELDSIZER"}]]
+}
+
+tcltest::test width-fitted {a deck at a fitted width fails} -body {
+    refused width_check [dict create w2_l8 [width_run 2 8 0.0]] $families
+} -match glob -result {{FIELDSIZER INPUT} {deck w2_l8 has W = 2* um, a fitted width*}}
+
+tcltest::test width-outside {decks outside the fitted widths fail} -body {
+    set narrow [synthetic width 0.4 16 7.5 0.84]
+    set wide [synthetic width 4.5 16 5.1 0.6]
+    list [lindex [refused width_check [dict create w0p4_l16 $narrow] $families] 0] \
+        [lindex [refused width_check [dict create w4p5_l16 $wide] $families] 0]
+} -result {{FIELDSIZER INPUT} {FIELDSIZER INPUT}}
+
+tcltest::test width-long {a deck longer than the families fit fails} -body {
+    set run [synthetic width 1.5 24 5.3 0.57]
+    refused width_check [dict create w1p5_l24 $run] $families
+} -match glob -result {{FIELDSIZER INPUT} {deck w1p5_l24 has L = 24* um, outside the lengths 4* to 20* um*}}
+
+tcltest::test width-no-deck {no run to check fails} -body {
+    lindex [refused width_check {} $families] 0
+} -result {FIELDSIZER INPUT}
+
+tcltest::test width-file-round-trip {the width check file reads back} -body {
+    set check [width_check [dict create \
+        w0p55_l14 [width_run 0.55 14 0.03] w3_l10 [width_run 3 10 -0.081]] $families]
+    dict set check ngspice ngspice-45
+    dict set check decks {w0p55_l14.sp w3_l10.sp}
+    dict set check fits {a/mismatch.tcl b/mismatch.tcl}
+    set path [file join $runs widths.tcl]
+    fieldsizer::write_text $path [fieldsizer::width_text $check fit/widths]
+    set read [read_spec $path {width_error_pct width_error_deck width_error_point width_limit_pct width_decks}]
+    list [dict get $read width_error_pct] [dict get $read width_error_deck] [dict get $read width_error_point] \
+        [dict get $read width_limit_pct] [dict get $read width_decks] [file exists $path.partial]
+} -result {-8.10 w3_l10 unit 20 2 0}
+
+# ----------------------------------------------------------------------------
 # Front end
 # ----------------------------------------------------------------------------
 
@@ -394,5 +497,64 @@ tcltest::test front-no-deck {a folder without decks fails} -body {
 tcltest::test front-bad-jobs {a job count that is no positive integer fails} -body {
     lindex [run "" fit -decks $cases/bad_command -runs $runs/bad_jobs -jobs 0] 0
 } -result 1
+
+# ----------------------------------------------------------------------------
+# Width check front end
+# ----------------------------------------------------------------------------
+# Every case but the last fails before any deck runs.
+
+set fits [list $root/fit/mismatch.tcl $root/fit/w2/mismatch.tcl]
+
+tcltest::test front-width-no-fit {a missing fit file fails the width check} -body {
+    set out [file join $runs widths_no_fit.tcl]
+    lassign [run "" widths -fits [list $root/fit/mismatch.tcl $runs/no_such_fit.tcl] \
+        -decks $root/fit/widths -runs $runs/widths_no_fit -out $out] code output
+    list $code $output [file exists $out]
+} -match glob -result {1 {fieldsizer: fit file */no_such_fit.tcl does not exist*} 0}
+
+tcltest::test front-width-garbled-fit {a garbled fit file fails the width check} -body {
+    set path [file join $runs garbled_fit.tcl]
+    set stream [open $path w]
+    puts $stream "avt_mv_um 5.0\nabeta_pct_um 0.5\nfamily_width_um 1"
+    puts $stream "family_length_min_um 4\nfamily_length_max_um"
+    close $stream
+    set out [file join $runs widths_garbled.tcl]
+    lassign [run "" widths -fits [list $root/fit/mismatch.tcl $path] \
+        -decks $root/fit/widths -runs $runs/widths_garbled -out $out] code output
+    list $code $output [file exists $out]
+} -match glob -result {1 {fieldsizer: specification */garbled_fit.tcl is not a dict*} 0}
+
+tcltest::test front-width-no-folder {a missing deck folder fails the width check} -body {
+    set out [file join $runs widths_no_folder.tcl]
+    lassign [run "" widths -fits $fits -decks $runs/no_such_folder \
+        -runs $runs/widths_no_folder -out $out] code output
+    list $code $output [file exists $out]
+} -match glob -result {1 {fieldsizer: deck folder */no_such_folder does not exist} 0}
+
+tcltest::test front-width-empty-folder {an empty deck folder fails the width check} -body {
+    file mkdir $runs/empty_decks
+    set out [file join $runs widths_empty.tcl]
+    lassign [run "" widths -fits $fits -decks $runs/empty_decks \
+        -runs $runs/widths_empty -out $out] code output
+    list $code $output [file exists $out]
+} -match glob -result {1 {fieldsizer: there is no deck in */empty_decks} 0}
+
+tcltest::test front-width-no-fits {an empty fit list fails the width check} -body {
+    lrange [run "" widths -fits "" -decks $root/fit/widths -runs $runs/widths_no_fits] 0 1
+} -result {1 {fieldsizer: there is no fit file to predict from}}
+
+tcltest::test front-width-no-ngspice {without ngspice the width check fails and writes nothing} -body {
+    set out [file join $runs widths_no_ngspice.tcl]
+    lassign [run /usr/bin:/bin widths -fits $fits -decks $root/fit/widths \
+        -runs $runs/widths_no_ngspice -out $out] code output
+    list $code $output [file exists $out]
+} -result {1 {fieldsizer: ngspice is not on the PATH, so no deck can run} 0}
+
+tcltest::test front-width-fitted {a run deck at a fitted width fails the width check} -body {
+    set out [file join $runs widths_fitted.tcl]
+    lassign [run "" widths -fits $fits -decks $cases/width_fitted \
+        -runs $runs/widths_fitted -out $out] code output
+    list $code $output [file exists $out]
+} -match glob -result {1 {fieldsizer: deck w2_l8 has W = 2* um, a fitted width*} 0}
 
 tcltest::cleanupTests
