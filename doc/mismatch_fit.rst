@@ -9,7 +9,7 @@ Mismatch fit of ``nfet_01v8``
 1. Scope
 ========
 
-This report describes how ``fieldsizer fit`` obtains the constants A_VT and A_β of the area rule from Monte Carlo runs of ``nfet_01v8`` pairs, and how far they agree with the kit's own mismatch model. Unless a section names another command, every figure comes from ``make fit`` on 2026-12-19 on this machine (8 cores), with ngspice 45 and the SKY130A kit under ``$PDK_ROOT``, at the revision that adds this report. That run wrote ``build/fit/mismatch.tcl``, which is committed as ``fit/mismatch.tcl``.
+This report describes how ``fieldsizer fit`` obtains the constants A_VT and A_β of the area rule from Monte Carlo runs of ``nfet_01v8`` pairs, and how far they agree with the kit's own mismatch model. Unless a section names another command, every figure comes from ``make fit`` on 2026-12-19 on this machine (8 cores), with ngspice 45 and the SKY130A kit under ``$PDK_ROOT``, at the revision that adds this report. That run wrote ``build/fit/mismatch.tcl``, which is committed as ``fit/mismatch.tcl``. Sections 6 and 8 give the figures of a later ``make fit FIT_JOBS=3`` on 2026-12-20, which adds the families of W = 1 and 4 µm and the width check, and which wrote ``fit/mismatch.tcl`` and ``fit/w2/mismatch.tcl`` again without a change.
 
 2. Method
 =========
@@ -178,7 +178,7 @@ The unit source of 0.42/16 was not used by the fit and is predicted within +8.24
 3.4 Geometry outside the family
 -------------------------------
 
-The switch device of 0.42/0.15 is predicted 60.4 % low at 0.84 V and 55.8 % low at 1.8 V. This is a listed miss. It is expected from the kit's model, whose length factor is 1.419 and area factor 1.888 at this size against 0.996 and 1.007 at the unit source, so one Pelgrom constant cannot hold across both. The fitted constants are therefore used only for devices of W = 0.42 µm and L of 4 to 20 µm.
+The switch device of 0.42/0.15 is predicted 60.4 % low at 0.84 V and 55.8 % low at 1.8 V. This is a listed miss. It is expected from the kit's model, whose length factor is 1.419 and area factor 1.888 at this size against 0.996 and 1.007 at the unit source, so one Pelgrom constant cannot hold across both. The fitted constants are therefore used only for L of 4 to 20 µm, at W = 0.42 µm or, through the width model of section 8, at widths between the fitted ones.
 
 4. Cross-checks
 ===============
@@ -262,12 +262,84 @@ The case ``hand`` in ``tests/cases/fit`` holds three pairs whose spread and gm/I
 
 The area rule takes the overdrive of the square law, for which gm/Id = 2/(Vgs − Vth). With the fitted constants, the first-cut unit source of 0.42/16 at the cell bench's gm/Id of 6.08 at tt_27 gives σ(I)/I = 1.271 % (``bin/fieldsizer area -avt 7.5409 -abeta 0.83674 -overdrive 0.328947 -area 6.72``). The hand value of *Mismatch and cost facts of dac_cell*, section 2.2, from the kit's factors alone, is 1.22 %.
 
-A unit of larger area in this family is limited by the longest model bin of 20.2 µm. Larger units come from the second family of section 7.
+A unit of larger area in this family is limited by the longest model bin of 20.2 µm. Larger units come from the wider families of sections 7 and 8.
 
 6. Run time
 ===========
 
-``make fit`` runs the five decks of this family side by side in 9 to 11 s on this machine, and the four decks of section 7 in about 10 s more. One run of ``bin/fieldsizer fit -jobs 1`` took 34 s, so the fit stays well under the two minutes allowed for it and inside the build stage of *fieldsizer architecture*, section 8.2.
+The figures of this section come from ``make fit FIT_JOBS=3`` on 2026-12-20 on this machine, with ``PDK_ROOT=/opt/pdk`` and ``PDK=sky130A``. For that run the ``ngspice`` on the path was a shell wrapper that starts ``/usr/local/bin/ngspice`` under ``/usr/bin/time``, so each run folder received its deck's CPU time, and ``make`` itself ran under ``/usr/bin/time``. The CPU time of each deck, user and system time added, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Deck
+     - CPU time (s)
+   * - ``fit``
+     - ``fit_l4``
+     - 7.08
+   * - ``fit``
+     - ``fit_l8``
+     - 6.98
+   * - ``fit``
+     - ``fit_l20``
+     - 7.27
+   * - ``fit``
+     - ``unseen_l16``
+     - 7.32
+   * - ``fit``
+     - ``outside_l0p15``
+     - 6.81
+   * - ``fit/w1``
+     - ``fit_l4``
+     - 7.18
+   * - ``fit/w1``
+     - ``fit_l8``
+     - 7.17
+   * - ``fit/w1``
+     - ``fit_l20``
+     - 7.27
+   * - ``fit/w1``
+     - ``unseen_l16``
+     - 7.65
+   * - ``fit/w2``
+     - ``fit_l4``
+     - 7.60
+   * - ``fit/w2``
+     - ``fit_l8``
+     - 8.21
+   * - ``fit/w2``
+     - ``fit_l20``
+     - 7.77
+   * - ``fit/w2``
+     - ``unseen_l16``
+     - 8.35
+   * - ``fit/w4``
+     - ``fit_l4``
+     - 8.37
+   * - ``fit/w4``
+     - ``fit_l8``
+     - 7.76
+   * - ``fit/w4``
+     - ``fit_l20``
+     - 8.00
+   * - ``fit/w4``
+     - ``unseen_l16``
+     - 7.98
+   * - ``fit/widths``
+     - ``w0p55_l14``
+     - 7.61
+   * - ``fit/widths``
+     - ``w0p75_l20``
+     - 7.51
+   * - ``fit/widths``
+     - ``w1p5_l12``
+     - 7.74
+   * - ``fit/widths``
+     - ``w3_l10``
+     - 7.71
+
+Each deck takes 6.8 to 8.4 CPU-seconds. The five stages of ``make fit`` took 16 to 20 s each on the wall clock, and the whole target 88 s. Its CPU time was 168.8 s, of which the 21 ngspice runs took 159.3 s and the Tcl front end the rest. The fit therefore uses 2.8 of the 5 CPU-minutes that the build row of *fieldsizer architecture*, section 8.2, allows for the whole build, which also holds the sizing, the netlist and the layout. One earlier run of ``bin/fieldsizer fit -jobs 1`` on the five decks of the first family took 34 s.
 
 7. Second width family, W = 2 µm
 ================================
@@ -382,3 +454,429 @@ The unseen geometry is predicted within 2 %, well inside the 20 % limit.
 At W = 2 µm the kit's width factor is 1.0875, against 1.548 at 0.42 µm, and the length and area factors lie between 1.000 and 1.008. The kit's pair constant, √2 × ``sw_mm_vth0`` × the three factors, is therefore 5.18 to 5.23 mV·µm over the family. The fitted A_VT is 0.955 to 0.965 of it. Taken from each unit point alone as σ·√(W·L)/(gm/Id), the constant reads 5.18 (L = 4), 5.38 (L = 8), 4.44 (L = 20) and 4.92 mV·µm (L = 16). The 20 µm deck reads 14 % below the kit, against a sampling error of about 5 % for 200 pairs, so the fit predicts that length 13 % high. The error is on the safe side for sizing, and no geometry of the family is predicted low by more than 7.2 %.
 
 As in the first family, A_β is the apparent term that the kit's mobility coupling gives in strong inversion (section 4.2), since the kit draws a threshold offset alone.
+
+8. Families of W = 1 and 4 µm and the width model
+=================================================
+
+8.1 Decks
+---------
+
+The sizing searches unit widths from 0.42 to 4 µm, so two more families are fitted, W = 1 µm from ``fit/w1/`` and W = 4 µm from ``fit/w4/``. They share the bank, models and measurement of section 2 and the lengths of section 7, as the following table shows. ``make fit`` runs each folder as a fit of its own and writes ``build/fit/w1/mismatch.tcl`` and ``build/fit/w4/mismatch.tcl``, committed as ``fit/w1/mismatch.tcl`` and ``fit/w4/mismatch.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Role
+     - W (µm)
+     - L (µm)
+     - Area (µm²)
+     - Seed
+   * - ``w1/fit_l4.sp``
+     - fit
+     - 1
+     - 4
+     - 4
+     - 3004
+   * - ``w1/fit_l8.sp``
+     - fit
+     - 1
+     - 8
+     - 8
+     - 3008
+   * - ``w1/fit_l20.sp``
+     - fit
+     - 1
+     - 20
+     - 20
+     - 3020
+   * - ``w1/unseen_l16.sp``
+     - unseen, inside the family
+     - 1
+     - 16
+     - 16
+     - 3016
+   * - ``w4/fit_l4.sp``
+     - fit
+     - 4
+     - 4
+     - 16
+     - 4004
+   * - ``w4/fit_l8.sp``
+     - fit
+     - 4
+     - 8
+     - 32
+     - 4008
+   * - ``w4/fit_l20.sp``
+     - fit
+     - 4
+     - 20
+     - 80
+     - 4020
+   * - ``w4/unseen_l16.sp``
+     - unseen, inside the family
+     - 4
+     - 16
+     - 64
+     - 4016
+
+The gate voltage near the unit's operating point was found by ``fit/check/unit_gate.sp``, run as ``ngspice -b ../../../fit/check/unit_gate.sp`` in ``build/fit/check`` with the fit's ``.spiceinit`` on 2026-12-20. It sweeps the gate of one device of each geometry without mismatch, with the drain at 1.8 V as in the pair decks, and prints the voltage at which the device carries 250 nA at tt and 27 °C. Its values and the values that the decks use, rounded to 10 mV, are listed in the following table. The same run gives 0.84 V and 0.67 V for the units of the first two families, the values that their decks already held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Geometry (µm)
+     - Gate voltage (V)
+     - Deck value (V)
+     - Decks
+   * - 0.42/16
+     - 0.8386
+     - 0.84
+     - ``fit/``
+   * - 1/20
+     - 0.7535
+     - 0.75
+     - ``fit/w1/``
+   * - 2/18
+     - 0.6671
+     - 0.67
+     - ``fit/w2/``
+   * - 4/20
+     - 0.6191
+     - 0.62
+     - ``fit/w4/``
+   * - 0.55/14
+     - 0.7881
+     - 0.79
+     - ``fit/widths/w0p55_l14.sp``
+   * - 0.75/20
+     - 0.7902
+     - 0.79
+     - ``fit/widths/w0p75_l20.sp``
+   * - 1.5/12
+     - 0.6624
+     - 0.66
+     - ``fit/widths/w1p5_l12.sp``
+   * - 3/10
+     - 0.6001
+     - 0.60
+     - ``fit/widths/w3_l10.sp``
+
+8.2 Constants
+-------------
+
+The constants of the four families from the run of section 6 are listed in the following table. Every unseen deck is predicted within 4.5 % at the new widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family W (µm)
+     - A_VT (mV·µm)
+     - A_β (%·µm)
+     - L (µm)
+     - Worst unseen error (%)
+   * - 0.42
+     - 7.5409
+     - 0.83674
+     - 4 to 20
+     - +8.24
+   * - 1
+     - 5.7419
+     - 0.63698
+     - 4 to 20
+     - +4.44
+   * - 2
+     - 4.9934
+     - 0.58302
+     - 4 to 20
+     - +1.97
+   * - 4
+     - 5.0623
+     - 0.60796
+     - 4 to 20
+     - +3.71
+
+The spread of each deck of W = 1 µm is compared with the prediction in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Point
+     - gm/Id (V⁻¹)
+     - σ measured (%)
+     - σ predicted (%)
+     - Error (%)
+   * - ``fit_l4``
+     - unit
+     - 9.5850
+     - 2.7642
+     - 2.7702
+     - +0.22
+   * - ``fit_l4``
+     - strong
+     - 1.3960
+     - 0.5059
+     - 0.5119
+     - +1.19
+   * - ``fit_l8``
+     - unit
+     - 9.1076
+     - 1.9103
+     - 1.8626
+     - −2.50
+   * - ``fit_l8``
+     - strong
+     - 1.4284
+     - 0.3774
+     - 0.3672
+     - −2.71
+   * - ``fit_l20``
+     - unit
+     - 9.0459
+     - 1.1418
+     - 1.1701
+     - +2.48
+   * - ``fit_l20``
+     - strong
+     - 1.4441
+     - 0.2299
+     - 0.2338
+     - +1.68
+   * - ``unseen_l16``
+     - unit
+     - 9.0537
+     - 1.2538
+     - 1.3094
+     - +4.44
+   * - ``unseen_l16``
+     - strong
+     - 1.4414
+     - 0.2517
+     - 0.2611
+     - +3.75
+
+The spread of each deck of W = 4 µm is compared with the prediction in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Point
+     - gm/Id (V⁻¹)
+     - σ measured (%)
+     - σ predicted (%)
+     - Error (%)
+   * - ``fit_l4``
+     - unit
+     - 17.015
+     - 2.2223
+     - 2.1587
+     - −2.86
+   * - ``fit_l4``
+     - strong
+     - 1.3856
+     - 0.2367
+     - 0.2321
+     - −1.98
+   * - ``fit_l8``
+     - unit
+     - 16.159
+     - 1.4331
+     - 1.4500
+     - +1.18
+   * - ``fit_l8``
+     - strong
+     - 1.4057
+     - 0.1637
+     - 0.1655
+     - +1.09
+   * - ``fit_l20``
+     - unit
+     - 16.005
+     - 0.8921
+     - 0.9084
+     - +1.83
+   * - ``fit_l20``
+     - strong
+     - 1.4235
+     - 0.1043
+     - 0.1054
+     - +1.03
+   * - ``unseen_l16``
+     - unit
+     - 16.035
+     - 0.9811
+     - 1.0175
+     - +3.71
+   * - ``unseen_l16``
+     - strong
+     - 1.4206
+     - 0.1142
+     - 0.1177
+     - +3.04
+
+8.3 Against the kit's model
+---------------------------
+
+The kit's pair constant of a geometry is √2 × ``sw_mm_vth0`` × the length, width and area factors, as in section 4.1. The following table compares the fitted A_VT of each family with that hand value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family W (µm)
+     - Width factor
+     - Kit pair constant, L = 4 to 20 µm (mV·µm)
+     - Kit at L = 16 µm (mV·µm)
+     - Fitted A_VT (mV·µm)
+     - Fitted over kit at L = 16 µm
+   * - 0.42
+     - 1.548
+     - 7.355 to 7.647
+     - 7.373
+     - 7.5409
+     - 1.023
+   * - 1
+     - 1.210
+     - 5.726 to 5.864
+     - 5.734
+     - 5.7419
+     - 1.001
+   * - 2
+     - 1.0875
+     - 5.139 to 5.234
+     - 5.145
+     - 4.9934
+     - 0.971
+   * - 4
+     - 1.026
+     - 4.846 to 4.922
+     - 4.851
+     - 5.0623
+     - 1.044
+
+The fitted A_VT lies within 4.4 % of the kit at every family. A spread from 200 pairs has a sampling error of about 5 %, so a constant fitted from three decks carries about 2.9 %, and the largest departure, at W = 4 µm, is 1.5 times that. The fitted A_VT rises by 1.4 % from W = 2 to 4 µm where the kit's falls by 5.7 %, which is this sampling error and not a trend of the kit. The ratio of A_β to A_VT lies between 0.111 and 0.120 %/mV in the four families. That is expected if A_β is the mobility coupling of section 4.2 at every width, though the sensitivity of section 4.2 was measured at W = 0.42 µm only.
+
+8.4 Width model
+---------------
+
+``fieldsizer::width_constants`` interpolates A_VT and A_β linearly in 1/W between the two fitted widths nearest a unit's width, because the kit's width factor is linear in 1/W. With the four families it refuses a width outside 0.42 to 4 µm, and it gives the lengths that both neighbours fitted. The kit's own formula shows how much the interpolation alone can err. The pair constant that the kit gives at each unused geometry of the width check is compared in the following table with the value interpolated between the kit's constants at the two neighbouring widths and the same length, beside the constants that the fitted families give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - W (µm)
+     - L (µm)
+     - Seed
+     - Families (W, µm)
+     - A_VT (mV·µm)
+     - A_β (%·µm)
+     - Kit pair constant (mV·µm)
+     - Kit constant interpolated (mV·µm)
+   * - ``w0p55_l14.sp``
+     - 0.55
+     - 14
+     - 5014
+     - 0.42 and 1
+     - 6.8078
+     - 0.7553
+     - 6.7131
+     - 6.7152
+   * - ``w0p75_l20.sp``
+     - 0.75
+     - 20
+     - 5020
+     - 0.42 and 1
+     - 6.1761
+     - 0.6852
+     - 6.1176
+     - 6.1188
+   * - ``w1p5_l12.sp``
+     - 1.5
+     - 12
+     - 5012
+     - 1 and 2
+     - 5.2429
+     - 0.6010
+     - 5.3522
+     - 5.3525
+   * - ``w3_l10.sp``
+     - 3
+     - 10
+     - 5010
+     - 2 and 4
+     - 5.0393
+     - 0.5996
+     - 4.9639
+     - 4.9640
+
+The interpolation of the kit's formula differs from the kit by 0.032 % at most, so the error of the width model is that of the fitted families. The gate voltages of these decks are those of section 8.1.
+
+8.5 Error at unused widths
+--------------------------
+
+``bin/fieldsizer widths`` runs the decks of ``fit/widths/``, whose widths no family fits, and predicts the spread of each at both gate voltages from the constants of section 8.4 and the deck's own gm/Id. It fails and writes nothing when any error exceeds 20 %, the limit of the unseen decks, when a deck's width is a fitted one or lies outside the fitted widths, when a deck's length lies outside the lengths of its neighbours, when a fit file is missing or garbled, and when the deck folder is missing or empty. ``make fit`` writes ``build/fit/widths.tcl``, committed as ``fit/widths.tcl``. The errors of the run of section 6 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Point
+     - gm/Id (V⁻¹)
+     - σ measured (%)
+     - σ predicted (%)
+     - Error (%)
+   * - ``w0p55_l14``
+     - unit
+     - 7.5693
+     - 1.8115
+     - 1.8769
+     - +3.61
+   * - ``w0p55_l14``
+     - strong
+     - 1.4428
+     - 0.4372
+     - 0.4465
+     - +2.13
+   * - ``w0p75_l20``
+     - unit
+     - 7.6092
+     - 1.2653
+     - 1.2263
+     - −3.08
+   * - ``w0p75_l20``
+     - strong
+     - 1.4454
+     - 0.3031
+     - 0.2906
+     - −4.15
+   * - ``w1p5_l12``
+     - unit
+     - 13.611
+     - 1.7304
+     - 1.6879
+     - −2.45
+   * - ``w1p5_l12``
+     - strong
+     - 1.4324
+     - 0.2342
+     - 0.2267
+     - −3.20
+   * - ``w3_l10``
+     - unit
+     - 17.675
+     - 1.5701
+     - 1.6299
+     - +3.81
+   * - ``w3_l10``
+     - strong
+     - 1.4259
+     - 0.1655
+     - 0.1709
+     - +3.22
+
+The worst error is −4.15 %, at 0.75/20 µm in strong inversion, well inside the 20 % limit. Every error lies within the sampling error of one deck's spread, about 5 %. For a hand check of one row, the deck of 3/10 µm at the unit point takes A_VT = 5.0393 mV·µm and A_β = 0.5996 %·µm, and √(0.005997² + (17.675 × 0.0050393)²)/√30 gives 1.6299 %, the predicted value of the table. ``tests/fit.test`` holds the interpolation and the width check against hand values, errors just inside and just past 20 %, and every failure named above.
+
+The error of one point has a standard deviation of about 6 %, from about 5 % for the deck and 2.9 % for the constants, so the check shows that the model errs by much less than 20 % but cannot resolve a model error of a few per cent.
