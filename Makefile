@@ -60,7 +60,7 @@ build/fit/widths.tcl: $(FITS) $(wildcard fit/widths/*.sp fit/*.spice fieldsizer/
 size: build/size/sizes.tcl
 
 build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits.toml \
-		build/fit/mismatch.tcl build/fit/w2/mismatch.tcl $(wildcard fieldsizer/*.tcl) bin/fieldsizer
+		$(FITS) build/fit/widths.tcl $(wildcard fieldsizer/*.tcl) bin/fieldsizer
 	@mkdir -p build/size
 	@start=$$(date +%s); $(TCLSH) bin/fieldsizer size design/synapse_dac/dac_spec.tcl \
 		-runs build/size/runs -jobs $(SIZE_JOBS) -out $@; \

@@ -594,7 +594,7 @@ proc fieldsizer::width_constants {families width} {
     set least    [lindex $sorted 0 1]
     set greatest [lindex $sorted end 1]
     if {$width < $least * (1 - 1e-9) || $width > $greatest * (1 + 1e-9)} {
-        fail "width $width um lies outside the fitted widths, $least to $greatest um"
+        fail [format "width %g um lies outside the fitted widths, %g to %g um" $width $least $greatest]
     }
     foreach item $sorted {
         lassign $item family fitted

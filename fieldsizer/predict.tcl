@@ -116,8 +116,10 @@ proc fieldsizer::draws {count binary groups dies seed} {
 # ----------------------------------------------------------------------------
 # Tone of the image
 # ----------------------------------------------------------------------------
-# The codes of a full-scale coherent tone, and for each element the sum of
-# exp(-j 2 pi cycles n / record) over the updates at which it is on.
+# The codes of a full-scale coherent tone, and for each element and bit the
+# sums of exp(-j 2 pi k n / record) over the updates at which it is on, at
+# the tone's bin k = cycles and at the image bin k = record/2 - cycles. The
+# record's own DFT at the image bin is kept for the report.
 
 proc fieldsizer::tone_codes {bits record cycles} {
     set pi   [expr {acos(-1)}]
@@ -133,53 +135,64 @@ proc fieldsizer::tone_weights {bits thermometer record cycles} {
     set pi     [expr {acos(-1)}]
     set binary [expr {$bits - $thermometer}]
     set count  [expr {2 ** $thermometer - 1}]
-    for {set t 0} {$t < $count} {incr t} {
-        set element_re($t) 0.0
-        set element_im($t) 0.0
+    set image_bin [expr {$record / 2.0 - $cycles}]
+    foreach name {tone image} {
+        for {set t 0} {$t < $count} {incr t} {
+            set element_re($name,$t) 0.0
+            set element_im($name,$t) 0.0
+        }
+        for {set k 0} {$k < $binary} {incr k} {
+            set bit_re($name,$k) 0.0
+            set bit_im($name,$k) 0.0
+        }
+        set sum_re($name) 0.0
+        set sum_im($name) 0.0
     }
-    for {set k 0} {$k < $binary} {incr k} {
-        set bit_re($k) 0.0
-        set bit_im($k) 0.0
-    }
-    set tone_re 0.0
-    set tone_im 0.0
 
     set n 0
     foreach code [tone_codes $bits $record $cycles] {
-        set phase [expr {-2.0 * $pi * $cycles * $n / $record}]
-        set re [expr {cos($phase)}]
-        set im [expr {sin($phase)}]
-        set tone_re [expr {$tone_re + $code * $re}]
-        set tone_im [expr {$tone_im + $code * $im}]
         set on [expr {$code >> $binary}]
-        for {set t 0} {$t < $on} {incr t} {
-            set element_re($t) [expr {$element_re($t) + $re}]
-            set element_im($t) [expr {$element_im($t) + $im}]
-        }
-        for {set k 0} {$k < $binary} {incr k} {
-            if {($code >> $k) & 1} {
-                set bit_re($k) [expr {$bit_re($k) + $re}]
-                set bit_im($k) [expr {$bit_im($k) + $im}]
+        foreach name {tone image} bin [list $cycles $image_bin] {
+            set phase [expr {-2.0 * $pi * $bin * $n / $record}]
+            set re [expr {cos($phase)}]
+            set im [expr {sin($phase)}]
+            set sum_re($name) [expr {$sum_re($name) + $code * $re}]
+            set sum_im($name) [expr {$sum_im($name) + $code * $im}]
+            for {set t 0} {$t < $on} {incr t} {
+                set element_re($name,$t) [expr {$element_re($name,$t) + $re}]
+                set element_im($name,$t) [expr {$element_im($name,$t) + $im}]
+            }
+            for {set k 0} {$k < $binary} {incr k} {
+                if {($code >> $k) & 1} {
+                    set bit_re($name,$k) [expr {$bit_re($name,$k) + $re}]
+                    set bit_im($name,$k) [expr {$bit_im($name,$k) + $im}]
+                }
             }
         }
         incr n
     }
 
-    set elements {}
-    for {set t 0} {$t < $count} {incr t} {
-        lappend elements $element_re($t) $element_im($t)
+    set result {}
+    foreach name {tone image} prefix {{} image_} {
+        set elements {}
+        for {set t 0} {$t < $count} {incr t} {
+            lappend elements $element_re($name,$t) $element_im($name,$t)
+        }
+        set bit_weights {}
+        for {set k 0} {$k < $binary} {incr k} {
+            lappend bit_weights $bit_re($name,$k) $bit_im($name,$k)
+        }
+        dict set result ${prefix}elements $elements
+        dict set result ${prefix}bits $bit_weights
     }
-    set bit_weights {}
-    for {set k 0} {$k < $binary} {incr k} {
-        lappend bit_weights $bit_re($k) $bit_im($k)
-    }
+
     # Zero-order hold of the output, image against tone
     set tone_x  [expr {double($cycles) / $record}]
     set image_x [expr {0.5 - $tone_x}]
-    set hold [expr {(sin($pi * $image_x) / $image_x) / (sin($pi * $tone_x) / $tone_x)}]
-
-    dict create elements $elements bits $bit_weights \
-        tone [expr {hypot($tone_re, $tone_im)}] hold $hold
+    dict set result hold [expr {(sin($pi * $image_x) / $image_x) / (sin($pi * $tone_x) / $tone_x)}]
+    dict set result tone [expr {hypot($sum_re(tone), $sum_im(tone))}]
+    dict set result code [list $sum_re(image) $sum_im(image)]
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -205,11 +218,15 @@ proc fieldsizer::deviations {levels step} {
 # drawn as one Gaussian of its units. Bit k of the binary LSBs takes 2^(k-1)
 # units a half, and bit 0 half of one unit through the splitter. In normal
 # mode both halves carry the code, and INL and DNL use the endpoint line. In
-# random return-to-zero mode the halves take turns, so their difference,
-# modulated by (-1)^n, puts the image of the tone at fs/2 - f. Its ratio to
-# the tone is |DFT(S_A - S_B)| / |DFT(code)| at the tone's bin, times the
-# ratio of the zero-order hold's response at the image and at the tone, as
-# an oversampled spectrum of the held output sees it.
+# random return-to-zero mode half A carries the code on even updates and
+# half B on odd ones, so the output is (S_A + S_B)/2 + (-1)^n (S_A - S_B)/2.
+# At the image bin fs/2 - f the second term gives the conjugate of
+# DFT(S_A - S_B) at the tone's bin, and the first the DFT of S_A + S_B
+# there, which is the quantised record's own content plus the sum's error.
+# The image's ratio to the tone is the magnitude of their sum over
+# |DFT(code)| at the tone's bin, times the ratio of the zero-order hold's
+# response at the image and at the tone, as an oversampled spectrum of the
+# held output sees it.
 
 proc fieldsizer::monte_carlo {model} {
     check_model $model
@@ -235,6 +252,13 @@ proc fieldsizer::monte_carlo {model} {
             lappend bit_sigma [expr {$sigma_unit / sqrt($units)}]
         }
     }
+    # Each fine level is a lower level plus its lowest set bit
+    set fine_plan {}
+    for {set l 1} {$l < 2 ** $binary} {incr l} {
+        set lowest [expr {$l & -$l}]
+        lappend fine_plan [expr {$l - $lowest}] [expr {int(round(log($lowest) / log(2)))}]
+    }
+
     set element_group {}
     for {set t 0} {$t < $count} {incr t} {
         lappend element_group [expr {$t % $groups}]
@@ -245,6 +269,8 @@ proc fieldsizer::monte_carlo {model} {
     set element_w [dict get $weights elements]
     set bit_w     [dict get $weights bits]
     set hold      [dict get $weights hold]
+    set element_v [dict get $weights image_elements]
+    set bit_v     [dict get $weights image_bits]
 
     set inl_pass   0
     set dnl_pass   0
@@ -267,7 +293,9 @@ proc fieldsizer::monte_carlo {model} {
         set total    0.0
         set image_re 0.0
         set image_im 0.0
-        foreach group $element_group {w_re w_im} $element_w \
+        set record_re 0.0
+        set record_im 0.0
+        foreach group $element_group {w_re w_im} $element_w {v_re v_im} $element_v \
                 sum [lrange $sums 0 [expr {$count - 1}]] \
                 split [lrange $differences 0 [expr {$count - 1}]] {
             set gain [lindex $gains $group]
@@ -278,29 +306,26 @@ proc fieldsizer::monte_carlo {model} {
             set difference [expr {$unit_half * $sigma_half * $split * $gain}]
             set image_re [expr {$image_re + $difference * $w_re}]
             set image_im [expr {$image_im + $difference * $w_im}]
+            set record_re [expr {$record_re + $element * $v_re}]
+            set record_im [expr {$record_im + $element * $v_im}]
         }
 
         # Binary bits and the binary part of the image
         set gain [lindex $gains $lsb_group]
         set bit_current {}
-        foreach weight $bit_weight sigma $bit_sigma {w_re w_im} $bit_w \
+        foreach weight $bit_weight sigma $bit_sigma {w_re w_im} $bit_w {v_re v_im} $bit_v \
                 sum [lrange $sums $count end] split [lrange $differences $count end] {
-            lappend bit_current [expr {$weight * (2.0 + $sigma * $sum) * $gain}]
+            set current [expr {$weight * (2.0 + $sigma * $sum) * $gain}]
+            lappend bit_current $current
             set difference [expr {$weight * $sigma * $split * $gain}]
             set image_re [expr {$image_re + $difference * $w_re}]
             set image_im [expr {$image_im + $difference * $w_im}]
+            set record_re [expr {$record_re + $current * $v_re}]
+            set record_im [expr {$record_im + $current * $v_im}]
         }
         set fine {0.0}
-        for {set l 1} {$l < 2 ** $binary} {incr l} {
-            set sum 0.0
-            set k 0
-            foreach current $bit_current {
-                if {($l >> $k) & 1} {
-                    set sum [expr {$sum + $current}]
-                }
-                incr k
-            }
-            lappend fine $sum
+        foreach {previous k} $fine_plan {
+            lappend fine [expr {[lindex $fine $previous] + [lindex $bit_current $k]}]
         }
         set fine_top [lindex $fine end]
 
@@ -327,7 +352,7 @@ proc fieldsizer::monte_carlo {model} {
         }
         set dnl [expr {$dnl / $lsb}]
 
-        set image [expr {$hold * hypot($image_re, $image_im) / $tone}]
+        set image [expr {$hold * hypot($record_re + $image_re, $record_im - $image_im) / $tone}]
 
         if {$inl <= $inl_limit} {incr inl_pass}
         if {$dnl <= $dnl_limit} {incr dnl_pass}

@@ -4,19 +4,28 @@
 # Sizes are in um, voltages in V, currents in A and sigmas are fractions.
 
 namespace eval fieldsizer {
-    variable dac_keys {bits thermometer_bits unit_current limits corners fits
-        inl_yield dnl_yield image_dbc image_share record cycles dies seed
+    variable dac_keys {bits thermometer_bits unit_current limits full_scale_row corners fits
+        width_check widths series_max length_step inl_yield dnl_yield image_dbc image_share
+        record cycles dies seed confirm_pairs confirm_seed confirm_runs
         groups replica_units tracking_current global_current bias_first bias_max
-        output_low load_spread margin source_target length_step
+        output_low load_device resistor_models load_spread margin source_target
         cascode_w cascode_l switch_w switch_l splitter_w splitter_l}
-    variable dac_lists {corners fits replica_units}
+    variable dac_lists {corners fits widths replica_units}
 
     # Keys of a sizes file
     variable size_keys {unit_w unit_l unit_series units_a units_b output_low cascode_w cascode_l switch_w switch_l
-        splitter_w splitter_l replica_units load_ohm load_high_ohm worst_corner unit_sigma
+        splitter_w splitter_l replica_units load_ohm load_high_ohm load_corner worst_corner unit_sigma
+        fitted_sigma confirm_sigma confirm_ratio width_error_pct
         group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2}
 
+    # Keys of the width check, of which the sizing reads the first
+    variable width_check_keys {width_error_pct width_error_deck width_error_point
+        width_limit_pct width_decks}
+
     variable device sky130_fd_pr__nfet_01v8
+
+    # Gate step of the confirmation deck's current search
+    variable confirm_step 0.005
 }
 
 # ----------------------------------------------------------------------------
@@ -26,6 +35,7 @@ namespace eval fieldsizer {
 proc fieldsizer::read_dac_spec {path} {
     variable dac_keys
     variable dac_lists
+    variable width_check_keys
     set raw [read_spec $path $dac_keys {} $dac_lists]
     set spec $raw
 
@@ -40,12 +50,21 @@ proc fieldsizer::read_dac_spec {path} {
     if {[number image_dbc [dict get $raw image_dbc]] >= 0} {
         fail "image_dbc must be a negative dBc figure, not '[dict get $raw image_dbc]'"
     }
-    foreach key {record cycles dies groups} {
+    foreach key {record cycles dies groups confirm_runs} {
         if {![regexp {^[1-9][0-9]*$} [dict get $raw $key]]} {
             fail "$key must be a positive integer, not '[dict get $raw $key]'"
         }
     }
     seed [dict get $raw seed]
+    seed [dict get $raw confirm_seed]
+    set pairs [dict get $raw confirm_pairs]
+    if {![regexp {^[1-9][0-9]*$} $pairs] || $pairs % 10 != 0 || $pairs < 100} {
+        fail "confirm_pairs must be a multiple of 10 from 100 up, not '$pairs'"
+    }
+    set series [dict get $raw series_max]
+    if {![regexp {^[1-4]$} $series]} {
+        fail "series_max must be an integer from 1 to 4, not '$series'"
+    }
     foreach key {unit_current tracking_current global_current bias_first bias_max
             output_low margin source_target length_step
             cascode_w cascode_l switch_w switch_l splitter_w splitter_l} {
@@ -75,14 +94,23 @@ proc fieldsizer::read_dac_spec {path} {
         fail "fits names no fit file"
     }
 
-    # Corner parameters from the limits file
+    # Corner parameters and the full-scale row of the limits file
     set limits [dict get $raw limits]
     if {![file readable $limits]} {
         fail "limits file $limits (key limits) cannot be read"
     }
     dict set spec corner_table [read_limits $limits [dict get $raw corners]]
+    set row [limit_row $limits [dict get $raw full_scale_row]]
+    if {![dict exists $row max] || [dict get $row unit] ne "uA"} {
+        fail "the row [dict get $raw full_scale_row] of $limits (key full_scale_row) gives no max in uA"
+    }
+    dict set spec full_scale_max [expr {1e-6 * [positive "max of [dict get $raw full_scale_row]" [dict get $row max]]}]
 
-    # Fitted width families
+    # Temperature coefficients of the load from the kit's model card
+    dict set spec load_temperature [resistor_temperature \
+        [kit_path [dict get $raw resistor_models] resistor_models] [dict get $raw load_device]]
+
+    # Fitted width families and the check at unused widths
     set families {}
     foreach file [dict get $raw fits] {
         if {![file exists $file]} {
@@ -98,23 +126,59 @@ proc fieldsizer::read_dac_spec {path} {
         lappend families $family
     }
     dict set spec families $families
+    set check [dict get $raw width_check]
+    if {![file exists $check]} {
+        fail "width check $check (key width_check) does not exist; run 'make fit'"
+    }
+    set figures [read_spec $check $width_check_keys]
+    dict set spec width_error [number "width_error_pct of $check" [dict get $figures width_error_pct]]
+
+    if {[llength [dict get $raw widths]] == 0} {
+        fail "widths names no width"
+    }
+    set widths {}
+    foreach width [dict get $raw widths] {
+        set width [positive "width of key widths" $width]
+        if {[catch {width_constants $families $width} message]} {
+            fail "$message (key widths)"
+        }
+        lappend widths $width
+    }
+    dict set spec widths [lsort -real -unique $widths]
+    dict set spec load [load_figures $spec]
     return $spec
 }
 
-# ----------------------------------------------------------------------------
-# Corners of the limits file
-# ----------------------------------------------------------------------------
-# Only the [[corner]] tables are read: name, process, vdd, temp and the
-# inline params table, which must give inl_limit_lsb and dnl_limit_lsb.
+# A path under the kit's combined models, with $PDK_ROOT taken from the
+# environment
+proc fieldsizer::kit_path {path key} {
+    if {[string first {$PDK_ROOT} $path] >= 0} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            fail "PDK_ROOT is not set, so $path (key $key) cannot be found"
+        }
+        set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
+    }
+    if {![file readable $path] || [file isdirectory $path]} {
+        fail "$path (key $key) cannot be read"
+    }
+    return $path
+}
 
-proc fieldsizer::read_limits {path names} {
+# ----------------------------------------------------------------------------
+# Limits file
+# ----------------------------------------------------------------------------
+# Only the [[corner]] and [[spec]] tables are read. Each of their lines must
+# read 'key = value'. A corner gives name, process, vdd, temp and the inline
+# params table, which must hold inl_limit_lsb and dnl_limit_lsb.
+
+proc fieldsizer::limits_tables {path} {
     if {[catch {open $path} stream]} {
         fail "cannot read limits file $path"
     }
     set lines [split [read $stream] \n]
     close $stream
 
-    set corners {}
+    set tables {}
     set current ""
     set number 0
     foreach line $lines {
@@ -125,9 +189,9 @@ proc fieldsizer::read_limits {path names} {
         }
         if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $text -> table]} {
             if {$current ne ""} {
-                lappend corners $current
+                lappend tables $current
             }
-            set current [expr {$text eq {[[corner]]} ? [dict create line $number] : ""}]
+            set current [expr {$text in {{[[corner]]} {[[spec]]}} ? [dict create table $table line $number] : ""}]
             continue
         }
         if {$current eq ""} {
@@ -136,31 +200,50 @@ proc fieldsizer::read_limits {path names} {
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> key value]} {
             fail "$path line $number is not 'key = value': $text"
         }
-        switch -- $key {
-            name - process {
-                if {![regexp {^"([A-Za-z0-9_]+)"$} $value -> word]} {
-                    fail "$path line $number: $key must be a quoted word, not $value"
-                }
-                dict set current $key $word
-            }
-            vdd - temp {
-                dict set current $key [number "$path line $number $key" $value]
-            }
-            params {
-                if {![regexp {^\{(.*)\}$} $value -> body]} {
-                    fail "$path line $number: params must be an inline table, not $value"
-                }
-                foreach item [split $body ,] {
-                    if {![regexp {^\s*([A-Za-z_]+)\s*=\s*(\S+)\s*$} $item -> name figure]} {
-                        fail "$path line $number: cannot read the parameter '$item'"
+        if {[dict exists $current keys $key]} {
+            fail "$path line $number gives $key twice in one table"
+        }
+        dict set current keys $key [list $number [string trim $value]]
+    }
+    if {$current ne ""} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+proc fieldsizer::read_limits {path names} {
+    set corners {}
+    foreach table [limits_tables $path] {
+        if {[dict get $table table] ne "corner"} {
+            continue
+        }
+        set corner [dict create line [dict get $table line]]
+        dict for {key item} [dict get $table keys] {
+            lassign $item number value
+            switch -- $key {
+                name - process {
+                    if {![regexp {^"([A-Za-z0-9_]+)"$} $value -> word]} {
+                        fail "$path line $number: $key must be a quoted word, not $value"
                     }
-                    dict set current param_$name $figure
+                    dict set corner $key $word
+                }
+                vdd - temp {
+                    dict set corner $key [number "$path line $number $key" $value]
+                }
+                params {
+                    if {![regexp {^\{(.*)\}$} $value -> body]} {
+                        fail "$path line $number: params must be an inline table, not $value"
+                    }
+                    foreach entry [split $body ,] {
+                        if {![regexp {^\s*([A-Za-z_]+)\s*=\s*(\S+)\s*$} $entry -> name figure]} {
+                            fail "$path line $number: cannot read the parameter '$entry'"
+                        }
+                        dict set corner param_$name $figure
+                    }
                 }
             }
         }
-    }
-    if {$current ne ""} {
-        lappend corners $current
+        lappend corners $corner
     }
 
     set table {}
@@ -198,48 +281,205 @@ proc fieldsizer::read_limits {path names} {
     return $chosen
 }
 
+# The unit and bounds of one [[spec]] row, by name
+proc fieldsizer::limit_row {path name} {
+    set found {}
+    foreach table [limits_tables $path] {
+        if {[dict get $table table] ne "spec" || ![dict exists $table keys name]} {
+            continue
+        }
+        if {[lindex [dict get $table keys name] 1] ne "\"$name\""} {
+            continue
+        }
+        if {$found ne ""} {
+            fail "$path holds the row $name twice"
+        }
+        set found [dict create]
+        foreach key {min max} {
+            if {[dict exists $table keys $key]} {
+                lassign [dict get $table keys $key] number value
+                dict set found $key [number "$path line $number $key" $value]
+            }
+        }
+        set unit ""
+        if {[dict exists $table keys unit]} {
+            regexp {^"(.*)"$} [lindex [dict get $table keys unit] 1] -> unit
+        }
+        dict set found unit $unit
+    }
+    if {$found eq ""} {
+        fail "$path has no row $name"
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Load
+# ----------------------------------------------------------------------------
+# The kit's resistor card gives tc1, tc2 and tnom of the resistor body,
+# either as numbers or as names of .param lines of the same file. Comment
+# lines are skipped, because the card keeps an older head model there.
+
+proc fieldsizer::resistor_temperature {path device} {
+    if {[catch {open $path} stream]} {
+        fail "cannot read the kit's resistor models $path"
+    }
+    set lines [split [read $stream] \n]
+    close $stream
+
+    set inside 0
+    set found {}
+    set params {}
+    foreach line $lines {
+        set text [string trim $line]
+        if {[string index $text 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.param\s+([A-Za-z0-9_]+)\s*=\s*(\S+)} $text -> name value]} {
+            dict set params $name $value
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $text -> name]} {
+            set inside [expr {$name eq $device}]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $text]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        foreach key {tc1 tc2 tnom} {
+            foreach {- value} [regexp -all -inline -nocase "(?:^|\\s)$key\\s*=\\s*(\\S+)" $text] {
+                dict lappend found $key $value
+            }
+        }
+    }
+
+    set result {}
+    foreach key {tc1 tc2 tnom} {
+        if {![dict exists $found $key]} {
+            fail "the card of $device in $path gives no $key"
+        }
+        set values [dict get $found $key]
+        if {[llength $values] != 1} {
+            fail "the card of $device in $path gives $key [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {[regexp {^\{([A-Za-z0-9_]+)\}$} $value -> name]} {
+            if {![dict exists $params $name]} {
+                fail "$path has no .param $name for $key of $device"
+            }
+            set value [dict get $params $name]
+        }
+        dict set result $key [number "$key of $device in $path" $value]
+    }
+    return $result
+}
+
+proc fieldsizer::temperature_factor {coefficients temperature} {
+    set delta [expr {$temperature - [dict get $coefficients tnom]}]
+    result "load temperature factor" {1.0 + [dict get $coefficients tc1] * $delta
+        + [dict get $coefficients tc2] * $delta ** 2}
+}
+
+# The load that gives output_low at the corner where the highest full-scale
+# current meets the high-end sheet at its own temperature, and the lowest
+# output of every corner
+proc fieldsizer::load_figures {spec} {
+    set current [dict get $spec full_scale_max]
+    set spread  [expr {1.0 + [dict get $spec load_spread]}]
+    set low     [dict get $spec output_low]
+    set load ""
+    dict for {corner table} [dict get $spec corner_table] {
+        set factor [temperature_factor [dict get $spec load_temperature] [dict get $table temp]]
+        set fits [expr {([dict get $table vdd] - $low) / ($current * $spread * $factor)}]
+        if {$fits <= 0} {
+            fail "output_low of $low V lies above the supply at $corner"
+        }
+        if {$load eq "" || $fits < $load} {
+            set load    $fits
+            set binding $corner
+            set highest $factor
+        }
+    }
+    set outputs {}
+    dict for {corner table} [dict get $spec corner_table] {
+        set factor [temperature_factor [dict get $spec load_temperature] [dict get $table temp]]
+        dict set outputs $corner [expr {[dict get $table vdd] - $current * $load * $spread * $factor}]
+    }
+    dict create load $load high [expr {$load * $spread * $highest}] corner $binding \
+        factor $highest outputs $outputs
+}
+
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
-# Each fitted family offers its width at every length from its least to its
-# greatest fitted length in steps of length_step.
+# Each width offers single devices at every length step from the least to
+# the greatest fitted length, and stacks of two up to series_max devices
+# where the stack is longer than one device fewer could be. The constants of
+# a width come from its fitted neighbours.
 
 proc fieldsizer::candidates {spec} {
     set step [dict get $spec length_step]
     set list {}
     set index 0
-    foreach family [dict get $spec families] {
-        set width [dict get $family width]
-        set low   [dict get $family length_min]
-        set high  [dict get $family length_max]
+    foreach width [dict get $spec widths] {
+        set constants [width_constants [dict get $spec families] $width]
+        set low  [dict get $constants length_min]
+        set high [dict get $constants length_max]
         set count [expr {int(floor(($high - $low) / $step + 1e-9))}]
-        for {set i 0} {$i <= $count} {incr i} {
-            set length [expr {round(($low + $i * $step) * 100.0) / 100.0}]
-            lappend list [dict create index $index w $width l $length \
-                area [expr {$width * $length}] family $family]
-            incr index
+        for {set series 1} {$series <= [dict get $spec series_max]} {incr series} {
+            set shortest [expr {$series == 1 ? $low - $step : ($series - 1) * $high / $series}]
+            for {set i 0} {$i <= $count} {incr i} {
+                set length [expr {round(($low + $i * $step) * 100.0) / 100.0}]
+                if {$length <= $shortest + 1e-9} {
+                    continue
+                }
+                lappend list [dict create index $index w $width l $length series $series \
+                    area [expr {$series * $width * $length}] constants $constants]
+                incr index
+            }
         }
     }
     return $list
+}
+
+proc fieldsizer::geometry {candidate} {
+    set text [format %g/%g [dict get $candidate w] [dict get $candidate l]]
+    if {[dict get $candidate series] > 1} {
+        append text " x[dict get $candidate series]"
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------------
 # Operating-point decks
 # ----------------------------------------------------------------------------
 # For each candidate, units_half unit sources mirror a diode at their own
-# current with their drains held at Vdsat plus source_target, and a
-# diode-connected cascode carries the half's current with its source at the
-# same voltage, which gives the cascode gate voltage. One switch per deck
-# carries the half's current from the lowest output and sets the common
-# node. The second op uses the Vdsat of the first.
+# current with the drain of their top device held at its Vdsat plus
+# source_target, and a diode-connected cascode carries the half's current
+# with its source at the same voltage, which gives the cascode gate
+# voltage. One switch per deck carries the half's current from the lowest
+# output and sets the common node. The second op uses the Vdsat of the
+# first.
+#
+# A stack's gm is built from the bottom up. The devices below a node act as
+# I = sum(c_k v_k) + r v, where v_k are the gate voltages and v the node
+# voltage. A device above, of gm, gmbs and gds, with g = gm + gmbs + gds,
+# scales every c_k by g / (r + g), adds its own c = gm r / (r + g) and
+# leaves r' = gds r / (r + g). The stack's gm is the sum of the c_k, and a
+# threshold offset of sigma in each device gives the current a spread of
+# sigma sqrt(sum(c_k^2)), which reads as an effective gm/Id of
+# sqrt(n sum(c_k^2)) / Id over the stack's whole area.
 
-proc fieldsizer::deck_header {title corner spec} {
+proc fieldsizer::deck_header {title corner spec {mismatch 0}} {
     set table [dict get $spec corner_table $corner]
     set process [dict get $table process]
     set kit {$PDK_ROOT/sky130A/libs.tech/combined}
     list $title \
         "* Generated by bin/fieldsizer (fieldsizer/size.tcl) for corner $corner." \
-        ".param MC_MM_SWITCH      = 0" \
+        ".param MC_MM_SWITCH      = $mismatch" \
         ".param MC_PR_SWITCH      = 0" \
         ".param corner_factor     = 1" \
         ".param process_mc_factor = 1" \
@@ -260,6 +500,53 @@ proc fieldsizer::units_half {spec} {
     expr {2 ** ([dict get $spec bits] - [dict get $spec thermometer_bits]) / 2}
 }
 
+# Devices of one stack from VSS up; device k of stack name is x<name>_k and
+# the node above it n<name>_k, the top one's being the drain
+proc fieldsizer::stack_lines {name drain gate candidate {count 1}} {
+    variable device
+    set series [dict get $candidate series]
+    set lines {}
+    set below 0
+    for {set k 1} {$k <= $series} {incr k} {
+        set node [expr {$k == $series ? $drain : "n${name}_$k"}]
+        lappend lines [format "x%-10s %-10s %-6s %-10s 0  %s  w=%g  l=%g  m=%d  mult=%d" \
+            ${name}_$k $node $gate $below $device [dict get $candidate w] [dict get $candidate l] \
+            $count $count]
+        set below $node
+    }
+    return $lines
+}
+
+# ngspice lines that leave the stack's gm in chain_gm<i> and the sum of the
+# squared weights in chain_square<i>
+proc fieldsizer::chain_lines {i candidate} {
+    variable device
+    set series [dict get $candidate series]
+    set lines {}
+    for {set k 1} {$k <= $series} {incr k} {
+        set part "@m.xunit${i}_$k.m$device"
+        if {$k == 1} {
+            lappend lines "let chain_c${i}_1 = $part\[gm\]" "let chain_r$i = $part\[gds\]"
+            continue
+        }
+        lappend lines "let chain_g$i = $part\[gm\] + $part\[gmbs\] + $part\[gds\]"
+        for {set j 1} {$j < $k} {incr j} {
+            lappend lines "let chain_c${i}_$j = chain_c${i}_$j * chain_g$i / (chain_r$i + chain_g$i)"
+        }
+        lappend lines \
+            "let chain_c${i}_$k = $part\[gm\] * chain_r$i / (chain_r$i + chain_g$i)" \
+            "let chain_r$i = $part\[gds\] * chain_r$i / (chain_r$i + chain_g$i)"
+    }
+    set weights {}
+    set squares {}
+    for {set k 1} {$k <= $series} {incr k} {
+        lappend weights chain_c${i}_$k
+        lappend squares "chain_c${i}_$k * chain_c${i}_$k"
+    }
+    lappend lines "let chain_gm$i = [join $weights { + }]" "let chain_square$i = [join $squares { + }]"
+    return $lines
+}
+
 proc fieldsizer::half_deck {corner spec candidates} {
     variable device
     set units   [units_half $spec]
@@ -270,34 +557,37 @@ proc fieldsizer::half_deck {corner spec candidates} {
         "xswitch  out  vdd  common  0  $device  w=[dict get $spec switch_w]  l=[dict get $spec switch_l]" \
         [format "iswitch  common  0  %.6g" $current] ""
 
-    set lets {}
     set alters {}
+    set lets {}
     foreach candidate $candidates {
         set i [dict get $candidate index]
-        set w [dict get $candidate w]
-        set l [dict get $candidate l]
+        set series [dict get $candidate series]
         lappend lines \
-            "* candidate $i, W = $w um, L = $l um" \
+            "* candidate $i, W = [dict get $candidate w] um, L = [dict get $candidate l] um, $series in series" \
             [format "ibias%-4d vdd  g%-4d %.6g" $i $i $current] \
-            "xdiode$i  g$i  g$i  0  0  $device  w=$w  l=$l  m=$units  mult=$units" \
-            "xunit$i   s$i  g$i  0  0  $device  w=$w  l=$l  m=$units  mult=$units" \
+            {*}[stack_lines diode$i g$i g$i $candidate $units] \
+            {*}[stack_lines unit$i s$i g$i $candidate $units] \
             "vsource$i s$i  0  0.3" \
             [format "icas%-5d vdd  c%-4d %.6g" $i $i $current] \
             "xcas$i    c$i  c$i  t$i  0  $device  w=[dict get $spec cascode_w]  l=[dict get $spec cascode_l]" \
             "vtail$i   t$i  0  0.3" ""
-        set unit "@m.xunit$i.m$device"
+        set top "@m.xunit${i}_$series.m$device"
+        set below [expr {$series == 1 ? "0" : "v(nunit${i}_[expr {$series - 1}])"}]
         set cascode "@m.xcas$i.m$device"
         lappend alters \
-            "let target = $unit\[vdsat\] + [dict get $spec source_target]" \
+            "let target = $below + $top\[vdsat\] + [dict get $spec source_target]" \
             "alter vsource$i dc = \$&target" \
             "alter vtail$i dc = \$&target"
-        lappend lets \
-            "let candidate${i}_gm_id = $unit\[gm\] / $unit\[id\]" \
-            "let candidate${i}_vdsat = $unit\[vdsat\]" \
-            "let candidate${i}_current = $unit\[id\]" \
-            "let candidate${i}_source_margin = v(s$i) - $unit\[vdsat\]" \
+        lappend lets {*}[chain_lines $i $candidate] \
+            "let candidate${i}_gm_id = chain_gm$i / $top\[id\]" \
+            "let candidate${i}_mismatch_gm_id = sqrt($series * chain_square$i) / $top\[id\]" \
+            "let candidate${i}_vdsat = $top\[vdsat\]" \
+            "let candidate${i}_current = $top\[id\]" \
+            "let candidate${i}_source_margin = v(s$i) - $below - $top\[vdsat\]" \
             "let candidate${i}_cascode_margin = v(common) - v(t$i) - $cascode\[vdsat\]" \
-            "let candidate${i}_cascode_gate = v(c$i)"
+            "let candidate${i}_cascode_gate = v(c$i)" \
+            "let candidate${i}_gate = v(g$i)" \
+            "let candidate${i}_drain = v(s$i)"
     }
     lappend lines ".control" "set numdgt = 8" "op" {*}$alters "op" {*}$lets \
         "print all > op.txt" ".endc" "" ".end"
@@ -345,66 +635,64 @@ proc fieldsizer::operating_points {spec candidates runs jobs} {
     set decks_folder [file join $runs decks]
     file delete -force $decks_folder
 
-    # Whole decks
-    set decks {}
-    set plan {}
+    # Whole decks, one per corner and width
+    set work {}
     foreach corner [dict keys [dict get $spec corner_table]] {
-        foreach family [dict get $spec families] {
+        foreach width [lsort -real -unique [lmap c $candidates {dict get $c w}]] {
             set members [lmap c $candidates {
-                expr {[dict get $c w] == [dict get $family width] ? $c : [continue]}
+                expr {[dict get $c w] == $width ? $c : [continue]}
             }]
-            set name "half_${corner}_w[string map {. p} [format %g [dict get $family width]]]"
-            lappend decks [write_deck $decks_folder $name [half_deck $corner $spec $members]]
-            lappend plan [list $corner $members]
+            lappend work [list "half_${corner}_w[string map {. p} [format %g $width]]" $corner $members]
         }
-        set name "splitter_$corner"
-        lappend decks [write_deck $decks_folder $name [splitter_deck $corner $spec]]
-        lappend plan [list $corner splitter]
+        lappend work [list "splitter_$corner" $corner splitter]
     }
-    set outcomes [run_decks_outcomes $decks [file join $runs op] $jobs]
 
-    # Results, and single runs for the decks that failed
+    # A deck that fails is split in two and both halves run again, until
+    # the candidates that fail stand alone
     set points {}
     set dropped {}
-    set retry {}
-    foreach deck $decks item $plan {
-        lassign $item corner members
-        set folder [file normalize [file join $runs op [file rootname [file tail $deck]]]]
-        set message [dict get $outcomes $folder]
-        if {$members eq "splitter"} {
-            if {$message ne ""} {
-                fail "the splitter cannot be simulated: $message"
-            }
-            set values [read_values [file join $folder op.txt]]
-            if {![dict exists $values splitter_gm_id]} {
-                fail "$folder/op.txt has no splitter_gm_id"
-            }
-            dict set points splitter $corner [positive "splitter gm/Id at $corner" \
-                [dict get $values splitter_gm_id]]
-            continue
+    while {[llength $work] > 0} {
+        set decks {}
+        foreach item $work {
+            lassign $item name corner members
+            set text [expr {$members eq "splitter" ? [splitter_deck $corner $spec]
+                : [half_deck $corner $spec $members]}]
+            lappend decks [write_deck $decks_folder $name $text]
         }
-        if {$message eq ""} {
-            set points [merge_points $points $corner [file join $folder op.txt] $members]
-            continue
-        }
-        foreach candidate $members {
-            set name "single_${corner}_[dict get $candidate index]"
-            lappend retry [list [write_deck $decks_folder $name [half_deck $corner $spec [list $candidate]]] \
-                $corner $candidate]
-        }
-    }
-    if {[llength $retry] > 0} {
-        set outcomes [run_decks_outcomes [lmap item $retry {lindex $item 0}] [file join $runs op] $jobs]
-        foreach item $retry {
-            lassign $item deck corner candidate
-            set folder [file normalize [file join $runs op [file rootname [file tail $deck]]]]
+        set outcomes [run_decks_outcomes $decks [file join $runs op] $jobs]
+
+        set next {}
+        foreach deck $decks item $work {
+            lassign $item name corner members
+            set folder [file normalize [file join $runs op $name]]
             set message [dict get $outcomes $folder]
-            if {$message ne ""} {
-                dict lappend dropped [dict get $candidate index] "$corner: $message"
+            if {$members eq "splitter"} {
+                if {$message ne ""} {
+                    fail "the splitter cannot be simulated: $message"
+                }
+                set values [read_values [file join $folder op.txt]]
+                if {![dict exists $values splitter_gm_id]} {
+                    fail "$folder/op.txt has no splitter_gm_id"
+                }
+                dict set points splitter $corner [positive "splitter gm/Id at $corner" \
+                    [dict get $values splitter_gm_id]]
                 continue
             }
-            set points [merge_points $points $corner [file join $folder op.txt] [list $candidate]]
+            if {$message eq ""} {
+                set points [merge_points $points $corner [file join $folder op.txt] $members]
+                continue
+            }
+            if {[llength $members] == 1} {
+                dict lappend dropped [dict get [lindex $members 0] index] "$corner: $message"
+                continue
+            }
+            set half [expr {[llength $members] / 2}]
+            foreach part [list [lrange $members 0 [expr {$half - 1}]] [lrange $members $half end]] {
+                set first [dict get [lindex $part 0] index]
+                lappend next [list "part_${corner}_${first}_[llength $part]" $corner $part]
+            }
         }
+        set work $next
     }
     dict create points $points dropped $dropped
 }
@@ -413,7 +701,8 @@ proc fieldsizer::merge_points {points corner path members} {
     set values [read_values $path]
     foreach candidate $members {
         set i [dict get $candidate index]
-        foreach key {gm_id vdsat current source_margin cascode_margin cascode_gate} {
+        foreach key {gm_id mismatch_gm_id vdsat current source_margin cascode_margin
+                cascode_gate gate drain} {
             set name candidate${i}_$key
             if {![dict exists $values $name]} {
                 fail "$path has no $name"
@@ -421,6 +710,7 @@ proc fieldsizer::merge_points {points corner path members} {
             dict set points $i $corner $key [dict get $values $name]
         }
         positive "gm/Id of candidate $i at $corner" [dict get $points $i $corner gm_id]
+        positive "mismatch gm/Id of candidate $i at $corner" [dict get $points $i $corner mismatch_gm_id]
         positive "current of candidate $i at $corner" [dict get $points $i $corner current]
     }
     return $points
@@ -446,26 +736,24 @@ proc fieldsizer::worst_corner {gm_ids} {
     return $worst
 }
 
-# sigma(I)/I of one device; the fitted constants are those of a pair
-proc fieldsizer::unit_sigma {family gm_id area} {
-    expr {[predicted_spread [dict get $family avt] [dict get $family abeta] $gm_id $area] / sqrt(2.0)}
+# sigma(I)/I of one unit; the fitted constants are those of a pair
+proc fieldsizer::unit_sigma {constants gm_id area} {
+    expr {[predicted_spread [dict get $constants avt] [dict get $constants abeta] $gm_id $area] / sqrt(2.0)}
 }
 
 # Bit 0 is one half of a unit split by a pair of devices, so its error is
 # half the pair's relative spread
 proc fieldsizer::split_sigma {spec gm_id} {
-    set width [dict get $spec splitter_w]
+    set width  [dict get $spec splitter_w]
     set length [dict get $spec splitter_l]
-    foreach family [dict get $spec families] {
-        if {[dict get $family width] == $width} {
-            if {$length < [dict get $family length_min] || $length > [dict get $family length_max]} {
-                fail "splitter length $length um lies outside the fitted family of W = $width um"
-            }
-            return [expr {[predicted_spread [dict get $family avt] [dict get $family abeta] \
-                $gm_id [expr {$width * $length}]] / 2.0}]
-        }
+    if {[catch {width_constants [dict get $spec families] $width} constants]} {
+        fail "splitter width: $constants (key fits)"
     }
-    fail "splitter width $width um belongs to no fitted family (key fits)"
+    if {$length < [dict get $constants length_min] || $length > [dict get $constants length_max]} {
+        fail "splitter length $length um lies outside the fitted lengths of W = $width um"
+    }
+    expr {[predicted_spread [dict get $constants avt] [dict get $constants abeta] \
+        $gm_id [expr {$width * $length}]] / 2.0}
 }
 
 # The PMOS copy into a local block is sized for the sigma of that block's
@@ -504,11 +792,89 @@ proc fieldsizer::meets {spec result} {
 }
 
 # ----------------------------------------------------------------------------
+# Confirmation of the unit
+# ----------------------------------------------------------------------------
+# confirm_pairs pairs of the unit, each device drawing its own offset, at
+# the unit's drain voltage and the corner of its highest gm/Id. The gate is
+# moved once, by a Newton step on the log of the bank's mean current, so
+# that the mean lands at the unit current. The shell variable keeps the
+# first mean, because every op starts a new plot.
+
+proc fieldsizer::confirm_deck {spec candidate corner point} {
+    variable confirm_step
+    set pairs [dict get $spec confirm_pairs]
+    set lines [deck_header "Confirmation of the unit [geometry $candidate] um at $corner" $corner $spec 1]
+    lappend lines \
+        ".option seed = [dict get $spec confirm_seed]" \
+        [format "vdrain  d  0  %.6f" [dict get $point drain]] \
+        [format "vgate   g  0  %.6f" [dict get $point gate]] \
+        "" \
+        ".subckt confirm_pair d g" \
+        "vone  d  one  0" \
+        "vtwo  d  two  0" \
+        {*}[stack_lines one one g $candidate] \
+        {*}[stack_lines two two g $candidate] \
+        ".ends confirm_pair" \
+        "" \
+        ".subckt confirm_block d g"
+    for {set i 0} {$i < 10} {incr i} {
+        lappend lines "xp$i  d  g  confirm_pair"
+    }
+    lappend lines ".ends confirm_block" ""
+    for {set i 0} {$i < $pairs / 10} {incr i} {
+        lappend lines "xb$i  d  g  confirm_block"
+    }
+    set devices [expr {2 * $pairs}]
+    set gate [format %.6f [dict get $point gate]]
+    lappend lines "" ".control" "set numdgt = 8" \
+        "op" \
+        "let mean = -i(vdrain) / $devices" \
+        "set start = \"\$&mean\"" \
+        "alter vgate dc = [expr {$gate + $confirm_step}]" \
+        "op" \
+        "let mean = -i(vdrain) / $devices" \
+        "let slope = ln(mean / \$start) / $confirm_step" \
+        "let vg = $gate + ln([format %.6g [dict get $spec unit_current]] / \$start) / slope" \
+        "alter vgate dc = \$&vg" \
+        "op" \
+        "print all > confirm.txt" ".endc" "" ".end"
+    join $lines \n
+}
+
+# The unit sigma of the confirmation run and its ratio to the fitted one
+proc fieldsizer::confirm_unit {spec candidate runs} {
+    set corner [dict get $candidate worst]
+    set name "confirm_[dict get $candidate index]"
+    set deck [write_deck [file join $runs decks] $name \
+        [confirm_deck $spec $candidate $corner [dict get $candidate points $corner]]]
+    set folder [lindex [run_decks [list $deck] [file join $runs confirm] 1] 0]
+    confirm_result $spec $candidate [file join $folder confirm.txt]
+}
+
+proc fieldsizer::confirm_result {spec candidate path} {
+    set data  [read_point $path]
+    set pairs [dict get $data pairs]
+    if {[dict size $pairs] != [dict get $spec confirm_pairs]} {
+        fail "$path holds [dict size $pairs] pairs, not [dict get $spec confirm_pairs]"
+    }
+    set mean   [mean_current $pairs]
+    set target [dict get $spec unit_current]
+    if {abs($mean / $target - 1.0) > 0.02} {
+        fail [format "%s gives a mean current of %.4g A, not within 2 %% of %.4g A" $path $mean $target]
+    }
+    set sigma  [expr {[pair_spread $pairs] / sqrt(2.0)}]
+    set fitted [dict get $candidate fitted_sigma]
+    dict create corner [dict get $candidate worst] sigma $sigma fitted $fitted \
+        ratio [expr {$sigma / $fitted}] pairs [dict size $pairs] gate [dict get $data gate] \
+        mean $mean geometry [geometry $candidate]
+}
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
 
-# Per candidate: the sigma at every corner, the worst corner and whether the
-# headroom holds
+# Per candidate: the sigma at every corner from the gm/Id that sets its
+# mismatch, the worst corner and whether the headroom holds
 proc fieldsizer::assess {spec candidates points} {
     set margin [dict get $spec margin]
     set assessed {}
@@ -525,22 +891,34 @@ proc fieldsizer::assess {spec candidates points} {
         set sigmas {}
         set headroom 1
         dict for {corner point} $corners {
-            dict set gm_ids $corner [dict get $point gm_id]
-            dict set sigmas $corner [unit_sigma [dict get $candidate family] \
-                [dict get $point gm_id] [dict get $candidate area]]
+            dict set gm_ids $corner [dict get $point mismatch_gm_id]
+            dict set sigmas $corner [unit_sigma [dict get $candidate constants] \
+                [dict get $point mismatch_gm_id] [dict get $candidate area]]
             if {[dict get $point source_margin] < $margin || [dict get $point cascode_margin] < $margin} {
                 set headroom 0
             }
         }
         set worst [worst_corner $gm_ids]
-        dict set candidate sigmas $sigmas
+        dict set candidate fitted_sigmas $sigmas
+        dict set candidate fitted_sigma [dict get $sigmas $worst]
         dict set candidate worst $worst
-        dict set candidate sigma [dict get $sigmas $worst]
         dict set candidate headroom $headroom
         dict set candidate points $corners
-        lappend assessed $candidate
+        lappend assessed [scaled $candidate 1.0]
     }
     return $assessed
+}
+
+# A candidate whose sigmas are the fitted ones times factor
+proc fieldsizer::scaled {candidate factor} {
+    set sigmas {}
+    dict for {corner sigma} [dict get $candidate fitted_sigmas] {
+        dict set sigmas $corner [expr {$sigma * $factor}]
+    }
+    dict set candidate factor $factor
+    dict set candidate sigmas $sigmas
+    dict set candidate sigma [dict get $sigmas [dict get $candidate worst]]
+    return $candidate
 }
 
 # Monte Carlo of one candidate at one corner with the smallest replica that
@@ -569,6 +947,48 @@ proc fieldsizer::evaluate {spec candidate corner split_sigmas} {
     return $result
 }
 
+proc fieldsizer::by_key {key list} {
+    lsort -command [list apply {{key a b} {
+        expr {[dict get $a $key] < [dict get $b $key] ? -1 : [dict get $a $key] > [dict get $b $key]}
+    }} $key] $list
+}
+
+# Bisect the candidates ordered by worst sigma for the largest that passes,
+# since the yields fall as the sigma grows, then take the least area at or
+# below that sigma that meets the targets when checked
+proc fieldsizer::search {spec usable split_sigmas} {
+    set ordered [by_key sigma $usable]
+    set low -1
+    set high [llength $ordered]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set candidate [lindex $ordered $middle]
+        if {[meets $spec [evaluate $spec $candidate [dict get $candidate worst] $split_sigmas]]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    if {$low < 0} {
+        set best [lindex $ordered 0]
+        set result [evaluate $spec $best [dict get $best worst] $split_sigmas]
+        fail [format "no candidate meets the yields; the best, %s um, reads INL %.4f, DNL %.4f, image %.4f at %s" \
+            [geometry $best] [dict get $result inl_yield] \
+            [dict get $result dnl_yield] [dict get $result image_share] [dict get $best worst]]
+    }
+    foreach candidate [by_key area [lrange $ordered 0 $low]] {
+        set result [evaluate $spec $candidate [dict get $candidate worst] $split_sigmas]
+        if {[meets $spec $result]} {
+            return [dict create chosen $candidate result $result]
+        }
+    }
+    fail "no candidate at or below the passing sigma meets the yields when checked"
+}
+
+# The chosen unit is confirmed by its own pair deck and sized on the larger
+# of its fitted and confirmed sigma. If it then misses, the search goes on,
+# with every candidate not yet confirmed scaled by the largest ratio met so
+# far, and stops after confirm_runs confirmations.
 proc fieldsizer::size_dac {spec runs jobs} {
     variable evaluations
     array unset evaluations
@@ -587,46 +1007,40 @@ proc fieldsizer::size_dac {spec runs jobs} {
         fail "no candidate keeps its headroom at every corner"
     }
 
-    # Bisect the candidates ordered by worst sigma for the largest that
-    # passes; the yields fall as the sigma grows
-    set ordered [lsort -command {apply {{a b} {
-        expr {[dict get $a sigma] < [dict get $b sigma] ? -1 : [dict get $a sigma] > [dict get $b sigma]}
-    }}} $usable]
-    set low -1
-    set high [llength $ordered]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set candidate [lindex $ordered $middle]
-        set result [evaluate $spec $candidate [dict get $candidate worst] $split_sigmas]
-        if {[meets $spec $result]} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    if {$low < 0} {
-        set best [lindex $ordered 0]
-        set result [evaluate $spec $best [dict get $best worst] $split_sigmas]
-        fail [format "no candidate meets the yields; the best, W = %g um, L = %g um, reads INL %.4f, DNL %.4f, image %.4f at %s" \
-            [dict get $best w] [dict get $best l] [dict get $result inl_yield] \
-            [dict get $result dnl_yield] [dict get $result image_share] [dict get $best worst]]
-    }
-
-    # Least area among those at or below the passing sigma, each confirmed
-    set passing [lrange $ordered 0 $low]
-    set by_area [lsort -command {apply {{a b} {
-        expr {[dict get $a area] < [dict get $b area] ? -1 : [dict get $a area] > [dict get $b area]}
-    }}} $passing]
+    set confirmations {}
+    set prior 1.0
     set chosen ""
-    foreach candidate $by_area {
+    while {$chosen eq ""} {
+        set pool {}
+        foreach candidate $usable {
+            set index [dict get $candidate index]
+            if {[dict exists $confirmations $index]} {
+                set factor [expr {max(1.0, [dict get $confirmations $index ratio])}]
+            } else {
+                set factor $prior
+            }
+            lappend pool [scaled $candidate $factor]
+        }
+        set found [search $spec $pool $split_sigmas]
+        set candidate [dict get $found chosen]
+        set index [dict get $candidate index]
+        if {[dict exists $confirmations $index]} {
+            set chosen $candidate
+            set result [dict get $found result]
+            break
+        }
+        if {[dict size $confirmations] >= [dict get $spec confirm_runs]} {
+            fail "no unit meets the targets on its confirmed sigma after [dict size $confirmations] confirmation runs"
+        }
+        set confirmation [confirm_unit $spec $candidate $runs]
+        dict set confirmations $index $confirmation
+        set ratio [dict get $confirmation ratio]
+        set prior [expr {max($prior, $ratio)}]
+        set candidate [scaled $candidate [expr {max(1.0, $ratio)}]]
         set result [evaluate $spec $candidate [dict get $candidate worst] $split_sigmas]
         if {[meets $spec $result]} {
             set chosen $candidate
-            break
         }
-    }
-    if {$chosen eq ""} {
-        fail "no candidate at or below the passing sigma meets the yields when checked"
     }
     set replica [dict get $result replica]
 
@@ -634,7 +1048,7 @@ proc fieldsizer::size_dac {spec runs jobs} {
     foreach candidate $candidates {
         set index [dict get $candidate index]
         if {[dict exists $run dropped $index]} {
-            dict set dropped [format %g/%g [dict get $candidate w] [dict get $candidate l]] \
+            dict set dropped [geometry $candidate] \
                 [lmap reason [dict get $run dropped $index] {lindex [split $reason :] 0}]
         }
     }
@@ -642,7 +1056,9 @@ proc fieldsizer::size_dac {spec runs jobs} {
     dict create chosen $chosen replica $replica \
         table [corner_results $spec $chosen $split_sigmas $replica] \
         split_sigmas $split_sigmas assessed $assessed dropped $dropped \
-        candidates [llength $candidates]
+        candidates [llength $candidates] confirmations $confirmations \
+        confirmation [dict get $confirmations [dict get $chosen index]] \
+        load [dict get $spec load]
 }
 
 # Monte Carlo at every corner, with the yields of both forms of the rule
@@ -663,25 +1079,31 @@ proc fieldsizer::corner_results {spec chosen split_sigmas replica} {
 # ----------------------------------------------------------------------------
 # Prediction of given sizes
 # ----------------------------------------------------------------------------
+# The sizes' own confirmation ratio scales the fitted sigma, as in the
+# sizing.
 
 proc fieldsizer::predict_dac {spec sizes runs jobs} {
     set width  [positive "unit_w of the sizes" [dict get $sizes unit_w]]
     set length [positive "unit_l of the sizes" [dict get $sizes unit_l]]
-    set replica [dict get $sizes replica_units]
-    if {![regexp {^[1-9][0-9]*$} $replica]} {
-        fail "replica_units of the sizes must be a positive integer, not '$replica'"
-    }
-    set family ""
-    foreach candidate [dict get $spec families] {
-        if {[dict get $candidate width] == $width} {
-            set family $candidate
+    foreach key {replica_units unit_series} {
+        if {![dict exists $sizes $key] || ![regexp {^[1-9][0-9]*$} [dict get $sizes $key]]} {
+            fail "$key of the sizes must be a positive integer"
         }
     }
-    if {$family eq "" || $length < [dict get $family length_min] - 1e-9
-            || $length > [dict get $family length_max] + 1e-9} {
-        fail "the unit $width/$length lies in no fitted family (key fits)"
+    set replica [dict get $sizes replica_units]
+    set series  [dict get $sizes unit_series]
+    set ratio 1.0
+    if {[dict exists $sizes confirm_ratio]} {
+        set ratio [positive "confirm_ratio of the sizes" [dict get $sizes confirm_ratio]]
     }
-    set candidate [dict create index 0 w $width l $length area [expr {$width * $length}] family $family]
+    if {[catch {width_constants [dict get $spec families] $width} constants]} {
+        fail "the unit's width: $constants (key fits)"
+    }
+    if {$length < [dict get $constants length_min] - 1e-9 || $length > [dict get $constants length_max] + 1e-9} {
+        fail "the unit's length $length um lies outside the fitted lengths of W = $width um"
+    }
+    set candidate [dict create index 0 w $width l $length series $series \
+        area [expr {$series * $width * $length}] constants $constants]
     set run [operating_points $spec [list $candidate] $runs $jobs]
     if {[dict exists $run dropped 0]} {
         fail "the unit cannot be simulated: [join [dict get $run dropped 0] {; }]"
@@ -691,6 +1113,7 @@ proc fieldsizer::predict_dac {spec sizes runs jobs} {
         dict set split_sigmas $corner [split_sigma $spec $gm_id]
     }
     set assessed [lindex [assess $spec [list $candidate] [dict get $run points]] 0]
+    set assessed [scaled $assessed [expr {max(1.0, $ratio)}]]
     dict create chosen $assessed replica $replica \
         table [corner_results $spec $assessed $split_sigmas $replica]
 }
@@ -700,40 +1123,54 @@ proc fieldsizer::predict_dac {spec sizes runs jobs} {
 # ----------------------------------------------------------------------------
 
 proc fieldsizer::corner_lines {spec table} {
-    set lines [list [format "%-8s %6s %7s %7s %7s %7s %8s %8s %7s %8s"         corner gm/Id sigma_% INL_mc DNL_mc image INL_prnt INL_orig Vbc_V casc_mV]]
+    set lines [list [format "%-8s %6s %7s %7s %7s %7s %8s %8s %7s %7s %8s" \
+        corner gm/Id sigma_% INL_mc DNL_mc image INL_prnt INL_orig Vbc_V src_mV casc_mV]]
     dict for {corner row} $table {
-        lappend lines [format "%-8s %6.3f %7.4f %7.4f %7.4f %7.4f %8.4f %8.4f %7.4f %8.1f"             $corner [dict get $row gm_id] [expr {100 * [dict get $row sigma]}]             [dict get $row inl_yield] [dict get $row dnl_yield] [dict get $row image_share]             [dict get $row printed] [dict get $row original]             [dict get $row cascode_gate] [expr {1e3 * [dict get $row cascode_margin]}]]
+        lappend lines [format "%-8s %6.3f %7.4f %7.4f %7.4f %7.4f %8.4f %8.4f %7.4f %7.1f %8.1f" \
+            $corner [dict get $row mismatch_gm_id] [expr {100 * [dict get $row sigma]}] \
+            [dict get $row inl_yield] [dict get $row dnl_yield] [dict get $row image_share] \
+            [dict get $row printed] [dict get $row original] [dict get $row cascode_gate] \
+            [expr {1e3 * [dict get $row source_margin]}] [expr {1e3 * [dict get $row cascode_margin]}]]
     }
     return $lines
 }
 
-# Every candidate that kept its corners, by family and length
+# Every candidate that kept its corners, with its fitted worst sigma
 proc fieldsizer::candidate_lines {sized} {
-    set lines [list [format "%-10s %8s %-8s %9s %8s" candidate area_um2 worst sigma_% headroom]]
+    set lines [list [format "%-14s %8s %-8s %9s %8s" candidate area_um2 worst sigma_% headroom]]
     foreach candidate [dict get $sized assessed] {
-        lappend lines [format "%-10s %8.2f %-8s %9.4f %8s" \
-            [format %g/%g [dict get $candidate w] [dict get $candidate l]] \
-            [dict get $candidate area] [dict get $candidate worst] \
-            [expr {100 * [dict get $candidate sigma]}] \
+        lappend lines [format "%-14s %8.2f %-8s %9.4f %8s" \
+            [geometry $candidate] [dict get $candidate area] [dict get $candidate worst] \
+            [expr {100 * [dict get $candidate fitted_sigma]}] \
             [expr {[dict get $candidate headroom] ? "kept" : "lost"}]]
     }
     return $lines
 }
 
+# One line per confirmation run, in the order run
+proc fieldsizer::confirmation_lines {sized} {
+    set lines [list [format "%-14s %-8s %6s %9s %9s %7s" unit corner pairs fitted_% confirm_% ratio]]
+    dict for {index confirmation} [dict get $sized confirmations] {
+        lappend lines [format "%-14s %-8s %6d %9.4f %9.4f %7.4f" \
+            [dict get $confirmation geometry] [dict get $confirmation corner] \
+            [dict get $confirmation pairs] [expr {100 * [dict get $confirmation fitted]}] \
+            [expr {100 * [dict get $confirmation sigma]}] [dict get $confirmation ratio]]
+    }
+    return $lines
+}
+
 proc fieldsizer::sizes_figures {spec sized} {
-    set chosen  [dict get $sized chosen]
-    set replica [dict get $sized replica]
-    set worst   [dict get $chosen worst]
-    set sigma   [dict get $chosen sigma]
-    set units   [units_half $spec]
-    set full    [expr {(2 ** [dict get $spec bits] - 1) * [dict get $spec unit_current]}]
-    set vdd     [tcl::mathfunc::min {*}[lmap c [dict values [dict get $spec corner_table]] {dict get $c vdd}]]
-    set high    [expr {($vdd - [dict get $spec output_low]) / $full}]
-    set group   [group_sigma $sigma $replica]
-    set count   [expr {2 ** [dict get $spec bits]}]
+    set chosen       [dict get $sized chosen]
+    set replica      [dict get $sized replica]
+    set sigma        [dict get $chosen sigma]
+    set confirmation [dict get $sized confirmation]
+    set load         [dict get $sized load]
+    set units        [units_half $spec]
+    set count        [expr {2 ** [dict get $spec bits]}]
     list \
         unit_w          [format %.4g [dict get $chosen w]] \
         unit_l          [format %.4g [dict get $chosen l]] \
+        unit_series     [dict get $chosen series] \
         units_a         $units \
         units_b         $units \
         cascode_w       [format %.4g [dict get $spec cascode_w]] \
@@ -743,12 +1180,18 @@ proc fieldsizer::sizes_figures {spec sized} {
         splitter_w      [format %.4g [dict get $spec splitter_w]] \
         splitter_l      [format %.4g [dict get $spec splitter_l]] \
         replica_units   $replica \
-        load_ohm        [format %.1f [expr {$high / (1.0 + [dict get $spec load_spread])}]] \
-        load_high_ohm   [format %.1f $high] \
-        worst_corner    $worst \
+        output_low      [format %.4g [dict get $spec output_low]] \
+        load_ohm        [format %.1f [dict get $load load]] \
+        load_high_ohm   [format %.1f [dict get $load high]] \
+        load_corner     [dict get $load corner] \
+        worst_corner    [dict get $chosen worst] \
+        fitted_sigma    [format %.4g [dict get $chosen fitted_sigma]] \
+        confirm_sigma   [format %.4g [dict get $confirmation sigma]] \
+        confirm_ratio   [format %.4f [dict get $confirmation ratio]] \
         unit_sigma      [format %.4g $sigma] \
-        group_sigma     [format %.4g $group] \
+        group_sigma     [format %.4g [group_sigma $sigma $replica]] \
         copy_sigma      [format %.4g [expr {$sigma / sqrt($replica)}]] \
+        width_error_pct [format %.2f [dict get $spec width_error]] \
         bias_current    [format %.4g [bias_current $spec $replica]] \
         bias_first      [format %.4g [dict get $spec bias_first]] \
         unit_area_um2   [format %.4g [dict get $chosen area]] \
@@ -757,6 +1200,8 @@ proc fieldsizer::sizes_figures {spec sized} {
 
 proc fieldsizer::sizes_text {spec sized source version} {
     set table [dict get $sized table]
+    set load  [dict get $sized load]
+    set temperature [dict get $spec load_temperature]
     set lines [list \
         "# [string repeat = 76]" \
         "# sizes.tcl    Device sizes of the synapse DAC" \
@@ -764,11 +1209,25 @@ proc fieldsizer::sizes_text {spec sized source version} {
         "# Generated by bin/fieldsizer size (fieldsizer/size.tcl) from $source; do not edit." \
         "# Run: $version operating points of [dict get $sized candidates] candidate units at\
 [dict size $table] corners, numeric Monte Carlo of [dict get $spec dies] dies, seed [dict get $spec seed]." \
-        "# Sizes in um, currents in A, sigmas as fractions." \
+        "# Sizes in um, currents in A, sigmas as fractions. unit_w and unit_l are those of one" \
+        "# device, and a unit is unit_series devices in series." \
         "#"]
     foreach line [corner_lines $spec $table] {
         lappend lines "# $line"
     }
+    lappend lines "#" "# Confirmation runs: $version, [dict get $spec confirm_pairs] pairs,\
+seed [dict get $spec confirm_seed], one thread, at the unit's drain voltage and 250 nA mean."
+    foreach line [confirmation_lines $sized] {
+        lappend lines "#   $line"
+    }
+    lappend lines "#" [format "# Load: %.6g A at most at full scale, sheet +%g %%, tc1 %g, tc2 %g, tnom %g C." \
+        [dict get $spec full_scale_max] [expr {100 * [dict get $spec load_spread]}] \
+        [dict get $temperature tc1] [dict get $temperature tc2] [dict get $temperature tnom]]
+    set outputs {}
+    dict for {corner output} [dict get $load outputs] {
+        lappend outputs [format "%s %.4f" $corner $output]
+    }
+    lappend lines "# Lowest output in V: [join $outputs {, }]."
     set dropped [dict get $sized dropped]
     if {[dict size $dropped] > 0} {
         lappend lines "#" "# Candidates that the kit cannot simulate at some corner:"

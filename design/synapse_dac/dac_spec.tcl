@@ -12,6 +12,7 @@ unit_current       250e-9
 
 # Rows and corners
 limits             signoff/synapse_dac.limits.toml
+full_scale_row     full_scale
 corners            {tt_27 tt_m40 tt_85 ss_27 ss_m40 ss_85 ff_27 ff_m40 ff_85}
 inl_yield          0.98
 dnl_yield          0.98
@@ -26,9 +27,19 @@ cycles             31
 dies               10000
 seed               20261219
 
-# Fitted width families of the unit source
-fits               {build/fit/mismatch.tcl build/fit/w2/mismatch.tcl}
+# Fitted width families, the check at widths that no family uses, and the
+# unit search. Stacks of two or more devices reach past the 20 um model bin.
+fits               {build/fit/mismatch.tcl build/fit/w1/mismatch.tcl
+                    build/fit/w2/mismatch.tcl build/fit/w4/mismatch.tcl}
+width_check        build/fit/widths.tcl
+widths             {0.42 0.5 0.6 0.75 1 1.25 1.5 2 3 4}
+series_max         3
 length_step        1
+
+# Confirmation of the chosen unit by its own pair deck
+confirm_pairs      1000
+confirm_seed       20261220
+confirm_runs       4
 
 # Local bias groups and the bias budget
 groups             4
@@ -38,10 +49,13 @@ global_current     2e-6
 bias_first         30e-6
 bias_max           90e-6
 
-# Headroom, with the lowest output at full scale across the high-end load.
-# The res_high_po sheet is 325 ohm/sq nominal and 370 at the kit's high
-# corner.
+# Headroom at the lowest output, which the highest full-scale current of the
+# limits file leaves across the high-end load at its hottest corner. The
+# res_high_po sheet is 325 ohm/sq nominal and 370 at the kit's high corner,
+# and the temperature coefficients come from the kit's card.
 output_low         1.24
+load_device        sky130_fd_pr__res_high_po
+resistor_models    $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
 load_spread        0.14
 margin             0.05
 source_target      0.1

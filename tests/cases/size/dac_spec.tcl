@@ -12,6 +12,7 @@ unit_current       250e-9
 
 # Rows and corners
 limits             tests/cases/size/limits.toml
+full_scale_row     full_scale
 corners            {tt_27 ff_m40}
 inl_yield          0.98
 dnl_yield          0.98
@@ -26,9 +27,17 @@ cycles             31
 dies               1000
 seed               20261219
 
-# Fitted width families of the unit source
+# Fitted width families, the width check and the unit search
 fits               {fit/mismatch.tcl tests/cases/size/mismatch_w2.tcl}
+width_check        tests/cases/size/widths.tcl
+widths             {2 0.42 1}
+series_max         2
 length_step        1
+
+# Confirmation of the chosen unit
+confirm_pairs      100
+confirm_seed       17
+confirm_runs       2
 
 # Local bias groups and the bias budget
 groups             4
@@ -38,8 +47,10 @@ global_current     2e-6
 bias_first         30e-6
 bias_max           90e-6
 
-# Headroom
+# Headroom and load
 output_low         1.24
+load_device        sky130_fd_pr__res_high_po
+resistor_models    tests/cases/size/resistors.spice
 load_spread        0.14
 margin             0.05
 source_target      0.1

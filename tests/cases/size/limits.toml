@@ -31,3 +31,10 @@ name      = "inl_yield"
 figure    = "static.inl_pass"
 min       = 0.9
 corners   = ["tt_27", "ff_m40"]
+
+[[spec]]
+name      = "full_scale"
+figure    = "dc.ifs_ua"
+unit      = "uA"
+min       = 242.9625
+max       = 268.5375
