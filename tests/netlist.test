@@ -55,15 +55,17 @@ tcltest::test good-files {both files are written} -body {
     lrange [run good [file join $cases sizes.tcl]] 0 0
 } -result 0
 
-tcltest::test good-units {unit lines carry the sizes and repeat m in mult} -body {
-    lines [file join $runs good dac_cell.spice] {^XM1}
+tcltest::test good-units {each unit is its own line with its sizes and mult=1} -body {
+    lmap line [lines [file join $runs good dac_cell.spice] {^XM1A_[12]_}] {join $line " "}
 } -result [list \
-    {XM1A  SA   VBS  VSS  VSS  sky130_fd_pr__nfet_01v8  W=1.5  L=12  m={units_a}  mult={units_a}} \
-    {XM1B  SB   VBS  VSS  VSS  sky130_fd_pr__nfet_01v8  W=1.5  L=12  m={units_b}  mult={units_b}}]
+    {XM1A_1_1 SA VBS VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=12 m=1 mult=1} \
+    {XM1A_2_1 SA VBS VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=12 m=1 mult=1}]
 
-tcltest::test good-counts {the per-half unit counts set the subcircuit defaults} -body {
-    lines [file join $runs good dac_cell.spice] {^\.subckt}
-} -result {{.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS units_a=7 units_b=8}}
+tcltest::test good-counts {the per-half unit counts set the unit lines} -body {
+    list [llength [lines [file join $runs good dac_cell.spice] {^XM1A_}]] \
+         [llength [lines [file join $runs good dac_cell.spice] {^XM1B_}]] \
+         [lines [file join $runs good dac_cell.spice] {^\.subckt}]
+} -result {7 8 {{.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS}}}
 
 tcltest::test good-others {cascodes and switches carry their sizes} -body {
     list [llength [lines [file join $runs good dac_cell.spice] {W=0\.5  L=2  m=1$}]] \
@@ -71,8 +73,103 @@ tcltest::test good-others {cascodes and switches carry their sizes} -body {
 } -result {2 4}
 
 tcltest::test good-parameters {bench parameters carry every size} -body {
-    lines [file join $runs good sizes.spice] {^\.param (unit_l|cascode_w|replica_units|load_ohm) }
-} -result {{.param unit_l        = 12} {.param cascode_w     = 0.5} {.param replica_units = 32} {.param load_ohm      = 1900.5}}
+    lines [file join $runs good sizes.spice] {^\.param (unit_l|unit_series|cascode_w|replica_units|load_ohm|output_low) }
+} -result {{.param unit_l        = 12} {.param unit_series   = 1} {.param cascode_w     = 0.5} {.param replica_units = 32} {.param load_ohm      = 1900.5} {.param output_low    = 1.3}}
+
+tcltest::test good-unit-source {a unit source of one device names the node below} -body {
+    lmap line [lines [file join $runs good sizes.spice] {^(\.subckt unit_source|xtop|xmiddle|xbottom|vbelow)}] {
+        join $line " "
+    }
+} -result [list \
+    {.subckt unit_source d g s b count=1} \
+    {xtop d g below b sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} m={count} mult={count}} \
+    {vbelow below s 0}]
+
+# ----------------------------------------------------------------------------
+# Units in series
+# ----------------------------------------------------------------------------
+
+# Unit devices of a cell netlist as lists of name, drain, gate, source and
+# size words
+proc unit_devices {case} {
+    lmap line [lines [file join $::runs $case dac_cell.spice] {^XM1}] {
+        concat [lrange $line 0 3] [lrange $line 6 end]
+    }
+}
+
+# Inner nodes of a cell netlist, each with the number of device terminals on it
+proc inner_nodes {case} {
+    set counts {}
+    foreach device [unit_devices $case] {
+        foreach node [lrange $device 1 3] {
+            if {$node ni {SA SB VBS VSS}} {
+                dict incr counts $node
+            }
+        }
+    }
+    return $counts
+}
+
+tcltest::test series2-files {units of two devices are written} -body {
+    lrange [run series2 [file join $cases sizes_series2.tcl]] 0 0
+} -result 0
+
+tcltest::test series2-count {two devices for each of 7 + 8 units} -body {
+    list [llength [lines [file join $runs series2 dac_cell.spice] {^XM1A_}]] \
+         [llength [lines [file join $runs series2 dac_cell.spice] {^XM1B_}]]
+} -result {14 16}
+
+tcltest::test series2-sizes {every unit device is one 0.42/13 um device} -body {
+    lsort -unique [lmap device [unit_devices series2] {lrange $device 4 end}]
+} -result {{W=0.42 L=13 m=1 mult=1}}
+
+tcltest::test series2-stack {one unit runs from its drain through its own node to VSS} -body {
+    lmap device [unit_devices series2] {
+        expr {[string match XM1B_8_* [lindex $device 0]] ? [lrange $device 0 3] : [continue]}
+    }
+} -result {{XM1B_8_1 SB VBS SB_8_1} {XM1B_8_2 SB_8_1 VBS VSS}}
+
+tcltest::test series2-nodes {each unit has one inner node between its two devices} -body {
+    set counts [inner_nodes series2]
+    list [dict size $counts] [lsort -unique [dict values $counts]]
+} -result {15 2}
+
+tcltest::test series2-unit-source {the bench unit source is two devices in series} -body {
+    list [lines [file join $runs series2 sizes.spice] {^\.param unit_series}] \
+         [lmap line [lines [file join $runs series2 sizes.spice] {^(xtop|xmiddle|xbottom|vbelow)}] {
+              lrange $line 0 4
+          }]
+} -result {{{.param unit_series   = 2}} {{xtop d g below b} {xbottom below g s b}}}
+
+tcltest::test series3-files {units of three devices are written} -body {
+    lrange [run series3 [file join $cases sizes_series3.tcl]] 0 0
+} -result 0
+
+tcltest::test series3-count {three devices for each of 5 + 6 units} -body {
+    list [llength [lines [file join $runs series3 dac_cell.spice] {^XM1A_}]] \
+         [llength [lines [file join $runs series3 dac_cell.spice] {^XM1B_}]]
+} -result {15 18}
+
+tcltest::test series3-sizes {every unit device is one 0.42/14 um device} -body {
+    lsort -unique [lmap device [unit_devices series3] {lrange $device 4 end}]
+} -result {{W=0.42 L=14 m=1 mult=1}}
+
+tcltest::test series3-stack {one unit runs from its drain through two nodes to VSS} -body {
+    lmap device [unit_devices series3] {
+        expr {[string match XM1A_2_* [lindex $device 0]] ? [lrange $device 0 3] : [continue]}
+    }
+} -result {{XM1A_2_1 SA VBS SA_2_1} {XM1A_2_2 SA_2_1 VBS SA_2_2} {XM1A_2_3 SA_2_2 VBS VSS}}
+
+tcltest::test series3-nodes {each unit has two inner nodes} -body {
+    set counts [inner_nodes series3]
+    list [dict size $counts] [lsort -unique [dict values $counts]]
+} -result {22 2}
+
+tcltest::test series3-unit-source {the bench unit source is three devices in series} -body {
+    lmap line [lines [file join $runs series3 sizes.spice] {^(xtop|xmiddle|xbottom|vbelow)}] {
+        lrange $line 0 4
+    }
+} -result {{xtop d g below b} {xmiddle below g lower b} {xbottom lower g s b}}
 
 # ----------------------------------------------------------------------------
 # Bad cases
@@ -103,6 +200,32 @@ tcltest::test bad-zero-size {a size of zero} -body {
     lassign [run zero [variant zero "switch_l        0.18" "switch_l        0"]] code output written
     list $code [string match "*switch_l *'0'*" $output] $written
 } -result {1 1 {}}
+
+tcltest::test bad-series-missing {a sizes file without unit_series} -body {
+    lassign [run series_missing [variant series_missing "unit_series     1\n" ""]] code output written
+    list $code [string match "*has no 'unit_series'*" $output] $written
+} -result {1 1 {}}
+
+foreach {case value} {zero 0 four 4 fraction 1.5 word abc} {
+    tcltest::test bad-series-$case "a series count of $value" -body {
+        lassign [run series_$case [variant series_$case "unit_series     1" "unit_series     $value"]] \
+            code output written
+        list $code [string match "*unit_series *from 1 to 3*'$value'*" $output] $written
+    } -result {1 1 {}}
+}
+
+tcltest::test bad-output-missing {a sizes file without output_low} -body {
+    lassign [run output_missing [variant output_missing "output_low      1.3\n" ""]] code output written
+    list $code [string match "*has no 'output_low'*" $output] $written
+} -result {1 1 {}}
+
+foreach {case value} {garbled 1.3V supply 1.8 zero 0} {
+    tcltest::test bad-output-$case "a lowest output of $value" -body {
+        lassign [run output_$case [variant output_$case "output_low      1.3" "output_low      $value"]] \
+            code output written
+        list $code [string match "*output_low *'$value'*" $output] $written
+    } -result {1 1 {}}
+}
 
 # ----------------------------------------------------------------------------
 # Result

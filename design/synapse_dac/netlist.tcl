@@ -21,11 +21,22 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set auto_path [linsert $auto_path 0 $root]
 package require fieldsizer
 
-set keys {units_a units_b unit_w unit_l cascode_w cascode_l switch_w switch_l
-          splitter_w splitter_l replica_units load_ohm}
+set keys {units_a units_b unit_w unit_l unit_series output_low cascode_w cascode_l
+          switch_w switch_l splitter_w splitter_l replica_units load_ohm}
 if {[catch {fieldsizer::read_sizes $sizes_path $keys} body]} {
     fail $body
 }
+
+# The series count and the lowest output have their own ranges
+set value [dict get $body unit_series]
+if {![regexp {^[1-3]$} $value]} {
+    fail "unit_series in $sizes_path must be an integer from 1 to 3, not '$value'"
+}
+set value [dict get $body output_low]
+if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value <= 0 || $value >= 1.8} {
+    fail "output_low in $sizes_path must be a voltage above 0 and below 1.8 V, not '$value'"
+}
+
 foreach key $keys {
     set value [dict get $body $key]
     if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value <= 0} {
@@ -38,6 +49,7 @@ foreach key {units_a units_b replica_units} {
         fail "$key in $sizes_path must be a positive integer, not '$size($key)'"
     }
 }
+set series $size(unit_series)
 
 # ----------------------------------------------------------------------------
 # dac_cell
@@ -45,9 +57,55 @@ foreach key {units_a units_b replica_units} {
 
 set ruler [string repeat = 76]
 set device sky130_fd_pr__nfet_01v8
-set unit    "W=$size(unit_w)  L=$size(unit_l)"
-set cascode "W=$size(cascode_w)  L=$size(cascode_l)"
-set switch  "W=$size(switch_w)  L=$size(switch_l)"
+set unit    "W=$size(unit_w)  L=$size(unit_l)  m=1  mult=1"
+set cascode "W=$size(cascode_w)  L=$size(cascode_l)  m=1"
+set switch  "W=$size(switch_w)  L=$size(switch_l)  m=1"
+
+# Instance lines with the name and the four nodes in aligned columns
+proc align {rows} {
+    set widths {0 0 0 0 0}
+    foreach row $rows {
+        set widths [lmap width $widths field [lrange $row 0 4] {
+            expr {max($width, [string length $field])}
+        }]
+    }
+    set lines {}
+    foreach row $rows {
+        set fields [lmap width $widths field [lrange $row 0 4] {format %-*s $width $field}]
+        lappend lines [string trimright [join [concat $fields [lrange $row 5 end]] "  "]]
+    }
+    join $lines \n
+}
+
+# Each unit of a half: device k of unit u is XM1<half>_u_k, counted from the
+# drain, and <drain>_u_k is the node under it
+set halves {}
+foreach {half drain switch_node outp_gate outn_gate} {
+        A SA XA GAP GAN
+        B SB XB GBP GBN} {
+    set rows {}
+    for {set number 1} {$number <= $size(units_[string tolower $half])} {incr number} {
+        set above $drain
+        for {set index 1} {$index <= $series} {incr index} {
+            set below [expr {$index < $series ? "${drain}_${number}_$index" : "VSS"}]
+            lappend rows [list XM1${half}_${number}_$index $above VBS $below VSS $device $unit]
+            set above $below
+        }
+    }
+    lappend rows \
+        [list XM2$half  $switch_node VBC        $drain       VSS $device $cascode] \
+        [list XM3P$half OUTP         $outp_gate $switch_node VSS $device $switch] \
+        [list XM3N$half OUTN         $outn_gate $switch_node VSS $device $switch]
+    lappend halves [align $rows]
+}
+
+if {$series == 1} {
+    set stack "one device"
+    set names "XM1A_u_1 is unit u of half A."
+} else {
+    set stack "$series devices in series"
+    set names "XM1A_u_k is device k of unit u of half A,\n* counted from the drain, and SA_u_k the node under it."
+}
 
 set cell [subst {* $ruler
 * dac_cell.spice    16-unit current cell, halves A and B
@@ -59,26 +117,42 @@ set cell [subst {* $ruler
 * ----------------------------------------------------------------------------
 * Each half is M1 (its unit sources), the cascode M2 and the switch pair M3P
 * and M3N. SA and SB are the unit drains, XA and XB the common switch nodes.
-* The kit draws a device's mismatch over mult, which ngspice's m never sets,
-* so the unit lines repeat their count in mult. LVS counts m alone.
+* Half A has $size(units_a) units and half B $size(units_b), each unit $stack. Every
+* device has its own line, so that each draws its own mismatch and LVS meets
+* the drawn devices one for one. $names
 
-.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS units_a=$size(units_a) units_b=$size(units_b)
+.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
 
-XM1A  SA   VBS  VSS  VSS  $device  $unit  m={units_a}  mult={units_a}
-XM2A  XA   VBC  SA   VSS  $device  $cascode  m=1
-XM3PA OUTP GAP  XA   VSS  $device  $switch  m=1
-XM3NA OUTN GAN  XA   VSS  $device  $switch  m=1
+[lindex $halves 0]
 
-XM1B  SB   VBS  VSS  VSS  $device  $unit  m={units_b}  mult={units_b}
-XM2B  XB   VBC  SB   VSS  $device  $cascode  m=1
-XM3PB OUTP GBP  XB   VSS  $device  $switch  m=1
-XM3NB OUTN GBN  XB   VSS  $device  $switch  m=1
+[lindex $halves 1]
 
 .ends dac_cell}]
 
 # ----------------------------------------------------------------------------
 # Bench parameters
 # ----------------------------------------------------------------------------
+
+# The unit source of the benches: count units in parallel, each of
+# unit_series devices from the top one at the drain to the bottom one at s
+set stack_names [dict get {
+    1 {xtop}
+    2 {xtop xbottom}
+    3 {xtop xmiddle xbottom}
+} $series]
+set stack_nodes [lrange {d below lower} 0 [expr {$series - 1}]]
+set rows {}
+foreach name $stack_names above $stack_nodes below [lrange [concat $stack_nodes s] 1 end] {
+    if {$series == 1} {
+        set below below
+    }
+    lappend rows [list $name $above g $below b $device \
+                      "w={unit_w}  l={unit_l}  m={count}  mult={count}"]
+}
+if {$series == 1} {
+    lappend rows {vbelow below s 0}
+}
+set stack_lines [align $rows]
 
 set parameters [subst {* $ruler
 * sizes.spice    Device sizes of the synapse DAC for the benches
@@ -87,6 +161,7 @@ set parameters [subst {* $ruler
 
 .param unit_w        = $size(unit_w)
 .param unit_l        = $size(unit_l)
+.param unit_series   = $size(unit_series)
 .param cascode_w     = $size(cascode_w)
 .param cascode_l     = $size(cascode_l)
 .param switch_w      = $size(switch_w)
@@ -94,7 +169,21 @@ set parameters [subst {* $ruler
 .param splitter_w    = $size(splitter_w)
 .param splitter_l    = $size(splitter_l)
 .param replica_units = $size(replica_units)
-.param load_ohm      = $size(load_ohm)}]
+.param load_ohm      = $size(load_ohm)
+.param output_low    = $size(output_low)
+
+* ----------------------------------------------------------------------------
+* unit_source
+* ----------------------------------------------------------------------------
+* For the benches only: count unit sources in parallel, each of unit_series
+* devices in series with their gates on g. The top device xtop is at the
+* drain d and the node under it is below, joined to s by a 0 V source when a
+* unit is one device, so that a bench can name it in every case. Each device
+* repeats its m in mult, which scales the kit's mismatch draw.
+
+.subckt unit_source d g s b count=1
+$stack_lines
+.ends unit_source}]
 
 # ----------------------------------------------------------------------------
 # Output

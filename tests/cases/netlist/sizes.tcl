@@ -6,8 +6,10 @@
 
 unit_w          1.5
 unit_l          12
+unit_series     1
 units_a         7
 units_b         8
+output_low      1.3
 cascode_w       0.5
 cascode_l       2
 switch_w        0.42
