@@ -7,8 +7,10 @@ namespace eval dac_cell {
     set ::auto_path [linsert $::auto_path 0 $root]
     package require fieldsizer
 
-    variable size_keys {units_a units_b unit_w unit_l cascode_w cascode_l switch_w switch_l}
+    variable size_keys {units_a units_b unit_w unit_l unit_series cascode_w cascode_l
+                        switch_w switch_l}
     variable footprint 8
+    variable most_series 3
 
     # Slots from the bottom. Each group of four starts and ends with the
     # same half, so both halves share the centre and hold as many mirrored
@@ -34,6 +36,7 @@ namespace eval dac_cell {
     variable tap_half        0.085  ;# tap strip
     variable tap_to_gate     0.42   ;# tap centre to poly contact centre
     variable pair_gap        0.47   ;# diffusion gap inside a pair of units
+    variable stack_gap       0.27   ;# diffusion gap between the devices of a unit
     variable riser_offset    0.3    ;# cascode drain contact to its riser
     variable switch_gap      0.27   ;# diffusion gap inside a switch pair
     variable strap_half      0.1    ;# drain strap of a unit
@@ -54,6 +57,7 @@ namespace eval dac_cell {
 proc dac_cell::settings {} {
     variable size_keys
     variable footprint
+    variable most_series
     variable root
 
     # Sizes file of the sizing engine
@@ -66,10 +70,11 @@ proc dac_cell::settings {} {
 
     # Environment overrides
     set names {
-        units_a    DAC_UNITS_A      units_b    DAC_UNITS_B
-        unit_w     DAC_UNIT_W       unit_l     DAC_UNIT_L
-        cascode_w  DAC_CASCODE_W    cascode_l  DAC_CASCODE_L
-        switch_w   DAC_SWITCH_W     switch_l   DAC_SWITCH_L
+        units_a      DAC_UNITS_A        units_b    DAC_UNITS_B
+        unit_w       DAC_UNIT_W         unit_l     DAC_UNIT_L
+        unit_series  DAC_UNIT_SERIES
+        cascode_w    DAC_CASCODE_W      cascode_l  DAC_CASCODE_L
+        switch_w     DAC_SWITCH_W       switch_l   DAC_SWITCH_L
     }
     foreach {key variable} $names {
         if {[info exists ::env($variable)]} {
@@ -86,6 +91,12 @@ proc dac_cell::settings {} {
         }
         dict set config $key $count
     }
+    set text [dict get $config unit_series]
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d count] != 1
+            || $count < 1 || $count > $most_series} {
+        error "unit_series must be an integer from 1 to $most_series, not '$text'"
+    }
+    dict set config unit_series $count
 
     # Sizes on a 0.01 um grid keep centred devices on the 0.005 um grid
     foreach {key least} {
@@ -267,17 +278,30 @@ proc dac_cell::draw {config} {
                                 [expr {$footprint - $units - 1}]]
     }
 
-    # Outline
-    set width     [expr {ceil(($unit_l + 2 * $diffusion_end + 2 * $edge_margin) * 100.0 - 1e-6) / 100.0}]
-    set x_centre  [expr {$width / 2.0}]
-    set pitch     [expr {2 * ($tap_to_gate + $gate_to_diff + $unit_w) + $pair_gap}]
-    set first_tap 0.115
+    # Outline. A unit is a row of devices in series along x, which grows
+    # the cell in x.
+    set device_span [expr {$unit_l + 2 * $diffusion_end}]
+    set unit_span   [expr {$unit_series * $device_span + ($unit_series - 1) * $stack_gap}]
+    set width       [expr {ceil(($unit_span + 2 * $edge_margin) * 100.0 - 1e-6) / 100.0}]
+    set x_centre    [expr {$width / 2.0}]
+    set pitch       [expr {2 * ($tap_to_gate + $gate_to_diff + $unit_w) + $pair_gap}]
+    set first_tap   0.115
 
-    # Columns
-    set x_drain  [expr {$x_centre - $unit_half - $contact_offset}]
-    set x_source [expr {$x_centre + $unit_half + $contact_offset}]
+    # Device centres of a unit from the drain end, the top device first
+    set x_devices {}
+    for {set index 0} {$index < $unit_series} {incr index} {
+        lappend x_devices [expr {$x_centre + ($index - ($unit_series - 1) / 2.0)
+                                            * ($device_span + $stack_gap)}]
+    }
+    set x_top    [lindex $x_devices 0]
+    set x_bottom [lindex $x_devices end]
+
+    # Columns. Both drain columns lie over the top device, so the drain
+    # strap stops before its inner contact.
+    set x_drain  [expr {$x_top - $unit_half - $contact_offset}]
+    set x_source [expr {$x_bottom + $unit_half + $contact_offset}]
     set x_sa     $x_drain
-    set x_sb     [expr {$x_centre + $unit_half - 0.45}]
+    set x_sb     [expr {$x_top + $unit_half - 0.45}]
 
     cellname create dac_cell
     load dac_cell
@@ -313,25 +337,45 @@ proc dac_cell::draw {config} {
             set half dummy
             set name "dummy_$slot"
         }
-        place [expr {$side eq "top" ? $unit_up : $unit_down}] $name $x_centre $y0 \
-              $unit_w $unit_l $side
+        set index 0
+        foreach x $x_devices {
+            place [expr {$side eq "top" ? $unit_up : $unit_down}] ${name}_[incr index] \
+                  $x $y0 $unit_w $unit_l $side
+        }
 
-        # Drain strap along the whole channel, the same on every unit. It
-        # is kept narrow because it couples the drain to the gate below.
+        # Drain strap along the top device's channel, the same on every
+        # unit. It is kept narrow because it couples the drain to the gate
+        # below.
         set middle [expr {($y0 + $y1) / 2.0}]
         rect metal1 $x_drain [expr {$middle - $strap_half}] $x_sb [expr {$middle + $strap_half}]
         dict lappend drains $half $middle
 
-        # Gate to VBS, or every terminal of a dummy to its tap. A dummy's
-        # drain strap goes to the tap at the centre, because the top tap
-        # stops short of the drain column.
-        if {$half eq "dummy"} {
-            rect metal1 [expr {$x_centre - 0.145}] [expr {min($near, $middle)}] \
-                        [expr {$x_centre + 0.145}] [expr {max($near, $middle)}]
-        } else {
-            set via_y [expr {$gate_y + ($near < $gate_y ? -0.01 : 0.01)}]
-            via1 $x_centre $via_y h v
-            lappend gate_vias $via_y
+        # Inner straps, each from one device's source contact to the next
+        # one's drain contact. A dummy's run on to its tap.
+        foreach x [lrange $x_devices 0 end-1] next [lrange $x_devices 1 end] {
+            set strap_y0 $y0
+            set strap_y1 $y1
+            if {$half eq "dummy"} {
+                set strap_y0 [expr {min($near, $y0)}]
+                set strap_y1 [expr {max($near, $y1)}]
+            }
+            rect metal1 [expr {$x + $unit_half + $contact_offset - $pad_half}] $strap_y0 \
+                        [expr {$next - $unit_half - $contact_offset + $pad_half}] $strap_y1
+        }
+
+        # Each gate to VBS, or every terminal of a dummy to its tap. A
+        # dummy's drain strap goes to the tap at the top device's centre,
+        # because the top tap stops short of the drain column.
+        foreach x $x_devices {
+            if {$half eq "dummy"} {
+                set end [expr {$x == $x_top ? $middle : $gate_y}]
+                rect metal1 [expr {$x - 0.145}] [expr {min($near, $end)}] \
+                            [expr {$x + 0.145}] [expr {max($near, $end)}]
+            } else {
+                set via_y [expr {$gate_y + ($near < $gate_y ? -0.01 : 0.01)}]
+                via1 $x $via_y h v
+                lappend gate_vias $via_y
+            }
         }
     }
 
@@ -403,10 +447,16 @@ proc dac_cell::draw {config} {
     set tap_right    [expr {$x_riser_b - $pad_half - $metal_space}]
     if {$pair_a_left < $edge_margin || $pair_b_right > $width - $edge_margin
             || $pair_a_right + $tap_space > $pair_b_left
-            || $tap_left > $x_centre - 0.5 || $tap_right < $x_centre + 0.5} {
+            || $tap_left > $x_top - 0.5 || $tap_right < $x_top + 0.5} {
         error "the cascodes and switches do not fit beside units of L = $unit_l um"
     }
     tap_strip $tap_left $tap_right $top_tap
+
+    # Past cascode B the top tap runs on over the lower devices of a stack,
+    # for the gates and inner straps of the top dummy
+    if {$unit_series > 1} {
+        tap_strip [expr {$x_sb + $diffusion_end - $contact_offset + $tap_space}] $width $top_tap
+    }
 
     # Taps under the top shield beside the pairs
     set shield_taps [list 0 [expr {$pair_a_left - $tap_space}] \
@@ -479,10 +529,12 @@ proc dac_cell::draw {config} {
 
     set strap_low  [expr {min($y_vbs, [tcl::mathfunc::min {*}$gate_vias]) - 0.16}]
     set strap_high [expr {max($y_vbs, [tcl::mathfunc::max {*}$gate_vias]) + 0.16}]
-    rect metal2 [expr {$x_centre - 0.13}] $strap_low [expr {$x_centre + 0.13}] $strap_high
-    via2 $x_centre $y_vbs v
+    foreach x $x_devices {
+        rect metal2 [expr {$x - 0.13}] $strap_low [expr {$x + 0.13}] $strap_high
+        via2 $x $y_vbs v
+    }
 
-    foreach x [list [expr {($x_sa + $x_centre) / 2.0}] [expr {($x_centre + $x_sb) / 2.0}]] {
+    foreach x [list [expr {($x_sa + $x_top) / 2.0}] [expr {($x_top + $x_sb) / 2.0}]] {
         via1 $x $y_vss h h
         via2 $x $y_vss h
     }
@@ -525,16 +577,23 @@ proc dac_cell::draw {config} {
 
     # ---- Implant and outline ------------------------------------------------
 
-    # The N+ implant of each pair of unit rows is run out to both sides.
-    # Otherwise the implants of two cells side by side stay apart by less
-    # than the 0.38 um that the kit's deck allows.
-    set x_left  [internal [expr {$x_centre - $unit_half - $diffusion_end + 0.125}]]
-    set x_right [internal [expr {$x_centre + $unit_half + $diffusion_end - 0.125}]]
+    # The N+ implant of each pair of unit rows is run out to both sides,
+    # and across the gaps between the devices of a stack. Otherwise the
+    # implants of two cells side by side, or of two devices, stay apart by
+    # less than the 0.38 um that the kit's deck allows.
+    set edges [list 0]
+    foreach x $x_devices {
+        lappend edges [internal [expr {$x - $unit_half - $diffusion_end + 0.125}]] \
+                      [internal [expr {$x + $unit_half + $diffusion_end - 0.125}]]
+    }
+    lappend edges [internal $width]
     set hints {}
     foreach {y0 - - y1} $diff_rows {
         set bottom [internal [expr {$y0 - 0.125}]]
         set top    [internal [expr {$y1 + 0.125}]]
-        lappend hints 0 $bottom $x_left $top $x_right $bottom [internal $width] $top
+        foreach {x_left x_right} $edges {
+            lappend hints $x_left $bottom $x_right $top
+        }
     }
 
     units internal
@@ -564,8 +623,10 @@ proc dac_cell::main {} {
     }
     file rename -force $partial $gds
 
-    puts [format "dac_cell: %.2f x %.2f um, %d + %d units, %s" \
-              $width $height [dict get $config units_a] [dict get $config units_b] $gds]
+    set series [dict get $config unit_series]
+    puts [format "dac_cell: %.2f x %.2f um, %d + %d units of %s, %s" \
+              $width $height [dict get $config units_a] [dict get $config units_b] \
+              [expr {$series == 1 ? "one device" : "$series devices in series"}] $gds]
 }
 
 if {[catch {dac_cell::main} message]} {

@@ -2,12 +2,14 @@
 # sizes.tcl    Sizes for the layout generator's argument tests
 # ============================================================================
 # A test input in the form of design/synapse_dac/sizes.tcl, holding only the
-# keys that the generator reads, at the sizes of that file.
+# keys that the generator reads and output_low, at the sizes of that file.
 
 unit_w      2
 unit_l      14
+unit_series 1
 units_a     8
 units_b     8
+output_low  1.24
 cascode_w   0.42
 cascode_l   1
 switch_w    0.42

@@ -3,8 +3,10 @@
 # ============================================================================
 
 unit_w      2
+unit_series 1
 units_a     8
 units_b     8
+output_low  1.24
 cascode_w   0.42
 cascode_l   1
 switch_w    0.42

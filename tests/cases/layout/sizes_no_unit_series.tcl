@@ -1,0 +1,13 @@
+# ============================================================================
+# sizes_no_unit_series.tcl    Sizes file without unit_series, which must fail
+# ============================================================================
+
+unit_w      2
+unit_l      14
+units_a     8
+units_b     8
+output_low  1.24
+cascode_w   0.42
+cascode_l   1
+switch_w    0.42
+switch_l    0.15

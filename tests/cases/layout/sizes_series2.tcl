@@ -1,0 +1,15 @@
+# ============================================================================
+# sizes_series2.tcl    Sizes with units of two devices in series
+# ============================================================================
+# Units of two 0.42/13 um devices in series, the likely size of the design.
+
+unit_w      0.42
+unit_l      13
+unit_series 2
+units_a     8
+units_b     8
+output_low  1.24
+cascode_w   0.42
+cascode_l   1
+switch_w    0.42
+switch_l    0.15
