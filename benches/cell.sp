@@ -7,9 +7,9 @@ Cell bench: half currents, saturation margins and output impedance of dac_cell
 * Parameters
 * ----------------------------------------------------------------------------
 
-* lowest output, full scale across the high-end load
+* The outputs are held at the lowest output of full scale, output_low from
+* sizes.spice
 .param vdd        = 1.8
-.param out_drop   = 0.56
 
 * output-impedance rule
 .param f_tone     = 2.5meg
@@ -29,10 +29,10 @@ Cell bench: half currents, saturation margins and output impedance of dac_cell
 * the off switches.
 
 vdd   vdd   0  {vdd}
-voutp outp  0  dc {vdd - out_drop}  ac 1
-voutn outn  0  dc {vdd - out_drop}
-vrefp refp  0  dc {vdd - out_drop}  ac 1
-vrefn refn  0  dc {vdd - out_drop}
+voutp outp  0  dc {output_low}  ac 1
+voutn outn  0  dc {output_low}
+vrefp refp  0  dc {output_low}  ac 1
+vrefn refn  0  dc {output_low}
 
 * half A to OUTP, half B to OUTN
 vgap  gap   0  {vdd}
@@ -46,17 +46,28 @@ vgbn  gbn   0  {vdd}
 * The 16-unit diode stands under a copy of the cell's cascode at the same
 * current density, so its units see the cell's drain voltage. The cascode
 * gate comes from a diode copy of the cell's cascode at the cell's current,
-* on a long device gated by VBC whose drop follows the unit's Vdsat over
-* process and temperature. That copy takes its own ideal 2 uA. Devices with m
-* repeat it in mult, which scales the kit's mismatch draw.
+* on a long device gated by VBC, so the unit drains sit at that device's
+* drop. That copy takes its own ideal 2 uA. Devices with m repeat it in mult,
+* which scales the kit's mismatch draw.
+*
+* The unit drains have a window, 50 mV inside each margin: a unit's top
+* device needs its Vdsat over the drop of the devices under it, and the
+* cascode needs its Vdsat under the switch source, which sits a switch Vgs
+* below the gate drive. The floor rises with temperature and the ceiling
+* stays put, so for units of 0.42/13 um x 2 the window at ss closes from
+* 0.37 to 0.54 V at -40 C down to 0.48 to 0.53 V at 85 C. The long device's
+* drop rises faster still, with mobility, so a 5/1 diode beside it, whose
+* threshold falls when hot, takes part of the copy current there and holds
+* the drop inside the window at every corner.
 
 .subckt bias_replica vdd vbs vbc
 ibias   vdd  vbs     dc 4u
 xcas    vbs  vbc     bias_s  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}   m=2   mult=2
-xunit   bias_s  vbs  0       0  sky130_fd_pr__nfet_01v8  w={unit_w}  l={unit_l}  m=16  mult=16
+xunit   bias_s  vbs  0       0  unit_source  count=16
 icopy   vdd  vbc     dc 2u
 xcopy   vbc  vbc     copy_s  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
-xfoot   copy_s  vbc  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=8.5
+xfoot   copy_s  vbc  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=12
+xclamp  copy_s  copy_s  0    0  sky130_fd_pr__nfet_01v8  w=5  l=1
 .ends bias_replica
 
 * The ideal 4 uA also balances against the models with VBS near 100 V, and
@@ -87,10 +98,18 @@ exa  probe_xa  0  xdut.xa  0  1
 esb  probe_sb  0  xdut.sb  0  1
 exb  probe_xb  0  xdut.xb  0  1
 
-xprobe_unit_a  probe_sa  vbs  0         0  sky130_fd_pr__nfet_01v8  w={unit_w}  l={unit_l}  m=8  mult=8
+xprobe_unit_a  probe_ia  vbs  0         0  unit_source  count=8
 xprobe_cas_a   probe_xa  vbc  probe_sa  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
-xprobe_unit_b  probe_sb  vbs  0         0  sky130_fd_pr__nfet_01v8  w={unit_w}  l={unit_l}  m=8  mult=8
+xprobe_unit_b  probe_sb  vbs  0         0  unit_source  count=8
 xprobe_cas_b   probe_xb  vbc  probe_sb  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
+
+* gm/Id of a whole unit, stack and all: a second copy of half A's units, its
+* gate 1 mV above VBS and its drain at the same voltage, draws I2 where the
+* probe draws I1, and gm/Id = (I2 - I1) / (1 mV x I1).
+vprobe_ia  probe_sa  probe_ia  0
+vstep      vbs_step  vbs       1m
+vprobe_ig  probe_sa  probe_ig  0
+xprobe_gm  probe_ig  vbs_step  0  0  unit_source  count=8
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -104,8 +123,10 @@ let ia_ua = -1e6 * i(voutp)
 let ib_ua = -1e6 * i(voutn)
 
 * saturation margins, least of the two halves
-let source_a  = v(xdut.sa) - @m.xprobe_unit_a.msky130_fd_pr__nfet_01v8[vdsat]
-let source_b  = v(xdut.sb) - @m.xprobe_unit_b.msky130_fd_pr__nfet_01v8[vdsat]
+* A unit's margin is that of its top device; the ones under it are in triode
+* by design
+let source_a  = v(xdut.sa) - v(xprobe_unit_a.below) - @m.xprobe_unit_a.xtop.msky130_fd_pr__nfet_01v8[vdsat]
+let source_b  = v(xdut.sb) - v(xprobe_unit_b.below) - @m.xprobe_unit_b.xtop.msky130_fd_pr__nfet_01v8[vdsat]
 let cascode_a = v(xdut.xa) - v(xdut.sa) - @m.xprobe_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
 let cascode_b = v(xdut.xb) - v(xdut.sb) - @m.xprobe_cas_b.msky130_fd_pr__nfet_01v8[vdsat]
 compose sources  values $&source_a  $&source_b
@@ -113,7 +134,7 @@ compose cascodes values $&cascode_a $&cascode_b
 let margin_source_mv  = 1e3 * vecmin(sources)
 let margin_cascode_mv = 1e3 * vecmin(cascodes)
 let dab_na  = 1e3 * (ia_ua - ib_ua)
-let gmid_unit = @m.xprobe_unit_a.msky130_fd_pr__nfet_01v8[gm] / @m.xprobe_unit_a.msky130_fd_pr__nfet_01v8[id]
+let gmid_unit = (i(vprobe_ig) - i(vprobe_ia)) / (1e-3 * i(vprobe_ia))
 print ia_ua ib_ua dab_na gmid_unit margin_source_mv margin_cascode_mv
 
 * output impedance of half A
