@@ -9,7 +9,7 @@ Mismatch and cost facts of ``dac_cell``
 1. Scope
 ========
 
-This report records how the extracted current cell ``dac_cell`` carries the kit's mismatch, and what one ngspice run on it costs. Every figure was taken on 2026-12-19 on this machine (8 cores), with ngspice 45 and the sign-off header of ``signoff``, from the layout that ``layout/dac_cell.tcl`` draws in the revision that adds this report. Section 2 answers whether the unit sources keep their own mismatch draws. Section 3 splits the run time and scales it to a row of 3000 transistors. The cell measured here has the first-cut unit of 0.42/16. The sizing has since made the unit 2/14 (*Sizing of the synapse DAC*), and section 4.3 of that report repeats the 40-seed check of section 2.3 on the sized cell.
+This report records how the extracted current cell ``dac_cell`` carries the kit's mismatch, and what one ngspice run on it costs. Every figure was taken on 2026-12-19 on this machine (8 cores), with ngspice 45 and the sign-off header of ``signoff``, from the layout that ``layout/dac_cell.tcl`` draws in the revision that adds this report. Section 2 answers whether the unit sources keep their own mismatch draws. Section 3 splits the run time and scales it to a row of 3000 transistors. The cell measured here has the first-cut unit of 0.42/16. The sizing has since made the unit two 0.42/13 devices in series (*Sizing of the synapse DAC*), and section 4.3 of that report repeats the 40-seed check of section 2.3 on the sized cell. The schematic now writes every unit device on its own line without a multiplier, 32 unit devices in a cell of 38, so the remark of section 2.4 on ``mult`` holds for the benches' multiplied devices only.
 
 2. Mismatch of the unit sources
 ===============================

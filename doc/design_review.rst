@@ -31,7 +31,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
      - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``cell_ia``, ``cell_ib``, ``cell_margin_source`` and ``cell_margin_cascode``. Later the dc bench margins.
-     - met for the cell: on the extracted ``dac_cell`` of the sized unit (2/14) at all nine corners the half currents are 2.0001 to 2.0017 µA, the least source margin is 212 mV (ff_m40) and the least cascode margin 93 mV (ss_85), in ``signoff sim`` at each corner. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
    * - R2
      - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
      - serious
@@ -119,7 +119,7 @@ The second review of the plan was made by reading the plan and the specification
      - serious
      - The A/B gain image is part of the sizing Monte Carlo, with at least 90 % of samples at 66 dBc or more, and sfdr_rz is also run with mismatch.
      - Sizing Monte Carlo, sfdr_rz with mismatch samples.
-     - met for the sizing: with the zero-order hold of the output, the Monte Carlo's image share at σ = 2 % is 0.664, so a third of dies miss as the case says, and it agrees with a numerical integral of the image's Gaussian within 0.001 (``tests/size.test``, cases ``s2-share-0.02`` and ``s2-integral``). The sized unit keeps 0.912 of dies below −66 dBc at ff_m40 with σ = 1.13 %. sfdr_rz with mismatch is not yet built (pending ``fieldsizer:sizing:ab_image``).
+     - met for the sizing: with the zero-order hold of the output and the record's own content at the image bin (finding T1), the Monte Carlo's image share at σ = 2 % is 0.659, so a third of dies miss as the case says, and it agrees with a numerical integral of the image's shifted Gaussian within 0.001 (``tests/size.test``, cases ``s2-share-0.02`` and ``s2-integral``). The sized unit keeps 0.920 of dies below −66 dBc at ff_m40 with σ = 1.05 %. sfdr_rz with mismatch is not yet built (pending ``fieldsizer:sizing:ab_image``).
    * - S3
      - A neuron in random return-to-zero mode with every weight at code 0 still draws 64 µA per DAC from OUTP, because the returning half sends one element of each pair there. Four DACs draw 256 µA into a single-ended capacitor, and the neuron fires.
      - serious
@@ -127,7 +127,59 @@ The second review of the plan was made by reading the plan and the specification
      - Neuron bench at code 0.
      - not yet built (pending ``release3:neuron:outp_only``)
 
-4. Cases found sound
+4. Findings of the review of the sized DAC
+==========================================
+
+The review of the sized DAC (*Design review of the architecture*, section 5) recomputed the sizing with an independent Monte Carlo, a 1000-pair run of the unit and direct pair runs over widths and lengths. Its findings T1 to T6 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The image share leaves out the quantised record's own content at the image bin, −81.6 dBc after the hold, and with it the share of the 2/14 µm unit at ff_m40 falls from 0.913 to 0.900.
+     - serious
+     - The DFT of S_A + S_B at the image bin, with its phase, is added to the conjugate of the A/B sum before the magnitude is taken.
+     - ``tests/size.test``, cases ``image-content``, ``image-direct``, ``s2-share-*`` and ``s2-integral``.
+     - met: the image-bin weights add up to a direct DFT of the quantised record, −81.63 dBc after the hold. One die's Monte Carlo image equals that of its own output record, half A on even and half B on odd updates, within 0.001 dB. The integral with the record's content, 0.659 and 0.950 at σ = 2 % and 0.93 %, agrees with a hand evaluation on the imaginary axis. ``fieldsizer predict`` of the 2/14 µm unit now reads 0.899 at ff_m40, against 0.912 before (*Sizing of the synapse DAC*, section 3.5).
+   * - T2
+     - res_high_po rises 3.4 % from 27 to 85 °C, so the 1920.7 Ω load left 1.221 V at full scale, or 1.192 V at +5 % full scale, below the 1.24 V at which the margins were taken.
+     - serious
+     - The load is set and the margins taken at the lowest output over corners, temperature and the full-scale tolerance, with tc1 and tc2 read from the kit's card.
+     - ``tests/size.test``, cases ``load-kit-card``, ``load-hand``, ``load-orders``, ``load-card-faults`` and ``load-no-pdk-root``; cell bench at output_low.
+     - met: tc1 = 0.514·10⁻³ and tc2 = 1.22·10⁻⁶ at tnom = 30 °C are read from the card. With the highest full-scale current of the ``full_scale`` row, 268.54 µA, the load is 1772.6 Ω and leaves 1.240 V at the 85 °C corners. The sizing's margins and the cell bench's outputs are at that voltage.
+   * - T3
+     - The W = 2 µm fit reads 3.7 % low at the unit's own geometry, 1.40 % against 1.35 % over 1000 pairs, and the extracted cell read 1.17 % against 1.126 % at ff_m40.
+     - serious
+     - The chosen unit is confirmed by a 1000-pair deck at its own geometry, current and worst corner, and sized on the larger σ.
+     - ``make size``, confirmation ratio in ``sizes.tcl``; ``tests/size.test``, cases ``confirm-*`` and ``loop-*``.
+     - met: the chosen stack of two 0.42/13 µm reads 1.0329 % over 1000 pairs at ff_m40 against 1.0540 % fitted, a ratio of 0.980, so it is sized on the fitted σ. The stand-in cases show the search moving on after a confirmed miss and stopping after four runs.
+   * - T4
+     - The Monte Carlo assumes that cell t follows group t mod 4. With consecutive groups the INL yield at ff_m40 falls to 0.385, and nothing checks the drawn order.
+     - serious
+     - predict reads each element's group from order.tcl.
+     - Test with a consecutive order, and the gradient check.
+     - not yet built; the Monte Carlo still assumes the interleaved order t mod 4 (pending ``fieldsizer:gradient_check``)
+   * - T5
+     - Eight of 61 bad inputs to the front end were handled badly, among them a lost ``sizes.spice`` that ``make`` does not rebuild and spec paths read from the current folder.
+     - serious
+     - Each fault gets a test that fails before its fix.
+     - ``tests/front_end.test``, ``tests/size.test``.
+     - not yet built. Bad ``-jobs`` values are still refused only after the decks are written, and each of the other seven cases stands as the review gives it.
+   * - T6
+     - The search offered only the W = 0.42 and 2 µm families and chose 2/14 µm, about twice the gate area needed.
+     - serious
+     - Widths from 0.42 to 4 µm, lengths to the 20 µm bin and stacks past it, with constants that hold at each width and their error at unused widths reported.
+     - ``make fit``, ``make size``; *Mismatch fit of nfet_01v8*, section 8.
+     - met: families at W = 0.42, 1, 2 and 4 µm, interpolated in 1/W, miss four unused widths by at most −4.15 %. The search over ten widths and stacks of up to three devices chose two 0.42/13 µm in series, 10.92 µm² against 28 µm². Of the review's direct runs, 0.5/20, 0.75/20 and 1/20 µm are predicted 1.7 to 3.1 % low.
+
+5. Cases found sound
 ====================
 
 The design review also worked three cases that did not fail. The following table gives the test that holds each of them.

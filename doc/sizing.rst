@@ -9,7 +9,7 @@ Sizing of the synapse DAC
 1. Scope
 ========
 
-This report describes how ``fieldsizer size`` turns the DAC specification ``design/synapse_dac/dac_spec.tcl`` into the device sizes of ``design/synapse_dac/sizes.tcl``, and what the sized DAC is predicted to yield. Unless a section names another command, every figure comes from ``make size`` on 2026-12-19 on this machine (8 cores), with ngspice 45, the SKY130A kit under ``$PDK_ROOT`` and the fitted constants of *Mismatch fit of nfet_01v8*, at the revision that adds this report. That run wrote ``build/size/sizes.tcl``, which is committed as ``design/synapse_dac/sizes.tcl``. ``make`` then writes the cell netlist and the layout from it, so the chain from specification to GDS is one job.
+This report describes how ``fieldsizer size`` turns the DAC specification ``design/synapse_dac/dac_spec.tcl`` into the device sizes of ``design/synapse_dac/sizes.tcl``, and what the sized DAC is predicted to yield. Unless a section names another command, every figure comes from ``make fit size FIT_JOBS=4 SIZE_JOBS=4`` on 2026-12-20 on this machine (8 cores), with ngspice 45, the SKY130A kit under ``$PDK_ROOT`` and the fitted constants of *Mismatch fit of nfet_01v8*, at the revision that adds the width search. That run wrote ``build/size/sizes.tcl``, which is committed as ``design/synapse_dac/sizes.tcl``, and an earlier run with the same inputs wrote the same figures. ``make`` then writes the cell netlist and the layout from it, so the chain from specification to GDS is one job.
 
 2. Method
 =========
@@ -34,6 +34,9 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
    * - ``limits``, ``corners``
      - the nine corners
      - tt, ss and ff at −40, 27 and 85 °C, 1.8 V, with ``inl_limit_lsb`` = 1 and ``dnl_limit_lsb`` = 0.5
+   * - ``full_scale_row``
+     - ``full_scale``
+     - the row of the limits file whose maximum, 268.54 µA, is the highest full-scale current
    * - ``inl_yield``, ``dnl_yield``
      - 0.98, 0.98
      - predicted yield of each row at the worst corner
@@ -46,9 +49,15 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
    * - ``dies``, ``seed``
      - 10 000, 20261219
      - numeric Monte Carlo
-   * - ``fits``, ``length_step``
-     - two families, 1 µm
-     - fitted width families and the length grid of the candidates
+   * - ``fits``, ``width_check``
+     - four families, the width check
+     - fitted width families W = 0.42, 1, 2 and 4 µm, and the check of their interpolation at unused widths
+   * - ``widths``, ``series_max``, ``length_step``
+     - ten widths, 3, 1 µm
+     - candidate widths from 0.42 to 4 µm, the longest stack and the length grid
+   * - ``confirm_pairs``, ``confirm_seed``, ``confirm_runs``
+     - 1000, 20261220, 4
+     - the chosen unit's own pair deck and the most such runs
    * - ``groups``, ``replica_units``
      - 4, 16 to 64
      - local bias groups and the replica sizes offered
@@ -61,6 +70,9 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
    * - ``output_low``, ``load_spread``
      - 1.24 V, 0.14
      - lowest output at full scale, and the high end of the res_high_po sheet
+   * - ``load_device``, ``resistor_models``
+     - res_high_po, the kit's card
+     - the load and the card whose tc1, tc2 and tnom are read
    * - ``margin``, ``source_target``
      - 50 mV, 100 mV
      - least Vds − Vdsat, and the unit's margin that the bias aims at
@@ -68,14 +80,16 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
      - 0.42/1, 0.42/0.15, 0.42/4
      - fixed devices
 
-A missing or unknown key, a garbled number, a yield outside the open interval (0, 1), a resolution that is no positive integer, a missing fit or limits file, and a corner that the limits file lacks each stop the tool with a message that names the key, before anything is written.
+A missing or unknown key, a garbled number, a yield outside the open interval (0, 1), a resolution that is no positive integer, a missing fit, width check, limits or card file, a width outside the fitted ones, a corner that the limits file lacks, a card without one coefficient and an output_low above a corner's supply each stop the tool with a message that names the key, before anything is written.
 
 2.2 Candidates and operating points
 -----------------------------------
 
-Every fitted width family offers its width at every length from its least to its greatest fitted length in steps of 1 µm, 34 candidates in all. For each corner and family one ngspice deck holds one half cell per candidate, with one thread and its own run folder. Eight unit sources mirror a diode at their own current, with their drains held at Vdsat plus 100 mV. A diode-connected cascode carries the half's 2 µA with its source at the same voltage, which gives the cascode gate voltage. One switch carries 2 µA from an output held at 1.24 V and sets the common node. The deck reads the unit's gm/Id and Vdsat, the cascode gate voltage and the cascode's margin, Vcommon − Vsource − Vdsat. A deck that fails is run again one candidate at a time, and a candidate that the kit cannot simulate is dropped and listed. In this run 0.42/20 fails at ss_27, ss_m40 and ss_85, where the operating point meets a singular matrix at the unit's nodes. A lone diode of 0.42/20 at ss_85 stops with the kit card's message that Pclm is negative.
+Each width of the ``widths`` list offers a single device at every length from 4 to 20 µm in steps of 1 µm, and stacks of two and three equal devices where the stack is longer than one device fewer could be: two devices of 11 to 20 µm and three of 14 to 20 µm. The kit's nfet_01v8 has no model bin beyond 20.2 µm, so the stack is how a unit reaches a longer channel. Each width takes A_VT and A_β from its two nearest fitted families, linearly in 1/W, as the kit scales a device's threshold offset (*Mismatch fit of nfet_01v8*, section 8). The ten widths give 340 candidates.
 
-The unit's σ(I)/I at each corner follows from the fitted pair constants of its family, σ = √((gm/Id)²·A_VT² + A_β²) / √(2·W·L). The corner of highest gm/Id sets the sizing. A separate deck at each corner gives the gm/Id of the splitter, whose bit 0 error is half its pair spread.
+For each corner and width one ngspice deck holds one half cell per candidate, with one thread and its own run folder. Eight unit sources mirror a diode of the same stack at their own current, with the drain of their top device held at its Vdsat plus 100 mV. A diode-connected cascode carries the half's 2 µA with its source at the same voltage, which gives the cascode gate voltage. One switch carries 2 µA from an output held at the lowest output of section 2.5 and sets the common node. The deck reads the unit's margin, the top device's Vds − Vdsat, the cascode gate voltage and the cascode's margin, Vcommon − Vsource − Vdsat. A deck that fails is split in two and both halves are run again, until each candidate that fails stands alone, and such a candidate is dropped and listed. In this run 0.42/20 fails at ss_27, ss_m40 and ss_85, alone and in both stacks, where the operating point meets a singular matrix at the unit's nodes.
+
+A stack's gm is built from the bottom up with the kit's gm, gmbs and gds of each device. Below any node the devices act as I = Σ c_k·v_k + r·v, where v_k are the gate voltages and v is the node's. The device above, with g = gm + gmbs + gds, scales every c_k by g/(r + g), adds its own weight gm·r/(r + g) and leaves r' = gds·r/(r + g). The gm/Id of the unit is Σ c_k / Id. A threshold offset of σ_VT in each device spreads the current by σ_VT·√(Σ c_k²), which is the spread of one device of the whole stack's area at an effective gm/Id of √(n·Σ c_k²) / Id. The top device, in saturation, carries the larger weight, so a stack of two is about 6 % worse than one device of twice the length with equal weights would be. The unit's σ(I)/I at each corner is σ = √((gm/Id)²·A_VT² + A_β²) / √(2·n·W·L) with that effective gm/Id, and the corner of highest effective gm/Id sets the sizing. A separate deck at each corner gives the gm/Id of the splitter, whose bit 0 error is half its pair spread.
 
 2.3 Numeric Monte Carlo
 -----------------------
@@ -86,12 +100,19 @@ The Monte Carlo (``fieldsizer/predict.tcl``) draws 10 000 dies with Tcl's own ge
 * Each bit of the LSB cell, per half, from its 4, 2 or 1 units, and bit 0 from one unit with the splitter's error.
 * The gain of each of the four local bias groups. The replica of n units gives σ/√n, and the PMOS copy into the block is taken as sized for the same σ, so the group's σ is σ·√(2/n). Thermometer cell t follows group t mod 4, and the LSB cell group 3, which assumes a placement order that interleaves the groups.
 
-In normal mode both halves carry the code, and INL and DNL are taken against the endpoint line. The INL of a segmented code is the sum of a coarse and a fine part, so its extremes come from 64 plus 16 levels. The DNL is taken inside a segment and at each of the 63 carries. In random return-to-zero mode the halves take turns, so their difference, modulated by (−1)ⁿ, puts an image of the tone at fs/2 − f. Its ratio to the tone is |DFT(S_A − S_B)| / |DFT(code)| at the tone's bin, from complex weights of each element over the 256 codes of the tone. The ratio is multiplied by the zero-order hold's response at the image over that at the tone, 0.799 for 31 cycles in 256, because the sfdr_rz bench analyses the held output. The load's 2.6 ns time constant changes that ratio by 0.06 dB and is left out.
+In normal mode both halves carry the code, and INL and DNL are taken against the endpoint line. The INL of a segmented code is the sum of a coarse and a fine part, so its extremes come from 64 plus 16 levels. The DNL is taken inside a segment and at each of the 63 carries. In random return-to-zero mode half A carries the code on even updates and half B on odd ones, so the output is (S_A + S_B)/2 + (−1)ⁿ·(S_A − S_B)/2. At the image bin, fs/2 − f, the second term gives the conjugate of DFT(S_A − S_B) at the tone's bin, and the first term the DFT of S_A + S_B at the image bin. That is the quantised record's own content there, −81.6 dBc after the hold for 31 cycles in 256, plus the error of the sum. Both come from complex weights of each element and bit over the 256 codes of the tone, and they are added with their phases before the magnitude is taken. For this tone both lie on the imaginary axis, so the record's content adds to the A/B image along the same line. The ratio to |DFT(code)| at the tone's bin is multiplied by the zero-order hold's response at the image over that at the tone, 0.799, because the sfdr_rz bench analyses the held output. The load's time constant changes that ratio by 0.06 dB and is left out.
 
-2.4 Choice of the unit and the other devices
----------------------------------------------
+2.4 Choice and confirmation of the unit
+---------------------------------------
 
-The candidates whose margins hold at every corner are sorted by their worst-corner σ, and a bisection finds the largest σ that meets all three targets there. Among the candidates at or below that σ, the one of least area is confirmed by its own Monte Carlo. For each candidate the replica starts at 16 units and grows through the offered sizes only while the DNL row misses and the bias stays within 90 µA. The cascode, switch and splitter are those of the specification, checked by the margins of section 2.2. The load is set so that full scale, 255.75 µA, leaves 1.24 V across the high end of the res_high_po spread.
+The candidates whose margins hold at every corner are sorted by their worst-corner σ, and a bisection finds the largest σ that meets all three targets there. Among the candidates at or below that σ, the one of least unit area is checked by its own Monte Carlo. For each candidate the replica starts at 16 units and grows through the offered sizes only while the DNL row misses and the bias stays within 90 µA. The cascode, switch and splitter are those of the specification, checked by the margins of section 2.2.
+
+The chosen unit is then confirmed by a deck of 1000 pairs of its own stack, each device drawing its own offset, at its own drain voltage and at the corner of its highest gm/Id, with a fixed seed, one thread and its own run folder. The gate is moved once by a Newton step on the logarithm of the bank's mean current, so that the mean lands at 250 nA, and the mean must end within 2 % of it. The unit's σ is the pair spread over √2. The unit is sized on the larger of the fitted and the confirmed σ at every corner. If it then misses a target, the search goes on with every candidate not yet confirmed taken at the fitted σ times the largest ratio found so far, and stops with a miss after four confirmation runs.
+
+2.5 Load
+--------
+
+The load is set at the lowest output over corners, temperature and the full-scale tolerance. The highest full-scale current is the maximum of the specification's ``full_scale`` row, 268.54 µA. The temperature coefficients of the res_high_po body, tc1 = 0.514·10⁻³ and tc2 = 1.22·10⁻⁶ at tnom = 30 °C, are read from the kit's card ``models_resistors.spice``, where they stand as two ``.param`` lines. At each corner the load must leave output_low, 1.24 V, across the high end of the sheet, 1.14 times nominal, at the corner's temperature. The corner that needs the least load sets it, and the margins of section 2.2 are taken at that output. The factor is applied to the whole resistor, although the kit gives the head resistance no temperature coefficient, which errs on the low side of the output.
 
 3. Results
 ==========
@@ -108,23 +129,23 @@ The chosen sizes are listed in the following table.
      - Size
      - Note
    * - unit source
-     - 2/14 µm, 8 a half
-     - family W = 2 µm, σ(I)/I = 1.126 % at ff_m40
+     - two 0.42/13 µm in series, 8 units a half
+     - 10.92 µm² of gate, σ(I)/I = 1.054 % at ff_m40
    * - cascode
      - 0.42/1 µm
-     - gate 1.005 to 1.083 V over the corners
+     - gate 1.224 to 1.427 V over the corners
    * - switch
      - 0.42/0.15 µm
      - minimum
    * - splitter
      - 0.42/4 µm, two equal
-     - bit 0 error 5.3 % of its half unit at ff_m40
+     - as before
    * - local replica
      - 16 units
-     - group σ 0.398 %, PMOS copy target σ 0.281 %
+     - group σ 0.373 %, PMOS copy target σ 0.264 %
    * - load
-     - 1920.7 Ω
-     - 2189.6 Ω at the high end of the spread
+     - 1772.6 Ω at 30 °C
+     - 2085.4 Ω at the high end of the sheet and 85 °C
    * - bias current
      - 26 µA
      - within the 30 µA first cut
@@ -132,7 +153,7 @@ The chosen sizes are listed in the following table.
 3.2 Predicted yields per corner
 -------------------------------
 
-The predictions at each corner's gm/Id are given in the following table. The INL and DNL yields of the Monte Carlo, and its image share, are beside the INL yield that the printed yield rule and its original form give for the same σ.
+The predictions at each corner's effective gm/Id are given in the following table. The INL and DNL yields of the Monte Carlo, and its image share, are beside the INL yield that the printed yield rule and its original form give for the same σ.
 
 .. list-table::
    :header-rows: 1
@@ -146,89 +167,178 @@ The predictions at each corner's gm/Id are given in the following table. The INL
      - INL yield, printed rule
      - INL yield, original form
    * - tt_27
-     - 14.280
-     - 0.9561
-     - 1.0000
-     - 1.0000
-     - 0.9529
-     - 1.0000
-     - 0.8978
-   * - tt_m40
-     - 16.672
-     - 1.1152
-     - 1.0000
-     - 1.0000
-     - 0.9143
-     - 1.0000
-     - 0.8388
-   * - tt_85
-     - 12.732
-     - 0.8531
-     - 1.0000
-     - 1.0000
-     - 0.9738
-     - 1.0000
-     - 0.9330
-   * - ss_27
-     - 14.146
-     - 0.9471
-     - 1.0000
-     - 1.0000
-     - 0.9549
-     - 1.0000
-     - 0.9010
-   * - ss_m40
-     - 16.511
-     - 1.1045
-     - 1.0000
-     - 1.0000
-     - 0.9175
-     - 1.0000
-     - 0.8428
-   * - ss_85
-     - 12.618
+     - 5.122
      - 0.8456
      - 1.0000
      - 1.0000
-     - 0.9748
+     - 0.9657
      - 1.0000
      - 0.9354
+   * - tt_m40
+     - 6.056
+     - 0.9935
+     - 1.0000
+     - 1.0000
+     - 0.9353
+     - 1.0000
+     - 0.8842
+   * - tt_85
+     - 4.571
+     - 0.7590
+     - 1.0000
+     - 1.0000
+     - 0.9785
+     - 1.0000
+     - 0.9605
+   * - ss_27
+     - 4.803
+     - 0.7955
+     - 1.0000
+     - 1.0000
+     - 0.9732
+     - 1.0000
+     - 0.9505
+   * - ss_m40
+     - 5.654
+     - 0.9297
+     - 1.0000
+     - 1.0000
+     - 0.9480
+     - 1.0000
+     - 0.9072
+   * - ss_85
+     - 4.298
+     - 0.7162
+     - 1.0000
+     - 1.0000
+     - 0.9855
+     - 1.0000
+     - 0.9709
    * - ff_27
-     - 14.410
-     - 0.9647
+     - 5.424
+     - 0.8933
      - 1.0000
      - 1.0000
-     - 0.9512
+     - 0.9557
      - 1.0000
-     - 0.8947
+     - 0.9197
    * - ff_m40
-     - 16.828
-     - 1.1256
+     - 6.437
+     - 1.0540
      - 1.0000
      - 1.0000
-     - 0.9121
+     - 0.9197
      - 1.0000
-     - 0.8349
+     - 0.8618
    * - ff_85
-     - 12.842
-     - 0.8604
+     - 4.830
+     - 0.7997
      - 1.0000
      - 1.0000
-     - 0.9727
+     - 0.9729
      - 1.0000
-     - 0.9306
+     - 0.9493
 
-The image is the binding target. At 2/13 the σ at ff_m40 is 1.197 % and the image share 0.8935, so the unit of least area that meets 0.90 is 2/14. The INL and DNL rows are met with almost every die, so 40 samples of the static bench are expected to pass both rows. The two forms of the yield rule disagree by up to 16 points at this σ. The printed form reads 1.0 like the Monte Carlo, and the original form, which asks for half the σ at N = 10, reads 0.83 to 0.94. Which one predicts the ngspice INL yield is left to the static bench (pending ``fieldsizer:yield_prediction``).
+Every target is met at ff_m40, the corner of highest gm/Id. The image is the binding target, with a share of 0.9197 against 0.90, a margin of 0.020 or about seven sampling errors of 10 000 dies. The INL and DNL yields are 1.0000 against 0.98. The next shorter stack, two 0.42/12 µm at 10.08 µm², reads σ = 1.140 % and misses the image share. The two forms of the yield rule disagree by up to 14 points at this σ. The printed form reads 1.0 like the Monte Carlo. At N = 10 the original form asks for 1/(2√C) of the printed rule's σ, where C is the rule's yield constant (*Sizing rules of fieldsizer*), so 0.39 of it at 90 % yield and 0.33 at 98 %, and at this σ it reads 0.86 to 0.97. Which one predicts the ngspice INL yield is left to the static bench (pending ``fieldsizer:yield_prediction``).
 
-3.3 Candidates not chosen
+3.3 Confirmation of the unit
+----------------------------
+
+One confirmation run was needed. Its figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Corner
+     - Pairs
+     - Fitted σ (%)
+     - Confirmed σ (%)
+     - Ratio
+   * - 0.42/13 µm × 2
+     - ff_m40
+     - 1000
+     - 1.0540
+     - 1.0329
+     - 0.980
+
+The confirmed σ lies 2 % under the fitted one, within the 2.2 % standard error of a σ from 1000 pairs, so the unit is sized on the fitted σ. ``sizes.tcl`` records both, with the ratio.
+
+3.4 Load and headroom
+---------------------
+
+The 85 °C corners need the least load, so they set it. The lowest output at full scale is 1.240 V at tt_85, ss_85 and ff_85, 1.258 V at 27 °C and 1.274 V at −40 °C. The least margins of the unit, the top device's Vds − Vdsat, are 99.6 to 99.9 mV, as the bias aims. The least cascode margin is 58.5 mV at ss_85. Before the load was set at temperature, it was 1920.7 Ω and left 1.221 V at 85 °C, or 1.192 V at the top of the full-scale tolerance, below the 1.24 V at which the margins were taken. The stacks of two 0.42 µm devices of 14 µm and longer lose the cascode margin at ss_85, because their top device's drain sits higher, so two of 13 µm is also the longest narrow stack that keeps its headroom.
+
+3.5 Candidates not chosen
 -------------------------
 
-The W = 0.42 µm family cannot reach the image target. Its longest simulable unit at every corner, 0.42/19, gives σ(I)/I = 1.331 % at ff_m40 and an image share of 0.854, and 0.42/20 is dropped because the kit fails at the ss corners. At 250 nA a longer channel lowers gm/Id and σ together, and a wider one lowers σ only through the kit's width factor, so the second family was fitted at W = 2 µm, where that factor falls from 1.548 to 1.088. ``make size`` prints the worst-corner σ of every candidate. The W = 2 µm family spans 2.94 % (2/4) to 0.83 % (2/20).
+Of the 340 candidates, 304 keep their margins at every corner, 33 lose them and 3 are dropped. The fitted σ of some of them at ff_m40, beside the direct 400-pair runs of the review of the sized DAC (seed 17, ff, −40 °C, 250 nA) where it gives one, is listed in the following table.
 
-3.4 Area
+.. list-table::
+   :header-rows: 1
+
+   * - Unit (µm)
+     - Area (µm²)
+     - Fitted σ (%)
+     - Review's run (%)
+     - Headroom
+   * - 0.42/19
+     - 7.98
+     - 1.331
+     -
+     - kept
+   * - 0.5/20
+     - 10.00
+     - 1.193
+     - 1.213
+     - kept
+   * - 0.42/12 × 2
+     - 10.08
+     - 1.140
+     -
+     - kept
+   * - 0.42/13 × 2
+     - 10.92
+     - 1.054
+     -
+     - kept
+   * - 0.42/14 × 2
+     - 11.76
+     - 0.980
+     -
+     - lost
+   * - 0.5/12 × 2
+     - 12.00
+     - 1.064
+     -
+     - kept
+   * - 0.6/20
+     - 12.00
+     - 1.121
+     -
+     - kept
+   * - 0.75/20
+     - 15.00
+     - 1.047
+     - 1.075
+     - kept
+   * - 1/20
+     - 20.00
+     - 0.972
+     - 1.003
+     - kept
+   * - 2/14
+     - 28.00
+     - 1.126
+     - 1.200
+     - kept
+
+The fitted σ lies 1.7 to 6.2 % under the review's runs. A σ from 400 pairs has a standard error of 3.5 %, and the 2/14 µm unit was already found 3.7 % low at tt_27 in that review, which is why the chosen unit is confirmed by its own deck. At 250 nA a narrow, long unit runs at a higher overdrive, so its gm/Id and its current mismatch for a given area are lower. The previous unit, 2/14 µm, is now at 1.126 % and 0.899 of image share with the record's content, so it would miss the target.
+
+3.6 Area
 --------
 
-The 1024 unit sources hold 28 672 µm² of gate. The drawn ``dac_cell`` is 766.97 µm² (``signoff run --only drc,lvs,pex``), so 64 cells take about 49 100 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification. The row is not drawn yet (pending ``cells:row``), so the area row stays open.
+The 1024 unit sources hold 11 182 µm² of gate, against 28 672 µm² for the 2/14 µm unit. The drawn ``dac_cell`` of the new unit is 27.75 × 25.25 µm, 700.7 µm² by its outline and 709.66 µm² by the area figure of ``signoff run``, against 766.97 µm² for the 2/14 µm cell. Its 16 units hold 174.7 µm² of gate, 24.9 % of the outline, against 58 % before. A narrow unit costs as much height for its tap, gate contact and gap as a wide one, so the cell shrinks by only 8.5 % while the gate area falls by 61 %. 64 cells take about 44 800 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification. The row is not drawn yet (pending ``cells:row``), so the area row stays open.
 
 4. Cross-checks
 ===============
@@ -241,7 +351,7 @@ The suite ``tests/size.test`` holds the checks of the Monte Carlo. A unary case 
 4.2 Operating points against the cell bench
 -------------------------------------------
 
-The cell bench reads the unit's gm/Id on the extracted ``dac_cell`` under its own bias replica (``signoff sim signoff/synapse_dac.toml cell --corner C``). It agrees with the sizing's deck within 0.5 %, as the following table shows.
+The cell bench reads the gm/Id of a probe stack on the extracted ``dac_cell`` under its own bias replica by a second simulation, from the change of current when the probe's gate sits 1 mV above VBS (``signoff sim signoff/synapse_dac.toml cell --corner C``). It agrees with the sizing deck's gm/Id, built from the devices' own gm, gmbs and gds, within 0.8 %, as the following table shows. The bench's drain voltages come from its own bias, so they differ from the sizing deck's.
 
 .. list-table::
    :header-rows: 1
@@ -250,17 +360,19 @@ The cell bench reads the unit's gm/Id on the extracted ``dac_cell`` under its ow
      - Sizing deck
      - Cell bench
    * - tt_27
-     - 14.280
-     - 14.269
+     - 4.790
+     - 4.793
    * - ss_m40
-     - 16.511
-     - 16.437
+     - 5.296
+     - 5.296
    * - ff_m40
-     - 16.828
-     - 16.764
+     - 6.044
+     - 6.032
    * - ss_85
-     - 12.618
-     - 12.629
+     - 4.005
+     - 3.972
+
+The case ``chain-second`` of ``tests/size.test`` checks the weight of each device of a stack of two 0.42/11 µm at tt_27 against a deck that moves each gate by 1 mV on its own. The weights agree within 0.4 %, and the top device's is 2.2 times the bottom one's.
 
 4.3 Predicted σ against ngspice Monte Carlo
 -------------------------------------------
@@ -276,24 +388,24 @@ The run ``signoff sim signoff/synapse_dac.toml cell --samples 40 --corner C`` dr
      - Half, predicted
      - Ratio
    * - tt_27
-     - 10.9 nA
-     - 0.385 %
-     - 0.338 %
-     - 1.14
+     - 7.76 nA
+     - 0.274 %
+     - 0.299 %
+     - 0.92
    * - ff_m40
-     - 12.7 nA
-     - 0.449 %
-     - 0.398 %
-     - 1.13
+     - 9.71 nA
+     - 0.343 %
+     - 0.373 %
+     - 0.92
 
-A σ from 40 samples has a standard error of about 11 %, and both corners use the same seeds, so the two ratios are not independent. They lie within 1.3 standard errors of 1. The fit predicts the 2/8 geometry 6.9 % low at the unit point (*Mismatch fit of nfet_01v8*, section 7.2), which would explain part of it. A unit 13 % worse than predicted would lower the image share at ff_m40 below 0.90, so the 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
+A σ from 40 samples has a standard error of about 11 %, and both corners use the same seeds, so the two ratios are not independent. They lie within one standard error of the 1000-pair confirmation, 0.98. The bench's ``gmid_unit`` spreads widely in these runs, because its two probe copies draw their own offsets, and no row reads it. The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
 
 5. Review findings
 ==================
 
-The sizing answers three findings of *Design review of the architecture*. For R2, the Monte Carlo at σ = 2.44 % reads an INL yield near 92 %, and 75 % at 1.25 times that σ, as the review found, so the unit is sized at the corner of highest gm/Id. For R4, a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield from 0.99 to about 0.70. At the chosen σ the same group error leaves the DNL yield at 1.0, so the replica stays at 16 units. For S2, the image share at σ = 2 % is 0.664, so a third of dies miss −66 dBc, as the review estimated. Without the hold response of section 2.3 the share would be 0.559. The sizing meets 0.90 at ff_m40 with σ = 1.13 %, near the 1.2 % that the plan gives.
+The sizing answers three findings of *Design review of the architecture*. For R2, the Monte Carlo at σ = 2.44 % reads an INL yield near 92 %, and 75 % at 1.25 times that σ, as the review found, so the unit is sized at the corner of highest gm/Id. For R4, a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield from 0.99 to about 0.70. At the chosen σ the same group error leaves the DNL yield at 1.0, so the replica stays at 16 units. For S2, the image share at σ = 2 % is 0.665 without the record's content and 0.659 with it, so a third of dies miss −66 dBc, as the review estimated. The sizing meets 0.90 at ff_m40 with σ = 1.05 %. The review of the sized DAC, findings T1 to T3 and T6, is answered by sections 2.2 to 2.5 and 3.3 to 3.5. Its finding T4, the group of each element from the placement order, is not built yet.
 
 6. Run time
 ===========
 
-``make size`` takes 66 s with 8 jobs. One run of ``bin/fieldsizer size design/synapse_dac/dac_spec.tcl -jobs 1`` took 100 s and 99 s of CPU time, and wrote the same file. The operating points alone, 27 decks and 51 single runs of the three W = 0.42 µm decks at the ss corners that fail, took 37 s on one job. The rest is the Monte Carlo, about 2.7 s for each evaluation of 10 000 dies after 2.3 s of drawing, for the bisection, the confirmation and the nine corners. The build stage of *fieldsizer architecture*, section 8.2, allows 5 CPU-minutes, and the fit and the sizing together take about 2.9.
+``make fit size FIT_JOBS=4 SIZE_JOBS=4`` took 58 s for the fit and 199 s for the sizing. One run of ``bin/fieldsizer size design/synapse_dac/dac_spec.tcl -jobs 1`` took 332 s, with 304 s of user and 26 s of system time, and wrote the same file, against 100 s for the two-family search before. The operating points of 340 candidates at nine corners, 90 whole decks and the split decks of the three W = 0.42 µm decks that fail at the ss corners, take about half of it. The rest is the Monte Carlo, about 5 s for each evaluation of 10 000 dies, for the bisection and the nine corners, and the 1000-pair confirmation deck, about 40 s and 3 GB of memory on one thread. The fit takes 169 CPU-s (*Mismatch fit of nfet_01v8*, section 8). The build stage of *fieldsizer architecture*, section 8.2, allows 5 CPU-minutes, and the fit and the sizing together now take about 8.3, so the build row is missed by about two thirds. On a machine of two cores that is about four minutes of the build.

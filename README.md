@@ -23,7 +23,7 @@ The folders are listed in the following table.
 |---|---|
 | `fieldsizer/` | Tcl package of the sizing engine |
 | `bin/fieldsizer` | command-line front end of the engine |
-| `fit/` | ngspice decks of the pair mismatch fit and the fitted constants `mismatch.tcl`, with the second width family in `fit/w2/` |
+| `fit/` | ngspice decks of the pair mismatch fit and the fitted constants `mismatch.tcl` of W = 0.42 µm, the families W = 1, 2 and 4 µm in `fit/w1/`, `fit/w2/` and `fit/w4/`, and the check at unused widths in `fit/widths/` with its result `fit/widths.tcl` |
 | `design/synapse_dac/` | the sizing specification `dac_spec.tcl`, the generated `sizes.tcl`, the netlister `netlist.tcl` and the cell netlists |
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | ngspice decks that `signoff` runs |
@@ -34,6 +34,6 @@ The folders are listed in the following table.
 
 The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, and the sizing of the DAC in *Sizing of the synapse DAC*. `bin/fieldsizer help` lists its commands.
 
-`make` runs four steps in order. `make fit` writes `build/fit/mismatch.tcl` and `build/fit/w2/mismatch.tcl`. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` from them. The two fit files, `sizes.tcl` and `dac_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+`make` runs four steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` from them. The fit files, the width check, `sizes.tcl` and `dac_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
 
 `signoff/synapse_dac.limits.toml` and the keys of `signoff/pending` are locked copies of the specification and are never edited here, apart from dropping or narrowing pending rows.
