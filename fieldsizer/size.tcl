@@ -56,7 +56,10 @@ proc fieldsizer::read_dac_spec {path} {
         }
     }
     seed [dict get $raw seed]
-    seed [dict get $raw confirm_seed]
+    if {[catch {seed [dict get $raw confirm_seed]}]} {
+        fail "confirm_seed must be an integer from 1 to 2147483646 without leading zeros,\
+not '[dict get $raw confirm_seed]'"
+    }
     set pairs [dict get $raw confirm_pairs]
     if {![regexp {^[1-9][0-9]*$} $pairs] || $pairs % 10 != 0 || $pairs < 100} {
         fail "confirm_pairs must be a multiple of 10 from 100 up, not '$pairs'"
@@ -1100,7 +1103,7 @@ proc fieldsizer::predict_dac {spec sizes runs jobs} {
         fail "the unit's width: $constants (key fits)"
     }
     if {$length < [dict get $constants length_min] - 1e-9 || $length > [dict get $constants length_max] + 1e-9} {
-        fail "the unit's length $length um lies outside the fitted lengths of W = $width um"
+        fail [format "the unit's length %g um lies outside the fitted lengths of W = %g um" $length $width]
     }
     set candidate [dict create index 0 w $width l $length series $series \
         area [expr {$series * $width * $length}] constants $constants]
