@@ -14,18 +14,18 @@ SIZE_JOBS ?= $(shell nproc)
 
 export PDK_ROOT PDK
 
-.PHONY: all fit size netlist layout check test signoff clean
+.PHONY: all fit order size netlist layout check test check-gradient signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: fit size netlist layout
+all: fit order size netlist layout
 
 # Each generated file is committed as a copy, and signoff's rebuilt check
 # compares the copy with the file built here: fit/mismatch.tcl, the
 # mismatch.tcl of fit/w1, fit/w2 and fit/w4, fit/widths.tcl,
-# design/synapse_dac/sizes.tcl and dac_cell.spice.
+# design/synapse_dac/order.tcl, sizes.tcl and dac_cell.spice.
 FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
 	build/fit/w4/mismatch.tcl
 
@@ -57,10 +57,19 @@ build/fit/widths.tcl: $(FITS) $(wildcard fit/widths/*.sp fit/*.spice fieldsizer/
 		-runs build/fit/widths/runs -jobs $(FIT_JOBS) -out $@; \
 	status=$$?; echo "==== stage fit widths took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# The sizing's Monte Carlo reads each element's group from the order, so the
+# order comes first and uses no size.
+order: build/order/order.tcl
+
+build/order/order.tcl: design/synapse_dac/dac_spec.tcl $(wildcard fieldsizer/*.tcl) bin/fieldsizer
+	@mkdir -p build/order
+	@start=$$(date +%s); $(TCLSH) bin/fieldsizer order design/synapse_dac/dac_spec.tcl -out $@; \
+	status=$$?; echo "==== stage order took $$(( $$(date +%s) - start )) s"; exit $$status
+
 size: build/size/sizes.tcl
 
 build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits.toml \
-		$(FITS) build/fit/widths.tcl $(wildcard fieldsizer/*.tcl) bin/fieldsizer
+		$(FITS) build/fit/widths.tcl build/order/order.tcl $(wildcard fieldsizer/*.tcl) bin/fieldsizer
 	@mkdir -p build/size
 	@start=$$(date +%s); $(TCLSH) bin/fieldsizer size design/synapse_dac/dac_spec.tcl \
 		-runs build/size/runs -jobs $(SIZE_JOBS) -out $@; \
@@ -81,13 +90,17 @@ build/layout/dac_cell.gds: layout/dac_cell.tcl build/size/sizes.tcl $(wildcard f
 # Checks
 # ----------------------------------------------------------------------------
 
-check: test signoff
+check: test check-gradient signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
 test:
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "==== stage test took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# The committed order against the specification's gradients
+check-gradient:
+	$(TCLSH) bin/fieldsizer gradient design/synapse_dac/order.tcl -spec design/synapse_dac/dac_spec.tcl
 
 signoff: all
 	@start=$$(date +%s); $(SIGNOFF) run signoff/synapse_dac.toml -j $(JOBS); status=$$?; \

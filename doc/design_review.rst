@@ -67,7 +67,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - Worst case over the four sign combinations and over two reference models, budget 0.2 LSB.
      - Tool tests with both signs and unequal amplitudes in both orders, fault ``sequential_order``.
-     - not yet built (pending ``fieldsizer:gradient_check``, ``fault:sequential_order``)
+     - met: ``fieldsizer gradient`` takes the worst over the four sign combinations and over the row's centre and the local blocks. The committed order reads 0.1262 LSB at worst, and a sequential order 1.72 LSB against the centre and 0.386 LSB against the blocks (``make check-gradient``, *Sizing of the synapse DAC*, section 5.3). ``tests/order.test`` holds hand cases on four cells and on the row of 64, the worst signs under unequal amplitudes in both orders, a 16-slot order whose worst lies against the blocks and the budget 0.2 % either side. The fault ``sequential_order`` is caught in ``signoff run``.
    * - R8
      - tcllib's inverse normal accepts any probability, so a yield typed as 90 or 0 writes an absurd unit size.
      - serious
@@ -165,7 +165,7 @@ The review of the sized DAC (*Design review of the architecture*, section 5) rec
      - serious
      - predict reads each element's group from order.tcl.
      - Test with a consecutive order, and the gradient check.
-     - not yet built; the Monte Carlo still assumes the interleaved order t mod 4 (pending ``fieldsizer:gradient_check``)
+     - met: the Monte Carlo reads the group of every element and of the LSB cell from ``order.tcl``, and ``sizes.tcl`` names the order. At σ = 1.054 % and ff_m40 the INL yield is 1.000 with the committed order and 0.449 with consecutive groups over 4000 dies (``tests/order.test``, case ``t4-groups``). The search keeps one element of each group in every run of four.
    * - T5
      - Eight of 61 bad inputs to the front end were handled badly, among them a lost ``sizes.spice`` that ``make`` does not rebuild and spec paths read from the current folder.
      - serious

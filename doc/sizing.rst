@@ -9,7 +9,7 @@ Sizing of the synapse DAC
 1. Scope
 ========
 
-This report describes how ``fieldsizer size`` turns the DAC specification ``design/synapse_dac/dac_spec.tcl`` into the device sizes of ``design/synapse_dac/sizes.tcl``, and what the sized DAC is predicted to yield. Unless a section names another command, every figure comes from ``make fit size FIT_JOBS=4 SIZE_JOBS=4`` on 2026-12-20 on this machine (8 cores), with ngspice 45, the SKY130A kit under ``$PDK_ROOT`` and the fitted constants of *Mismatch fit of nfet_01v8*, at the revision that adds the width search. That run wrote ``build/size/sizes.tcl``, which is committed as ``design/synapse_dac/sizes.tcl``, and an earlier run with the same inputs wrote the same figures. ``make`` then writes the cell netlist and the layout from it, so the chain from specification to GDS is one job.
+This report describes how ``fieldsizer size`` turns the DAC specification ``design/synapse_dac/dac_spec.tcl`` into the device sizes of ``design/synapse_dac/sizes.tcl``, and what the sized DAC is predicted to yield. Unless a section names another command, every figure comes from ``make`` on 2026-12-20 on this machine (8 cores), with ngspice 45, the SKY130A kit under ``$PDK_ROOT`` and the fitted constants of *Mismatch fit of nfet_01v8*, at the revision that adds the placement order. That run wrote ``build/order/order.tcl`` and ``build/size/sizes.tcl``, which are committed as ``design/synapse_dac/order.tcl`` and ``sizes.tcl``. It chose the same devices as the earlier run of the width search, and of its figures only the image shares moved, by at most 0.0007, because the Monte Carlo now takes each element's group from the order. ``make`` then writes the cell netlist and the layout from it, so the chain from specification to GDS is one job.
 
 2. Method
 =========
@@ -61,6 +61,12 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
    * - ``groups``, ``replica_units``
      - 4, 16 to 64
      - local bias groups and the replica sizes offered
+   * - ``order``, ``local_width``, ``global_width``
+     - the built order, 1, 1
+     - the placement order whose groups the Monte Carlo reads, and the widths of a local block and of the global array in slot pitches
+   * - ``gradient_linear``, ``gradient_quadratic``, ``gradient_budget``
+     - 1 %, 1 %, 0.2 LSB
+     - span of each gradient term over the row, and the INL budget of the gradient check
    * - ``tracking_current``, ``global_current``
      - 2 µA, 2 µA
      - current of each cascode tracking replica and of the global array
@@ -98,7 +104,7 @@ The Monte Carlo (``fieldsizer/predict.tcl``) draws 10 000 dies with Tcl's own ge
 
 * Each half of each thermometer cell, drawn as one Gaussian of √8 unit errors.
 * Each bit of the LSB cell, per half, from its 4, 2 or 1 units, and bit 0 from one unit with the splitter's error.
-* The gain of each of the four local bias groups. The replica of n units gives σ/√n, and the PMOS copy into the block is taken as sized for the same σ, so the group's σ is σ·√(2/n). Thermometer cell t follows group t mod 4, and the LSB cell group 3, which assumes a placement order that interleaves the groups.
+* The gain of each of the four local bias groups. The replica of n units gives σ/√n, and the PMOS copy into the block is taken as sized for the same σ, so the group's σ is σ·√(2/n). The group of each thermometer cell and of the LSB cell is read from the placement order of section 5.
 
 In normal mode both halves carry the code, and INL and DNL are taken against the endpoint line. The INL of a segmented code is the sum of a coarse and a fine part, so its extremes come from 64 plus 16 levels. The DNL is taken inside a segment and at each of the 63 carries. In random return-to-zero mode half A carries the code on even updates and half B on odd ones, so the output is (S_A + S_B)/2 + (−1)ⁿ·(S_A − S_B)/2. At the image bin, fs/2 − f, the second term gives the conjugate of DFT(S_A − S_B) at the tone's bin, and the first term the DFT of S_A + S_B at the image bin. That is the quantised record's own content there, −81.6 dBc after the hold for 31 cycles in 256, plus the error of the sum. Both come from complex weights of each element and bit over the 256 codes of the tone, and they are added with their phases before the magnitude is taken. For this tone both lie on the imaginary axis, so the record's content adds to the A/B image along the same line. The ratio to |DFT(code)| at the tone's bin is multiplied by the zero-order hold's response at the image over that at the tone, 0.799, because the sfdr_rz bench analyses the held output. The load's time constant changes that ratio by 0.06 dB and is left out.
 
@@ -171,7 +177,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.8456
      - 1.0000
      - 1.0000
-     - 0.9657
+     - 0.9661
      - 1.0000
      - 0.9354
    * - tt_m40
@@ -179,7 +185,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.9935
      - 1.0000
      - 1.0000
-     - 0.9353
+     - 0.9348
      - 1.0000
      - 0.8842
    * - tt_85
@@ -187,7 +193,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.7590
      - 1.0000
      - 1.0000
-     - 0.9785
+     - 0.9786
      - 1.0000
      - 0.9605
    * - ss_27
@@ -195,7 +201,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.7955
      - 1.0000
      - 1.0000
-     - 0.9732
+     - 0.9731
      - 1.0000
      - 0.9505
    * - ss_m40
@@ -203,7 +209,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.9297
      - 1.0000
      - 1.0000
-     - 0.9480
+     - 0.9487
      - 1.0000
      - 0.9072
    * - ss_85
@@ -219,7 +225,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.8933
      - 1.0000
      - 1.0000
-     - 0.9557
+     - 0.9554
      - 1.0000
      - 0.9197
    * - ff_m40
@@ -227,7 +233,7 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 1.0540
      - 1.0000
      - 1.0000
-     - 0.9197
+     - 0.9199
      - 1.0000
      - 0.8618
    * - ff_85
@@ -235,11 +241,11 @@ The predictions at each corner's effective gm/Id are given in the following tabl
      - 0.7997
      - 1.0000
      - 1.0000
-     - 0.9729
+     - 0.9725
      - 1.0000
      - 0.9493
 
-Every target is met at ff_m40, the corner of highest gm/Id. The image is the binding target, with a share of 0.9197 against 0.90, a margin of 0.020 or about seven sampling errors of 10 000 dies. The INL and DNL yields are 1.0000 against 0.98. The next shorter stack, two 0.42/12 µm at 10.08 µm², reads σ = 1.140 % and misses the image share. The two forms of the yield rule disagree by up to 14 points at this σ. The printed form reads 1.0 like the Monte Carlo. At N = 10 the original form asks for 1/(2√C) of the printed rule's σ, where C is the rule's yield constant (*Sizing rules of fieldsizer*), so 0.39 of it at 90 % yield and 0.33 at 98 %, and at this σ it reads 0.86 to 0.97. Which one predicts the ngspice INL yield is left to the static bench (pending ``fieldsizer:yield_prediction``).
+Every target is met at ff_m40, the corner of highest gm/Id. The image is the binding target, with a share of 0.9199 against 0.90, a margin of 0.020 or about seven sampling errors of 10 000 dies. The INL and DNL yields are 1.0000 against 0.98. The next shorter stack, two 0.42/12 µm at 10.08 µm², reads σ = 1.140 % and misses the image share. The two forms of the yield rule disagree by up to 14 points at this σ. The printed form reads 1.0 like the Monte Carlo. At N = 10 the original form asks for 1/(2√C) of the printed rule's σ, where C is the rule's yield constant (*Sizing rules of fieldsizer*), so 0.39 of it at 90 % yield and 0.33 at 98 %, and at this σ it reads 0.86 to 0.97. Which one predicts the ngspice INL yield is left to the static bench (pending ``fieldsizer:yield_prediction``).
 
 3.3 Confirmation of the unit
 ----------------------------
@@ -400,12 +406,92 @@ The run ``signoff sim signoff/synapse_dac.toml cell --samples 40 --corner C`` dr
 
 A σ from 40 samples has a standard error of about 11 %, and both corners use the same seeds, so the two ratios are not independent. They lie within one standard error of the 1000-pair confirmation, 0.98. The bench's ``gmid_unit`` spreads widely in these runs, because its two probe copies draw their own offsets, and no row reads it. The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
 
-5. Review findings
+5. Placement order and gradient check
+=====================================
+
+5.1 Row and order
+-----------------
+
+The row holds 64 slots, numbered from its left end, one for each thermometer cell and one for the LSB cell. Four groups of 16 adjacent slots each have their local bias block in the middle, and the global array sits at the row's centre. A local block and the global array are each one slot pitch wide at first cut, and these widths set the positions of the slots. ``fieldsizer order`` writes ``order.tcl`` from the specification alone, because the sizing's Monte Carlo reads its groups and no size enters the order. The file gives the slot of each thermometer element in switching order, the slot of the LSB cell and the group of every slot. Its reader refuses a missing or garbled file, a slot left out, given twice or past the row, a group that does not exist and a group that is not one span of 16 slots, with a message naming the fault.
+
+The search takes the elements in runs of four, one from each group, so that the gain error of a group spreads evenly over the codes. The first order takes the slots of each group from its block outwards, alternating between the two sides, and the right half of the row mirrors the left. A descent then swaps two entries of one group, or two entries of one run, while the worst |INL| over the eight cases of section 5.2 falls, and at equal worst while their sum falls. The search has no random step. In this run it took 11 sweeps and 9 s, and it put the LSB cell in slot 53.
+
+5.2 Gradient check
+------------------
+
+Each gradient term spans 1 % of the unit current over the row. The linear term runs from −0.5 % to +0.5 % between the centres of the outer slots, and the quadratic term from 0 at the centre to 1 % at the outer slots. Every cell's error is taken in two reference models. Referred to the row's centre, a cell carries the gradient at its own position. Referred to the local blocks, each block's replica sets the gain of its cells at the block's position, so a cell carries only its difference from its block. The INL of every code is taken against the endpoint line, over the four sign combinations of the two terms, because a die turned by 180° reverses the linear term. Within a segment the output is linear in the fine code, so the first and last codes of each segment give the extremes. The test ``direct-sum`` compares that with the sum over all 1024 codes, and the hand cases of ``tests/order.test`` check a linear and a quadratic gradient on four cells and a linear gradient on the sequential row of 64.
+
+``make check-gradient`` runs ``bin/fieldsizer gradient`` on the committed order, prints the eight cases and the worst with its signs and model, and exits 1 where the worst exceeds 0.2 LSB. It is a step of ``make check``. The fault ``sequential_order`` of the sign-off configuration patches the committed order into the sequential one, and ``make check-gradient`` must then print ``gradient check missed``.
+
+5.3 Results
+-----------
+
+The worst |INL| of the chosen order and of a sequential order, in which element t takes slot t and the LSB cell the last slot, are given in the following table. The figures come from ``make check-gradient`` and from ``bin/fieldsizer gradient tests/cases/order/sequential.tcl -spec design/synapse_dac/dac_spec.tcl``, run on 2026-12-20 at this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Linear
+     - Quadratic
+     - Chosen order (LSB)
+     - Sequential order (LSB)
+   * - row's centre
+     - \+
+     - \+
+     - 0.1253
+     - 1.6798
+   * - row's centre
+     - \+
+     - −
+     - 0.1215
+     - 1.7227
+   * - row's centre
+     - −
+     - \+
+     - 0.1206
+     - 1.7107
+   * - row's centre
+     - −
+     - −
+     - 0.1262
+     - 1.6915
+   * - local blocks
+     - \+
+     - \+
+     - 0.0596
+     - 0.3393
+   * - local blocks
+     - \+
+     - −
+     - 0.0822
+     - 0.3856
+   * - local blocks
+     - −
+     - \+
+     - 0.0822
+     - 0.3854
+   * - local blocks
+     - −
+     - −
+     - 0.0596
+     - 0.3394
+
+The chosen order meets the budget with a worst of 0.1262 LSB, referred to the row's centre with both terms negative, at code 911, so 37 % of the budget is left. The sequential order misses in both models. Against the local blocks it reads 0.386 LSB, near the 0.33 LSB that the plan expects. Against the row's centre it reads 1.72 LSB, where the plan says about 1 LSB. The linear term alone gives 1.30 LSB on a row without block widths, which the hand case ``hand-linear-row`` reproduces, so the plan's figure is low and the check's is kept.
+
+5.4 Groups of the Monte Carlo
+-----------------------------
+
+The Monte Carlo reads the group of every thermometer element and of the LSB cell from the order, and ``sizes.tcl`` names the order that it used. In ``tests/order.test``, case ``t4-groups``, the sized unit at ff_m40, σ = 1.054 % with a group σ of 0.373 %, gives an INL yield of 1.000 over 4000 dies with the committed order and 0.449 with consecutive groups. The review of the sized DAC found 0.385 at σ = 1.126 %. The order ``tests/cases/order/mod4.tcl`` places element t in group t mod 4, as the Monte Carlo assumed before, and the specification of ``tests/size.test`` uses it, so that suite's figures are unchanged.
+
+6. Review findings
 ==================
 
-The sizing answers three findings of *Design review of the architecture*. For R2, the Monte Carlo at σ = 2.44 % reads an INL yield near 92 %, and 75 % at 1.25 times that σ, as the review found, so the unit is sized at the corner of highest gm/Id. For R4, a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield from 0.99 to about 0.70. At the chosen σ the same group error leaves the DNL yield at 1.0, so the replica stays at 16 units. For S2, the image share at σ = 2 % is 0.665 without the record's content and 0.659 with it, so a third of dies miss −66 dBc, as the review estimated. The sizing meets 0.90 at ff_m40 with σ = 1.05 %. The review of the sized DAC, findings T1 to T3 and T6, is answered by sections 2.2 to 2.5 and 3.3 to 3.5. Its finding T4, the group of each element from the placement order, is not built yet.
+The sizing answers three findings of *Design review of the architecture*. For R2, the Monte Carlo at σ = 2.44 % reads an INL yield near 92 %, and 75 % at 1.25 times that σ, as the review found, so the unit is sized at the corner of highest gm/Id. For R4, a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield from 0.99 to about 0.70. At the chosen σ the same group error leaves the DNL yield at 1.0, so the replica stays at 16 units. For S2, the image share at σ = 2 % is 0.665 without the record's content and 0.659 with it, so a third of dies miss −66 dBc, as the review estimated. The sizing meets 0.90 at ff_m40 with σ = 1.05 %. The review of the sized DAC, findings T1 to T3 and T6, is answered by sections 2.2 to 2.5 and 3.3 to 3.5. Its finding T4, the group of each element from the placement order, is answered by section 5.4, and the gradient check of finding R7 of the first review by sections 5.2 and 5.3.
 
-6. Run time
+7. Run time
 ===========
 
 ``make fit size FIT_JOBS=4 SIZE_JOBS=4`` took 58 s for the fit and 199 s for the sizing. One run of ``bin/fieldsizer size design/synapse_dac/dac_spec.tcl -jobs 1`` took 332 s, with 304 s of user and 26 s of system time, and wrote the same file, against 100 s for the two-family search before. The operating points of 340 candidates at nine corners, 90 whole decks and the split decks of the three W = 0.42 µm decks that fail at the ss corners, take about half of it. The rest is the Monte Carlo, about 5 s for each evaluation of 10 000 dies, for the bisection and the nine corners, and the 1000-pair confirmation deck, about 40 s and 3 GB of memory on one thread. The fit takes 169 CPU-s (*Mismatch fit of nfet_01v8*, section 8). The build stage of *fieldsizer architecture*, section 8.2, allows 5 CPU-minutes, and the fit and the sizing together now take about 8.3, so the build row is missed by about two thirds. On a machine of two cores that is about four minutes of the build.
+
+At the revision that adds the placement order, ``make`` with its default of 8 jobs took 197 s of wall time and 431 s of user time on 2026-12-20: 8 to 9 s for each of the five fit stages, 9 s for the order and 153 s for the sizing. The order's search runs on one thread and took 9 to 14 s in three runs, which adds about 0.2 CPU-minutes to the build row.

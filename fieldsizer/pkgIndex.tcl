@@ -8,6 +8,7 @@ package ifneeded fieldsizer 0.1 [list apply {{folder} {
     source [file join $folder spec.tcl]
     source [file join $folder fit.tcl]
     source [file join $folder predict.tcl]
+    source [file join $folder order.tcl]
     source [file join $folder size.tcl]
     package provide fieldsizer 0.1
 }} $dir]

@@ -6,7 +6,9 @@
 #
 #   bits              resolution N
 #   thermometer_bits  MSBs decoded to 2^K - 1 equal elements
-#   groups            local bias groups; element t follows group t mod groups
+#   groups            number of local bias groups
+#   element_groups    group of each thermometer element, in switching order
+#   lsb_group         group of the LSB cell
 #   sigma_unit        sigma(I)/I of one unit source
 #   sigma_group       sigma of one group's gain
 #   sigma_split       sigma of the split of the last unit into bit 0 and dummy
@@ -17,7 +19,8 @@
 #   dies, seed        draws and the seed of Tcl's generator
 
 namespace eval fieldsizer {
-    variable model_keys {bits thermometer_bits groups sigma_unit sigma_group sigma_split
+    variable model_keys {bits thermometer_bits groups element_groups lsb_group
+        sigma_unit sigma_group sigma_split
         inl_limit dnl_limit image_dbc record cycles dies seed}
 }
 
@@ -40,6 +43,17 @@ proc fieldsizer::check_model {model} {
     foreach key {groups record cycles dies} {
         if {![regexp {^[1-9][0-9]*$} [dict get $model $key]]} {
             fail "$key must be a positive integer, not '[dict get $model $key]'"
+        }
+    }
+    set groups [dict get $model groups]
+    set count [expr {2 ** $thermometer - 1}]
+    if {[llength [dict get $model element_groups]] != $count} {
+        fail "the Monte Carlo model gives the group of [llength [dict get $model element_groups]]\
+thermometer elements, not $count"
+    }
+    foreach group [concat [dict get $model element_groups] [list [dict get $model lsb_group]]] {
+        if {![regexp {^(0|[1-9][0-9]*)$} $group] || $group >= $groups} {
+            fail "the Monte Carlo model names group '$group', but its groups are 0 to [expr {$groups - 1}]"
         }
     }
     seed [dict get $model seed]
@@ -235,7 +249,6 @@ proc fieldsizer::monte_carlo {model} {
     set count     [expr {2 ** $thermometer_bits - 1}]
     set unit_half [expr {2 ** $binary / 2.0}]
     set sigma_half [expr {$sigma_unit / sqrt($unit_half)}]
-    set lsb_group [expr {$count % $groups}]
     set mid       [expr {2 ** ($thermometer_bits - 1)}]
     set image_limit [expr {10.0 ** ($image_dbc / 20.0)}]
 
@@ -257,11 +270,6 @@ proc fieldsizer::monte_carlo {model} {
     for {set l 1} {$l < 2 ** $binary} {incr l} {
         set lowest [expr {$l & -$l}]
         lappend fine_plan [expr {$l - $lowest}] [expr {int(round(log($lowest) / log(2)))}]
-    }
-
-    set element_group {}
-    for {set t 0} {$t < $count} {incr t} {
-        lappend element_group [expr {$t % $groups}]
     }
 
     set weights   [tone_weights $bits $thermometer_bits $record $cycles]
@@ -295,7 +303,7 @@ proc fieldsizer::monte_carlo {model} {
         set image_im 0.0
         set record_re 0.0
         set record_im 0.0
-        foreach group $element_group {w_re w_im} $element_w {v_re v_im} $element_v \
+        foreach group $element_groups {w_re w_im} $element_w {v_re v_im} $element_v \
                 sum [lrange $sums 0 [expr {$count - 1}]] \
                 split [lrange $differences 0 [expr {$count - 1}]] {
             set gain [lindex $gains $group]

@@ -49,6 +49,19 @@ global_current     2e-6
 bias_first         30e-6
 bias_max           90e-6
 
+# Placement order, which the Monte Carlo reads for each element's group. The
+# block widths are in slot pitches.
+order              build/order/order.tcl
+local_width        1
+global_width       1
+
+# Gradient check. Each term spans 1 % over the row, and the INL budget is
+# 0.2 LSB, after the linear and quadratic gradient model of Van der Plas et
+# al., A 14-bit intrinsic accuracy Q2 random walk CMOS DAC, IEEE JSSC, 1999.
+gradient_linear    0.01
+gradient_quadratic 0.01
+gradient_budget    0.2
+
 # Headroom at the lowest output, which the highest full-scale current of the
 # limits file leaves across the high-end load at its hottest corner. The
 # res_high_po sheet is 325 ohm/sq nominal and 370 at the kit's high corner,

@@ -47,6 +47,13 @@ global_current     2e-6
 bias_first         30e-6
 bias_max           90e-6
 
+order              tests/cases/order/mod4.tcl
+local_width        1
+global_width       1
+gradient_linear    0.01
+gradient_quadratic 0.01
+gradient_budget    0.2
+
 # Headroom and load
 output_low         1.24
 load_device        sky130_fd_pr__res_high_po

@@ -11,7 +11,7 @@ The two set-up commands are given below.
 | Command | What it does |
 |---|---|
 | `make` | fits the mismatch constants, sizes the DAC, and builds every netlist and layout from source into `build/` |
-| `make check` | runs every test, then `signoff run signoff/synapse_dac.toml`, and prints `signoff/pending` |
+| `make check` | runs every test and the gradient check of the committed order, then `signoff run signoff/synapse_dac.toml`, and prints `signoff/pending` |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
 
@@ -24,7 +24,7 @@ The folders are listed in the following table.
 | `fieldsizer/` | Tcl package of the sizing engine |
 | `bin/fieldsizer` | command-line front end of the engine |
 | `fit/` | ngspice decks of the pair mismatch fit and the fitted constants `mismatch.tcl` of W = 0.42 µm, the families W = 1, 2 and 4 µm in `fit/w1/`, `fit/w2/` and `fit/w4/`, and the check at unused widths in `fit/widths/` with its result `fit/widths.tcl` |
-| `design/synapse_dac/` | the sizing specification `dac_spec.tcl`, the generated `sizes.tcl`, the netlister `netlist.tcl` and the cell netlists |
+| `design/synapse_dac/` | the sizing specification `dac_spec.tcl`, the generated placement order `order.tcl` and `sizes.tcl`, the netlister `netlist.tcl` and the cell netlists |
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configuration, the locked specification and the pending list |
@@ -34,6 +34,8 @@ The folders are listed in the following table.
 
 The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, and the sizing of the DAC in *Sizing of the synapse DAC*. `bin/fieldsizer help` lists its commands.
 
-`make` runs four steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` from them. The fit files, the width check, `sizes.tcl` and `dac_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` from them. The fit files, the width check, `order.tcl`, `sizes.tcl` and `dac_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+
+`make check-gradient`, a step of `make check`, runs `bin/fieldsizer gradient` on the committed order. It prints the worst |INL| of a linear and a quadratic gradient over the four sign combinations and two reference models, and fails where that exceeds the specification's budget of 0.2 LSB.
 
 `signoff/synapse_dac.limits.toml` and the keys of `signoff/pending` are locked copies of the specification and are never edited here, apart from dropping or narrowing pending rows.
