@@ -477,7 +477,7 @@ The worst |INL| of the chosen order and of a sequential order, in which element 
      - 0.0596
      - 0.3394
 
-The chosen order meets the budget with a worst of 0.1262 LSB, referred to the row's centre with both terms negative, at code 911, so 37 % of the budget is left. The sequential order misses in both models. Against the local blocks it reads 0.386 LSB, near the 0.33 LSB that the plan expects. Against the row's centre it reads 1.72 LSB, where the plan says about 1 LSB. The linear term alone gives 1.30 LSB on a row without block widths, which the hand case ``hand-linear-row`` reproduces, so the plan's figure is low and the check's is kept.
+The chosen order meets the budget with a worst of 0.1262 LSB, referred to the row's centre with both terms negative, at code 911, so 37 % of the budget is left. The sequential order misses in both models. Against the local blocks it reads 0.386 LSB, near the 0.33 LSB that *fieldsizer architecture*, section 3.4, expects. Against the row's centre it reads 1.72 LSB, where that section expects about 1 LSB. The linear term alone gives 1.30 LSB on a row without block widths, as the hand case ``hand-linear-row`` confirms, so the estimate of about 1 LSB is low.
 
 5.4 Groups of the Monte Carlo
 -----------------------------

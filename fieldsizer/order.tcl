@@ -89,7 +89,7 @@ proc fieldsizer::row_geometry {row} {
 
 proc fieldsizer::slot_number {slots what value} {
     if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value >= $slots} {
-        fail "$what '$value' is not a slot number from 0 to [expr {$slots - 1}]"
+        fail "$what is '$value', not a slot number from 0 to [expr {$slots - 1}]"
     }
     return $value
 }
@@ -101,7 +101,8 @@ proc fieldsizer::read_order {path row} {
         fail "order file $path does not exist; run 'make order'"
     }
     if {[catch {read_spec $path $order_keys {} $order_lists} order]} {
-        fail "order file [string map [list "specification $path" $path] $order]"
+        fail [string map [list "cannot read specification $path" "cannot read order file $path" \
+            "specification $path" "order file $path"] $order]
     }
     set slots  [dict get $row slots]
     set groups [dict get $row groups]
@@ -121,7 +122,7 @@ proc fieldsizer::read_order {path row} {
     set used {}
     set t 0
     foreach slot [concat $elements [list [dict get $order lsb_slot]]] {
-        set what [expr {$t < $slots - 1 ? "thermometer element $t in $path has slot" : "lsb_slot of $path"}]
+        set what [expr {$t < $slots - 1 ? "the slot of thermometer element $t in $path" : "lsb_slot of $path"}]
         slot_number $slots $what $slot
         if {[dict exists $used $slot]} {
             fail "order file $path gives slot $slot twice"

@@ -257,13 +257,10 @@ tcltest::test worst-signs {worst signs under unequal amplitudes in both orders} 
 
 tcltest::test worst-models {worst model is the centre for one order and the blocks for another} -body {
     set row [fieldsizer::read_row $row16]
-    set result {}
-    foreach name {blocks_worst.tcl} {
-        set check [fieldsizer::gradient_check $row [fieldsizer::read_order [file join $cases $name] $row]]
-        lappend result [dict get $check worst model]
-    }
-    set check [fieldsizer::gradient_check $row [checked $row [sequential 16 4] sequential16]]
-    lappend result [dict get $check worst model]
+    set blocks [fieldsizer::gradient_check $row \
+        [fieldsizer::read_order [file join $cases blocks_worst.tcl] $row]]
+    set centre [fieldsizer::gradient_check $row [checked $row [sequential 16 4] sequential16]]
+    list [dict get $blocks worst model] [dict get $centre worst model]
 } -result {blocks centre}
 
 # ----------------------------------------------------------------------------
@@ -400,7 +397,11 @@ tcltest::test order-lsb-twice {the LSB cell in an element's slot} -body {
 
 tcltest::test order-slot-range {a slot past the row} -body {
     bad_order range {" 61 62\n" " 61 64\n"}
-} -result {1 {fieldsizer: thermometer element 62 in ORDER has slot '64' is not a slot number from 0 to 63}}
+} -result {1 {fieldsizer: the slot of thermometer element 62 in ORDER is '64', not a slot number from 0 to 63}}
+
+tcltest::test order-lsb-garbled {an LSB slot that is no number} -body {
+    bad_order lsb_garbled {"lsb_slot     63" "lsb_slot     6x"}
+} -result {1 {fieldsizer: lsb_slot of ORDER is '6x', not a slot number from 0 to 63}}
 
 tcltest::test order-no-group {a group that does not exist} -body {
     bad_order group {"    3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3" "    3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 4"}
