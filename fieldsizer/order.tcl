@@ -265,22 +265,27 @@ proc fieldsizer::worst_case {cases} {
     return $worst
 }
 
-# Every sign combination in both models
-proc fieldsizer::gradient_check {row order} {
+# Every sign combination in both models, as a list of case and slot errors
+proc fieldsizer::case_errors {row geometry slot_block} {
     variable gradient_models
-    set geometry [row_geometry $row]
-    set slot_block [slot_blocks $geometry $order]
-    set cases {}
+    set result {}
     foreach model $gradient_models {
         foreach linear {1 -1} {
             foreach quadratic {1 -1} {
-                set errors [gradient_errors $row $geometry $slot_block $linear $quadratic $model]
-                lassign [gradient_inl $row [dict get $order thermometer] \
-                    [dict get $order lsb_slot] $errors] inl code
-                lappend cases [dict create model $model linear $linear quadratic $quadratic \
-                    inl $inl code $code]
+                lappend result [dict create model $model linear $linear quadratic $quadratic] \
+                    [gradient_errors $row $geometry $slot_block $linear $quadratic $model]
             }
         }
+    }
+    return $result
+}
+
+proc fieldsizer::gradient_check {row order} {
+    set geometry [row_geometry $row]
+    set cases {}
+    foreach {case errors} [case_errors $row $geometry [slot_blocks $geometry $order]] {
+        lassign [gradient_inl $row [dict get $order thermometer] [dict get $order lsb_slot] $errors] inl code
+        lappend cases [dict merge $case [dict create inl $inl code $code]]
     }
     set worst [worst_case $cases]
     dict create cases $cases worst $worst budget [dict get $row gradient_budget] \
@@ -327,21 +332,15 @@ proc fieldsizer::gradient_verdict {check} {
 # one group, or two entries of one run, while the worst |INL| over every
 # case, and then the sum over the cases, falls. The search is deterministic.
 
-proc fieldsizer::order_score {row geometry slot_block entries} {
-    variable gradient_models
+proc fieldsizer::order_score {row cases entries} {
     set elements [lrange $entries 0 end-1]
     set lsb_slot [lindex $entries end]
     set worst 0.0
     set sum 0.0
-    foreach model $gradient_models {
-        foreach linear {1 -1} {
-            foreach quadratic {1 -1} {
-                set errors [gradient_errors $row $geometry $slot_block $linear $quadratic $model]
-                set inl [lindex [gradient_inl $row $elements $lsb_slot $errors] 0]
-                set worst [expr {max($worst, $inl)}]
-                set sum [expr {$sum + $inl}]
-            }
-        }
+    foreach {case errors} $cases {
+        set inl [lindex [gradient_inl $row $elements $lsb_slot $errors] 0]
+        set worst [expr {max($worst, $inl)}]
+        set sum [expr {$sum + $inl}]
     }
     list $worst $sum
 }
@@ -365,7 +364,7 @@ proc fieldsizer::search_order {row} {
         lappend slot_groups [expr {$s / $span}]
     }
     set order [dict create slot_groups $slot_groups span_group [lsort -integer [lsort -unique $slot_groups]]]
-    set slot_block [slot_blocks $geometry $order]
+    set cases [case_errors $row $geometry [slot_blocks $geometry $order]]
 
     # First order
     set offsets {}
@@ -382,7 +381,7 @@ proc fieldsizer::search_order {row} {
     }
 
     # Descent
-    set best [order_score $row $geometry $slot_block $entries]
+    set best [order_score $row $cases $entries]
     set sweeps 0
     set improved 1
     while {$improved} {
@@ -396,7 +395,7 @@ proc fieldsizer::search_order {row} {
                     continue
                 }
                 set trial [lreplace [lreplace $entries $i $i $b] $j $j $a]
-                set score [order_score $row $geometry $slot_block $trial]
+                set score [order_score $row $cases $trial]
                 if {[better $score $best]} {
                     set best $score
                     set entries $trial
