@@ -2,15 +2,16 @@
 # Makefile    Fits, sizes, draws and runs the project's checks
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
-MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-TCLSH    := tclsh
-SIGNOFF  := signoff
-JOBS     ?= $(shell expr 2 \* $$(nproc))
-FIT_JOBS ?= $(shell nproc)
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH     := tclsh
+SIGNOFF   := signoff
+JOBS      ?= $(shell expr 2 \* $$(nproc))
+FIT_JOBS  ?= $(shell nproc)
 SIZE_JOBS ?= $(shell nproc)
+CHECK_DIR ?= build/check
 
 export PDK_ROOT PDK
 
@@ -75,9 +76,12 @@ build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits
 		-runs build/size/runs -jobs $(SIZE_JOBS) -out $@; \
 	status=$$?; echo "==== stage size took $$(( $$(date +%s) - start )) s"; exit $$status
 
-netlist: build/design/dac_cell.spice
+# One run writes both the cell netlist and the bench parameters that
+# signoff includes, so they are grouped targets.
+netlist: build/design/dac_cell.spice build/design/sizes.spice
 
-build/design/dac_cell.spice: build/size/sizes.tcl design/synapse_dac/netlist.tcl $(wildcard fieldsizer/*.tcl)
+build/design/dac_cell.spice build/design/sizes.spice &: build/size/sizes.tcl design/synapse_dac/netlist.tcl \
+		$(wildcard fieldsizer/*.tcl)
 	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design
 
 layout: build/layout/dac_cell.gds
@@ -90,9 +94,13 @@ build/layout/dac_cell.gds: layout/dac_cell.tcl build/size/sizes.tcl $(wildcard f
 # Checks
 # ----------------------------------------------------------------------------
 
+# The verdict of the signoff run is printed again after the pending list, so
+# that it is the last line of make check.
 check: test check-gradient signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+	@grep '^SIGNOFF ' $(CHECK_DIR)/signoff.txt | tail -n 1 | grep . || \
+		{ echo "make check: $(CHECK_DIR)/signoff.txt holds no signoff verdict"; exit 1; }
 
 test:
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
@@ -103,7 +111,12 @@ check-gradient:
 	$(TCLSH) bin/fieldsizer gradient design/synapse_dac/order.tcl -spec design/synapse_dac/dac_spec.tcl
 
 signoff: all
-	@start=$$(date +%s); $(SIGNOFF) run signoff/synapse_dac.toml -j $(JOBS); status=$$?; \
+	@mkdir -p $(CHECK_DIR)
+	@rm -f $(CHECK_DIR)/signoff.txt $(CHECK_DIR)/signoff.status
+	@start=$$(date +%s); \
+	{ $(SIGNOFF) run signoff/synapse_dac.toml -j $(JOBS); echo $$? > $(CHECK_DIR)/signoff.status; } \
+		| tee $(CHECK_DIR)/signoff.txt; \
+	status=$$(cat $(CHECK_DIR)/signoff.status); \
 	echo "==== stage signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

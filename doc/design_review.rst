@@ -171,7 +171,7 @@ The review of the sized DAC (*Design review of the architecture*, section 5) rec
      - serious
      - Each fault gets a test that fails before its fix.
      - ``tests/front_end.test``, ``tests/size.test``.
-     - not yet built. Bad ``-jobs`` values are still refused only after the decks are written, and each of the other seven cases stands as the review gives it.
+     - met: every fault has a case that fails on the revision before the repair and passes after it. Run on that revision, 14 of the 25 cases of ``tests/front_end.test`` and 8 of the 32 of ``tests/rules.test`` failed, among them every new case. ``build/design/sizes.spice`` is a target of ``make netlist``, and case ``make-signoff-files`` checks every build path of the signoff configuration against make's own targets. ``-out`` naming a folder or nothing, and a bad ``-jobs``, are refused before any deck or file is written. Each input of the rules has a range, held in one table and printed by ``bin/fieldsizer help``, with a case just past each end. Paths inside a specification are read from its folder. A folder given as an input file, and each garbled or missing input, is reported with the kind of file. A second run in a claimed run folder is refused, and a run whose make is stopped by SIGTERM or SIGKILL stops its ngspice and writes nothing (cases ``claim-in-use``, ``parent-make-term`` and ``parent-make-kill``). The README lists the make targets with their run times, and the last line of ``make check`` repeats the signoff verdict.
    * - T6
      - The search offered only the W = 0.42 and 2 µm families and chose 2/14 µm, about twice the gate area needed.
      - serious

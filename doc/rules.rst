@@ -132,22 +132,76 @@ Every input is checked before a rule uses it, and every result is checked before
      - Refused when
    * - Any number
      - it is not a plain decimal number, or it is not finite. Hexadecimal, octal, padded and non-finite strings, which Tcl reads as numbers, are refused.
-   * - Yield
-     - it lies outside the open interval (0, 1)
    * - Resolution
-     - it is not a positive integer written in decimal without a leading zero
-   * - A_VT, overdrive, load, impedance, SFDR, frequency, skew, sigma and area
-     - it is zero or negative
-   * - A_β
-     - it is negative
+     - it is not a whole number written in decimal without a leading zero
+   * - Each input of a rule
+     - it lies outside its range in the table below
    * - Any result
      - it is not finite, or it is zero or negative, including an overflow to Inf, an underflow to zero and an SFDR at or below 0 dB
    * - Specification file
-     - it is missing or empty, it is not a dict of names and values, a key is unknown, missing or given twice, or a value is more than one word
+     - it is missing, a folder or empty, it is not a dict of names and values, a key is unknown, missing or given twice, or a value is more than one word
 
-A_β of zero is accepted, while a zero A_VT is refused. The kit's ``nfet_01v8`` draws a threshold offset per instance and no current-factor term, so a fit of its pairs returns A_β near zero, and exactly zero when the fit is bounded at zero. The area rule then rests on the A_VT term alone.
+The ranges bound each rule to the current-steering DACs that it serves, up to the 16 bits of the second paper. Past them a rule still returns a number, which no design can use. The bad-input probe of *Design review of the architecture*, section 5, case T5, was given an area of 1.39·10²⁹⁸ µm² for 1000 bits and a skew of 1.27·10⁻²⁷ s for 400 dB. Both ends of each range are accepted. The ranges are held in one table, ``fieldsizer::bounds`` in ``fieldsizer/checks.tcl``, from which ``bin/fieldsizer help`` prints them, and they are given in the following table.
 
-A yield of 10⁻³²⁰ lies inside the interval, but 0.5 + Y/2 rounds to 0.5 and C to zero, so the printed form divides by zero and the result check refuses it. A yield one step below 1 rounds 0.5 + Y/2 to 1, where the inverse normal has no value, and it is refused there.
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Least
+     - Greatest
+     - Unit
+   * - Resolution N
+     - 1
+     - 16
+     - bits
+   * - Yield Y
+     - 0.5
+     - 0.9999
+     - fraction
+   * - Unit sigma σ(I)/I
+     - 1e-4
+     - 0.1
+     - fraction
+   * - A_VT
+     - 0.5
+     - 50
+     - mV·µm
+   * - A_β
+     - 0
+     - 10
+     - %·µm
+   * - Overdrive Vgs − Vth
+     - 0.05
+     - 1.8
+     - V
+   * - Unit area S
+     - 0.01
+     - 1e6
+     - µm²
+   * - Load R_L
+     - 1
+     - 1e6
+     - Ω
+   * - Impedance Zo
+     - 1
+     - 1e15
+     - Ω
+   * - SFDR
+     - 20
+     - 120
+     - dB
+   * - Frequency f
+     - 1e3
+     - 1e10
+     - Hz
+   * - Skew Δt
+     - 1e-15
+     - 1e-6
+     - s
+
+A_β of zero is accepted, while A_VT has a positive least value. The kit's ``nfet_01v8`` draws a threshold offset per instance and no current-factor term, so a fit of its pairs returns A_β near zero, and exactly zero when the fit is bounded at zero. The area rule then rests on the A_VT term alone.
+
+Inside the ranges every result is finite, so the guards against an overflow and an underflow are tried on the result check itself. A result at or below zero is still reachable, such as the SFDR of 1 Ω on 10 bits and 2 kΩ, which is −114 dB.
 
 6. Inverse normal
 =================

@@ -17,7 +17,7 @@ This report describes how ``fieldsizer size`` turns the DAC specification ``desi
 2.1 Specification
 -----------------
 
-The specification file is a Tcl dict with comments. INL and DNL limits and the conditions of each corner are read from the ``[[corner]]`` tables of the locked limits file, so the sizing follows the specification's own corners. The inputs are listed in the following table.
+The specification file is a Tcl dict with comments. INL and DNL limits and the conditions of each corner are read from the ``[[corner]]`` tables of the locked limits file, so the sizing follows the specification's own corners. The paths of the limits file, the fit files, the width check, the order and the resistor card are read from the specification's own folder, so the tool reads the same files from whichever folder it is run. The inputs are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
      - 0.42/1, 0.42/0.15, 0.42/4
      - fixed devices
 
-A missing or unknown key, a garbled number, a yield outside the open interval (0, 1), a resolution that is no positive integer, a missing fit, width check, limits or card file, a width outside the fitted ones, a corner that the limits file lacks, a card without one coefficient and an output_low above a corner's supply each stop the tool with a message that names the key, before anything is written.
+A missing or unknown key, a garbled number, a yield outside the open interval (0, 1), a resolution outside 1 to 16 bits, a missing fit, width check, limits or card file, a folder given in place of a file, a width outside the fitted ones, a corner that the limits file lacks, a card without one coefficient and an output_low above a corner's supply each stop the tool with a message that names the key, before anything is written.
 
 2.2 Candidates and operating points
 -----------------------------------

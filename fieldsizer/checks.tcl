@@ -13,6 +13,23 @@ namespace eval fieldsizer {
     # padded and non-finite strings as doubles, and a typing slip of that kind
     # must not reach a size.
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+
+    # Inputs of the rules, with the closed range over which each is taken
+    # to serve a current-steering DAC, in the units of the front end
+    variable bounds {
+        bits       {resolution          1      16      bits}
+        yield      {yield               0.5    0.9999  {}}
+        sigma      {{unit sigma}        1e-4   0.1     {}}
+        avt        {A_VT                0.5    50      mV.um}
+        abeta      {A_beta              0      10      %.um}
+        overdrive  {overdrive           0.05   1.8     V}
+        area       {{unit area}         0.01   1e6     um2}
+        load       {load                1      1e6     ohm}
+        impedance  {{output impedance}  1      1e15    ohm}
+        sfdr       {SFDR                20     120     dB}
+        frequency  {frequency           1e3    1e10    Hz}
+        skew       {skew                1e-15  1e-6    s}
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -64,10 +81,62 @@ proc fieldsizer::fraction {name value} {
 }
 
 proc fieldsizer::bits {value} {
-    if {![regexp {^[1-9][0-9]*$} $value]} {
-        fail "resolution must be a positive integer number of bits, not '$value'"
+    variable bounds
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+        fail "resolution must be a whole number of bits, not '$value'"
+    }
+    lassign [dict get $bounds bits] name least greatest
+    if {$value < $least || $value > $greatest} {
+        fail "resolution must lie from $least to $greatest bits, not $value"
     }
     return $value
+}
+
+# A rule input inside its range of the bounds table
+proc fieldsizer::bounded {key value} {
+    variable bounds
+    lassign [dict get $bounds $key] name least greatest unit
+    set value [number $name $value]
+    if {$value < $least || $value > $greatest} {
+        set range [string trim "$least to $greatest $unit"]
+        fail "$name must lie from $range, not $value"
+    }
+    return $value
+}
+
+# Whole text of an input file, whose kind each message names
+proc fieldsizer::read_text {path kind} {
+    if {[file isdirectory $path]} {
+        fail "cannot read $kind $path, which is a folder"
+    }
+    if {[catch {open $path} stream]} {
+        fail "cannot read $kind $path"
+    }
+    set failed [catch {read $stream} text]
+    close $stream
+    if {$failed} {
+        fail "cannot read $kind $path"
+    }
+    return $text
+}
+
+# Number of ngspice runs at a time
+proc fieldsizer::jobs {value} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        fail "jobs must be a positive integer, not '$value'"
+    }
+    return $value
+}
+
+# A file that a command is to write, named before any work starts
+proc fieldsizer::output_file {path} {
+    if {$path eq ""} {
+        fail "the output file has an empty name"
+    }
+    if {[file isdirectory $path] || [string index $path end] eq "/"} {
+        fail "output $path names a folder, not a file"
+    }
+    return $path
 }
 
 proc fieldsizer::form {value} {

@@ -26,11 +26,7 @@ namespace eval fieldsizer {
 # 'name = number'. A line of any other form means a broken run.
 
 proc fieldsizer::read_values {path} {
-    if {[catch {open $path} stream]} {
-        fail "cannot read run output $path"
-    }
-    set lines [split [read $stream] \n]
-    close $stream
+    set lines [split [read_text $path "run output"] \n]
 
     set values {}
     set number 0
@@ -288,9 +284,7 @@ proc fieldsizer::run_decks {decks runs jobs} {
 proc fieldsizer::run_decks_outcomes {decks runs jobs} {
     variable running
     variable outcomes
-    if {![regexp {^[1-9][0-9]*$} $jobs]} {
-        fail "jobs must be a positive integer, not '$jobs'"
-    }
+    set jobs [jobs $jobs]
     set ngspice [ngspice]
 
     set queue {}
@@ -316,6 +310,7 @@ proc fieldsizer::run_decks_outcomes {decks runs jobs} {
     set running 0
     set outcomes {}
     while {[llength $queue] > 0 || $running > 0} {
+        parent_check
         while {[llength $queue] > 0 && $running < $jobs} {
             launch {*}[lindex $queue 0]
             set queue [lrange $queue 1 end]
@@ -336,6 +331,7 @@ proc fieldsizer::launch {ngspice deck folder} {
     variable running
     variable outcomes
     variable logs
+    variable children
     set here [pwd]
     cd $folder
     set code [catch {open |[list {*}$ngspice -b $deck 2>@1] r} stream]
@@ -345,6 +341,7 @@ proc fieldsizer::launch {ngspice deck folder} {
         return
     }
     incr running
+    set children($folder) [pid $stream]
     set logs($folder) ""
     fconfigure $stream -blocking 0
     fileevent $stream readable [list [namespace current]::collect $stream $deck $folder]
@@ -355,12 +352,14 @@ proc fieldsizer::collect {stream deck folder} {
     variable outcomes
     variable logs
     variable log_errors
+    variable children
     append logs($folder) [read $stream]
     if {![eof $stream]} {
         return
     }
     fconfigure $stream -blocking 1
     set failed [catch {close $stream} message]
+    unset children($folder)
 
     set log [open [file join $folder run.log] w]
     puts -nonewline $log $logs($folder)
@@ -462,11 +461,23 @@ proc fieldsizer::fit_runs {runs} {
     return $constants
 }
 
-proc fieldsizer::fit_decks {folder runs jobs} {
+# Decks of a folder, which must exist and hold at least one
+proc fieldsizer::folder_decks {folder} {
+    if {![file exists $folder]} {
+        fail "deck folder $folder does not exist"
+    }
+    if {![file isdirectory $folder]} {
+        fail "deck folder $folder is a file, not a folder"
+    }
     set decks [lsort [glob -nocomplain -directory $folder *.sp]]
     if {[llength $decks] == 0} {
         fail "there is no deck in $folder"
     }
+    return $decks
+}
+
+proc fieldsizer::fit_decks {folder runs jobs} {
+    set decks [folder_decks $folder]
     foreach deck $decks {
         set role([file tail $deck]) [deck_role $deck]
     }
@@ -548,6 +559,8 @@ proc fieldsizer::constants_text {constants source} {
 }
 
 proc fieldsizer::write_constants {path constants source} {
+    output_file $path
+    parent_check
     set text [constants_text $constants $source]
     set partial $path.partial
     if {[catch {open $partial w} stream]} {
@@ -563,7 +576,7 @@ proc fieldsizer::read_constants {path} {
         fail "fit file $path does not exist; run 'make fit'"
     }
     set keys {avt_mv_um abeta_pct_um family_width_um family_length_min_um family_length_max_um}
-    set spec [read_spec $path $keys]
+    set spec [read_spec $path $keys {} {} "fit file"]
     dict create \
         avt        [positive "A_VT of $path" [dict get $spec avt_mv_um]] \
         abeta      [not_negative "A_beta of $path" [dict get $spec abeta_pct_um]] \
@@ -681,13 +694,7 @@ proc fieldsizer::width_decks {fits folder runs jobs} {
     foreach file $fits {
         lappend families [read_constants $file]
     }
-    if {![file isdirectory $folder]} {
-        fail "deck folder $folder does not exist"
-    }
-    set decks [lsort [glob -nocomplain -directory $folder *.sp]]
-    if {[llength $decks] == 0} {
-        fail "there is no deck in $folder"
-    }
+    set decks [folder_decks $folder]
     set version [ngspice_version]
     set folders [run_decks $decks $runs $jobs]
 

@@ -97,13 +97,10 @@ proc fieldsizer::slot_number {slots what value} {
 proc fieldsizer::read_order {path row} {
     variable order_keys
     variable order_lists
-    if {![file isfile $path]} {
+    if {![file exists $path]} {
         fail "order file $path does not exist; run 'make order'"
     }
-    if {[catch {read_spec $path $order_keys {} $order_lists} order]} {
-        fail [string map [list "cannot read specification $path" "cannot read order file $path" \
-            "specification $path" "order file $path"] $order]
-    }
+    set order [read_spec $path $order_keys {} $order_lists "order file"]
     set slots  [dict get $row slots]
     set groups [dict get $row groups]
     if {[dict get $order slots] ne $slots} {

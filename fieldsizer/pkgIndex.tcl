@@ -4,6 +4,7 @@
 
 package ifneeded fieldsizer 0.1 [list apply {{folder} {
     source [file join $folder checks.tcl]
+    source [file join $folder runs.tcl]
     source [file join $folder rules.tcl]
     source [file join $folder spec.tcl]
     source [file join $folder fit.tcl]

@@ -21,7 +21,7 @@ proc fieldsizer::quantile {probability} {
 }
 
 proc fieldsizer::yield_constant {yield} {
-    set yield [fraction yield $yield]
+    set yield [bounded yield $yield]
     quantile [expr {0.5 + $yield / 2.0}]
 }
 
@@ -46,7 +46,7 @@ proc fieldsizer::sigma_for_yield {bits yield {form printed}} {
 proc fieldsizer::yield_for_sigma {bits sigma {form printed}} {
     set bits  [bits $bits]
     set form  [form $form]
-    set sigma [positive "unit sigma" $sigma]
+    set sigma [bounded sigma $sigma]
     if {$form eq "printed"} {
         set c [result "yield constant" {1.0 / ($sigma ** 2 * 2.0 ** $bits)}]
     } else {
@@ -62,20 +62,20 @@ proc fieldsizer::yield_for_sigma {bits sigma {form printed}} {
 # variance, as in the paper's form.
 
 proc fieldsizer::mismatch_term {avt abeta overdrive} {
-    set avt       [positive "A_VT" $avt]
-    set abeta     [not_negative "A_beta" $abeta]
-    set overdrive [positive "overdrive" $overdrive]
+    set avt       [bounded avt $avt]
+    set abeta     [bounded abeta $abeta]
+    set overdrive [bounded overdrive $overdrive]
     expr {2.0 * ($avt / 1e3) ** 2 / $overdrive ** 2 + ($abeta / 1e2) ** 2 / 2.0}
 }
 
 proc fieldsizer::area_for_sigma {sigma avt abeta overdrive} {
-    set sigma [positive "unit sigma" $sigma]
+    set sigma [bounded sigma $sigma]
     set term  [mismatch_term $avt $abeta $overdrive]
     result "unit area" {$term / $sigma ** 2}
 }
 
 proc fieldsizer::sigma_for_area {area avt abeta overdrive} {
-    set area [positive "unit area" $area]
+    set area [bounded area $area]
     set term [mismatch_term $avt $abeta $overdrive]
     result "unit sigma" {sqrt($term / $area)}
 }
@@ -88,15 +88,15 @@ proc fieldsizer::sigma_for_area {area avt abeta overdrive} {
 
 proc fieldsizer::sfdr_for_impedance {bits load impedance} {
     set bits      [bits $bits]
-    set load      [positive "load" $load]
-    set impedance [positive "output impedance" $impedance]
+    set load      [bounded load $load]
+    set impedance [bounded impedance $impedance]
     result "SFDR" {20.0 * log10(2.0 ** (2 - $bits) * $impedance / $load)}
 }
 
 proc fieldsizer::impedance_for_sfdr {bits load sfdr} {
     set bits [bits $bits]
-    set load [positive "load" $load]
-    set sfdr [positive "SFDR" $sfdr]
+    set load [bounded load $load]
+    set sfdr [bounded sfdr $sfdr]
     result "output impedance" {$load * 2.0 ** ($bits - 2) * 10.0 ** ($sfdr / 20.0)}
 }
 
@@ -106,14 +106,14 @@ proc fieldsizer::impedance_for_sfdr {bits load sfdr} {
 
 proc fieldsizer::sfdr_for_skew {frequency skew} {
     variable pi
-    set frequency [positive "frequency" $frequency]
-    set skew      [positive "skew" $skew]
+    set frequency [bounded frequency $frequency]
+    set skew      [bounded skew $skew]
     result "SFDR" {20.0 * log10(1.0 / ($skew * $pi * $frequency))}
 }
 
 proc fieldsizer::skew_for_sfdr {frequency sfdr} {
     variable pi
-    set frequency [positive "frequency" $frequency]
-    set sfdr      [positive "SFDR" $sfdr]
+    set frequency [bounded frequency $frequency]
+    set sfdr      [bounded sfdr $sfdr]
     result "skew" {1.0 / ($pi * $frequency * 10.0 ** ($sfdr / 20.0))}
 }

@@ -100,7 +100,7 @@ not '[dict get $raw confirm_seed]'"
     }
 
     # Corner parameters and the full-scale row of the limits file
-    set limits [dict get $raw limits]
+    set limits [beside $path [dict get $raw limits]]
     if {![file readable $limits]} {
         fail "limits file $limits (key limits) cannot be read"
     }
@@ -113,11 +113,12 @@ not '[dict get $raw confirm_seed]'"
 
     # Temperature coefficients of the load from the kit's model card
     dict set spec load_temperature [resistor_temperature \
-        [kit_path [dict get $raw resistor_models] resistor_models] [dict get $raw load_device]]
+        [kit_path $path [dict get $raw resistor_models] resistor_models] [dict get $raw load_device]]
 
     # Fitted width families and the check at unused widths
     set families {}
     foreach file [dict get $raw fits] {
+        set file [beside $path $file]
         if {![file exists $file]} {
             fail "fit file $file (key fits) does not exist; run 'make fit'"
         }
@@ -131,11 +132,11 @@ not '[dict get $raw confirm_seed]'"
         lappend families $family
     }
     dict set spec families $families
-    set check [dict get $raw width_check]
+    set check [beside $path [dict get $raw width_check]]
     if {![file exists $check]} {
         fail "width check $check (key width_check) does not exist; run 'make fit'"
     }
-    set figures [read_spec $check $width_check_keys]
+    set figures [read_spec $check $width_check_keys {} {} "width check"]
     dict set spec width_error [number "width_error_pct of $check" [dict get $figures width_error_pct]]
 
     if {[llength [dict get $raw widths]] == 0} {
@@ -155,19 +156,46 @@ not '[dict get $raw confirm_seed]'"
     # Groups of the Monte Carlo from the placement order
     set row [check_row [dict filter $raw key {*}$row_keys]]
     dict set spec row $row
-    dict set spec placement [read_order [dict get $raw order] $row]
+    dict set spec placement [read_order [beside $path [dict get $raw order]] $row]
     return $spec
 }
 
+# A path of a specification, read from the specification's folder. The
+# joined path is shortened by its '..' parts without following links, so
+# that a file written from it names a path as a person would type it.
+proc fieldsizer::beside {spec path} {
+    if {[file pathtype $path] ne "relative"} {
+        return $path
+    }
+    set parts {}
+    foreach part [file split [file join [file dirname $spec] $path]] {
+        if {$part eq "."} {
+            continue
+        }
+        if {$part eq ".." && [llength $parts] > 0 && [lindex $parts end] ne ".."} {
+            if {[file pathtype [lindex $parts end]] eq "relative"} {
+                set parts [lrange $parts 0 end-1]
+            }
+            continue
+        }
+        lappend parts $part
+    }
+    if {[llength $parts] == 0} {
+        return .
+    }
+    file join {*}$parts
+}
+
 # A path under the kit's combined models, with $PDK_ROOT taken from the
-# environment
-proc fieldsizer::kit_path {path key} {
+# environment, or one beside the specification
+proc fieldsizer::kit_path {spec path key} {
     if {[string first {$PDK_ROOT} $path] >= 0} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
             fail "PDK_ROOT is not set, so $path (key $key) cannot be found"
         }
         set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
     }
+    set path [beside $spec $path]
     if {![file readable $path] || [file isdirectory $path]} {
         fail "$path (key $key) cannot be read"
     }
@@ -182,11 +210,7 @@ proc fieldsizer::kit_path {path key} {
 # params table, which must hold inl_limit_lsb and dnl_limit_lsb.
 
 proc fieldsizer::limits_tables {path} {
-    if {[catch {open $path} stream]} {
-        fail "cannot read limits file $path"
-    }
-    set lines [split [read $stream] \n]
-    close $stream
+    set lines [split [read_text $path "limits file"] \n]
 
     set tables {}
     set current ""
@@ -331,11 +355,7 @@ proc fieldsizer::limit_row {path name} {
 # lines are skipped, because the card keeps an older head model there.
 
 proc fieldsizer::resistor_temperature {path device} {
-    if {[catch {open $path} stream]} {
-        fail "cannot read the kit's resistor models $path"
-    }
-    set lines [split [read $stream] \n]
-    close $stream
+    set lines [split [read_text $path "the kit's resistor models"] \n]
 
     set inside 0
     set found {}
@@ -1267,6 +1287,8 @@ seed [dict get $spec confirm_seed], one thread, at the unit's drain voltage and 
 }
 
 proc fieldsizer::write_text {path text} {
+    output_file $path
+    parent_check
     set partial $path.partial
     if {[catch {
         file mkdir [file dirname $path]
@@ -1286,5 +1308,5 @@ proc fieldsizer::read_sizes {path {required {unit_w unit_l replica_units}}} {
     if {![file exists $path]} {
         fail "sizes file $path does not exist; run 'make size'"
     }
-    read_spec $path $required [lmap key $size_keys {expr {$key in $required ? [continue] : $key}}]
+    read_spec $path $required [lmap key $size_keys {expr {$key in $required ? [continue] : $key}}] {} "sizes file"
 }

@@ -3,14 +3,11 @@
 # ============================================================================
 # A specification file is a Tcl dict of single-word values, apart from the
 # keys named in lists, which may hold a list. Lines that start with '#' are
-# comments.
+# comments. Fit files, sizes, order files and the width check share the
+# form, and each message names the kind of file.
 
-proc fieldsizer::read_spec {path required {optional {}} {lists {}}} {
-    if {[catch {open $path} stream]} {
-        fail "cannot read specification $path"
-    }
-    set text [read $stream]
-    close $stream
+proc fieldsizer::read_spec {path required {optional {}} {lists {}} {kind specification}} {
+    set text [read_text $path $kind]
 
     set body {}
     foreach line [split $text \n] {
@@ -19,25 +16,25 @@ proc fieldsizer::read_spec {path required {optional {}} {lists {}}} {
         }
     }
     if {[catch {dict size $body}] || [llength $body] == 0} {
-        fail "specification $path is not a dict of names and values"
+        fail "$kind $path is not a dict of names and values"
     }
 
     set spec {}
     foreach {key value} $body {
         if {$key ni $required && $key ni $optional} {
-            fail "specification $path has an unknown key '$key'"
+            fail "$kind $path has an unknown key '$key'"
         }
         if {[dict exists $spec $key]} {
-            fail "specification $path gives '$key' twice"
+            fail "$kind $path gives '$key' twice"
         }
         if {$key ni $lists && [llength $value] != 1} {
-            fail "specification $path gives '$key' a value that is not one word"
+            fail "$kind $path gives '$key' a value that is not one word"
         }
         dict set spec $key $value
     }
     foreach key $required {
         if {![dict exists $spec $key]} {
-            fail "specification $path has no '$key'"
+            fail "$kind $path has no '$key'"
         }
     }
     return $spec

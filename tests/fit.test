@@ -522,7 +522,7 @@ tcltest::test front-width-garbled-fit {a garbled fit file fails the width check}
     lassign [run "" widths -fits [list $root/fit/mismatch.tcl $path] \
         -decks $root/fit/widths -runs $runs/widths_garbled -out $out] code output
     list $code $output [file exists $out]
-} -match glob -result {1 {fieldsizer: specification */garbled_fit.tcl is not a dict*} 0}
+} -match glob -result {1 {fieldsizer: fit file */garbled_fit.tcl is not a dict*} 0}
 
 tcltest::test front-width-no-folder {a missing deck folder fails the width check} -body {
     set out [file join $runs widths_no_folder.tcl]

@@ -200,7 +200,7 @@ tcltest::test rules-new-file {a bad specification creates no file} -body {
     file delete $path
     lassign [run rules [file join $cases percent.tcl] -out $path] code output
     list $code [file exists $path] $output
-} -result {1 0 {fieldsizer: yield must lie in the open interval (0, 1), not 90.0}}
+} -result {1 0 {fieldsizer: yield must lie from 0.5 to 0.9999, not 90.0}}
 
 tcltest::test rules-messages {each bad file names its fault} -body {
     set out {}
@@ -215,6 +215,273 @@ tcltest::test rules-messages {each bad file names its fault} -body {
     }
     set out
 } -result {1 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Ranges of the rules' inputs
+# ----------------------------------------------------------------------------
+
+tcltest::test range-probe {the probe's 1000 bits and 400 dB through the front end} -body {
+    list [run yield -bits 1000 -yield 0.9] [run area -avt 5 -abeta 1 -overdrive 0.2 -sigma 0.2] \
+        [run skew -frequency 2.5e6 -sfdr 400]
+} -result {{1 {fieldsizer: resolution must lie from 1 to 16 bits, not 1000}} {1 {fieldsizer: unit sigma must lie from 1e-4 to 0.1, not 0.2}} {1 {fieldsizer: SFDR must lie from 20 to 120 dB, not 400.0}}}
+
+# ----------------------------------------------------------------------------
+# Output files and options
+# ----------------------------------------------------------------------------
+# Each refused call must leave no file and no run folder behind, and must be
+# refused before any deck is written.
+
+set good_spec [file join $root tests cases size dac_spec.tcl]
+set front     [file join $root tests cases front_end]
+
+tcltest::test out-folder {an existing folder given as -out} -body {
+    set folder [file join $runs out_folder]
+    file mkdir $folder
+    set out {}
+    foreach call [list \
+            [list rules [file join $cases first_cut.tcl] -out $folder] \
+            [list order $good_spec -out $folder] \
+            [list fit -decks [file join $front slow] -runs [file join $runs out_folder_runs] -out $folder] \
+            [list size $good_spec -runs [file join $runs out_folder_runs] -out $folder]] {
+        lassign [run {*}$call] code output
+        lappend out [list $code [string map [list $folder DIR] $output]]
+    }
+    lappend out [glob -nocomplain -directory $folder *] [file exists [file join $runs out_folder_runs]] \
+        [glob -nocomplain -directory $runs *.partial]
+} -result {{1 {fieldsizer: output DIR names a folder, not a file}} {1 {fieldsizer: output DIR names a folder, not a file}} {1 {fieldsizer: output DIR names a folder, not a file}} {1 {fieldsizer: output DIR names a folder, not a file}} {} 0 {}}
+
+tcltest::test out-empty {an empty -out} -body {
+    lmap call [list [list rules [file join $cases first_cut.tcl] -out ""] [list order $good_spec -out ""] \
+            [list size $good_spec -runs [file join $runs out_empty_runs] -out ""]] {
+        run {*}$call
+    }
+} -result {{1 {fieldsizer: the output file has an empty name}} {1 {fieldsizer: the output file has an empty name}} {1 {fieldsizer: the output file has an empty name}}}
+
+tcltest::test jobs-before-decks {bad -jobs values write no deck} -body {
+    set out {}
+    foreach jobs {0 -1 abc 2.5} {
+        set folder [file join $runs jobs_$jobs]
+        lassign [run size $good_spec -runs $folder -jobs $jobs] code output
+        lappend out [list $code $output [file exists $folder]]
+        lassign [run fit -decks [file join $front slow] -runs $folder -jobs $jobs] code output
+        lappend out [list $code [file exists $folder]]
+    }
+    set out
+} -result {{1 {fieldsizer: jobs must be a positive integer, not '0'} 0} {1 0} {1 {fieldsizer: jobs must be a positive integer, not '-1'} 0} {1 0} {1 {fieldsizer: jobs must be a positive integer, not 'abc'} 0} {1 0} {1 {fieldsizer: jobs must be a positive integer, not '2.5'} 0} {1 0}}
+
+# ----------------------------------------------------------------------------
+# Folders and kinds of input files
+# ----------------------------------------------------------------------------
+
+tcltest::test spec-folder {a folder given as a specification or input file} -body {
+    set folder [file join $root tests cases]
+    set sizes  [file join $root design synapse_dac sizes.tcl]
+    set out {}
+    foreach call [list [list rules $folder] [list size $folder] [list order $folder] \
+            [list gradient [file join $root design synapse_dac order.tcl] -spec $folder] \
+            [list predict $folder -sizes $sizes] [list predict $good_spec -sizes $folder] \
+            [list widths -fits $folder -decks [file join $front slow]]] {
+        lassign [run {*}$call] code output
+        lappend out [list $code [string map [list $folder DIR] $output]]
+    }
+    set out
+} -result {{1 {fieldsizer: cannot read specification DIR, which is a folder}} {1 {fieldsizer: cannot read specification DIR, which is a folder}} {1 {fieldsizer: cannot read specification DIR, which is a folder}} {1 {fieldsizer: cannot read specification DIR, which is a folder}} {1 {fieldsizer: cannot read specification DIR, which is a folder}} {1 {fieldsizer: cannot read sizes file DIR, which is a folder}} {1 {fieldsizer: cannot read fit file DIR, which is a folder}}}
+
+tcltest::test file-kinds {a garbled fit file and a deck folder that does not exist} -body {
+    set garbled [file join $front garbled_fit.tcl]
+    set absent  [file join $runs no_such_decks]
+    set list_file [file join $front stopped.mk]
+    set out {}
+    foreach call [list [list widths -fits $garbled -decks [file join $front slow]] \
+            [list fit -decks $absent -runs [file join $runs kinds_runs]] \
+            [list fit -decks $list_file -runs [file join $runs kinds_runs]] \
+            [list widths -fits [file join $root fit mismatch.tcl] -decks $absent]] {
+        lassign [run {*}$call] code output
+        lappend out [list $code [string map [list $garbled FIT $absent DECKS $list_file FILE] $output]]
+    }
+    lappend out [file exists [file join $runs kinds_runs]]
+} -result {{1 {fieldsizer: fit file FIT is not a dict of names and values}} {1 {fieldsizer: deck folder DECKS does not exist}} {1 {fieldsizer: deck folder FILE is a file, not a folder}} {1 {fieldsizer: deck folder DECKS does not exist}} 0}
+
+tcltest::test spec-other-folder {a specification read from another folder} -body {
+    set here [pwd]
+    cd $runs
+    set saved $::env(PATH)
+    set ::env(PATH) /usr/bin:/bin
+    set result [run size $good_spec -runs [file join $runs other_folder_runs]]
+    set ::env(PATH) $saved
+    cd $here
+    return $result
+} -result {1 {fieldsizer: ngspice is not on the PATH, so no deck can run}}
+
+# ----------------------------------------------------------------------------
+# Run folder claim and watch on the starting process
+# ----------------------------------------------------------------------------
+# The slow deck runs for about a minute. Each case waits at most 30 s for its
+# ngspice to start and 10 s for it to stop, and kills whatever is left.
+
+# Process ids whose command line holds text
+proc processes {text} {
+    set found {}
+    foreach path [glob -nocomplain /proc/\[0-9\]*/cmdline] {
+        if {[catch {open $path} stream]} {
+            continue
+        }
+        set line [string map [list \0 " "] [read $stream]]
+        close $stream
+        if {[string first $text $line] >= 0} {
+            lappend found [lindex [file split $path] 2]
+        }
+    }
+    return $found
+}
+
+# Waits until a condition holds, or a count of 100 ms steps runs out
+proc wait_until {condition steps} {
+    for {set step 0} {$step < $steps} {incr step} {
+        if {[uplevel 1 [list expr $condition]]} {
+            return 1
+        }
+        after 100
+    }
+    return 0
+}
+
+# A folder holding its own copy of the slow deck, so that its ngspice can be
+# told from any other by the deck's path
+proc slow_case {name} {
+    set folder [file join $::runs $name]
+    file delete -force $folder
+    file mkdir [file join $folder decks]
+    file copy [file join $::front slow fit_slow.sp] [file join $folder decks]
+    return $folder
+}
+
+proc kill_left {text} {
+    foreach process [processes $text] {
+        catch {exec kill -KILL $process}
+    }
+}
+
+# Start time of a process, field 22 of its stat line. The fields are counted
+# from the command name's closing parenthesis, after field 2.
+proc start_time {process} {
+    set stream [open /proc/$process/stat]
+    set text [read $stream]
+    close $stream
+    set rest [string range $text [expr {[string last ")" $text] + 2}] end]
+    lindex [split $rest " "] [expr {22 - 3}]
+}
+
+foreach {name signal} {make-term TERM make-kill KILL} {
+    tcltest::test parent-$name "a make stopped by SIG$signal stops its fieldsizer and ngspice" -body {
+        set folder [slow_case $name]
+        set deck   [file join $folder decks fit_slow.sp]
+        set make [exec make -s -f [file join $front stopped.mk] TOOL=$tool DECKS=[file join $folder decks] \
+            RUNS=[file join $folder runs] OUT=[file join $folder constants.tcl] >& [file join $folder make.txt] &]
+        set started [wait_until {[llength [processes $deck]] > 0} 300]
+        exec kill -$signal $make
+        set stopped [wait_until {[llength [processes $deck]] == 0 &&
+            [llength [processes "-runs [file join $folder runs]"]] == 0} 100]
+        kill_left $deck
+        kill_left "-runs [file join $folder runs]"
+        list $started $stopped [file exists [file join $folder constants.tcl]] \
+            [file exists [file join $folder runs lock]]
+    } -result {1 1 0 0}
+}
+
+tcltest::test claim-in-use {a second fieldsizer refuses a run folder in use} -body {
+    set folder [slow_case claim_in_use]
+    set deck   [file join $folder decks fit_slow.sp]
+    set first [exec tclsh $tool fit -decks [file join $folder decks] -runs [file join $folder runs] \
+        >& [file join $folder first.txt] &]
+    set started [wait_until {[llength [processes $deck]] > 0} 300]
+    set lock [file join $folder runs lock]
+    set stream [open $lock]
+    set before [read $stream]
+    close $stream
+    lassign [run fit -decks [file join $folder decks] -runs [file join $folder runs] -jobs 1] code output
+    set stream [open $lock]
+    set after [read $stream]
+    close $stream
+    exec kill -TERM $first
+    kill_left $deck
+    list $started $code [string map [list [file join $folder runs] RUNS $first FIRST] $output] \
+        [expr {$before eq $after}] [expr {[lindex $before 0] == $first}]
+} -result {1 1 {fieldsizer: run folder RUNS is in use by process FIRST; give another -runs or wait for it} 1 1}
+
+tcltest::test claim-locks {live, stale, reused and garbled locks} -body {
+    set decks [file join $front broken]
+    set start [start_time [pid]]
+    set out {}
+    foreach {name content} [list live "[pid] $start" reused "[pid] 1" stale "999999999 1" garbled "mine"] {
+        set folder [file join $runs claim_$name]
+        file delete -force $folder
+        file mkdir $folder
+        set stream [open [file join $folder lock] w]
+        puts $stream $content
+        close $stream
+        lassign [run fit -decks $decks -runs $folder] code output
+        regsub -all {process [0-9]+} $output {process PID} output
+        lappend out [list $name $code [string map [list $folder RUNS] $output] \
+            [file exists [file join $folder lock]]]
+    }
+    set out
+} -result {{live 1 {fieldsizer: run folder RUNS is in use by process PID; give another -runs or wait for it} 1} {reused 1 {fieldsizer: ngspice failed on fit_broken.sp, see RUNS/fit_broken/run.log} 0} {stale 1 {fieldsizer: ngspice failed on fit_broken.sp, see RUNS/fit_broken/run.log} 0} {garbled 1 {fieldsizer: lock RUNS/lock does not name a process; delete it if no fieldsizer runs in that folder} 1}}
+
+# ----------------------------------------------------------------------------
+# Make targets
+# ----------------------------------------------------------------------------
+
+# Every path under build/ that the signoff configuration names, with {cell}
+# given each cell's name
+proc signoff_paths {} {
+    set stream [open [file join $::root signoff synapse_dac.toml]]
+    set text [read $stream]
+    close $stream
+    set cells [regexp -all -inline {\[\[cell\]\]\s*\nname\s*=\s*"([^"]+)"} $text]
+    set paths {}
+    foreach {match path} [regexp -all -inline {"(build/[^"]+)"} $text] {
+        if {[string match "*{cell}*" $path]} {
+            foreach {whole cell} $cells {
+                lappend paths [string map [list "{cell}" $cell] $path]
+            }
+        } else {
+            lappend paths $path
+        }
+    }
+    return $paths
+}
+
+# Targets of the project's Makefile, read from make's own database
+proc make_targets {} {
+    catch {exec make -C $::root -pqr --no-print-directory -f Makefile 2>/dev/null} text
+    set targets {}
+    set previous ""
+    foreach line [split $text \n] {
+        if {[regexp {^([^#\s:][^:=]*):(?!=)} $line -> name] && $previous ne "# Not a target:"} {
+            lappend targets {*}$name
+        }
+        set previous $line
+    }
+    lsort -unique $targets
+}
+
+tcltest::test make-signoff-files {every build file that signoff reads is a make target} -body {
+    set targets [make_targets]
+    set paths [signoff_paths]
+    list [expr {[llength $paths] >= 10}] [lmap path $paths {expr {$path in $targets ? [continue] : $path}}]
+} -result {1 {}}
+
+tcltest::test make-check-verdict {the last line of make check is the verdict} -body {
+    set out {}
+    foreach stand_in {verdict.sh no_verdict.sh} {
+        set code [catch {exec make -s -C $root -o all -o test -o check-gradient check \
+            SIGNOFF=[file join $front $stand_in] CHECK_DIR=[file join $runs check_$stand_in] 2>@1} output]
+        regsub {\nchild process exited abnormally$} $output {} output
+        lappend out [list $code [lindex [split [string trim $output] \n] end]]
+    }
+    set out
+} -match glob -result {{0 {SIGNOFF OPEN}} {1 {make*Error 1}}}
 
 # ----------------------------------------------------------------------------
 # Result

@@ -422,7 +422,7 @@ tcltest::test order-slots {an order of another row} -body {
 tcltest::test order-not-read-as-spec {a folder given as the order} -body {
     lassign [run gradient $runs -spec $spec] code output
     list $code [string map [list $runs ORDER] $output]
-} -result {1 {fieldsizer: order file ORDER does not exist; run 'make order'}}
+} -result {1 {fieldsizer: cannot read order file ORDER, which is a folder}}
 
 # ----------------------------------------------------------------------------
 # Row of the specification

@@ -129,26 +129,23 @@ tcltest::test round-trip-others {inverses of the area, impedance and skew rules}
 
 tcltest::test yield-zero {yield 0} -body {
     refused sigma_for_yield 10 0
-} -result {{FIELDSIZER INPUT} {yield must lie in the open interval (0, 1), not 0.0}}
+} -result {{FIELDSIZER INPUT} {yield must lie from 0.5 to 0.9999, not 0.0}}
 
 tcltest::test yield-one {yield 1} -body {
     refused sigma_for_yield 10 1
-} -result {{FIELDSIZER INPUT} {yield must lie in the open interval (0, 1), not 1.0}}
+} -result {{FIELDSIZER INPUT} {yield must lie from 0.5 to 0.9999, not 1.0}}
 
 tcltest::test yield-percent {yield typed as 90} -body {
     refused sigma_for_yield 10 90
-} -result {{FIELDSIZER INPUT} {yield must lie in the open interval (0, 1), not 90.0}}
+} -result {{FIELDSIZER INPUT} {yield must lie from 0.5 to 0.9999, not 90.0}}
 
 tcltest::test yield-negative {yield below 0} -body {
     lindex [refused sigma_for_yield 10 -0.1] 0
 } -result {FIELDSIZER INPUT}
 
-tcltest::test yield-inside {yields just inside the interval} -body {
-    list [expr {[sigma_for_yield 10 1e-6] > 0}] [expr {[sigma_for_yield 10 0.999999] > 0}]
-} -result {1 1}
-
-# A yield of 1e-320 makes 0.5 + Y/2 round to 0.5, so C is 0; a yield one
-# step below 1 makes it round to 1, where the inverse normal has no value.
+# A yield of 1e-320 would make 0.5 + Y/2 round to 0.5, so C would be 0, and
+# a yield one step below 1 would make it round to 1, where the inverse normal
+# has no value. Both now lie outside the yield's range.
 tcltest::test yield-rounded {yields that round to the interval's ends} -body {
     list [lindex [refused sigma_for_yield 10 1e-320] 0] \
          [lindex [refused sigma_for_yield 10 0.9999999999999999] 0]
@@ -172,7 +169,7 @@ tcltest::test yield-form {unknown rule form} -body {
 
 tcltest::test bits-zero {resolution 0} -body {
     refused sigma_for_yield 0 0.9
-} -result {{FIELDSIZER INPUT} {resolution must be a positive integer number of bits, not '0'}}
+} -result {{FIELDSIZER INPUT} {resolution must lie from 1 to 16 bits, not 0}}
 
 tcltest::test bits-one {resolution 1, just inside} -body {
     near [sigma_for_yield 1 0.9] [expr {(2 * 1.6448536269514715) ** -0.5}]
@@ -186,7 +183,8 @@ tcltest::test bits-garbled {resolutions that are no positive integer} -body {
     lsort -unique $out
 } -result {{FIELDSIZER INPUT}}
 
-# 2^2000 overflows to Inf and the printed form then gives a sigma of zero
+# 2^2000 would overflow to Inf and give a sigma of zero, but the range of
+# the resolution refuses it first
 tcltest::test bits-overflow {resolution whose result is not finite} -body {
     list [lindex [refused sigma_for_yield 2000 0.9] 0] \
          [lindex [refused sigma_for_yield 2000 0.9 original] 0] \
@@ -225,43 +223,112 @@ tcltest::test inputs-zero {each input at and just past its limit} -body {
     lsort -unique $out
 } -result {{{FIELDSIZER INPUT} {FIELDSIZER INPUT}}}
 
-tcltest::test inputs-inside {each input just above its limit} -body {
-    set out {}
-    foreach call {
-        {area_for_sigma 0.01 1e-3 1 0.2}
-        {area_for_sigma 0.01 5 1 1e-3}
-        {sigma_for_area 1e-3 5 1 0.2}
-        {impedance_for_sfdr 10 1e-3 60}
-        {impedance_for_sfdr 10 2000 1e-3}
-        {skew_for_sfdr 1e-3 60}
-        {skew_for_sfdr 2.5e6 1e-3}
-    } {
-        lappend out [expr {[{*}$call] > 0}]
-    }
-    lsort -unique $out
-} -result 1
-
 tcltest::test abeta-limit {A_beta at zero and just below} -body {
     list [near [area_for_sigma 0.01 5 0 0.2] 12.5] \
          [refused area_for_sigma 0.01 5 -1e-12 0.2]
-} -result {ok {{FIELDSIZER INPUT} {A_beta must not be negative, not -1e-12}}}
+} -result {ok {{FIELDSIZER INPUT} {A_beta must lie from 0 to 10 %.um, not -1e-12}}}
+
+# ----------------------------------------------------------------------------
+# Ranges of the inputs
+# ----------------------------------------------------------------------------
+# Each input is tried at both ends of its range, which pass, and a relative
+# 1e-6 past each end, which fails. The resolution steps by one bit, and
+# A_beta's least value is 0, so its value below is -1e-12. The other inputs
+# of each call keep the result finite and positive at both ends.
+
+set range_cases {
+    {sigma_for_yield % 0.9}           1       16
+    {sigma_for_yield 10 %}            0.5     0.9999
+    {yield_for_sigma 10 %}            1e-4    0.1
+    {area_for_sigma % 5 1 0.2}        1e-4    0.1
+    {area_for_sigma 0.01 % 1 0.2}     0.5     50
+    {area_for_sigma 0.01 5 % 0.2}     0       10
+    {area_for_sigma 0.01 5 1 %}       0.05    1.8
+    {sigma_for_area % 5 1 0.2}        0.01    1e6
+    {impedance_for_sfdr 10 % 60}      1       1e6
+    {impedance_for_sfdr 10 2000 %}    20      120
+    {sfdr_for_impedance 1 1 %}        1       1e15
+    {skew_for_sfdr % 60}              1e3     1e10
+    {skew_for_sfdr 2.5e6 %}           20      120
+    {sfdr_for_skew 1e3 %}             1e-15   1e-6
+}
+
+proc past {value sense integer} {
+    if {$integer} {
+        return [expr {$value + $sense}]
+    }
+    if {$value == 0} {
+        return [expr {$sense * 1e-12}]
+    }
+    expr {$value * (1 + $sense * 1e-6)}
+}
+
+tcltest::test range-ends {every input at both ends of its range passes} -body {
+    set out {}
+    foreach {call least greatest} $range_cases {
+        foreach value [list $least $greatest] {
+            set result [{*}[string map [list % $value] $call]]
+            lappend out [expr {$result > 0 ? "ok" : "$call at $value gave $result"}]
+        }
+    }
+    lsort -unique $out
+} -result ok
+
+tcltest::test range-past {every input just past each end of its range fails} -body {
+    set out {}
+    foreach {call least greatest} $range_cases {
+        set integer [expr {[lindex $call 0] eq "sigma_for_yield" && [lindex $call 1] eq "%"}]
+        foreach value [list [past $least -1 $integer] [past $greatest 1 $integer]] {
+            set refusal [refused {*}[string map [list % $value] $call]]
+            lappend out [expr {[lindex $refusal 0] eq "FIELDSIZER INPUT" &&
+                [string match "* must lie from *" [lindex $refusal 1]] ? "ok" : "$call at $value: $refusal"}]
+        }
+    }
+    lsort -unique $out
+} -result ok
+
+# The ranges of *Sizing rules of fieldsizer*, section 5, row by row against
+# the table that the code holds
+tcltest::test range-document {the document's table of ranges is the code's} -body {
+    set stream [open [file join $root doc rules.rst]]
+    set text [read $stream]
+    close $stream
+    set first [string first "they are given in the following table" $text]
+    set last  [string first "A_β of zero is accepted" $text]
+    set cells [regexp -all -inline {\n +(?:\* )?- ([^\n]*)} [string range $text $first $last]]
+    set rows {}
+    foreach {match cell} [lrange $cells 8 end] {
+        lappend rows $cell
+    }
+    set out {}
+    foreach {name least greatest unit} $rows {key bound} $fieldsizer::bounds {
+        lassign $bound - code_least code_greatest
+        lappend out [expr {$least == $code_least && $greatest == $code_greatest ? "ok" : "$name $least $greatest"}]
+    }
+    list [llength $rows] [lsort -unique $out]
+} -result {48 ok}
+
+tcltest::test range-messages {the probe's resolution of 1000 bits and SFDR of 400 dB} -body {
+    list [lindex [refused sigma_for_yield 1000 0.9] 1] [lindex [refused skew_for_sfdr 2.5e6 400] 1]
+} -result {{resolution must lie from 1 to 16 bits, not 1000} {SFDR must lie from 20 to 120 dB, not 400.0}}
 
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
 
-# 1 ohm on 10 bits and 2 kohm gives -114 dB, and a 1e200 sigma a yield that
-# underflows to zero
+# 1 ohm on 10 bits and 2 kohm gives -114 dB, and 1 us of skew at 1 GHz
+# -70 dB, both from inputs inside their ranges
 tcltest::test result-not-positive {results at or below zero} -body {
-    list [lindex [refused sfdr_for_impedance 10 2000 1] 0] \
-         [lindex [refused sfdr_for_skew 1e9 1] 0] \
-         [lindex [refused yield_for_sigma 10 1e200] 0]
-} -result {{FIELDSIZER INPUT} {FIELDSIZER INPUT} {FIELDSIZER INPUT}}
+    list [refused sfdr_for_impedance 10 2000 1] [refused sfdr_for_skew 1e9 1e-6]
+} -match glob -result {{{FIELDSIZER INPUT} {SFDR is not finite and positive*}} {{FIELDSIZER INPUT} {SFDR is not finite and positive*}}}
 
-tcltest::test result-overflow {results that overflow} -body {
-    list [lindex [refused area_for_sigma 1e-200 5 1 0.2] 0] \
-         [lindex [refused impedance_for_sfdr 10 2000 1e5] 0]
-} -result {{FIELDSIZER INPUT} {FIELDSIZER INPUT}}
+# The ranges keep every result finite, so the overflow and underflow guards
+# are tried on the result check itself
+tcltest::test result-guards {an overflow, an underflow and a domain error} -body {
+    list [lindex [refused fieldsizer::result area {1e300 * 1e300}] 1] \
+         [lindex [refused fieldsizer::result yield {1e-300 * 1e-300}] 1] \
+         [lindex [refused fieldsizer::result sigma {sqrt(-1.0)}] 0]
+} -result {{area is not finite and positive for these inputs: Inf} {yield is not finite and positive for these inputs: 0.0} {FIELDSIZER INPUT}}
 
 # ----------------------------------------------------------------------------
 # Result

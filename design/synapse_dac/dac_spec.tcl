@@ -3,7 +3,7 @@
 # ============================================================================
 # Read by bin/fieldsizer size and predict. Sizes in um, currents in A,
 # voltages in V. INL and DNL limits and the corner conditions come from the
-# limits file.
+# limits file. Paths are read from this file's folder.
 
 # Resolution and segmentation
 bits               10
@@ -11,7 +11,7 @@ thermometer_bits   6
 unit_current       250e-9
 
 # Rows and corners
-limits             signoff/synapse_dac.limits.toml
+limits             ../../signoff/synapse_dac.limits.toml
 full_scale_row     full_scale
 corners            {tt_27 tt_m40 tt_85 ss_27 ss_m40 ss_85 ff_27 ff_m40 ff_85}
 inl_yield          0.98
@@ -29,9 +29,9 @@ seed               20261219
 
 # Fitted width families, the check at widths that no family uses, and the
 # unit search. Stacks of two or more devices reach past the 20 um model bin.
-fits               {build/fit/mismatch.tcl build/fit/w1/mismatch.tcl
-                    build/fit/w2/mismatch.tcl build/fit/w4/mismatch.tcl}
-width_check        build/fit/widths.tcl
+fits               {../../build/fit/mismatch.tcl ../../build/fit/w1/mismatch.tcl
+                    ../../build/fit/w2/mismatch.tcl ../../build/fit/w4/mismatch.tcl}
+width_check        ../../build/fit/widths.tcl
 widths             {0.42 0.5 0.6 0.75 1 1.25 1.5 2 3 4}
 series_max         3
 length_step        1
@@ -51,7 +51,7 @@ bias_max           90e-6
 
 # Placement order, which the Monte Carlo reads for each element's group. The
 # block widths are in slot pitches.
-order              build/order/order.tcl
+order              ../../build/order/order.tcl
 local_width        1
 global_width       1
 

@@ -2,8 +2,8 @@
 # dac_spec.tcl    Good sizing specification for the size suite
 # ============================================================================
 # The synapse DAC's specification with two corners of the suite's limits
-# file, fewer dies and paths relative to the repository root. The suite
-# makes each bad case from an edited copy.
+# file and fewer dies. Paths are read from this file's folder. The suite
+# makes each bad case from an edited copy whose paths it makes absolute.
 
 # Resolution and segmentation
 bits               10
@@ -11,7 +11,7 @@ thermometer_bits   6
 unit_current       250e-9
 
 # Rows and corners
-limits             tests/cases/size/limits.toml
+limits             limits.toml
 full_scale_row     full_scale
 corners            {tt_27 ff_m40}
 inl_yield          0.98
@@ -28,8 +28,8 @@ dies               1000
 seed               20261219
 
 # Fitted width families, the width check and the unit search
-fits               {fit/mismatch.tcl tests/cases/size/mismatch_w2.tcl}
-width_check        tests/cases/size/widths.tcl
+fits               {../../../fit/mismatch.tcl mismatch_w2.tcl}
+width_check        widths.tcl
 widths             {2 0.42 1}
 series_max         2
 length_step        1
@@ -47,7 +47,7 @@ global_current     2e-6
 bias_first         30e-6
 bias_max           90e-6
 
-order              tests/cases/order/mod4.tcl
+order              ../order/mod4.tcl
 local_width        1
 global_width       1
 gradient_linear    0.01
@@ -57,7 +57,7 @@ gradient_budget    0.2
 # Headroom and load
 output_low         1.24
 load_device        sky130_fd_pr__res_high_po
-resistor_models    tests/cases/size/resistors.spice
+resistor_models    resistors.spice
 load_spread        0.14
 margin             0.05
 source_target      0.1
