@@ -162,7 +162,8 @@ not '[dict get $raw confirm_seed]'"
 
 # A path of a specification, read from the specification's folder. The
 # joined path is shortened by its '..' parts without following links, so
-# that a file written from it names a path as a person would type it.
+# that sizes.tcl, which records the order's path, keeps the short form
+# build/order/order.tcl.
 proc fieldsizer::beside {spec path} {
     if {[file pathtype $path] ne "relative"} {
         return $path

@@ -6,12 +6,16 @@ fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for lineari
 
 The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib (`math::special`), and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
 
-The two set-up commands are given below.
+The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone on this machine (8 cores), where `make` ran first and the other targets found the build done.
 
-| Command | What it does |
-|---|---|
-| `make` | fits the mismatch constants, sizes the DAC, and builds every netlist and layout from source into `build/` |
-| `make check` | runs every test and the gradient check of the committed order, then `signoff run signoff/synapse_dac.toml`, and prints `signoff/pending` |
+| Command | What it does | Time |
+|---|---|---|
+| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 258 s |
+| `make test` | runs the 329 cases of the eight tcltest suites | 95 s |
+| `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
+| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 16 s |
+| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 111 s |
+| `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
 
@@ -35,6 +39,8 @@ The folders are listed in the following table.
 The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, and the sizing of the DAC in *Sizing of the synapse DAC*. `bin/fieldsizer help` lists its commands.
 
 `make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` from them. The fit files, the width check, `order.tcl`, `sizes.tcl` and `dac_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+
+The fit, the width check and the sizing each claim their run folder under `build/` with a lock file, so a second run in the same folder is refused while the first lives. A run whose `make` is stopped stops its ngspice runs and writes nothing, so the next `make` starts clean.
 
 `make check-gradient`, a step of `make check`, runs `bin/fieldsizer gradient` on the committed order. It prints the worst |INL| of a linear and a quadratic gradient over the four sign combinations and two reference models, and fails where that exceeds the specification's budget of 0.2 LSB.
 
