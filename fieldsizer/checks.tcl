@@ -85,7 +85,7 @@ proc fieldsizer::bits {value} {
     if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
         fail "resolution must be a whole number of bits, not '$value'"
     }
-    lassign [dict get $bounds bits] name least greatest
+    lassign [dict get $bounds bits] - least greatest
     if {$value < $least || $value > $greatest} {
         fail "resolution must lie from $least to $greatest bits, not $value"
     }

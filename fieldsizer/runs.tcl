@@ -144,28 +144,33 @@ proc fieldsizer::claim_runs {folder} {
     if {$own eq ""} {
         fail "cannot read /proc/[pid]/stat, so the run folder $folder cannot be claimed"
     }
-    foreach attempt {1 2} {
+    # A holder may release the lock between two steps here, so a lock that
+    # has gone is tried again instead of being taken as an error
+    foreach attempt {1 2 3} {
         if {![catch {open $lock {WRONLY CREAT EXCL}} stream]} {
             puts $stream "[pid] [dict get $own start]"
             close $stream
             set claimed $lock
             return $lock
         }
-        if {![file exists $lock]} {
-            fail "cannot write the lock $lock: $stream"
-        }
         set holder [lock_holder $lock]
         if {$holder ne ""} {
             fail "run folder $folder is in use by process $holder; give another -runs or wait for it"
         }
-        file delete $lock
+        catch {file delete $lock}
     }
-    fail "cannot claim the run folder $folder"
+    fail "cannot claim the run folder $folder: $stream"
 }
 
-# Process that holds a lock, or an empty string for a stale lock
+# Process that holds a lock, or an empty string for a stale lock or one
+# that has gone
 proc fieldsizer::lock_holder {lock} {
-    set text [read_text $lock lock]
+    if {[catch {read_text $lock lock} text options]} {
+        if {![file exists $lock]} {
+            return ""
+        }
+        return -options $options $text
+    }
     if {![regexp {^\s*([0-9]+) ([0-9]+)\s*$} $text -> process start]} {
         fail "lock $lock does not name a process; delete it if no fieldsizer runs in that folder"
     }
