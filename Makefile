@@ -86,7 +86,7 @@ build/design/dac_cell.spice build/design/sizes.spice &: build/size/sizes.tcl des
 
 layout: build/layout/dac_cell.gds
 
-build/layout/dac_cell.gds: layout/dac_cell.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+build/layout/dac_cell.gds: layout/dac_cell.tcl layout/draw.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_cell.tcl
 

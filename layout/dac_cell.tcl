@@ -12,9 +12,9 @@ namespace eval dac_cell {
     variable footprint 8
     variable most_series 3
 
-    # Slots from the bottom. Each group of four starts and ends with the
-    # same half, so both halves share the centre and hold as many mirrored
-    # units as upright ones.
+    # Unit slots from the left, ABBA in every group of four, so the order is
+    # symmetric about the cell's centre and both halves have their centroid
+    # there.
     variable order {A B B A A B B A A B B A A B B A}
 
     # Slots that turn into dummies first when a half has fewer units
@@ -24,31 +24,25 @@ namespace eval dac_cell {
     }
 
     # ------------------------------------------------------------------------
-    # Drawing rules, um
+    # Floor plan, um
     # ------------------------------------------------------------------------
-    variable edge_margin     0.16   ;# diffusion to cell side
-    variable contact_offset  0.145  ;# gate edge to diffusion contact centre
-    variable diffusion_end   0.29   ;# gate edge to diffusion end
-    variable pad_half        0.115  ;# metal 1 on a diffusion contact
-    variable gate_to_diff    0.275  ;# poly contact centre to diffusion
-    variable gate_extension  0.13   ;# poly past diffusion
-    variable contact_half    0.165  ;# poly past poly contact centre
-    variable tap_half        0.085  ;# tap strip
-    variable tap_to_gate     0.42   ;# tap centre to poly contact centre
-    variable pair_gap        0.47   ;# diffusion gap inside a pair of units
-    variable stack_gap       0.27   ;# diffusion gap between the devices of a unit
+    variable left_margin     0.13   ;# first finger to cell side
+    variable side_inset      0.135  ;# tap strip to cell side
+    variable implant_reach   0.125  ;# implant past its diffusion
+    variable array_bottom    0.8    ;# cell bottom to the fingers
+    variable column_offset   4.8    ;# cell axis to the cascode source columns
     variable riser_offset    0.3    ;# cascode drain contact to its riser
     variable switch_gap      0.27   ;# diffusion gap inside a switch pair
-    variable strap_half      0.1    ;# drain strap of a unit
     variable line_width      0.4    ;# metal 3 lines
+    variable line_pitch      0.7    ;# VBS to VSS
     variable narrow_width    0.34   ;# VBC and the shields, which carry no current
     variable narrow_pitch    0.67   ;# output line to VBC or a shield
     variable metal_space     0.14   ;# metal 1 and metal 2
-    variable poly_space      0.21
-    variable tap_space       0.27   ;# diffusion to tap
     variable via_shift       0.015  ;# gate via off the diffusion side
     variable top_margin      0.2
 }
+
+source [file join $dac_cell::root layout draw.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -117,9 +111,6 @@ proc dac_cell::settings {} {
         }
         dict set config $key [expr {$hundredths / 100.0}]
     }
-    if {[dict get $config unit_l] < 2.0} {
-        error "unit_l must be at least 2 um to leave room for the drain and gate columns"
-    }
 
     if {[info exists ::env(DAC_GDS)] && $::env(DAC_GDS) ne ""} {
         dict set config gds [file normalize $::env(DAC_GDS)]
@@ -130,137 +121,6 @@ proc dac_cell::settings {} {
 }
 
 # ----------------------------------------------------------------------------
-# Geometry helpers
-# ----------------------------------------------------------------------------
-
-proc dac_cell::grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc dac_cell::um {value} {
-    return "[format %.3f [grid $value]]um"
-}
-
-proc dac_cell::internal {value} {
-    return [expr {round($value / 0.005)}]
-}
-
-proc dac_cell::rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# Via 1 of 0.26 um; each metal overlaps it by 0.03 um along one axis
-proc dac_cell::via1 {x y {m1_axis h} {m2_axis v}} {
-    set x    [grid $x]
-    set y    [grid $y]
-    set half 0.13
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    foreach {layer axis} [list metal1 $m1_axis metal2 $m2_axis] {
-        if {$axis eq "h"} {
-            rect $layer [expr {$x - $half - 0.03}] [expr {$y - $half}] \
-                        [expr {$x + $half + 0.03}] [expr {$y + $half}]
-        } else {
-            rect $layer [expr {$x - $half}] [expr {$y - $half - 0.03}] \
-                        [expr {$x + $half}] [expr {$y + $half + 0.03}]
-        }
-    }
-}
-
-# Via 2 of 0.28 um
-proc dac_cell::via2 {x y {m2_axis v}} {
-    set x    [grid $x]
-    set y    [grid $y]
-    set half 0.14
-    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    if {$m2_axis eq "h"} {
-        rect metal2 [expr {$x - $half - 0.045}] [expr {$y - $half}] \
-                    [expr {$x + $half + 0.045}] [expr {$y + $half}]
-    } else {
-        rect metal2 [expr {$x - $half}] [expr {$y - $half - 0.045}] \
-                    [expr {$x + $half}] [expr {$y + $half + 0.045}]
-    }
-    rect metal3 [expr {$x - $half - 0.025}] [expr {$y - $half - 0.025}] \
-                [expr {$x + $half + 0.025}] [expr {$y + $half + 0.025}]
-}
-
-# Substrate tap strip with metal 1 over its whole length
-proc dac_cell::tap_strip {x0 x1 y} {
-    variable tap_half
-    set y0 [expr {$y - $tap_half}]
-    set y1 [expr {$y + $tap_half}]
-    rect psubdiff      $x0                   $y0 $x1                   $y1
-    rect psubdiffcont  [expr {$x0 + 0.12}]   $y0 [expr {$x1 - 0.12}]   $y1
-    rect locali        $x0                   $y0 $x1                   $y1
-    rect mcon          [expr {$x0 + 0.18}]   $y0 [expr {$x1 - 0.18}]   $y1
-    rect metal1        $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
-}
-
-proc dac_cell::pin {name index layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make $index
-    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
-    port class [expr {[string match OUT* $name] ? "output" : "input"}]
-}
-
-# ----------------------------------------------------------------------------
-# Devices
-# ----------------------------------------------------------------------------
-
-# One nfet_01v8 from the kit generator, without guard ring, with one gate
-# contact on the side given and the smallest metal pad on that contact.
-proc dac_cell::nfet {w l side} {
-    set parameters [dict create w $w l $l m 1 nf 1 guard 0 \
-                        topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
-                        viagate 1 viasrc 100 viadrn 100]
-
-    # The kit's check clamps a size silently, so a change is an error here
-    set full    [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters]
-    set checked [sky130::sky130_fd_pr__nfet_01v8_check $full]
-    foreach key {w l} {
-        if {abs([dict get $checked $key] - [dict get $parameters $key]) > 1e-6} {
-            error "the kit generator refuses nfet_01v8 $key = [dict get $parameters $key]"
-        }
-    }
-
-    # The kit's drawing procedures read the box in internal units
-    set saved [units]
-    units internal
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$parameters]
-    units {*}$saved
-    return $cell
-}
-
-# Place a device so that its diffusion spans y0 to y0 + w, centred on x
-proc dac_cell::place {cell name x y0 w l side} {
-    variable gate_extension
-    variable gate_to_diff
-    variable contact_half
-    variable diffusion_end
-
-    set height [expr {$w + $gate_extension + $gate_to_diff + $contact_half}]
-    if {$side eq "top"} {
-        set bottom [expr {$y0 - $gate_extension}]
-    } else {
-        set bottom [expr {$y0 - $gate_to_diff - $contact_half}]
-    }
-    set half [expr {$l / 2.0 + $diffusion_end}]
-
-    units microns
-    box values 0 0 0 0
-    getcell $cell child ll parent [format %.3f [expr {$x - $half}]] [format %.3f $bottom]
-    identify $name
-
-    # Outline check
-    lassign [box values] bx0 by0 bx1 by1
-    if {abs($bx0 - ($x - $half)) > 0.003 || abs($bx1 - ($x + $half)) > 0.003
-            || abs($by0 - $bottom) > 0.003 || abs($by1 - ($bottom + $height)) > 0.003} {
-        error "device $name: outline $bx0 $by0 $bx1 $by1 differs from the plan"
-    }
-}
-
-# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
@@ -268,146 +128,57 @@ proc dac_cell::draw {config} {
     foreach name [info vars [namespace current]::*] {
         variable [namespace tail $name]
     }
+    foreach name {contact_offset contact_size diffusion_end diffusion_space gate_to_diff
+                  contact_half tap_half pad_half poly_contact_gap npc_reach} {
+        namespace upvar ::draw $name $name
+    }
     dict with config {}
-    set unit_half [expr {$unit_l / 2.0}]
 
-    # Dummies
+    # Fingers from the left: a dummy at each end, and the unit slots
     set dummies {}
     foreach {half units} [list A $units_a B $units_b] {
         lappend dummies {*}[lrange [dict get $dummy_order $half] 0 \
                                 [expr {$footprint - $units - 1}]]
     }
-
-    # Outline. A unit is a row of devices in series along x, which grows
-    # the cell in x.
-    set device_span [expr {$unit_l + 2 * $diffusion_end}]
-    set unit_span   [expr {$unit_series * $device_span + ($unit_series - 1) * $stack_gap}]
-    set width       [expr {ceil(($unit_span + 2 * $edge_margin) * 100.0 - 1e-6) / 100.0}]
-    set x_centre    [expr {$width / 2.0}]
-    set pitch       [expr {2 * ($tap_to_gate + $gate_to_diff + $unit_w) + $pair_gap}]
-    set first_tap   0.115
-
-    # Device centres of a unit from the drain end, the top device first
-    set x_devices {}
-    for {set index 0} {$index < $unit_series} {incr index} {
-        lappend x_devices [expr {$x_centre + ($index - ($unit_series - 1) / 2.0)
-                                            * ($device_span + $stack_gap)}]
+    set labels [list dummy]
+    for {set slot 0} {$slot < 2 * $footprint} {incr slot} {
+        lappend labels [expr {$slot in $dummies ? "dummy" : [lindex $order $slot]}]
     }
-    set x_top    [lindex $x_devices 0]
-    set x_bottom [lindex $x_devices end]
+    lappend labels dummy
 
-    # Columns. Both drain columns lie over the top device, so the drain
-    # strap stops before its inner contact.
-    set x_drain  [expr {$x_top - $unit_half - $contact_offset}]
-    set x_source [expr {$x_bottom + $unit_half + $contact_offset}]
-    set x_sa     $x_drain
-    set x_sb     [expr {$x_top + $unit_half - 0.45}]
+    # Outline. The gate contact of the bars lies right of the last finger,
+    # with its nitride cut inside the cell.
+    set x0      $left_margin
+    set x_right [expr {$x0 + [llength $labels] * ($unit_w + $diffusion_space) - $diffusion_space}]
+    set width   [draw::ceiling [expr {$x_right + $poly_contact_gap + $contact_size + $npc_reach}]]
+    set x_axis  [expr {($x0 + $x_right) / 2.0}]
 
     cellname create dac_cell
     load dac_cell
     units microns
 
-    set unit_up   [nfet $unit_w $unit_l top]
-    set unit_down [nfet $unit_w $unit_l bottom]
+    # ---- Unit array ---------------------------------------------------------
 
-    # ---- Unit sources -------------------------------------------------------
-
-    set drains    {A {} B {} dummy {}}
-    set diff_rows {}
-    set gate_vias {}
-    for {set slot 0} {$slot < 2 * $footprint} {incr slot} {
-        set tap [expr {$first_tap + ($slot / 2) * $pitch}]
-        if {$slot % 2 == 0} {
-            set side   bottom
-            set gate_y [expr {$tap + $tap_to_gate}]
-            set y0     [expr {$gate_y + $gate_to_diff}]
-            set near   $tap
-        } else {
-            set side   top
-            set y0     [expr {$tap + $tap_to_gate + $gate_to_diff + $unit_w + $pair_gap}]
-            set gate_y [expr {$y0 + $unit_w + $gate_to_diff}]
-            set near   [expr {$tap + $pitch}]
-        }
-        set y1 [expr {$y0 + $unit_w}]
-        lappend diff_rows $y0 $y1
-
-        set half [lindex $order $slot]
-        set name "unit_${half}_$slot"
-        if {$slot in $dummies} {
-            set half dummy
-            set name "dummy_$slot"
-        }
-        set index 0
-        foreach x $x_devices {
-            place [expr {$side eq "top" ? $unit_up : $unit_down}] ${name}_[incr index] \
-                  $x $y0 $unit_w $unit_l $side
-        }
-
-        # Drain strap along the top device's channel, the same on every
-        # unit. It is kept narrow because it couples the drain to the gate
-        # below.
-        set middle [expr {($y0 + $y1) / 2.0}]
-        rect metal1 $x_drain [expr {$middle - $strap_half}] $x_sb [expr {$middle + $strap_half}]
-        dict lappend drains $half $middle
-
-        # Inner straps, each from one device's source contact to the next
-        # one's drain contact. A dummy's run on to its tap.
-        foreach x [lrange $x_devices 0 end-1] next [lrange $x_devices 1 end] {
-            set strap_y0 $y0
-            set strap_y1 $y1
-            if {$half eq "dummy"} {
-                set strap_y0 [expr {min($near, $y0)}]
-                set strap_y1 [expr {max($near, $y1)}]
-            }
-            rect metal1 [expr {$x + $unit_half + $contact_offset - $pad_half}] $strap_y0 \
-                        [expr {$next - $unit_half - $contact_offset + $pad_half}] $strap_y1
-        }
-
-        # Each gate to VBS, or every terminal of a dummy to its tap. A
-        # dummy's drain strap goes to the tap at the top device's centre,
-        # because the top tap stops short of the drain column.
-        foreach x $x_devices {
-            if {$half eq "dummy"} {
-                set end [expr {$x == $x_top ? $middle : $gate_y}]
-                rect metal1 [expr {$x - 0.145}] [expr {min($near, $end)}] \
-                            [expr {$x + 0.145}] [expr {max($near, $end)}]
-            } else {
-                set via_y [expr {$gate_y + ($near < $gate_y ? -0.01 : 0.01)}]
-                via1 $x $via_y h v
-                lappend gate_vias $via_y
-            }
-        }
-    }
-
-    # Tap strips below the top one, and the source spine
-    set top_tap [expr {$first_tap + $footprint * $pitch}]
-    for {set pair 0} {$pair < $footprint} {incr pair} {
-        tap_strip 0 $width [expr {$first_tap + $pair * $pitch}]
-    }
-    rect metal1 [expr {$x_source - $pad_half}] $first_tap \
-                [expr {$x_source + $pad_half}] $top_tap
-
-    # Drain columns up to the cascodes, which sit beside the top tap as
-    # close to the top unit gates as poly spacing allows
-    set cascode_y0     [expr {$top_tap - $tap_to_gate + $contact_half + $poly_space + $gate_extension}]
-    set cascode_y1     [expr {$cascode_y0 + $cascode_w}]
-    set cascode_middle [expr {($cascode_y0 + $cascode_y1) / 2.0}]
-    set cascode_gate   [expr {$cascode_y1 + $gate_to_diff}]
-    foreach {half x} [list A $x_sa B $x_sb] {
-        foreach y [dict get $drains $half] {
-            via1 $x $y v v
-        }
-        set lowest [tcl::mathfunc::min {*}[dict get $drains $half]]
-        rect metal2 [expr {$x - 0.13}] $lowest [expr {$x + 0.13}] $cascode_middle
+    # Taps that reach the cell sides stop short of them by half the tap
+    # spacing, and their P+ implant is run out to the sides by mask hints,
+    # so that cells side by side join their implants and no implant leaves
+    # the outline.
+    set side_in  $side_inset
+    set side_out [expr {$width - $side_inset}]
+    set array [draw::finger_array $x0 $array_bottom $unit_w $unit_l $unit_series \
+                   $labels {A B} $side_in $side_out]
+    set top_tap [dict get $array y_tap_top]
+    set y_strap [dict get $array y_strap]
+    if {[dict get $array x_pad_edge] > $width + 1e-6} {
+        error "the bars' gate contact runs past the cell side"
     }
 
     # ---- Rails and rows -----------------------------------------------------
 
     # VBC runs between OUTP and OUTN, and a VSS shield runs outside each
     # output, so that both outputs have the same neighbours. The low shield
-    # lies over the top tap and hides the unit gates and drain columns from
-    # OUTP; the top one lies over the switch pairs and hides their gates
-    # from OUTN.
+    # lies over the top tap and hides the drain straps from OUTP; the top
+    # one lies over the switch pairs and hides their gates from OUTN.
     set y_shield_low $top_tap
     set y_outp       [expr {$y_shield_low + $narrow_pitch}]
     set y_vbc        [expr {$y_outp + $narrow_pitch}]
@@ -421,12 +192,19 @@ proc dac_cell::draw {config} {
     set switch_half   [expr {$switch_l / 2.0 + $diffusion_end}]
     set switch_pad    [expr {$switch_l / 2.0 + $contact_offset}]
     set spread        [expr {$switch_half + $switch_gap / 2.0}]
-    set height [expr {ceil(($switch_gate + $contact_half + $top_margin) * 100.0 - 1e-6) / 100.0}]
+    set height [draw::ceiling [expr {$switch_gate + $contact_half + $top_margin}]]
 
     # ---- Cascodes -----------------------------------------------------------
 
+    set cascode_y0     [expr {$top_tap + $tap_half + $diffusion_space}]
+    set cascode_y1     [expr {$cascode_y0 + $cascode_w}]
+    set cascode_middle [expr {($cascode_y0 + $cascode_y1) / 2.0}]
+    set cascode_gate   [expr {$cascode_y1 + $gate_to_diff}]
+
     # Each riser is placed so that the OUTN stub beside it clears the
     # cascode's gate via
+    set x_sa         [expr {$x_axis - $column_offset}]
+    set x_sb         [expr {$x_axis + $column_offset}]
     set cascode_half [expr {$cascode_l / 2.0 + $contact_offset}]
     set x_cascode_a  [expr {$x_sa + $cascode_half}]
     set x_cascode_b  [expr {$x_sb - $cascode_half}]
@@ -436,114 +214,108 @@ proc dac_cell::draw {config} {
     set x_riser_a    [expr {max($x_xa + $riser_offset, $x_cascode_a + $stub_offset)}]
     set x_riser_b    [expr {min($x_xb - $riser_offset, $x_cascode_b - $stub_offset)}]
 
-    # The cascodes and switch pairs of both halves must fit between the
-    # drain columns, with the top tap between the risers under the dummy
-    # column at the centre
+    # Both halves must fit inside the cell, with a tap at the axis between
+    # the switch pairs for the top shield
     set pair_a_left  [expr {$x_riser_a - $spread - $switch_half}]
     set pair_a_right [expr {$x_riser_a + $spread + $switch_half}]
     set pair_b_left  [expr {$x_riser_b - $spread - $switch_half}]
     set pair_b_right [expr {$x_riser_b + $spread + $switch_half}]
-    set tap_left     [expr {$x_riser_a + $pad_half + $metal_space}]
-    set tap_right    [expr {$x_riser_b - $pad_half - $metal_space}]
-    if {$pair_a_left < $edge_margin || $pair_b_right > $width - $edge_margin
-            || $pair_a_right + $tap_space > $pair_b_left
-            || $tap_left > $x_top - 0.5 || $tap_right < $x_top + 0.5} {
-        error "the cascodes and switches do not fit beside units of L = $unit_l um"
-    }
-    tap_strip $tap_left $tap_right $top_tap
-
-    # Past cascode B the top tap runs on over the lower devices of a stack,
-    # for the gates and inner straps of the top dummy
-    if {$unit_series > 1} {
-        tap_strip [expr {$x_sb + $diffusion_end - $contact_offset + $tap_space}] $width $top_tap
+    set cascode_left [expr {$x_cascode_a - $cascode_l / 2.0 - $diffusion_end}]
+    if {$cascode_left < $left_margin || $pair_a_left < $left_margin
+            || $pair_b_right > $width - $left_margin
+            || $pair_b_left - $pair_a_right < 2 * $diffusion_space + 0.5} {
+        error "the cascodes and switches do not fit a cell of $width um"
     }
 
-    # Taps under the top shield beside the pairs
-    set shield_taps [list 0 [expr {$pair_a_left - $tap_space}] \
-                          [expr {$pair_b_right + $tap_space}] $width]
-    if {$pair_b_left - $pair_a_right > 2 * $tap_space + 0.5} {
-        lappend shield_taps [expr {$pair_a_right + $tap_space}] [expr {$pair_b_left - $tap_space}]
-    }
-    foreach {x0 x1} $shield_taps {
-        tap_strip $x0 $x1 $y_shield_top
+    # Drain columns from the straps up to the cascode sources
+    foreach {half x} [list A $x_sa B $x_sb] {
+        set y [dict get $y_strap $half]
+        draw::via1 $x $y h v
+        draw::via1 $x $cascode_middle v v
+        draw::rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $cascode_middle
     }
 
-    set cascode [nfet $cascode_w $cascode_l top]
-    place $cascode cascode_A $x_cascode_a $cascode_y0 $cascode_w $cascode_l top
-    place $cascode cascode_B $x_cascode_b $cascode_y0 $cascode_w $cascode_l top
+    # Taps under the top shield beside the pairs and between them
+    foreach {x0_tap x1_tap} [list \
+            $side_in                                   [expr {$pair_a_left - $diffusion_space}] \
+            [expr {$pair_a_right + $diffusion_space}]  [expr {$pair_b_left - $diffusion_space}] \
+            [expr {$pair_b_right + $diffusion_space}]  $side_out] {
+        draw::tap_strip $x0_tap $x1_tap $y_shield_top
+    }
 
-    foreach {x column x_drain_pad riser} [list \
-            $x_cascode_a $x_sa $x_xa $x_riser_a \
-            $x_cascode_b $x_sb $x_xb $x_riser_b] {
-        via1 $column $cascode_middle v v
+    set cascode [draw::nfet $cascode_w $cascode_l top]
+    draw::place $cascode cascode_A $x_cascode_a $cascode_y0 $cascode_w $cascode_l top
+    draw::place $cascode cascode_B $x_cascode_b $cascode_y0 $cascode_w $cascode_l top
+
+    foreach {x x_drain_pad riser} [list \
+            $x_cascode_a $x_xa $x_riser_a \
+            $x_cascode_b $x_xb $x_riser_b] {
         set via_y [expr {$cascode_gate + $via_shift}]
-        via1 $x $via_y h h
-        via2 $x $y_vbc v
-        rect metal2 [expr {$x - 0.13}] [expr {min($via_y, $y_vbc)}] \
-                    [expr {$x + 0.13}] [expr {max($via_y, $y_vbc)}]
-        rect metal1 [expr {min($x_drain_pad, $riser) - $pad_half}] $cascode_y0 \
-                    [expr {max($x_drain_pad, $riser) + $pad_half}] $cascode_y1
+        draw::via1 $x $via_y h h
+        draw::via2 $x $y_vbc v
+        draw::rect metal2 [expr {$x - 0.13}] [expr {min($via_y, $y_vbc)}] \
+                          [expr {$x + 0.13}] [expr {max($via_y, $y_vbc)}]
+        draw::rect metal1 [expr {min($x_drain_pad, $riser) - $pad_half}] $cascode_y0 \
+                          [expr {max($x_drain_pad, $riser) + $pad_half}] $cascode_y1
     }
 
     # ---- Switches -----------------------------------------------------------
 
-    set switch [nfet $switch_w $switch_l top]
+    set switch [draw::nfet $switch_w $switch_l top]
     set gate_lines {}
     foreach {half riser sign outp_gate outn_gate} [list \
             A $x_riser_a  1 GAP GAN \
             B $x_riser_b -1 GBP GBN] {
         set x_n [expr {$riser - $sign * $spread}]
         set x_p [expr {$riser + $sign * $spread}]
-        place $switch switch_${half}N $x_n $switch_y0 $switch_w $switch_l top
-        place $switch switch_${half}P $x_p $switch_y0 $switch_w $switch_l top
+        draw::place $switch switch_${half}N $x_n $switch_y0 $switch_w $switch_l top
+        draw::place $switch switch_${half}P $x_p $switch_y0 $switch_w $switch_l top
 
         # Common node strap and riser from the cascode drain
-        rect metal1 [expr {min($x_n, $x_p) + $switch_pad - $pad_half}] $switch_y0 \
-                    [expr {max($x_n, $x_p) - $switch_pad + $pad_half}] $switch_y1
-        rect metal1 [expr {$riser - $pad_half}] $cascode_y0 \
-                    [expr {$riser + $pad_half}] $switch_y1
+        draw::rect metal1 [expr {min($x_n, $x_p) + $switch_pad - $pad_half}] $switch_y0 \
+                          [expr {max($x_n, $x_p) - $switch_pad + $pad_half}] $switch_y1
+        draw::rect metal1 [expr {$riser - $pad_half}] $cascode_y0 \
+                          [expr {$riser + $pad_half}] $switch_y1
 
         # Outputs. The OUTN stub runs on down to OUTP, so that both outputs
         # pass VBC and the riser alike.
         foreach {x rail} [list \
                 [expr {$x_n - $sign * $switch_pad}] $y_outn \
                 [expr {$x_p + $sign * $switch_pad}] $y_outp] {
-            via1 $x $switch_middle v v
-            via2 $x $rail v
-            rect metal2 [expr {$x - 0.13}] $y_outp [expr {$x + 0.13}] $switch_middle
+            draw::via1 $x $switch_middle v v
+            draw::via2 $x $rail v
+            draw::rect metal2 [expr {$x - 0.13}] $y_outp [expr {$x + 0.13}] $switch_middle
         }
 
         # Gate lines from the top side
         foreach {x name} [list $x_p $outp_gate $x_n $outn_gate] {
             set via_y [expr {$switch_gate + $via_shift}]
-            via1 $x $via_y h h
-            rect metal2 [expr {$x - 0.16}] [expr {$via_y - 0.13}] [expr {$x + 0.16}] $height
+            draw::via1 $x $via_y h h
+            draw::rect metal2 [expr {$x - 0.16}] [expr {$via_y - 0.13}] [expr {$x + 0.16}] $height
             lappend gate_lines $name $x
         }
     }
 
     # ---- Bias and supply lines ----------------------------------------------
 
-    set y_vss [expr {$first_tap + ($footprint / 2) * $pitch}]
-    set y_vbs [expr {$y_vss - $pitch / 2.0}]
+    # VBS from the bars' gate contact
+    lassign [dict get $array pad] x_pad y_vbs
+    set y_vss     [expr {$y_vbs + $line_pitch}]
+    set x_vbs_via [expr {[dict get $array x_right] - 0.2}]
+    draw::via2 $x_vbs_via $y_vbs v
+    draw::rect metal2 [expr {$x_vbs_via - 0.14}] [expr {$y_vbs - 0.13}] \
+                      [expr {$x_pad + 0.13}] [expr {$y_vbs + 0.13}]
 
-    set strap_low  [expr {min($y_vbs, [tcl::mathfunc::min {*}$gate_vias]) - 0.16}]
-    set strap_high [expr {max($y_vbs, [tcl::mathfunc::max {*}$gate_vias]) + 0.16}]
-    foreach x $x_devices {
-        rect metal2 [expr {$x - 0.13}] $strap_low [expr {$x + 0.13}] $strap_high
-        via2 $x $y_vbs v
-    }
-
-    foreach x [list [expr {($x_sa + $x_top) / 2.0}] [expr {($x_top + $x_sb) / 2.0}]] {
-        via1 $x $y_vss h h
-        via2 $x $y_vss h
-    }
-
-    # Shields to the source spine and to the tap beside it
+    # VSS from the source bar up the axis to the top tap and both shields
+    lassign [dict get $array vss_bar] - bar_y0 - bar_y1
+    set y_bar [expr {($bar_y0 + $bar_y1) / 2.0}]
+    draw::via1 $x_axis $y_bar h v
+    draw::via2 $x_axis $y_vss v
     foreach y [list $y_shield_low $y_shield_top] {
-        via1 $x_source $y h h
-        via2 $x_source $y h
+        draw::via1 $x_axis $y h h
+        draw::via2 $x_axis $y h
     }
+    draw::rect metal2 [expr {$x_axis - 0.13}] $y_bar [expr {$x_axis + 0.13}] $y_shield_top
 
     # Lines as centre and half width
     set lines [dict create \
@@ -557,7 +329,7 @@ proc dac_cell::draw {config} {
         [list $y_shield_top [expr {$narrow_width / 2.0}]]]
     foreach line [list {*}[dict values $lines] {*}$shields] {
         lassign $line y half
-        rect metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        draw::rect metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
     }
 
     # ---- Ports --------------------------------------------------------------
@@ -567,38 +339,37 @@ proc dac_cell::draw {config} {
         incr index
         if {[dict exists $gate_lines $name]} {
             set x [dict get $gate_lines $name]
-            pin $name $index metal2 [expr {$x - 0.16}] [expr {$height - 0.32}] \
-                                    [expr {$x + 0.16}] $height
+            draw::pin $name $index metal2 [expr {$x - 0.16}] [expr {$height - 0.32}] \
+                                          [expr {$x + 0.16}] $height
         } else {
             lassign [dict get $lines $name] y half
-            pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+            draw::pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
         }
     }
 
     # ---- Implant and outline ------------------------------------------------
 
-    # The N+ implant of each pair of unit rows is run out to both sides,
-    # and across the gaps between the devices of a stack. Otherwise the
-    # implants of two cells side by side, or of two devices, stay apart by
-    # less than the 0.38 um that the kit's deck allows.
-    set edges [list 0]
-    foreach x $x_devices {
-        lappend edges [internal [expr {$x - $unit_half - $diffusion_end + 0.125}]] \
-                      [internal [expr {$x + $unit_half + $diffusion_end - 0.125}]]
-    }
-    lappend edges [internal $width]
-    set hints {}
-    foreach {y0 - - y1} $diff_rows {
-        set bottom [internal [expr {$y0 - 0.125}]]
-        set top    [internal [expr {$y1 + 0.125}]]
-        foreach {x_left x_right} $edges {
-            lappend hints $x_left $bottom $x_right $top
+    # The N+ implant of the fingers is run out to both cell sides, so that
+    # the implants of two cells side by side do not stand apart by less
+    # than the 0.38 um that the kit's deck allows.
+    set hints [lmap value [list 0 [expr {$array_bottom - $implant_reach}] \
+                                $width [expr {[dict get $array y_top] + $implant_reach}]] {
+        draw::internal $value
+    }]
+    set side_hints {}
+    foreach y [list $top_tap $y_shield_top] {
+        set y0_hint [expr {$y - $tap_half - $implant_reach}]
+        set y1_hint [expr {$y + $tap_half + $implant_reach}]
+        foreach {x0_hint x1_hint} [list 0 $side_in $side_out $width] {
+            lappend side_hints {*}[lmap value [list $x0_hint $y0_hint $x1_hint $y1_hint] {
+                draw::internal $value
+            }]
         }
     }
-
     units internal
     property MASKHINTS_NSDM $hints
-    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    property MASKHINTS_PSDM $side_hints
+    property FIXED_BBOX "0 0 [draw::internal $width] [draw::internal $height]"
     units microns
     return [list $width $height]
 }

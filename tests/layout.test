@@ -125,6 +125,60 @@ proc units {devices length} {
          $inner
 }
 
+# Inner nodes of the unit length whose two devices lead on to VSS at both
+# ends: the middles of dummy fingers
+proc dummy_nodes {devices length} {
+    set ends {}
+    foreach device $devices {
+        lassign $device drain gate source w l
+        if {$l != $length} {
+            continue
+        }
+        dict lappend ends $drain $source
+        dict lappend ends $source $drain
+    }
+    set count 0
+    dict for {node others} $ends {
+        if {![string is upper $node] && $others eq {VSS VSS}} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Two copies of a case's cell side by side at its width, checked by Magic's
+# full rules; returns the number of error boxes and their rules
+proc abutted {case width} {
+    global magicrc runs
+
+    set folder [file join $runs $case]
+    set script [file join $folder abut.tcl]
+    set stream [open $script w]
+    puts $stream [join [list \
+        "gds read dac_cell.gds" \
+        "cellname create pair" \
+        "load pair" \
+        "box values 0 0 0 0" \
+        "getcell dac_cell child ll parent 0um 0um" \
+        "box values 0 0 0 0" \
+        "getcell dac_cell child ll parent ${width}um 0um" \
+        "drc style drc(full)" \
+        "select top cell" \
+        "drc check" \
+        "drc catchup" \
+        {set errors [drc listall why]} \
+        {set count 0} \
+        {foreach {why boxes} $errors {incr count [llength $boxes]}} \
+        {puts "abutted: $count [lsort -unique [dict keys $errors]]"} \
+        "quit -noprompt"] \n]
+    close $stream
+    set output [exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$magicrc' abut.tcl < /dev/null 2>&1"]
+    if {![regexp -line {^abutted: (\d+) (.*)$} $output -> count rules]} {
+        error "the abutment check printed no result: $output"
+    }
+    list $count $rules
+}
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
@@ -169,45 +223,74 @@ tcltest::test sizes-incomplete {a sizes file without unit_l} -body {
          [string match "*has no 'unit_l'*" [dict get $result output]]
 } -result {1 0 1}
 
+# 18 fingers of 2 um at the 0.27 um spacing, 0.13 um left of them and the
+# bars' contact with its nitride cut, 0.46 um, right of them
 tcltest::test sizes-read {the sizes file sets the unit} -body {
     set result [generate sizes_read {}]
-    list [dict get $result code] [string match "*14.90 x *8 + 8 units*" [dict get $result output]]
+    list [dict get $result code] [string match "*41.18 x 19.91 um, 8 + 8 units*" [dict get $result output]]
 } -result {0 1}
 
-tcltest::test sizes-read-devices {units of one device: 16 devices on VBS, no inner node} -body {
+tcltest::test sizes-read-devices {units of one device: 16 units and 2 dummies on VBS, no inner node} -body {
     units [devices sizes_read] 14
-} -result {16 VBS {{2 14}} 0}
+} -result {18 VBS {{2 14}} 0}
+
+tcltest::test sizes-read-dummies {each end dummy of one device has both ends on VSS} -body {
+    llength [lsearch -all -inline -glob [devices sizes_read] {VSS VBS VSS 2 14}]
+} -result 2
 
 # ----------------------------------------------------------------------------
 # Units in series
 # ----------------------------------------------------------------------------
 
-tcltest::test series2-draw {units of two devices widen the cell} -body {
+# 18 fingers of 0.42 um make 12.74 um with the sides; the fingers are
+# 26.79 um long and the outputs, switches and taps add 5.33 um
+tcltest::test series2-draw {units of two devices make longer fingers, not a wider cell} -body {
     set result [generate series2 [list DAC_SIZES [file join $cases sizes_series2.tcl]]]
     list [dict get $result code] [dict get $result gds] \
-         [string match "*27.75 x *8 + 8 units of 2 devices in series*" [dict get $result output]]
+         [string match "*12.74 x 32.12 um, 8 + 8 units of 2 devices in series*" [dict get $result output]]
 } -result {0 1 1}
 
-tcltest::test series2-devices {two 0.42/13 um devices for each of 16 units, 16 inner nodes} -body {
+tcltest::test series2-devices {two 0.42/13 um devices for each of 16 units and 2 dummies, 18 inner nodes} -body {
     units [devices series2] 13
-} -result {32 VBS {{0.42 13}} 16}
+} -result {36 VBS {{0.42 13}} 18}
 
-tcltest::test series2-dummy {a dummy's devices and inner node are on VSS} -body {
+tcltest::test series2-end-dummies {both end dummies lead to VSS at both ends} -body {
+    dummy_nodes [devices series2] 13
+} -result 2
+
+tcltest::test series2-dummy {an empty slot becomes a third dummy finger under the bars} -body {
     generate series2_dummy [list DAC_SIZES [file join $cases sizes_series2.tcl] DAC_UNITS_A 7]
     set devices [devices series2_dummy]
-    list [units $devices 13] \
-         [llength [lsearch -all -inline -glob $devices {VSS VSS VSS *}]]
-} -result {{32 {VBS VSS} {{0.42 13}} 15} 2}
+    list [units $devices 13] [dummy_nodes $devices 13]
+} -result {{36 VBS {{0.42 13}} 18} 3}
 
-tcltest::test series3-draw {units of three devices widen the cell again} -body {
+tcltest::test series2-abutted {two cells side by side at the cell width pass Magic's full rules} -body {
+    abutted series2 12.74
+} -result {0 {}}
+
+tcltest::test short-unit {a unit of two 0.42/1.5 um devices, under the old 2 um floor} -body {
+    set result [generate short_unit [list DAC_SIZES [file join $cases sizes_series2.tcl] DAC_UNIT_L 1.5]]
+    list [dict get $result code] [string match "*12.74 x 9.12 um*" [dict get $result output]] \
+         [units [devices short_unit] 1.5]
+} -result {0 1 {36 VBS {{0.42 1.5}} 18}}
+
+# Fingers of three 0.42/14 um devices are 43 um long, so their middles lie
+# about 22 um from the tap strips at their ends. With two devices in series
+# the reach is (2 L + 1.975 um) / 2, which passes 14.9 um at L = 13.91 um.
+tcltest::test series3-refused {fingers past the kit's latch-up reach are refused} -body {
     set result [generate series3 [list DAC_SIZES [file join $cases sizes_series3.tcl]]]
-    list [dict get $result code] [dict get $result gds] \
-         [string match "*44.60 x *8 + 8 units of 3 devices in series*" [dict get $result output]]
-} -result {0 1 1}
+    list [refused $result fingers] \
+         [string match "*fingers of 43.00 um leave 22.09 um*latch-up*" [dict get $result output]]
+} -result {1 1}
 
-tcltest::test series3-devices {three 0.42/14 um devices for each of 16 units, 32 inner nodes} -body {
-    units [devices series3] 14
-} -result {48 VBS {{0.42 14}} 32}
+tcltest::test latchup-just-inside {two 0.42/13.9 um devices leave just under 14.9 um} -body {
+    set result [generate latchup_inside [list DAC_SIZES [file join $cases sizes_series2.tcl] DAC_UNIT_L 13.9]]
+    list [dict get $result code] [dict get $result gds]
+} -result {0 1}
+
+tcltest::test latchup-just-past {two 0.42/13.92 um devices leave just over 14.9 um} -body {
+    refused [generate latchup_past [list DAC_SIZES [file join $cases sizes_series2.tcl] DAC_UNIT_L 13.92]] fingers
+} -result 1
 
 tcltest::test series-missing {a sizes file without unit_series} -body {
     set result [generate series_missing [list DAC_SIZES [file join $cases sizes_no_unit_series.tcl]]]

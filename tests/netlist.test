@@ -85,6 +85,21 @@ tcltest::test good-unit-source {a unit source of one device names the node below
     {xtop d g below b sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} m={count} mult={count}} \
     {vbelow below s 0}]
 
+# Dummy fingers of a cell netlist as lists of name, drain, gate and source
+proc dummy_devices {case} {
+    lmap line [lines [file join $::runs $case dac_cell.spice] {^XDUM_}] {lrange $line 0 3}
+}
+
+tcltest::test good-dummies {one dummy at each end and one for the empty slot of half A} -body {
+    dummy_devices good
+} -result {{XDUM_1_1 VSS VBS VSS} {XDUM_2_1 VSS VBS VSS} {XDUM_3_1 VSS VBS VSS}}
+
+tcltest::test good-dummy-sizes {a dummy has the size of a unit device} -body {
+    lsort -unique [lmap line [lines [file join $runs good dac_cell.spice] {^XDUM_}] {
+        join [lrange $line 5 end] " "
+    }]
+} -result {{sky130_fd_pr__nfet_01v8 W=1.5 L=12 m=1 mult=1}}
+
 # ----------------------------------------------------------------------------
 # Units in series
 # ----------------------------------------------------------------------------
@@ -134,6 +149,13 @@ tcltest::test series2-nodes {each unit has one inner node between its two device
     list [dict size $counts] [lsort -unique [dict values $counts]]
 } -result {15 2}
 
+tcltest::test series2-dummies {each dummy finger is a stack from VSS through its own node to VSS} -body {
+    dummy_devices series2
+} -result [list \
+    {XDUM_1_1 VSS VBS DUM_1_1} {XDUM_1_2 DUM_1_1 VBS VSS} \
+    {XDUM_2_1 VSS VBS DUM_2_1} {XDUM_2_2 DUM_2_1 VBS VSS} \
+    {XDUM_3_1 VSS VBS DUM_3_1} {XDUM_3_2 DUM_3_1 VBS VSS}]
+
 tcltest::test series2-unit-source {the bench unit source is two devices in series} -body {
     list [lines [file join $runs series2 sizes.spice] {^\.param unit_series}] \
          [lmap line [lines [file join $runs series2 sizes.spice] {^(xtop|xmiddle|xbottom|vbelow)}] {
@@ -165,6 +187,11 @@ tcltest::test series3-nodes {each unit has two inner nodes} -body {
     list [dict size $counts] [lsort -unique [dict values $counts]]
 } -result {22 2}
 
+tcltest::test series3-dummies {two end dummies and five empty slots, three devices each} -body {
+    set devices [dummy_devices series3]
+    list [llength $devices] [lindex $devices end]
+} -result {21 {XDUM_7_3 DUM_7_2 VBS VSS}}
+
 tcltest::test series3-unit-source {the bench unit source is three devices in series} -body {
     lmap line [lines [file join $runs series3 sizes.spice] {^(xtop|xmiddle|xbottom|vbelow)}] {
         lrange $line 0 4
@@ -195,6 +222,15 @@ tcltest::test bad-fraction-count {a unit count that is no integer} -body {
     lassign [run fraction [variant fraction "units_a         7" "units_a         7.5"]] code output written
     list $code [string match "*units_a *'7.5'*" $output] $written
 } -result {1 1 {}}
+
+foreach {case key value} {over_a units_a 9 over_b units_b 9} {
+    tcltest::test bad-units-$case "$key of $value, one past the slots of a half" -body {
+        set old [format "%-16s%s" $key [expr {$key eq "units_a" ? 7 : 8}]]
+        lassign [run units_$case [variant units_$case $old [format "%-16s%s" $key $value]]] \
+            code output written
+        list $code [string match "*$key *at most 8*'$value'*" $output] $written
+    } -result {1 1 {}}
+}
 
 tcltest::test bad-zero-size {a size of zero} -body {
     lassign [run zero [variant zero "switch_l        0.18" "switch_l        0"]] code output written

@@ -99,6 +99,27 @@ foreach {half drain switch_node outp_gate outn_gate} {
     lappend halves [align $rows]
 }
 
+# Dummy fingers of the unit array: one at each end, and one for each slot
+# of the 16 that a half leaves empty. Each is a stack like a unit, gated by
+# VBS under the shared bars, with both ends on VSS.
+set footprint 8
+foreach key {units_a units_b} {
+    if {$size($key) > $footprint} {
+        fail "$key in $sizes_path must be at most $footprint, the slots of a half, not '$size($key)'"
+    }
+}
+set dummies [expr {2 + 2 * $footprint - $size(units_a) - $size(units_b)}]
+set rows {}
+for {set number 1} {$number <= $dummies} {incr number} {
+    set above VSS
+    for {set index 1} {$index <= $series} {incr index} {
+        set below [expr {$index < $series ? "DUM_${number}_$index" : "VSS"}]
+        lappend rows [list XDUM_${number}_$index $above VBS $below VSS $device $unit]
+        set above $below
+    }
+}
+set dummy_lines [align $rows]
+
 if {$series == 1} {
     set stack "one device"
     set names "XM1A_u_1 is unit u of half A."
@@ -120,12 +141,16 @@ set cell [subst {* $ruler
 * Half A has $size(units_a) units and half B $size(units_b), each unit $stack. Every
 * device has its own line, so that each draws its own mismatch and LVS meets
 * the drawn devices one for one. $names
+* The $dummies dummy fingers of the unit array follow, XDUM_d_k being device k of
+* dummy d, each with both ends on VSS and its gates on VBS.
 
 .subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
 
 [lindex $halves 0]
 
 [lindex $halves 1]
+
+$dummy_lines
 
 .ends dac_cell}]
 
