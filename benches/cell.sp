@@ -98,18 +98,18 @@ exa  probe_xa  0  xdut.xa  0  1
 esb  probe_sb  0  xdut.sb  0  1
 exb  probe_xb  0  xdut.xb  0  1
 
-xprobe_unit_a  probe_ia  vbs  0         0  unit_source  count=8
-xprobe_cas_a   probe_xa  vbc  probe_sa  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
-xprobe_unit_b  probe_sb  vbs  0         0  unit_source  count=8
-xprobe_cas_b   probe_xb  vbc  probe_sb  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
+xprobe_unit_a  probe_ia  vbs_step  0         0  unit_source  count=8
+xprobe_cas_a   probe_xa  vbc       probe_sa  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
+xprobe_unit_b  probe_sb  vbs       0         0  unit_source  count=8
+xprobe_cas_b   probe_xb  vbc       probe_sb  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
 
-* gm/Id of a whole unit, stack and all: a second copy of half A's units, its
-* gate 1 mV above VBS and its drain at the same voltage, draws I2 where the
-* probe draws I1, and gm/Id = (I2 - I1) / (1 mV x I1).
+* gm/Id of a whole unit, stack and all: the probe of half A's units draws I1
+* with its gate at VBS, then I2 with the gate 1 mV higher in a second
+* operating point, and gm/Id = (I2 - I1) / (1 mV x I1). Both currents come
+* from the same copy, which keeps its mismatch draw between the two points,
+* so the figure does not read the mismatch of two copies.
 vprobe_ia  probe_sa  probe_ia  0
-vstep      vbs_step  vbs       1m
-vprobe_ig  probe_sa  probe_ig  0
-xprobe_gm  probe_ig  vbs_step  0  0  unit_source  count=8
+vstep      vbs_step  vbs       0
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -134,8 +134,15 @@ compose cascodes values $&cascode_a $&cascode_b
 let margin_source_mv  = 1e3 * vecmin(sources)
 let margin_cascode_mv = 1e3 * vecmin(cascodes)
 let dab_na  = 1e3 * (ia_ua - ib_ua)
-let gmid_unit = (i(vprobe_ig) - i(vprobe_ia)) / (1e-3 * i(vprobe_ia))
-print ia_ua ib_ua dab_na gmid_unit margin_source_mv margin_cascode_mv
+let probe_i1 = i(vprobe_ia)
+print ia_ua ib_ua dab_na margin_source_mv margin_cascode_mv
+
+* gm/Id of the probe stack
+alter vstep = 1m
+op
+let gmid_unit = (i(vprobe_ia) - op1.probe_i1) / (1e-3 * op1.probe_i1)
+print gmid_unit
+alter vstep = 0
 
 * output impedance of half A
 * OUTP's own wiring and the off switches load the output at every code, so
