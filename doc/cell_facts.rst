@@ -1,5 +1,5 @@
 .. ============================================================================
-.. cell_facts.rst    Mismatch and simulation cost of the extracted cell
+.. cell_facts.rst    Mismatch, cost and floor plan of the extracted cell
 .. ============================================================================
 
 ==========================================
@@ -9,7 +9,7 @@ Mismatch and cost facts of ``dac_cell``
 1. Scope
 ========
 
-This report records how the extracted current cell ``dac_cell`` carries the kit's mismatch, and what one ngspice run on it costs. Every figure was taken on 2026-12-19 on this machine (8 cores), with ngspice 45 and the sign-off header of ``signoff``, from the layout that ``layout/dac_cell.tcl`` draws in the revision that adds this report. Section 2 answers whether the unit sources keep their own mismatch draws. Section 3 splits the run time and scales it to a row of 3000 transistors. The cell measured here has the first-cut unit of 0.42/16. The sizing has since made the unit two 0.42/13 devices in series (*Sizing of the synapse DAC*), and section 4.3 of that report repeats the 40-seed check of section 2.3 on the sized cell. The schematic now writes every unit device on its own line without a multiplier, 32 unit devices in a cell of 38, so the remark of section 2.4 on ``mult`` holds for the benches' multiplied devices only.
+This report records how the extracted current cell ``dac_cell`` carries the kit's mismatch, and what one ngspice run on it costs. Every figure was taken on 2026-12-19 on this machine (8 cores), with ngspice 45 and the sign-off header of ``signoff``, from the layout that ``layout/dac_cell.tcl`` draws in the revision that adds this report. Section 2 answers whether the unit sources keep their own mismatch draws. Section 3 splits the run time and scales it to a row of 3000 transistors. The cell measured here has the first-cut unit of 0.42/16. The sizing has since made the unit two 0.42/13 devices in series (*Sizing of the synapse DAC*), and section 4.3 of that report repeats the 40-seed check of section 2.3 on the sized cell. The schematic now writes every unit device on its own line without a multiplier, so the remark of section 2.4 on ``mult`` holds for the benches' multiplied devices only. Section 4 describes the cell as it is now drawn, with its units as vertical fingers under shared poly bars, and its figures come from the runs that section names.
 
 2. Mismatch of the unit sources
 ===============================
@@ -132,3 +132,176 @@ The figures scaled to the extracted row are given in the following table, with t
      - 210 to 240 s
 
 With the default solver, ordering the matrix again for every operating point costs about as much as its 40 Newton iterations. The configuration therefore sets ``[spice] options = "klu"`` for every simulation. Even with KLU, a static run is above the 50 s target of *fieldsizer architecture*, section 8.2, because the expansion with mismatch costs three to four times and a Newton iteration one and a half to two times the first estimate. The static bench, when built, is to be timed on the extracted row, and the CI table rebuilt from that run.
+
+3.4 Cell bench on the finger array
+----------------------------------
+
+One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores on 2026-12-20.
+
+4. Finger array
+===============
+
+4.1 Floor plan
+--------------
+
+``layout/dac_cell.tcl`` draws the cell from ``sizes.tcl`` with the procedures of ``layout/draw.tcl``, which the later generators are to share. The unit sources form one array of 18 vertical diffusion fingers, 0.42 µm wide at a pitch of 0.69 µm: a dummy at each end and the 16 unit slots between them in the order ABBA ABBA ABBA ABBA, so both halves have their centroid at the cell's centre. Each of the two series devices of a unit is one horizontal poly bar, 13 µm long, that crosses every finger. The bars lie 0.21 µm apart over the uncontacted node between the devices of a unit, and a poly spine right of the last finger joins them to one poly contact below the array, which carries VBS. The sources join one VSS bar of metal 1 over the bottom tap strip. Each drain runs up in li to the drain strap of its half, A below and B above, and each dummy runs on to the top tap strip, so both ends of a dummy are on VSS. The cascodes and switch pairs come from the kit's generator and sit above the top tap strip, under the metal 3 lines of the outputs. An empty slot, where a sizing gives a half fewer than eight units, becomes a dummy finger like those at the ends.
+
+The lines run across the cell on metal 3, as the following table lists them from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Width (µm)
+     - Over
+   * - VBS
+     - 0.40
+     - the bars' poly contact
+   * - VSS
+     - 0.40
+     - the sources and the bottom of the lower bar
+   * - VSS shield
+     - 0.34
+     - the top tap strip
+   * - OUTP
+     - 0.40
+     - the cascodes
+   * - VBC
+     - 0.34
+     - the cascode gates
+   * - OUTN
+     - 0.40
+     - the switch drains
+   * - VSS shield
+     - 0.34
+     - the switch pairs
+
+The taps that reach the cell's sides stop 0.135 µm short of them, half the tap spacing, and mask hints run their P+ implant and the fingers' N+ implant out to the sides. Two cells placed side by side at the cell's width therefore join their implants and pass Magic's full rules, which the case ``series2-abutted`` of ``tests/layout.test`` checks. A hand run of the same check with the cells 12.60 µm apart found 58 error boxes.
+
+4.2 Size
+--------
+
+``signoff run`` prints the figure ``dac_cell.area_um2``. The following table sets the finger array cell beside the cell whose units lay along the row. The unit gate is the 32 devices of 0.42/13 µm, 174.72 µm².
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Units along the row
+     - Finger array
+   * - width
+     - 27.75 µm
+     - 12.74 µm
+   * - height
+     - 25.25 µm
+     - 32.12 µm
+   * - area by ``signoff``
+     - 709.66 µm²
+     - 409.21 µm²
+   * - unit gate share
+     - 25 %
+     - 42.7 %
+   * - gate share with the dummy fingers
+     - 25 %
+     - 48.0 %
+
+The 18 fingers at the 0.69 µm pitch take 12.15 µm of the width. The rest is 0.13 µm left of the first finger and 0.46 µm right of the last for the poly spine, the bars' contact and its nitride cut. The fingers take 26.79 µm of the height, the tap strip and the VBS and VSS lines 0.8 µm below them, and the drain straps, the top tap, the cascodes, the output lines and the switches 4.53 µm above them. *fieldsizer architecture*, section 4.6, expects about 12 µm × 40 µm with 36 % unit gate, so the cell is 0.74 µm wider and 7.9 µm lower than that, with more of its area in unit gate. The latch and drivers of each half are not drawn yet (pending ``cells:dac_cell``), so the height will grow by their rows.
+
+At this pitch 64 cells take a row of 815.4 µm and 26 189 µm², 0.026 mm², against 0.045 mm² for the earlier cell and the 0.05 mm² of the stretch row ``area``. With the four local blocks and the global array each one slot wide, as the placement order assumes (*Sizing of the synapse DAC*, section 5.1), the row is 69 pitches, 879.1 µm, long.
+
+The fingers' middles lie 13.99 µm from the nearer tap strip, inside the 15 µm of the kit's latch-up rule LU.2, with taps only at the two ends of the fingers. The generator refuses fingers whose middle would lie more than 14.9 µm from them, which at two devices in series is a unit over 13.91 µm long (cases ``latchup-just-inside``, ``latchup-just-past`` and ``series3-refused``). A longer unit would need tap columns at the array's sides, which are not drawn.
+
+4.3 Devices and wiring
+----------------------
+
+Magic extracts 42 devices: 32 unit devices, the 4 devices of the two dummy fingers, the 2 cascodes and the 4 switches. The netlister writes the dummy fingers as stacks like the units, each from VSS through its own node to VSS with its gates on VBS, so LVS meets every device one for one (review case U4). A cell with an empty slot writes one more dummy finger for each. The extraction's wiring capacitance is 41.54 fF in all (``dac_cell.wiring_fF``). The capacitance on the unit drains fell with the layout, as the following table shows for the two layouts extracted by ``signoff extract``, with the sized unit in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Units along the row
+     - Finger array
+   * - SA
+     - 18.99 fF
+     - 3.54 fF
+   * - SB
+     - 19.49 fF
+     - 4.62 fF
+   * - VBS
+     - 112.39 fF
+     - 24.80 fF
+
+The earlier drain straps ran over the channels of the top devices, while the new straps run above the array. With less capacitance on the unit drains the cascode degenerates less at 2.5 MHz, and Zo of half A rose from 182 to 266 MΩ over the nine corners to 593 to 1272 MΩ. SB carries 1.08 fF more than SA, most of it to VSS (2.42 fF against 0.94 fF), and strap B runs 0.14 µm from the metal 1 of the top tap strip along the whole cell. The two straps couple to each other by 1.93 fF.
+
+4.4 Rows at nine corners
+------------------------
+
+The cell bench on the extracted finger array cell gives the figures of the following table, from the ``signoff run`` in ``make check`` of 2026-12-20. The half currents of both halves agree to the digits shown, and the nominal difference of the halves is below 4·10⁻⁶ nA at every corner, because without mismatch the two halves differ only in wiring capacitance, which does not act at DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_A = I_B (µA)
+     - I_A − I_B (nA)
+     - Source margin (mV)
+     - Cascode margin (mV)
+     - SFDR rule (dBc)
+   * - tt_27
+     - 1.99996
+     - −8·10⁻⁸
+     - 119.5
+     - 206.4
+     - 85.5
+   * - tt_m40
+     - 1.99993
+     - −4·10⁻⁶
+     - 112.4
+     - 274.6
+     - 81.9
+   * - tt_85
+     - 1.99998
+     - −3·10⁻⁹
+     - 75.7
+     - 197.6
+     - 83.0
+   * - ss_27
+     - 1.99977
+     - −3·10⁻⁹
+     - 122.5
+     - 81.6
+     - 86.0
+   * - ss_m40
+     - 1.99978
+     - 3·10⁻⁹
+     - 123.2
+     - 152.5
+     - 83.4
+   * - ss_85
+     - 1.99953
+     - −3·10⁻⁹
+     - 71.2
+     - 74.8
+     - 81.0
+   * - ff_27
+     - 2.00006
+     - −3·10⁻⁹
+     - 115.2
+     - 310.4
+     - 81.6
+   * - ff_m40
+     - 2.00002
+     - 1·10⁻⁸
+     - 104.9
+     - 376.4
+     - 79.3
+   * - ff_85
+     - 2.00017
+     - 3·10⁻⁹
+     - 77.1
+     - 299.3
+     - 79.4
+
+Every row of the cell bench is met at every corner: the half currents lie within 1 % of 2 µA, the least source margin is 71.2 mV and the least cascode margin 74.8 mV, both at ss_85, and the SFDR rule gives 79.3 dBc or more against 60 dBc. The currents and margins equal those of the earlier cell, because the bench's replicas set the node voltages and the extracted capacitance does not act at DC. The unit σ from 40 and 300 mismatch samples is compared with the sizing in *Sizing of the synapse DAC*, section 4.3.
+

@@ -9,7 +9,7 @@ Design review table
 1. Scope
 ========
 
-This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1) and every case of the second review of the plan. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
+This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, and the findings of the later reviews of the sized DAC and of the cell floor plan. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
 
 2. Findings of the design review
 ================================
@@ -31,7 +31,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
      - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``cell_ia``, ``cell_ib``, ``cell_margin_source`` and ``cell_margin_cascode``. Later the dc bench margins.
-     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, drawn as a finger array, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
    * - R2
      - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
      - serious
@@ -85,7 +85,7 @@ The findings R1 to R11 are listed in the following table.
      - minor
      - Zo is taken at the tone frequency on the extracted cell, and the switch length is studied.
      - Cell bench ``cell``, row ``cell_sfdr_rule`` and the stretch rows ``cell_zo``, ``cell_zo_rule`` and ``cell_zo_plain``.
-     - started: Zo of half A at 2.5 MHz on the extracted cell of the sized unit is 250 MΩ (ff_85) to 327 MΩ, taken as the change of the OUTP admittance when the half is steered there. The rule needs 64 MΩ for 60 dBc and gives 71.8 dBc or more. The plain impedance at OUTP is 11.3 to 11.6 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
+     - started: Zo of half A at 2.5 MHz on the extracted finger array cell of the sized unit is 593 MΩ (ff_m40) to 1272 MΩ, taken as the change of the OUTP admittance when the half is steered there, in the ``signoff run`` of ``make check`` of 2026-12-20. The rule needs 64 MΩ for 60 dBc and gives 79.3 dBc or more. The cell whose units lay along the row read 182 to 266 MΩ and 69.1 dBc or more, because its unit drains carried 19 fF of wiring against 3.5 to 4.6 fF now (*Mismatch and cost facts of dac_cell*, section 4.3). The plain impedance at OUTP is 12.5 to 12.9 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
    * - R11
      - The dc bench held both outputs at 1.5 V while it measured the supply current, so it read load current as well.
      - minor
@@ -179,10 +179,92 @@ The review of the sized DAC (*Design review of the architecture*, section 5) rec
      - ``make fit``, ``make size``; *Mismatch fit of nfet_01v8*, section 8.
      - met: families at W = 0.42, 1, 2 and 4 µm, interpolated in 1/W, miss four unused widths by at most −4.15 %. The search over ten widths and stacks of up to three devices chose two 0.42/13 µm in series, 10.92 µm² against 28 µm². Of the review's direct runs, 0.5/20, 0.75/20 and 1/20 µm are predicted 1.7 to 3.1 % low.
 
-5. Cases found sound
+5. Findings of the review of the cell floor plan and the bench plan
+===================================================================
+
+The review of the cell floor plan and the bench plan (*Design review of the architecture*, section 6) measured the drawn cell, timed runs on a 64-cell probe and probed the front end. Its findings U1 to U11 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - The sized cell laid its 0.42 µm units along the row and measured 27.75 µm × 25.25 µm, 25 % of it unit gate, so 64 cells took 0.045 mm² and the row was about 1.9 mm long.
+     - serious
+     - Unit array as vertical fingers at the 0.69 µm pitch under shared poly bars, ABBA with end dummies.
+     - Cell area and gate share printed by ``signoff``, cell rows at nine corners.
+     - met: ``dac_cell`` is drawn as 18 fingers under two shared bars and measures 12.74 µm × 32.12 µm, 409.21 µm² by ``signoff``, with 42.7 % of it unit gate. drc, lvs and pex pass, every row of the cell bench is met at all nine corners after extraction, and two cells side by side pass Magic's full rules (``tests/layout.test``, case ``series2-abutted``). 64 cells take 0.026 mm² and 815.4 µm of row (*Mismatch and cost facts of dac_cell*, section 4). The latch and drivers are not drawn yet (pending ``cells:dac_cell``).
+   * - U2
+     - The A/B image taken from the full scales of the two halves weights every element equally and correlates with the true image at only 0.96.
+     - serious
+     - Per-element A and B currents composed into the alternating record, in a study outside CI.
+     - ``make image-check``
+     - not yet built (pending ``fieldsizer:sizing:ab_image``)
+   * - U3
+     - A static run of the 64-cell probe takes 89 s, and operating points after ``alter`` fall back to gmin stepping once the latches are in.
+     - serious
+     - Static method chosen from timed runs, the budget rebuilt on measured figures.
+     - Timed static run, CI stage times.
+     - not yet built (pending ``synapse_dac:spec:inl_nominal``)
+   * - U4
+     - Each end dummy finger under a shared poly bar is a transistor, so the row holds about 250 more devices than counted.
+     - minor
+     - Counted in the cost budget.
+     - Cost report.
+     - met for the cell: the netlister writes each dummy finger as a stack like a unit, and LVS meets the 42 devices of the cell, 4 of them in the two dummy fingers, one for one (``tests/netlist.test``, cases ``good-dummies`` and ``series2-dummies``). 64 such cells hold 256 dummy devices. The count of the whole row waits for the row (pending ``cells:row``).
+   * - U5
+     - The bias ceiling of 90 µA with the 268.8 µA that 1024 units draw at +5 % full scale allows 358.8 µA against the 350 µA supply row.
+     - minor
+     - Ceiling of 81 µA from the supply and full-scale rows.
+     - Sizing test.
+     - not yet repaired: ``bias_max`` is still 90 µA in ``design/synapse_dac/dac_spec.tcl``. The sizing uses 26 µA, so the chosen bias meets the supply row.
+   * - U6
+     - ``signoff`` extracts capacitance only unless a cell asks for rc, so nothing simulated would see the VSS drop along the row.
+     - minor
+     - rc extraction of the row and a hand check of the VSS rail.
+     - Row, dc bench.
+     - not yet built (pending ``cells:row``)
+   * - U7
+     - The cell bench read gm/Id from two copies of the units, so under mismatch it read their mismatch, from −3.1 to 15.7 at ff_m40.
+     - minor
+     - One copy, or the figure only without mismatch.
+     - Cell bench test.
+     - met: the bench solves one probe copy at VBS and 1 mV above it. Row ``cell_gmid_spread`` holds its σ over 40 samples at tt_27 and ff_m40 within 1 % of its mean, and reads 0.23 % and 0.27 % in ``signoff run``. Over 300 samples the mean lies within 0.02 % of the nominal value at both corners (*Sizing of the synapse DAC*, section 4.3).
+   * - U8
+     - Eight of 150 front-end inputs were handled badly.
+     - serious
+     - Each fault gets a test that fails before its fix.
+     - ``tests/front_end.test``
+     - not yet repaired
+   * - U9
+     - VBS carries about 60 pF behind a 4 µA replica, so a transient that starts with the latches out of the operating point's states drifts for microseconds.
+     - serious
+     - Transient benches start from an operating point at the first update's levels and print the drift of VBS and VBC.
+     - sfdr, sfdr_rz and settle benches.
+     - not yet built (pending ``synapse_dac:spec:sfdr``, ``synapse_dac:spec:settling``)
+   * - U10
+     - The sfdr transient takes 770 s and 4 GB a run, so 18 runs pass the CI budget.
+     - serious
+     - Benches save only the nodes they measure, and the static method and sfdr step are made cheaper before their rows are added.
+     - CI stage times, cost report.
+     - not yet built (pending ``synapse_dac:spec:sfdr``)
+   * - U11
+     - An operating point of the 64-cell probe holds 2.76 GB, so 16 row runs at once would need about 48 GB.
+     - serious
+     - ``-j`` set from memory as well as cores, transient benches at three corners in CI.
+     - CI stage times and peak memory.
+     - not yet built (pending ``cells:row``). One run of the cell bench holds at most 125 MiB (*Mismatch and cost facts of dac_cell*, section 3.4).
+
+6. Cases found sound
 ====================
 
-The design review also worked three cases that did not fail. The following table gives the test that holds each of them.
+The design review and the review of the cell floor plan also worked cases that did not fail. The following table gives the test that holds each of them.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +278,10 @@ The design review also worked three cases that did not fail. The following table
      - not yet built (pending ``fault:msb_15_units``)
    * - A metal strap across a cascode is caught by LVS, because the shorted device is dropped and one net disappears.
      - Fault ``cascode_short`` (``tests/faults/cascode_short.patch``), which must fail ``lvs``.
-     - caught by ``lvs`` of ``dac_cell`` in ``signoff run``
+     - caught by ``lvs`` of ``dac_cell`` in ``signoff run``, with the patch made again for the finger array generator
    * - The LFSR's period is exactly 2^35 − 1, so all zeros is its only lock-up state, and reset loads a non-zero seed.
      - LFSR testbench against a Tcl reference model.
      - not yet built (pending ``rtl:lfsr``)
+   * - Two poly bars 0.21 µm apart over an uncontacted node, at the finger pitch of 0.42 µm plus the 0.27 µm diffusion spacing, break no rule of the kit.
+     - ``drc`` of ``dac_cell``, in the kit's KLayout deck and Magic's full rules.
+     - passes in ``signoff run`` on the finger array cell

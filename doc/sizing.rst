@@ -344,7 +344,7 @@ The fitted σ lies 1.7 to 6.2 % under the review's runs. A σ from 400 pairs has
 3.6 Area
 --------
 
-The 1024 unit sources hold 11 182 µm² of gate, against 28 672 µm² for the 2/14 µm unit. The drawn ``dac_cell`` of the new unit is 27.75 × 25.25 µm, 700.7 µm² by its outline and 709.66 µm² by the area figure of ``signoff run``, against 766.97 µm² for the 2/14 µm cell. Its 16 units hold 174.7 µm² of gate, 24.9 % of the outline, against 58 % before. A narrow unit costs as much height for its tap, gate contact and gap as a wide one, so the cell shrinks by only 8.5 % while the gate area falls by 61 %. 64 cells take about 44 800 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification. The row is not drawn yet (pending ``cells:row``), so the area row stays open.
+The 1024 unit sources hold 11 182 µm² of gate, against 28 672 µm² for the 2/14 µm unit. The drawn ``dac_cell`` of the new unit is 27.75 × 25.25 µm, 700.7 µm² by its outline and 709.66 µm² by the area figure of ``signoff run``, against 766.97 µm² for the 2/14 µm cell. Its 16 units hold 174.7 µm² of gate, 24.9 % of the outline, against 58 % before. A narrow unit drawn along the row costs as much height for its tap, gate contact and gap as a wide one, so that cell shrank by only 8.5 % while the gate area fell by 61 %. The cell is now drawn as a finger array of the same unit, 12.74 × 32.12 µm and 409.21 µm² by ``signoff run``, with 42.7 % of it unit gate, so 64 cells take 26 189 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification (*Mismatch and cost facts of dac_cell*, section 4.2). The row is not drawn yet (pending ``cells:row``), so the area row stays open.
 
 4. Cross-checks
 ===============
@@ -357,7 +357,7 @@ The suite ``tests/size.test`` holds the checks of the Monte Carlo. A unary case 
 4.2 Operating points against the cell bench
 -------------------------------------------
 
-The cell bench reads the gm/Id of a probe stack on the extracted ``dac_cell`` under its own bias replica by a second simulation, from the change of current when the probe's gate sits 1 mV above VBS (``signoff sim signoff/synapse_dac.toml cell --corner C``). It agrees with the sizing deck's gm/Id, built from the devices' own gm, gmbs and gds, within 0.8 %, as the following table shows. The bench's drain voltages come from its own bias, so they differ from the sizing deck's.
+The cell bench reads the gm/Id of a probe stack on the extracted ``dac_cell`` under its own bias replica by a second simulation. The probe of half A's units is solved at VBS and again with its own gate 1 mV higher, and the gm/Id is the change of its current over 1 mV and the first current. It agrees with the sizing deck's gm/Id, built from the devices' own gm, gmbs and gds, within 0.8 %, as the following table shows. The bench's drain voltages come from its own bias, so they differ from the sizing deck's. The bench values are those of the ``signoff run`` in ``make check`` of 2026-12-20 on the finger array cell, and they equal those of the earlier cell and of the earlier probe of two copies to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -383,28 +383,45 @@ The case ``chain-second`` of ``tests/size.test`` checks the weight of each devic
 4.3 Predicted σ against ngspice Monte Carlo
 -------------------------------------------
 
-The run ``signoff sim signoff/synapse_dac.toml cell --samples 40 --corner C`` draws 40 fixed seeds on the extracted cell. The spread of one half is taken from the difference of the two half currents, σ(I_A − I_B) / (√2 · 2 µA), and compared with σ/√8 of the sizing in the following table.
+The cell bench draws fixed seeds on the extracted cell and its two bias replicas. The replica moves both halves together, so the spread of the units is taken from the difference of the two half currents. One half holds eight units of 250 nA, so σ(I)/I of a unit is √8 · σ(I_A − I_B) / (√2 · 2 µA), which is σ(I_A − I_B) / 1 µA. The 40-sample rows are ``cell_dab_sigma`` of the ``signoff run`` in ``make check``. The 300-sample rows come from ``signoff sim signoff/synapse_dac.toml cell --samples 300 --corner C`` on the same layout. The following table sets them beside the σ of the sizing, with the standard error of a σ from n samples, 1/√(2(n − 1)) of it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Samples
      - σ(I_A − I_B)
-     - Half, simulated
-     - Half, predicted
+     - Unit σ, simulated
+     - Unit σ, sizing
      - Ratio
    * - tt_27
-     - 7.76 nA
-     - 0.274 %
-     - 0.299 %
-     - 0.92
+     - 40
+     - 7.08 nA
+     - 0.708 %
+     - 0.846 %
+     - 0.84 ± 0.09
    * - ff_m40
-     - 9.71 nA
-     - 0.343 %
-     - 0.373 %
-     - 0.92
+     - 40
+     - 8.85 nA
+     - 0.885 %
+     - 1.054 %
+     - 0.84 ± 0.09
+   * - tt_27
+     - 300
+     - 8.06 nA
+     - 0.806 %
+     - 0.846 %
+     - 0.95 ± 0.04
+   * - ff_m40
+     - 300
+     - 10.05 nA
+     - 1.005 %
+     - 1.054 %
+     - 0.95 ± 0.04
 
-A σ from 40 samples has a standard error of about 11 %, and both corners use the same seeds, so the two ratios are not independent. They lie within one standard error of the 1000-pair confirmation, 0.98. The bench's ``gmid_unit`` spreads widely in these runs, because its two probe copies draw their own offsets, and no row reads it. The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
+Both corners use the same seeds, so the ratios of one sample count are not independent. The 40-sample ratios lie 1.7 standard errors below 1. The 300-sample runs, whose first 40 seeds are those of the 40-sample runs, read 0.95 at both corners, within 1.3 standard errors of 1 and of the 1000-pair confirmation, 0.98. The 40 seeds of CI therefore draw a low spread on this layout. The earlier cell, whose units lay along the row and whose devices were numbered differently, read 0.92 at both corners with the same 40 seeds.
+
+The probe reads the gm/Id of one copy of the units at two operating points, so a mismatch draw moves it only through that copy's own current. Over 40 samples its σ is 0.23 % of its mean at tt_27 and 0.27 % at ff_m40, against at most 1 % in row ``cell_gmid_spread``, and over 300 samples 0.22 % and 0.24 %. The means of 4.7923 and 6.0317 over 300 samples lie within 0.02 % of the nominal 4.7930 and 6.0322. Read from two probe copies, each drawing its own offsets, the figure had spread from −3.1 to 15.7 at ff_m40 (review case U7). The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
 
 5. Placement order and gradient check
 =====================================

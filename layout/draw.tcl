@@ -25,7 +25,7 @@ namespace eval draw {
     variable npc_reach        0.1    ;# nitride cut past a poly contact
     variable strap_half       0.13   ;# metal 1 strap that carries a via 1
     variable strap_pitch      0.40
-    variable latchup_reach    15.0   ;# kit rule LU.2, diffusion to p-tap
+    variable latchup_reach    14.9   ;# diffusion to p-tap, 0.1 um inside rule LU.2
 }
 
 # ----------------------------------------------------------------------------
@@ -220,11 +220,11 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
     set y_tap_top    $y
     set y_tap_bottom [expr {$y0 - $diffusion_space - $tap_half}]
 
-    # The fingers' middles must lie within the kit's latch-up reach of the
-    # two tap strips
+    # The fingers have taps at their ends only, so their middles must lie
+    # within the latch-up reach of the two tap strips
     set reach [expr {(($y_tap_top - $tap_half) - ($y_tap_bottom + $tap_half)) / 2.0}]
-    if {$reach > $latchup_reach - 0.1} {
-        error [format "fingers of %.2f um leave %.2f um to the nearest tap, over the %.1f um of the kit's latch-up rule" \
+    if {$reach > $latchup_reach} {
+        error [format "fingers of %.2f um leave %.2f um to the nearest tap, over the %.1f um allowed by the kit's latch-up rule" \
                    [expr {$y_top - $y0}] $reach $latchup_reach]
     }
 

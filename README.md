@@ -29,7 +29,7 @@ The folders are listed in the following table.
 | `bin/fieldsizer` | command-line front end of the engine |
 | `fit/` | ngspice decks of the pair mismatch fit and the fitted constants `mismatch.tcl` of W = 0.42 µm, the families W = 1, 2 and 4 µm in `fit/w1/`, `fit/w2/` and `fit/w4/`, and the check at unused widths in `fit/widths/` with its result `fit/widths.tcl` |
 | `design/synapse_dac/` | the sizing specification `dac_spec.tcl`, the generated placement order `order.tcl` and `sizes.tcl`, the netlister `netlist.tcl` and the cell netlists |
-| `layout/` | Magic Tcl layout generators |
+| `layout/` | Magic Tcl layout generators, and `draw.tcl` with the drawing procedures that they share |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `doc/` | design review table and study reports |
