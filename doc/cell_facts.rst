@@ -136,7 +136,7 @@ With the default solver, ordering the matrix again for every operating point cos
 3.4 Cell bench on the finger array
 ----------------------------------
 
-One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores on 2026-12-20.
+One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores in the ``.ci/run`` of 2026-12-20 on a clean clone.
 
 4. Finger array
 ===============
@@ -153,13 +153,13 @@ The lines run across the cell on metal 3, as the following table lists them from
 
    * - Line
      - Width (µm)
-     - Over
+     - Lies over
    * - VBS
      - 0.40
      - the bars' poly contact
    * - VSS
      - 0.40
-     - the sources and the bottom of the lower bar
+     - the source contacts and the lower bar's edge
    * - VSS shield
      - 0.34
      - the top tap strip
@@ -168,20 +168,20 @@ The lines run across the cell on metal 3, as the following table lists them from
      - the cascodes
    * - VBC
      - 0.34
-     - the cascode gates
+     - the cascodes' gate contacts
    * - OUTN
      - 0.40
-     - the switch drains
+     - the risers from the cascodes to the switches
    * - VSS shield
      - 0.34
      - the switch pairs
 
-The taps that reach the cell's sides stop 0.135 µm short of them, half the tap spacing, and mask hints run their P+ implant and the fingers' N+ implant out to the sides. Two cells placed side by side at the cell's width therefore join their implants and pass Magic's full rules, which the case ``series2-abutted`` of ``tests/layout.test`` checks. A hand run of the same check with the cells 12.60 µm apart found 58 error boxes.
+The taps that reach the cell's sides stop 0.135 µm short of them, half the tap spacing, and mask hints run their P+ implant and the fingers' N+ implant out to the sides. Two cells placed side by side at the cell's width therefore join their implants and pass Magic's full rules, which the case ``series2-abutted`` of ``tests/layout.test`` checks. Placed 0.01 µm closer, their tap strips break the 0.27 µm diffusion spacing (case ``series2-abutted-close``).
 
 4.2 Size
 --------
 
-``signoff run`` prints the figure ``dac_cell.area_um2``. The following table sets the finger array cell beside the cell whose units lay along the row. The unit gate is the 32 devices of 0.42/13 µm, 174.72 µm².
+``signoff run`` prints the figure ``dac_cell.area_um2``, here from the ``signoff run`` of ``make check`` in the ``.ci/run`` of 2026-12-20 on a clean clone. The following table sets the finger array cell beside the cell whose units lay along the row. The unit gate is the 32 devices of 0.42/13 µm, 174.72 µm².
 
 .. list-table::
    :header-rows: 1
@@ -232,12 +232,12 @@ Magic extracts 42 devices: 32 unit devices, the 4 devices of the two dummy finge
      - 112.39 fF
      - 24.80 fF
 
-The earlier drain straps ran over the channels of the top devices, while the new straps run above the array. With less capacitance on the unit drains the cascode degenerates less at 2.5 MHz, and Zo of half A rose from 182 to 266 MΩ over the nine corners to 593 to 1272 MΩ. SB carries 1.08 fF more than SA, most of it to VSS (2.42 fF against 0.94 fF), and strap B runs 0.14 µm from the metal 1 of the top tap strip along the whole cell. The two straps couple to each other by 1.93 fF.
+The earlier drain straps ran over the channels of the top devices, while the new straps run above the array. Zo of half A at 2.5 MHz rose from 182 to 266 MΩ over the nine corners, in the ``signoff run`` of commit 8711416, to 593 to 1272 MΩ. A throwaway run of the cell bench with the difference of the two layouts added as capacitors on SA and SB (15.45 fF and 14.87 fF) read 591 MΩ at tt_27, against 1212 MΩ without them and 261 MΩ for the earlier cell, and 402 MΩ at ff_m40. The drain wiring therefore accounts for about half of the rise in decibels, and the rest was not split further. The earlier cell also joined the two devices of a unit through contacted diffusion and a metal 1 strap, where the finger array has 0.21 µm of uncontacted diffusion. SB carries 1.08 fF more than SA, most of it to VSS (2.42 fF against 0.94 fF), and strap B runs 0.14 µm from the metal 1 of the top tap strip along the whole cell. The two straps couple to each other by 1.93 fF.
 
 4.4 Rows at nine corners
 ------------------------
 
-The cell bench on the extracted finger array cell gives the figures of the following table, from the ``signoff run`` in ``make check`` of 2026-12-20. The half currents of both halves agree to the digits shown, and the nominal difference of the halves is below 4·10⁻⁶ nA at every corner, because without mismatch the two halves differ only in wiring capacitance, which does not act at DC.
+The cell bench on the extracted finger array cell gives the figures of the following table, from the ``signoff run`` of ``make check`` in the ``.ci/run`` of 2026-12-20 on a clean clone. The half currents of both halves agree to the digits shown, and the nominal difference of the halves is below 4·10⁻⁶ nA at every corner, because without mismatch the two halves differ only in wiring capacitance, which does not act at DC.
 
 .. list-table::
    :header-rows: 1

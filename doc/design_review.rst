@@ -85,7 +85,7 @@ The findings R1 to R11 are listed in the following table.
      - minor
      - Zo is taken at the tone frequency on the extracted cell, and the switch length is studied.
      - Cell bench ``cell``, row ``cell_sfdr_rule`` and the stretch rows ``cell_zo``, ``cell_zo_rule`` and ``cell_zo_plain``.
-     - started: Zo of half A at 2.5 MHz on the extracted finger array cell of the sized unit is 593 MΩ (ff_m40) to 1272 MΩ, taken as the change of the OUTP admittance when the half is steered there, in the ``signoff run`` of ``make check`` of 2026-12-20. The rule needs 64 MΩ for 60 dBc and gives 79.3 dBc or more. The cell whose units lay along the row read 182 to 266 MΩ and 69.1 dBc or more, because its unit drains carried 19 fF of wiring against 3.5 to 4.6 fF now (*Mismatch and cost facts of dac_cell*, section 4.3). The plain impedance at OUTP is 12.5 to 12.9 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
+     - started: Zo of half A at 2.5 MHz on the extracted finger array cell of the sized unit is 593 MΩ (ff_m40) to 1272 MΩ, taken as the change of the OUTP admittance when the half is steered there, in the ``signoff run`` of ``make check`` in the ``.ci/run`` of 2026-12-20 on a clean clone. The rule needs 64 MΩ for 60 dBc and gives 79.3 dBc or more. The cell whose units lay along the row read 182 to 266 MΩ and 69.1 dBc or more. Its unit drains carried 19 fF of wiring against 3.5 to 4.6 fF now, which accounts for about half of the rise (*Mismatch and cost facts of dac_cell*, section 4.3). The plain impedance at OUTP is 12.5 to 12.9 MΩ, the cell's code-independent output wiring. The switch length study is not yet built (pending ``synapse_dac:spec:sfdr``).
    * - R11
      - The dc bench held both outputs at 1.5 V while it measured the supply current, so it read load current as well.
      - minor

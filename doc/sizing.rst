@@ -357,7 +357,7 @@ The suite ``tests/size.test`` holds the checks of the Monte Carlo. A unary case 
 4.2 Operating points against the cell bench
 -------------------------------------------
 
-The cell bench reads the gm/Id of a probe stack on the extracted ``dac_cell`` under its own bias replica by a second simulation. The probe of half A's units is solved at VBS and again with its own gate 1 mV higher, and the gm/Id is the change of its current over 1 mV and the first current. It agrees with the sizing deck's gm/Id, built from the devices' own gm, gmbs and gds, within 0.8 %, as the following table shows. The bench's drain voltages come from its own bias, so they differ from the sizing deck's. The bench values are those of the ``signoff run`` in ``make check`` of 2026-12-20 on the finger array cell, and they equal those of the earlier cell and of the earlier probe of two copies to four digits.
+The cell bench reads the gm/Id of a probe stack on the extracted ``dac_cell`` under its own bias replica by a second simulation. The probe of half A's units is solved at VBS and again with its own gate 1 mV higher, and the gm/Id is the change of its current over 1 mV and the first current. It agrees with the sizing deck's gm/Id, built from the devices' own gm, gmbs and gds, within 0.8 %, as the following table shows. The bench's drain voltages come from its own bias, so they differ from the sizing deck's. The bench values are those of the ``signoff run`` of ``make check`` in the ``.ci/run`` of 2026-12-20 on a clean clone, on the finger array cell, and they equal those of the earlier cell and of the earlier probe of two copies to four digits.
 
 .. list-table::
    :header-rows: 1

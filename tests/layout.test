@@ -268,6 +268,11 @@ tcltest::test series2-abutted {two cells side by side at the cell width pass Mag
     abutted series2 12.74
 } -result {0 {}}
 
+tcltest::test series2-abutted-close {the same two cells 0.01 um closer break the tap spacing} -body {
+    lassign [abutted series2 12.73] count rules
+    list [expr {$count > 0}] $rules
+} -result {1 {{Diffusion spacing < 0.27um (diff/tap.3)}}}
+
 tcltest::test short-unit {a unit of two 0.42/1.5 um devices, under the old 2 um floor} -body {
     set result [generate short_unit [list DAC_SIZES [file join $cases sizes_series2.tcl] DAC_UNIT_L 1.5]]
     list [dict get $result code] [string match "*12.74 x 9.12 um*" [dict get $result output]] \

@@ -10,11 +10,11 @@ The make targets are given in the following table. Each time is the wall-clock t
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 258 s |
-| `make test` | runs the eight tcltest suites | 95 s |
+| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 170 s |
+| `make test` | runs the eight tcltest suites | 71 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
 | `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 16 s |
-| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 111 s |
+| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 87 s |
 | `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
