@@ -249,11 +249,9 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
 
     set spine_x0 [expr {$x_right + $poly_to_diff}]
     set spine_x1 [expr {$spine_x0 + 0.15}]
-    set bars {}
     for {set index 0} {$index < $series} {incr index} {
         set bar_y0 [expr {$bars_y0 + $index * ($l + $poly_space)}]
         rect poly [expr {$x0 - $gate_extension}] $bar_y0 $spine_x1 [expr {$bar_y0 + $l}]
-        lappend bars $bar_y0
     }
 
     set pad_x0 [expr {$x_right + $poly_contact_gap}]
@@ -311,9 +309,10 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
     }
 
     return [dict create \
-        x_fingers  $x_fingers  x_right    $x_right   y_top     $y_top \
-        bars       $bars       y_strap    $y_strap   y_tap_top $y_tap_top \
-        y_tap_bottom $y_tap_bottom \
+        x_right    $x_right \
+        y_top      $y_top \
+        y_strap    $y_strap \
+        y_tap_top  $y_tap_top \
         vss_bar    [list $x0 $bar_bottom $x_right $bar_top] \
         pad        [list $pad_x $via_y] \
         x_pad_edge [expr {$pad_x1 + $npc_reach}]]
