@@ -26,7 +26,7 @@ all: fit order size netlist layout
 # Each generated file is committed as a copy, and signoff's rebuilt check
 # compares the copy with the file built here: fit/mismatch.tcl, the
 # mismatch.tcl of fit/w1, fit/w2 and fit/w4, fit/widths.tcl,
-# design/synapse_dac/order.tcl, sizes.tcl and dac_cell.spice.
+# design/synapse_dac/order.tcl, sizes.tcl, dac_cell.spice and lsb_cell.spice.
 FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
 	build/fit/w4/mismatch.tcl
 
@@ -78,17 +78,21 @@ build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits
 
 # One run writes both the cell netlist and the bench parameters that
 # signoff includes, so they are grouped targets.
-netlist: build/design/dac_cell.spice build/design/sizes.spice
+netlist: build/design/dac_cell.spice build/design/lsb_cell.spice build/design/sizes.spice
 
-build/design/dac_cell.spice build/design/sizes.spice &: build/size/sizes.tcl design/synapse_dac/netlist.tcl \
+build/design/dac_cell.spice build/design/lsb_cell.spice build/design/sizes.spice &: build/size/sizes.tcl design/synapse_dac/netlist.tcl design/synapse_dac/latch.tcl \
 		$(wildcard fieldsizer/*.tcl)
 	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design
 
-layout: build/layout/dac_cell.gds
+layout: build/layout/dac_cell.gds build/layout/lsb_cell.gds
 
-build/layout/dac_cell.gds: layout/dac_cell.tcl layout/draw.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+build/layout/dac_cell.gds: layout/dac_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_cell.tcl
+
+build/layout/lsb_cell.gds: layout/lsb_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/lsb_cell.tcl
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -28,21 +28,19 @@ namespace eval dac_cell {
     # ------------------------------------------------------------------------
     variable left_margin     0.13   ;# first finger to cell side
     variable side_inset      0.135  ;# tap strip to cell side
-    variable implant_reach   0.125  ;# implant past its diffusion
     variable array_bottom    0.8    ;# cell bottom to the fingers
     variable column_offset   4.8    ;# cell axis to the cascode source columns
     variable riser_offset    0.3    ;# cascode drain contact to its riser
-    variable switch_gap      0.27   ;# diffusion gap inside a switch pair
     variable line_width      0.4    ;# metal 3 lines
     variable line_pitch      0.7    ;# VBS to VSS
     variable narrow_width    0.34   ;# VBC and the shields, which carry no current
-    variable narrow_pitch    0.67   ;# output line to VBC or a shield
     variable metal_space     0.14   ;# metal 1 and metal 2
-    variable via_shift       0.015  ;# gate via off the diffusion side
     variable top_margin      0.2
+    variable supply_offset   0.7    ;# cell axis to the via stacks of CLK and VDDD
 }
 
 source [file join $dac_cell::root layout draw.tcl]
+source [file join $dac_cell::root design synapse_dac latch.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -129,7 +127,8 @@ proc dac_cell::draw {config} {
         variable [namespace tail $name]
     }
     foreach name {contact_offset contact_size diffusion_end diffusion_space gate_to_diff
-                  contact_half tap_half pad_half poly_contact_gap npc_reach} {
+                  contact_half tap_half pad_half poly_contact_gap npc_reach via_shift
+                  implant_reach} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
@@ -173,26 +172,16 @@ proc dac_cell::draw {config} {
         error "the bars' gate contact runs past the cell side"
     }
 
-    # ---- Rails and rows -----------------------------------------------------
+    # ---- Band of switches and latches ---------------------------------------
 
-    # VBC runs between OUTP and OUTN, and a VSS shield runs outside each
-    # output, so that both outputs have the same neighbours. The low shield
-    # lies over the top tap and hides the drain straps from OUTP; the top
-    # one lies over the switch pairs and hides their gates from OUTN.
-    set y_shield_low $top_tap
-    set y_outp       [expr {$y_shield_low + $narrow_pitch}]
-    set y_vbc        [expr {$y_outp + $narrow_pitch}]
-    set y_outn       [expr {$y_vbc + $narrow_pitch}]
-    set y_shield_top [expr {$y_outn + $narrow_pitch}]
-
-    set switch_y0     [expr {$y_shield_top - $switch_w / 2.0}]
-    set switch_y1     [expr {$switch_y0 + $switch_w}]
-    set switch_middle [expr {($switch_y0 + $switch_y1) / 2.0}]
-    set switch_gate   [expr {$switch_y1 + $gate_to_diff}]
-    set switch_half   [expr {$switch_l / 2.0 + $diffusion_end}]
-    set switch_pad    [expr {$switch_l / 2.0 + $contact_offset}]
-    set spread        [expr {$switch_half + $switch_gap / 2.0}]
-    set height [draw::ceiling [expr {$switch_gate + $contact_half + $top_margin}]]
+    # The low shield lies over the top tap and hides the drain straps from
+    # OUTP; the high one lies over the switch pairs and hides their gates
+    # from OUTN.
+    set band [draw::band_geometry $top_tap $switch_w $switch_l]
+    foreach key {vbc shield_high switch_y1 switch_pad spread switch_half} {
+        set $key [dict get $band $key]
+    }
+    set height [draw::ceiling [expr {[dict get $band clk_line] + $line_width / 2.0 + $top_margin}]]
 
     # ---- Cascodes -----------------------------------------------------------
 
@@ -235,15 +224,7 @@ proc dac_cell::draw {config} {
         draw::rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $cascode_middle
     }
 
-    # Taps under the top shield beside the pairs and between them
-    foreach {x0_tap x1_tap} [list \
-            $side_in                                   [expr {$pair_a_left - $diffusion_space}] \
-            [expr {$pair_a_right + $diffusion_space}]  [expr {$pair_b_left - $diffusion_space}] \
-            [expr {$pair_b_right + $diffusion_space}]  $side_out] {
-        draw::tap_strip $x0_tap $x1_tap $y_shield_top
-    }
-
-    set cascode [draw::nfet $cascode_w $cascode_l top]
+    set cascode [draw::mosfet nfet $cascode_w $cascode_l top]
     draw::place $cascode cascode_A $x_cascode_a $cascode_y0 $cascode_w $cascode_l top
     draw::place $cascode cascode_B $x_cascode_b $cascode_y0 $cascode_w $cascode_l top
 
@@ -252,49 +233,32 @@ proc dac_cell::draw {config} {
             $x_cascode_b $x_xb $x_riser_b] {
         set via_y [expr {$cascode_gate + $via_shift}]
         draw::via1 $x $via_y h h
-        draw::via2 $x $y_vbc v
-        draw::rect metal2 [expr {$x - 0.13}] [expr {min($via_y, $y_vbc)}] \
-                          [expr {$x + 0.13}] [expr {max($via_y, $y_vbc)}]
+        draw::via2 $x $vbc v
+        draw::rect metal2 [expr {$x - 0.13}] [expr {min($via_y, $vbc)}] \
+                          [expr {$x + 0.13}] [expr {max($via_y, $vbc)}]
         draw::rect metal1 [expr {min($x_drain_pad, $riser) - $pad_half}] $cascode_y0 \
                           [expr {max($x_drain_pad, $riser) + $pad_half}] $cascode_y1
     }
 
-    # ---- Switches -----------------------------------------------------------
+    # ---- Switches and latches ----------------------------------------------
 
-    set switch [draw::nfet $switch_w $switch_l top]
-    set gate_lines {}
-    foreach {half riser sign outp_gate outn_gate} [list \
-            A $x_riser_a  1 GAP GAN \
-            B $x_riser_b -1 GBP GBN] {
-        set x_n [expr {$riser - $sign * $spread}]
-        set x_p [expr {$riser + $sign * $spread}]
-        draw::place $switch switch_${half}N $x_n $switch_y0 $switch_w $switch_l top
-        draw::place $switch switch_${half}P $x_p $switch_y0 $switch_w $switch_l top
+    set supply_x [list [expr {$x_axis - $supply_offset}] [expr {$x_axis + $supply_offset}]]
+    set drawn [draw::band $band $width $side_in $side_out $x_axis $supply_x \
+                   [list $x_riser_a 1 A $x_riser_b -1 B] ""]
+    set line_x [dict create {*}[concat {*}[lmap line {TA TB} x [dict get $drawn line_x] {list $line $x}]]]
 
-        # Common node strap and riser from the cascode drain
-        draw::rect metal1 [expr {min($x_n, $x_p) + $switch_pad - $pad_half}] $switch_y0 \
-                          [expr {max($x_n, $x_p) - $switch_pad + $pad_half}] $switch_y1
+    # Risers from the cascode drains to the common nodes
+    foreach riser [list $x_riser_a $x_riser_b] {
         draw::rect metal1 [expr {$riser - $pad_half}] $cascode_y0 \
-                          [expr {$riser + $pad_half}] $switch_y1
-
-        # Outputs. The OUTN stub runs on down to OUTP, so that both outputs
-        # pass VBC and the riser alike.
-        foreach {x rail} [list \
-                [expr {$x_n - $sign * $switch_pad}] $y_outn \
-                [expr {$x_p + $sign * $switch_pad}] $y_outp] {
-            draw::via1 $x $switch_middle v v
-            draw::via2 $x $rail v
-            draw::rect metal2 [expr {$x - 0.13}] $y_outp [expr {$x + 0.13}] $switch_middle
-        }
-
-        # Gate lines from the top side
-        foreach {x name} [list $x_p $outp_gate $x_n $outn_gate] {
-            set via_y [expr {$switch_gate + $via_shift}]
-            draw::via1 $x $via_y h h
-            draw::rect metal2 [expr {$x - 0.16}] [expr {$via_y - 0.13}] [expr {$x + 0.16}] $height
-            lappend gate_lines $name $x
-        }
+                          [expr {$riser + $pad_half}] [dict get $band switch_y1]
     }
+
+    # Lines of the two halves up to the top side
+    foreach line {TA TB} {
+        set x [dict get $line_x $line]
+        draw::rect metal2 [expr {$x - 0.13}] [expr {[dict get $drawn n2] + 0.21}] [expr {$x + 0.13}] $height
+    }
+    set hvtp_hints [lmap value [dict get $drawn hvtp] {draw::internal $value}]
 
     # ---- Bias and supply lines ----------------------------------------------
 
@@ -306,41 +270,35 @@ proc dac_cell::draw {config} {
     draw::rect metal2 [expr {$x_vbs_via - 0.14}] [expr {$y_vbs - 0.13}] \
                       [expr {$x_pad + 0.13}] [expr {$y_vbs + 0.13}]
 
-    # VSS from the source bar up the axis to the top tap and both shields
+    # VSS from the source bar up the axis to the band's spine
     lassign [dict get $array vss_bar] - bar_y0 - bar_y1
     set y_bar [expr {($bar_y0 + $bar_y1) / 2.0}]
     draw::via1 $x_axis $y_bar h v
     draw::via2 $x_axis $y_vss v
-    foreach y [list $y_shield_low $y_shield_top] {
-        draw::via1 $x_axis $y h h
-        draw::via2 $x_axis $y h
+    draw::rect metal2 [expr {$x_axis - 0.13}] $y_bar [expr {$x_axis + 0.13}] [dict get $band shield_low]
+    foreach y [list $y_vbs $y_vss] {
+        draw::rect metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
     }
-    draw::rect metal2 [expr {$x_axis - 0.13}] $y_bar [expr {$x_axis + 0.13}] $y_shield_top
 
     # Lines as centre and half width
     set lines [dict create \
-        OUTP [list $y_outp [expr {$line_width / 2.0}]] \
-        OUTN [list $y_outn [expr {$line_width / 2.0}]] \
-        VBS  [list $y_vbs  [expr {$line_width / 2.0}]] \
-        VBC  [list $y_vbc  [expr {$narrow_width / 2.0}]] \
-        VSS  [list $y_vss  [expr {$line_width / 2.0}]]]
-    set shields [list \
-        [list $y_shield_low [expr {$narrow_width / 2.0}]] \
-        [list $y_shield_top [expr {$narrow_width / 2.0}]]]
-    foreach line [list {*}[dict values $lines] {*}$shields] {
-        lassign $line y half
-        draw::rect metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
-    }
+        OUTP [list [dict get $band outp]      [expr {$line_width / 2.0}]] \
+        OUTN [list [dict get $band outn]      [expr {$line_width / 2.0}]] \
+        VBS  [list $y_vbs                     [expr {$line_width / 2.0}]] \
+        VBC  [list $vbc                       [expr {$narrow_width / 2.0}]] \
+        VSS  [list $y_vss                     [expr {$line_width / 2.0}]] \
+        CLK  [list [dict get $band clk_line]  [expr {$line_width / 2.0}]] \
+        VDDD [list [dict get $band vddd_line] [expr {$line_width / 2.0}]]]
 
     # ---- Ports --------------------------------------------------------------
 
     set index 0
-    foreach name {OUTP OUTN GAP GAN GBP GBN VBS VBC VSS} {
+    foreach name {OUTP OUTN TA TB CLK VBS VBC VDDD VSS} {
         incr index
-        if {[dict exists $gate_lines $name]} {
-            set x [dict get $gate_lines $name]
-            draw::pin $name $index metal2 [expr {$x - 0.16}] [expr {$height - 0.32}] \
-                                          [expr {$x + 0.16}] $height
+        if {[dict exists $line_x $name]} {
+            set x [dict get $line_x $name]
+            draw::pin $name $index metal2 [expr {$x - 0.13}] [expr {$height - 0.32}] \
+                                          [expr {$x + 0.13}] $height
         } else {
             lassign [dict get $lines $name] y half
             draw::pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
@@ -356,19 +314,14 @@ proc dac_cell::draw {config} {
                                 $width [expr {[dict get $array y_top] + $implant_reach}]] {
         draw::internal $value
     }]
-    set side_hints {}
-    foreach y [list $top_tap $y_shield_top] {
-        set y0_hint [expr {$y - $tap_half - $implant_reach}]
-        set y1_hint [expr {$y + $tap_half + $implant_reach}]
-        foreach {x0_hint x1_hint} [list 0 $side_in $side_out $width] {
-            lappend side_hints {*}[lmap value [list $x0_hint $y0_hint $x1_hint $y1_hint] {
-                draw::internal $value
-            }]
-        }
-    }
+    set side_hints [concat [draw::side_hints $top_tap 0 $side_in $side_out $width] \
+                           [dict get $drawn psdm]]
+    set side_hints [lmap value $side_hints {draw::internal $value}]
+    set hints [concat $hints [lmap value [dict get $drawn nsdm] {draw::internal $value}]]
     units internal
     property MASKHINTS_NSDM $hints
     property MASKHINTS_PSDM $side_hints
+    property MASKHINTS_HVTP $hvtp_hints
     property FIXED_BBOX "0 0 [draw::internal $width] [draw::internal $height]"
     units microns
     return [list $width $height]

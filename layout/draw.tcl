@@ -25,7 +25,21 @@ namespace eval draw {
     variable npc_reach        0.1    ;# nitride cut past a poly contact
     variable strap_half       0.13   ;# metal 1 strap that carries a via 1
     variable strap_pitch      0.40
+    variable via_shift        0.015  ;# gate via off the diffusion side
+    variable implant_reach    0.125  ;# implant past its diffusion
     variable latchup_reach    14.9   ;# diffusion to p-tap, 0.1 um inside rule LU.2
+    variable well_side        0.18   ;# n-well of the kit's PMOS past its diffusion
+    variable well_gate        0.5    ;# the same, on the gate contact side
+    variable well_end         0.31   ;# the same, on the other end
+    variable pfet_gate_offset 0.32   ;# PMOS gate contact centre to diffusion
+
+    # Steering band
+    variable band_pitch        0.67   ;# line to line in the output group
+    variable band_line_width   0.4    ;# OUTP, OUTN, VDDD and CLK
+    variable band_narrow_width 0.34   ;# VBC and the shields, which carry no current
+    variable band_line_pitch   0.7    ;# second VSS rail to the CLK line
+    variable band_latch_gap    0.45   ;# switch gate contact to the latch's VSS rail
+    variable band_switch_gap   0.27   ;# diffusion gap inside a switch pair
 }
 
 # ----------------------------------------------------------------------------
@@ -45,7 +59,8 @@ proc draw::internal {value} {
 }
 
 proc draw::rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+               [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -92,22 +107,36 @@ proc draw::via2 {x y {m2_axis v}} {
                 [expr {$x + $half + 0.025}] [expr {$y + $half + 0.025}]
 }
 
-# Substrate tap strip with metal 1 over its whole length. Magic drops a
-# licon under an mcon painted on it, so the two alternate along the strip.
-proc draw::tap_strip {x0 x1 y} {
+# Via 3 of 0.32 um; metal 3 overlaps it by 0.03 um along x
+proc draw::via3 {x y} {
+    set x    [grid $x]
+    set y    [grid $y]
+    set half 0.16
+    rect via3   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal3 [expr {$x - $half - 0.03}] [expr {$y - $half}] [expr {$x + $half + 0.03}] [expr {$y + $half}]
+    rect metal4 [expr {$x - $half - 0.01}] [expr {$y - $half - 0.01}] \
+                [expr {$x + $half + 0.01}] [expr {$y + $half + 0.01}]
+}
+
+# Tap strip with metal 1 over its whole length, a P+ tap to the substrate or
+# an N+ tap to the n-well. Magic drops a licon under an mcon painted on it,
+# so the two alternate along the strip.
+proc draw::tap_strip {x0 x1 y {type p}} {
     variable tap_half
     variable contact_size
+    set diffusion [dict get {p psubdiff n nsubdiff} $type]
+    set contact   [dict get {p psubdiffcont n nsubdiffcont} $type]
     set y0 [expr {$y - $tap_half}]
     set y1 [expr {$y + $tap_half}]
-    rect psubdiff $x0 $y0 $x1 $y1
-    rect locali   $x0 $y0 $x1 $y1
-    rect metal1   $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect locali     $x0 $y0 $x1 $y1
+    rect metal1     $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
 
     set x   [expr {$x0 + 0.12}]
     set end [expr {$x1 - 0.12}]
     while {$end - $x >= $contact_size} {
         set licon_end [expr {min($x + 1.0, $end)}]
-        rect psubdiffcont $x $y0 $licon_end $y1
+        rect $contact $x $y0 $licon_end $y1
         set x [expr {$licon_end + $contact_size}]
         if {$x > $x1 - 0.06} {
             break
@@ -116,11 +145,27 @@ proc draw::tap_strip {x0 x1 y} {
     }
 }
 
+# Contact stack from li up to metal 2, centred on x y
+proc draw::li_via {x y} {
+    variable contact_size
+    set half [expr {$contact_size / 2.0}]
+    rect locali [expr {$x - $half - 0.08}] [expr {$y - $half}] \
+                [expr {$x + $half + 0.08}] [expr {$y + $half}]
+    rect mcon   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    via1 $x $y h v
+}
+
 proc draw::pin {name index layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
-    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
+    if {$name eq "VSS"} {
+        port use ground
+    } elseif {$name in {VDDA VDDD}} {
+        port use power
+    } else {
+        port use signal
+    }
     port class [expr {[string match OUT* $name] ? "output" : "input"}]
 }
 
@@ -128,44 +173,57 @@ proc draw::pin {name index layer x0 y0 x1 y1} {
 # Devices from the kit generator
 # ----------------------------------------------------------------------------
 
-# One nfet_01v8 from the kit generator, without guard ring, with one gate
-# contact on the side given and the smallest metal pad on that contact.
-proc draw::nfet {w l side} {
+# One device from the kit generator, without guard ring, with one gate
+# contact on the side given. Where gate_via is set, the gate contact carries
+# the smallest metal 1 pad; else it ends in li. Every PMOS is the
+# high-threshold device.
+proc draw::mosfet {model w l side {gate_via 1}} {
+    set device [dict get {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8_hvt} $model]
     set parameters [dict create w $w l $l m 1 nf 1 guard 0 \
                         topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
-                        viagate 1 viasrc 100 viadrn 100]
+                        viagate [expr {$gate_via ? 1 : 0}] viasrc 100 viadrn 100]
 
     # The kit's check clamps a size silently, so a change is an error here
-    set full    [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters]
-    set checked [sky130::sky130_fd_pr__nfet_01v8_check $full]
+    set full    [dict merge [sky130::${device}_defaults] $parameters]
+    set checked [sky130::${device}_check $full]
     foreach key {w l} {
         if {abs([dict get $checked $key] - [dict get $parameters $key]) > 1e-6} {
-            error "the kit generator refuses nfet_01v8 $key = [dict get $parameters $key]"
+            error "the kit generator refuses $device $key = [dict get $parameters $key]"
         }
     }
 
     # The kit's drawing procedures read the box in internal units
     set saved [units]
     units internal
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$parameters]
+    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
     units {*}$saved
     return $cell
 }
 
-# Place a device so that its diffusion spans y0 to y0 + w, centred on x
-proc draw::place {cell name x y0 w l side} {
+# Place a device so that its diffusion spans y0 to y0 + w, centred on x. A
+# PMOS comes with its own n-well, which sets its outline.
+proc draw::place {cell name x y0 w l side {model nfet}} {
     variable gate_extension
     variable gate_to_diff
     variable contact_half
     variable diffusion_end
+    variable well_side
+    variable well_gate
+    variable well_end
 
-    set height [expr {$w + $gate_extension + $gate_to_diff + $contact_half}]
-    if {$side eq "top"} {
-        set bottom [expr {$y0 - $gate_extension}]
-    } else {
-        set bottom [expr {$y0 - $gate_to_diff - $contact_half}]
-    }
     set half [expr {$l / 2.0 + $diffusion_end}]
+    if {$model eq "pfet"} {
+        set half   [expr {$half + $well_side}]
+        set height [expr {$w + $well_gate + $well_end}]
+        set bottom [expr {$side eq "top" ? $y0 - $well_end : $y0 - $well_gate}]
+    } else {
+        set height [expr {$w + $gate_extension + $gate_to_diff + $contact_half}]
+        if {$side eq "top"} {
+            set bottom [expr {$y0 - $gate_extension}]
+        } else {
+            set bottom [expr {$y0 - $gate_to_diff - $contact_half}]
+        }
+    }
 
     units microns
     box values 0 0 0 0
@@ -189,7 +247,8 @@ proc draw::place {cell name x y0 w l side} {
 # fingers' sources at the bottom join one VSS bar over a tap strip. Each
 # label of straps gets a metal 1 drain strap above the fingers, the first
 # one lowest, and a finger labelled dummy runs on in li to the top tap
-# strip, so both its ends are on VSS. The bars are joined by a poly spine
+# strip, so both its ends are on VSS. A finger labelled open ends in li on
+# its drain contact, for the caller to wire. The bars are joined by a poly spine
 # right of the last finger, which ends below the fingers in a poly contact
 # with a via 1 under it. The bottom tap strip spans the fingers, and the top
 # one spans tap_x0 to tap_x1.
@@ -198,7 +257,7 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
         variable [namespace tail $name]
     }
     foreach label $labels {
-        if {$label ne "dummy" && $label ni $straps} {
+        if {$label ni {dummy open} && $label ni $straps} {
             error "finger label '$label' has no drain strap"
         }
     }
@@ -294,6 +353,8 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
         set column_y0 [expr {$y_top - $contact_inset - $contact_size - $li_extension}]
         if {$label eq "dummy"} {
             set column_y1 $y_tap_top
+        } elseif {$label eq "open"} {
+            set column_y1 [expr {$y_top - $contact_inset + $li_extension}]
         } else {
             set y         [dict get $y_strap $label]
             set column_y1 [expr {$y + $contact_size / 2.0}]
@@ -310,10 +371,379 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
 
     return [dict create \
         x_right    $x_right \
+        x_fingers  $x_contacts \
         y_top      $y_top \
         y_strap    $y_strap \
         y_tap_top  $y_tap_top \
         vss_bar    [list $x0 $bar_bottom $x_right $bar_top] \
         pad        [list $pad_x $via_y] \
         x_pad_edge [expr {$pad_x1 + $npc_reach}]]
+}
+
+# ----------------------------------------------------------------------------
+# Latch and drivers
+# ----------------------------------------------------------------------------
+
+# Heights of the latch rows above the VSS rail at y0. From the bottom: the
+# driver NMOS (row n1), the driver PMOS (p1), the VDDD rail, the input PMOS
+# (p2), the input and pass NMOS (n2) with the CLK track over their gate
+# contacts, and a second VSS rail. A PMOS's n-well reaches well_gate below
+# its diffusion on the gate side, and must stay 0.34 um from N diffusion.
+# Facing gate contacts of the two types keep 0.17 um between their licons.
+proc draw::latch_plan {y0} {
+    variable tap_half
+    variable diffusion_space
+    variable gate_to_diff
+    variable well_gate
+    variable pfet_gate_offset
+    variable contact_size
+    set row    0.42
+    set n_to_p [expr {max($well_gate + 0.34, $gate_to_diff + $pfet_gate_offset + 2 * $contact_size)}]
+    set gap    [expr {$tap_half + $diffusion_space}]
+
+    # The driver PMOS may be wider than the other devices, and sets the
+    # height of its row
+    set driver_row $row
+    foreach {device type w l} $::latch::devices {
+        if {$device in {driver_p_p driver_n_p}} {
+            set driver_row [expr {max($driver_row, $w)}]
+        }
+    }
+
+    set n1    [expr {$y0 + $gap}]
+    set p1    [expr {$n1 + $row + $n_to_p}]
+    set vddd  [expr {$p1 + $driver_row + $gap}]
+    set p2    [expr {$vddd + $gap}]
+    set n2    [expr {$p2 + $row + $n_to_p}]
+    set clk   [expr {$n2 + $row + $gate_to_diff}]
+    set vss   [expr {$clk + 0.42}]
+    dict create vss_low $y0 n1 $n1 p1 $p1 vddd $vddd p2 $p2 n2 $n2 clk $clk vss_high $vss \
+        driver_gates [expr {($n1 + $row + $p1) / 2.0}] \
+        input_gates  [expr {($p2 + $row + $n2) / 2.0}] \
+        well [list [expr {$p1 - $well_gate}] [expr {$p2 + $row + $well_gate}]]
+}
+
+# One latch with its drivers, as in latch.tcl. The drains of the drivers
+# lie over the switch gates at x_gn and x_gp, and sign 1 builds the half
+# whose GN lies left of GP. Returns the x of the line's metal 2 column, which
+# the caller runs up to the top edge. The rails, the CLK track and the wells
+# across the cell are the caller's.
+proc draw::latch_half {plan x_gn x_gp sign {name ""}} {
+    variable contact_offset
+    variable diffusion_end
+    variable diffusion_space
+    variable strap_half
+    variable contact_size
+    variable gate_to_diff
+    variable pfet_gate_offset
+    variable latch_cells
+    dict with plan {}
+
+    # Device cells, one for each size and contact side
+    set sizes {}
+    foreach {device type w l} $::latch::devices {
+        dict set sizes $device [list $type $w $l]
+    }
+    proc cell_of {device side gate_via} {
+        upvar sizes sizes
+        variable latch_cells
+        lassign [dict get $sizes $device] type w l
+        set key [list $type $w $l $side $gate_via]
+        if {![info exists latch_cells] || ![dict exists $latch_cells $key]} {
+            dict set latch_cells $key [mosfet $type $w $l $side $gate_via]
+        }
+        return [list [dict get $latch_cells $key] $type $w $l]
+    }
+    proc contact {device} {
+        upvar sizes sizes
+        variable contact_offset
+        expr {[lindex [dict get $sizes $device] 2] / 2.0 + $contact_offset}
+    }
+    proc extent {device} {
+        upvar sizes sizes
+        variable diffusion_end
+        expr {[lindex [dict get $sizes $device] 2] / 2.0 + $diffusion_end}
+    }
+
+    # Offsets across the half, from x_gn towards x_gp
+    set span [expr {abs($x_gp - $x_gn)}]
+    set at [dict create]
+    dict set at driver_n_n [expr {-[contact driver_n_n]}]
+    dict set at driver_p_n [expr {$span + [contact driver_p_n]}]
+    dict set at driver_n_p [expr {-[contact driver_n_p]}]
+    dict set at driver_p_p [expr {$span + [contact driver_p_p]}]
+    set x_ln [expr {min(-2 * [contact driver_n_n], -2 * [contact driver_n_p]) - 0.41}]
+    set x_lp [expr {max($span + 2 * [contact driver_p_n], $span + 2 * [contact driver_p_p]) + 0.41}]
+    dict set at pass_n  [expr {$x_ln + [contact pass_n]}]
+    set x_line [expr {[dict get $at pass_n] + [contact pass_n]}]
+    dict set at input_n [expr {[dict get $at pass_n] + [extent pass_n] + 0.35 + [extent input_n]}]
+    dict set at input_p [dict get $at input_n]
+    dict set at pass_p  [expr {[dict get $at input_n] + [extent input_n] + $diffusion_space + [extent pass_p]}]
+    set x_dn [expr {[dict get $at input_n] + [contact input_n]}]
+    set x_dp [expr {[dict get $at pass_p] + [contact pass_p]}]
+    set x_tap [expr {[dict get $at input_n] - [contact input_n]}]
+    set x_t_via [expr {[dict get $at input_n] - [extent input_n] + 0.015}]
+
+    proc x {offset} {
+        upvar x_gn x_gn sign sign
+        expr {$x_gn + $sign * $offset}
+    }
+
+    # ---- Devices ------------------------------------------------------------
+
+    foreach {device row side gate_via} [list \
+            driver_n_n $n1 top    0 \
+            driver_p_n $n1 top    0 \
+            driver_n_p $p1 bottom 0 \
+            driver_p_p $p1 bottom 0 \
+            input_p    $p2 top    0 \
+            input_n    $n2 bottom 0 \
+            pass_n     $n2 top    1 \
+            pass_p     $n2 top    1] {
+        lassign [cell_of $device $side $gate_via] cell type w l
+        place $cell latch_${device}_[expr {$sign > 0 ? "l" : "r"}]_[format %.0f [expr {$x_gn * 1000}]]$name \
+            [x [dict get $at $device]] $row $w $l $side $type
+    }
+
+    # Facing gate heads of one net are joined in poly, since apart they
+    # would stand closer than the poly spacing
+    foreach {n_device p_device y0_head y1_head} [list \
+            driver_n_n driver_n_p [expr {$n1 + 0.42 + $gate_to_diff}] [expr {$p1 - $pfet_gate_offset}] \
+            driver_p_n driver_p_p [expr {$n1 + 0.42 + $gate_to_diff}] [expr {$p1 - $pfet_gate_offset}] \
+            input_p    input_n    [expr {$p2 + 0.42 + $pfet_gate_offset}] [expr {$n2 - $gate_to_diff}]] {
+        set edges {}
+        foreach device [list $n_device $p_device] {
+            set head [expr {max([lindex [dict get $sizes $device] 2] / 2.0, $contact_size / 2.0 + 0.08)}]
+            lappend edges [expr {[dict get $at $device] - $head}] [expr {[dict get $at $device] + $head}]
+        }
+        lassign $edges n0 n1_edge p0 p1_edge
+        rect poly [x [expr {max($n0, $p0)}]] $y0_head [x [expr {min($n1_edge, $p1_edge)}]] $y1_head
+    }
+
+    # ---- Drivers ------------------------------------------------------------
+
+    # Sources down to the VSS rail and up to the VDDD rail
+    foreach {device rail row} [list driver_n_n $vss_low $n1 driver_p_n $vss_low $n1] {
+        set x [x [expr {[dict get $at $device] + ($device eq "driver_n_n" ? -1 : 1) * [contact $device]}]]
+        rect metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] [expr {$row + 0.1}]
+    }
+    foreach device {driver_n_p driver_p_p} {
+        set x [x [expr {[dict get $at $device] + ($device eq "driver_n_p" ? -1 : 1) * [contact $device]}]]
+        rect metal1 [expr {$x - 0.115}] [expr {$p1 + 0.3}] [expr {$x + 0.115}] $vddd
+    }
+
+    # Drains on the switch gate columns
+    foreach x [list $x_gn $x_gp] {
+        via1 $x [expr {$n1 + 0.21}] v v
+        via1 $x [expr {$p1 + 0.21}] v v
+    }
+
+    # Gate boxes of LN and LP in li, each with a stack up to its column
+    set y0_box [expr {$n1 + 0.42 + $gate_to_diff - $contact_size / 2.0}]
+    set y1_box [expr {$p1 - $pfet_gate_offset + $contact_size / 2.0}]
+    foreach {x_via near_n near_p} [list $x_ln driver_n_n driver_n_p $x_lp driver_p_n driver_p_p] {
+        set inner [expr {$x_via < 0 ? max([dict get $at $near_n] + 0.25, [dict get $at $near_p] + 0.165) \
+                                    : min([dict get $at $near_n] - 0.25, [dict get $at $near_p] - 0.165)}]
+        set outer [expr {$x_via + ($x_via < 0 ? -0.165 : 0.165)}]
+        rect locali [x $inner] $y0_box [x $outer] $y1_box
+        li_via [x $x_via] $driver_gates
+    }
+
+    # ---- Input inverter and pass transistors --------------------------------
+
+    # Sources of the input inverter to the rails
+    set x [x $x_tap]
+    rect locali [expr {$x - 0.085}] [expr {$n2 + 0.3}] [expr {$x + 0.085}] $vss_high
+    rect metal1 [expr {$x - 0.115}] $vddd [expr {$x + 0.115}] [expr {$p2 + 0.1}]
+
+    # Gate box of the line, reached from the line's column by a metal 2 jog
+    set gate_y0 [expr {$p2 + 0.42 + $pfet_gate_offset - $contact_size / 2.0}]
+    set gate_y1 [expr {$n2 - $gate_to_diff + $contact_size / 2.0}]
+    rect locali [x [expr {$x_t_via - 0.165}]] $gate_y0 [x [expr {[dict get $at input_n] + 0.165}]] $gate_y1
+    li_via [x $x_t_via] $input_gates
+    rect metal2 [x $x_line] [expr {$input_gates - 0.13}] [x $x_t_via] [expr {$input_gates + 0.13}]
+    via1 [x $x_line] [expr {$n2 + 0.21}] v v
+    rect metal2 [expr {[x $x_line] - 0.13}] $input_gates [expr {[x $x_line] + 0.13}] [expr {$n2 + 0.21}]
+
+    # DN from the inverter's drains to the source of the pass transistor of LP
+    via1 [x $x_dn] [expr {$n2 + 0.21}] v v
+    via1 [x $x_dn] [expr {$p2 + 0.21}] v v
+    rect metal2 [expr {[x $x_dn] - 0.13}] [expr {$p2 + 0.21}] [expr {[x $x_dn] + 0.13}] [expr {$n2 + 0.21}]
+    set x_source [x [expr {[dict get $at pass_p] - [contact pass_p]}]]
+    rect metal1 [x $x_dn] $n2 $x_source [expr {$n2 + 0.42}]
+
+    # LN and LP from the pass transistors down to the gate boxes
+    via1 [x $x_ln] [expr {$n2 + 0.21}] v v
+    rect metal2 [expr {[x $x_ln] - 0.13}] $driver_gates [expr {[x $x_ln] + 0.13}] [expr {$n2 + 0.21}]
+    via1 [x $x_dp] [expr {$n2 + 0.21}] v v
+    rect metal2 [expr {[x $x_dp] - 0.13}] $input_gates [expr {[x $x_dp] + 0.13}] [expr {$n2 + 0.21}]
+    rect metal2 [x $x_dp] [expr {$input_gates - 0.13}] [x $x_lp] [expr {$input_gates + 0.13}]
+    rect metal2 [expr {[x $x_lp] - 0.13}] $driver_gates [expr {[x $x_lp] + 0.13}] $input_gates
+
+    return [x $x_line]
+}
+
+# ----------------------------------------------------------------------------
+# Steering band
+# ----------------------------------------------------------------------------
+
+# Heights and offsets of one band of switch pairs with their latches, above
+# the low shield line at y_low. The lines run from the bottom: a VSS shield,
+# OUTP, VBC, OUTN and a VSS shield over the switch pairs, so that both
+# outputs have the same neighbours, then VDDD and CLK over the latches.
+proc draw::band_geometry {y_low switch_w switch_l} {
+    variable gate_to_diff
+    variable diffusion_end
+    variable contact_offset
+    variable band_pitch
+    variable band_line_pitch
+    variable band_latch_gap
+    variable band_switch_gap
+
+    set outp   [expr {$y_low + $band_pitch}]
+    set vbc    [expr {$outp + $band_pitch}]
+    set outn   [expr {$vbc + $band_pitch}]
+    set high   [expr {$outn + $band_pitch}]
+    set y0     [expr {$high - $switch_w / 2.0}]
+    set gate   [expr {$y0 + $switch_w + $gate_to_diff}]
+    set half   [expr {$switch_l / 2.0 + $diffusion_end}]
+    set plan   [latch_plan [expr {$gate + $band_latch_gap}]]
+    set clk    [expr {[dict get $plan vss_high] + $band_line_pitch}]
+    dict create \
+        shield_low $y_low  outp $outp  vbc $vbc  outn $outn  shield_high $high \
+        switch_w   $switch_w  switch_l $switch_l \
+        vddd_line  [dict get $plan vddd]  clk_line $clk \
+        switch_y0  $y0  switch_y1 [expr {$y0 + $switch_w}]  switch_middle $high \
+        switch_gate $gate  switch_half $half \
+        switch_pad [expr {$switch_l / 2.0 + $contact_offset}] \
+        spread     [expr {$half + $band_switch_gap / 2.0}] \
+        plan       $plan
+}
+
+# One band across a cell of the width given: its lines, a switch pair at
+# each riser of pairs (x, sign, suffix), the latch of each pair, the rails
+# and the taps. sign 1 puts the pair's OUTN switch left of its OUTP switch.
+# The common node of each pair is a metal 1 strap between the inner
+# contacts at switch_middle, which the caller feeds. Returns the x of each
+# pair's line column, which starts at the latch and which the caller runs
+# on up, and the n-well and high-threshold implant boxes.
+proc draw::band {geometry width side_in side_out x_spine supply_x pairs name} {
+    variable pad_half
+    variable via_shift
+    variable diffusion_space
+    variable band_line_width
+    variable band_narrow_width
+    dict with geometry {}
+
+    # ---- Lines ---------------------------------------------------------------
+
+    foreach {y thickness} [list \
+            $shield_low  $band_narrow_width  $outp      $band_line_width \
+            $vbc         $band_narrow_width  $outn      $band_line_width \
+            $shield_high $band_narrow_width  $vddd_line $band_line_width \
+            $clk_line    $band_line_width] {
+        rect metal3 0 [expr {$y - $thickness / 2.0}] $width [expr {$y + $thickness / 2.0}]
+    }
+
+    # ---- Switches -----------------------------------------------------------
+
+    set switch [mosfet nfet $switch_w $switch_l top]
+    set gates {}
+    set edges {}
+    foreach {riser sign suffix} $pairs {
+        set x_n [expr {$riser - $sign * $spread}]
+        set x_p [expr {$riser + $sign * $spread}]
+        place $switch switch_${suffix}N$name $x_n $switch_y0 $switch_w $switch_l top
+        place $switch switch_${suffix}P$name $x_p $switch_y0 $switch_w $switch_l top
+        lappend edges [expr {$riser - $spread - $switch_half}] [expr {$riser + $spread + $switch_half}]
+
+        # Common node strap
+        rect metal1 [expr {min($x_n, $x_p) + $switch_pad - $pad_half}] $switch_y0 \
+                    [expr {max($x_n, $x_p) - $switch_pad + $pad_half}] $switch_y1
+
+        # Outputs. The OUTN stub runs on down to OUTP, so that both outputs
+        # pass VBC and the riser alike.
+        foreach {x rail} [list \
+                [expr {$x_n - $sign * $switch_pad}] $outn \
+                [expr {$x_p + $sign * $switch_pad}] $outp] {
+            via1 $x $switch_middle v v
+            via2 $x $rail v
+            rect metal2 [expr {$x - 0.13}] $outp [expr {$x + 0.13}] $switch_middle
+        }
+
+        # Gates up to the drivers of the latch
+        foreach x [list $x_p $x_n] {
+            set via_y [expr {$switch_gate + $via_shift}]
+            via1 $x $via_y h h
+            rect metal2 [expr {$x - 0.13}] [expr {$via_y - 0.13}] \
+                        [expr {$x + 0.13}] [expr {[dict get $plan p1] + 0.21}]
+        }
+        lappend gates $x_n $x_p $sign
+    }
+
+    # Taps under the high shield beside the pairs and between them
+    set edges [lsort -real $edges]
+    set x0_tap $side_in
+    foreach {left right} $edges {
+        tap_strip $x0_tap [expr {$left - $diffusion_space}] $shield_high
+        set x0_tap [expr {$right + $diffusion_space}]
+    }
+    tap_strip $x0_tap $side_out $shield_high
+
+    # ---- Latches and drivers ------------------------------------------------
+
+    set line_x {}
+    foreach {x_n x_p sign} $gates {
+        lappend line_x [latch_half $plan $x_n $x_p $sign $name]
+    }
+    dict with plan {}
+
+    # Rails and the CLK track across the cell. The n-well and the high-
+    # threshold implant run out to both sides, so that cells side by side
+    # join them. One implant box covers both PMOS rows, whose own boxes
+    # would stand 0.35 um apart.
+    tap_strip $side_in $side_out $vss_low
+    tap_strip $side_in $side_out $vss_high
+    tap_strip [expr {$side_in + 0.1}] [expr {$side_out - 0.1}] $vddd n
+    rect metal1 0 [expr {$clk - 0.115}] $width [expr {$clk + 0.115}]
+    rect nwell  0 [lindex $well 0] $width [lindex $well 1]
+
+    # VSS spine from the low shield up to the second rail
+    foreach y [list $shield_low $shield_high] {
+        via1 $x_spine $y h h
+        via2 $x_spine $y h
+    }
+    foreach y [list $vss_low $vss_high] {
+        via1 $x_spine $y h v
+    }
+    rect metal2 [expr {$x_spine - 0.13}] $shield_low [expr {$x_spine + 0.13}] $vss_high
+
+    # CLK and VDDD up to their lines
+    foreach x $supply_x {
+        via1 $x $clk h v
+        via2 $x $clk_line v
+        rect metal2 [expr {$x - 0.13}] $clk [expr {$x + 0.13}] $clk_line
+        via1 $x $vddd h v
+        via2 $x $vddd v
+    }
+
+    # Implant hints that carry the taps' implants out to the cell sides
+    set psdm {}
+    foreach y [list $shield_high $vss_low $vss_high] {
+        lappend psdm {*}[side_hints $y 0 $side_in $side_out $width]
+    }
+    set nsdm [side_hints $vddd 0 [expr {$side_in + 0.1}] [expr {$side_out - 0.1}] $width]
+
+    dict create line_x $line_x n2 $n2 psdm $psdm nsdm $nsdm \
+        hvtp [list 0 [expr {$p1 - 0.18}] $width [expr {$p2 + 0.6}]]
+}
+
+# Implant boxes from the cell sides to a tap strip at y that stops at x1
+# and x2, so that the taps of cells side by side share one implant
+proc draw::side_hints {y x0 x1 x2 x3} {
+    variable tap_half
+    variable implant_reach
+    set y0 [expr {$y - $tap_half - $implant_reach}]
+    set y1 [expr {$y + $tap_half + $implant_reach}]
+    list $x0 $y0 $x1 $y1 $x2 $y0 $x3 $y1
 }

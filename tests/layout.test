@@ -227,7 +227,7 @@ tcltest::test sizes-incomplete {a sizes file without unit_l} -body {
 # bars' contact with its nitride cut, 0.46 um, right of them
 tcltest::test sizes-read {the sizes file sets the unit} -body {
     set result [generate sizes_read {}]
-    list [dict get $result code] [string match "*41.18 x 19.91 um, 8 + 8 units*" [dict get $result output]]
+    list [dict get $result code] [string match "*41.18 x 26.83 um, 8 + 8 units*" [dict get $result output]]
 } -result {0 1}
 
 tcltest::test sizes-read-devices {units of one device: 16 units and 2 dummies on VBS, no inner node} -body {
@@ -247,7 +247,7 @@ tcltest::test sizes-read-dummies {each end dummy of one device has both ends on 
 tcltest::test series2-draw {units of two devices make longer fingers, not a wider cell} -body {
     set result [generate series2 [list DAC_SIZES [file join $cases sizes_series2.tcl]]]
     list [dict get $result code] [dict get $result gds] \
-         [string match "*12.74 x 32.12 um, 8 + 8 units of 2 devices in series*" [dict get $result output]]
+         [string match "*12.74 x 39.04 um, 8 + 8 units of 2 devices in series*" [dict get $result output]]
 } -result {0 1 1}
 
 tcltest::test series2-devices {two 0.42/13 um devices for each of 16 units and 2 dummies, 18 inner nodes} -body {
@@ -275,7 +275,7 @@ tcltest::test series2-abutted-close {the same two cells 0.01 um closer break the
 
 tcltest::test short-unit {a unit of two 0.42/1.5 um devices, under the old 2 um floor} -body {
     set result [generate short_unit [list DAC_SIZES [file join $cases sizes_series2.tcl] DAC_UNIT_L 1.5]]
-    list [dict get $result code] [string match "*12.74 x 9.12 um*" [dict get $result output]] \
+    list [dict get $result code] [string match "*12.74 x 16.04 um*" [dict get $result output]] \
          [units [devices short_unit] 1.5]
 } -result {0 1 {36 VBS {{0.42 1.5}} 18}}
 

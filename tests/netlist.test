@@ -65,12 +65,68 @@ tcltest::test good-counts {the per-half unit counts set the unit lines} -body {
     list [llength [lines [file join $runs good dac_cell.spice] {^XM1A_}]] \
          [llength [lines [file join $runs good dac_cell.spice] {^XM1B_}]] \
          [lines [file join $runs good dac_cell.spice] {^\.subckt}]
-} -result {7 8 {{.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS}}}
+} -result {7 8 {{.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDD VSS}}}
 
 tcltest::test good-others {cascodes and switches carry their sizes} -body {
     list [llength [lines [file join $runs good dac_cell.spice] {W=0\.5  L=2  m=1$}]] \
          [llength [lines [file join $runs good dac_cell.spice] {W=0\.42  L=0\.18  m=1$}]]
 } -result {2 4}
+
+# Instance lines as lists of name, the four nodes and the model
+proc devices {case cell pattern} {
+    lmap line [lines [file join $::runs $case $cell.spice] $pattern] {lrange $line 0 5}
+}
+
+tcltest::test good-latch {each half has a latch of eight devices, three of them high-threshold PMOS} -body {
+    list [llength [lines [file join $runs good dac_cell.spice] {^XLA_}]] \
+         [llength [lines [file join $runs good dac_cell.spice] {^XLB_.*pfet_01v8_hvt}]] \
+         [devices good dac_cell {^XLA_(TP|TN|DPP|DNN) }]
+} -result [list 8 3 [list \
+    {XLA_TP LPA CLK DNA VSS sky130_fd_pr__nfet_01v8} \
+    {XLA_TN LNA CLK TA VSS sky130_fd_pr__nfet_01v8} \
+    {XLA_DPP GPA LPA VDDD VDDD sky130_fd_pr__pfet_01v8_hvt} \
+    {XLA_DNN GNA LNA VSS VSS sky130_fd_pr__nfet_01v8}]]
+
+tcltest::test good-switch-gates {the switches take their gates from the drivers} -body {
+    devices good dac_cell {^XM3[PN]B }
+} -result [list \
+    {XM3PB OUTP GPB XB VSS sky130_fd_pr__nfet_01v8} \
+    {XM3NB OUTN GNB XB VSS sky130_fd_pr__nfet_01v8}]
+
+tcltest::test lsb-ports {the LSB cell has four lines a half and VDDA for its dummy} -body {
+    lines [file join $runs good lsb_cell.spice] {^\.subckt}
+} -result {{.subckt lsb_cell OUTP OUTN LA3 LA2 LA1 LA0 LB3 LB2 LB1 LB0 CLK VBS VBC VDDA VDDD VSS}}
+
+# Unit drains of a half of the LSB cell with their unit counts, whatever
+# the units of dac_cell are
+tcltest::test lsb-units {bits 3 to 0 of a half take 4, 2, 1 and 1 units} -body {
+    set drains {}
+    foreach line [lines [file join $runs good lsb_cell.spice] {^XM1A_}] {
+        dict incr drains [lindex $line 1]
+    }
+    set drains
+} -result {SA3 4 SA2 2 SA1 1 SA0 1}
+
+tcltest::test lsb-cascodes {bit cascodes keep the MSB current density, and bit 0 is split two ways} -body {
+    lmap line [lines [file join $runs good lsb_cell.spice] {^XM2A}] {
+        list {*}[lrange $line 0 3] {*}[lrange $line 6 7]
+    }
+} -result [list \
+    {XM2A3 XA3 VBC SA3 W=0.5 L=4} \
+    {XM2A2 XA2 VBC SA2 W=0.5 L=8} \
+    {XM2A1 XA1 VBC SA1 W=0.5 L=16} \
+    {XM2A0 XA0 VBC SA0 W=0.42 L=4} \
+    {XM2AD XDA VBC SA0 W=0.42 L=4}]
+
+tcltest::test lsb-dummy {the dummy half of bit 0 reaches VDDA through a switch held on} -body {
+    devices good lsb_cell {^XM3BD }
+} -result {{XM3BD VDDA VDDD XDB VSS sky130_fd_pr__nfet_01v8}}
+
+tcltest::test lsb-latches {each bit has its own latch and switch pair on its own line} -body {
+    list [llength [lines [file join $runs good lsb_cell.spice] {^XL[AB][0-3]_}]] \
+         [devices good lsb_cell {^XLB0_TN }] \
+         [llength [lines [file join $runs good lsb_cell.spice] {^XDUM_}]]
+} -result {64 {{XLB0_TN LNB0 CLK LB0 VSS sky130_fd_pr__nfet_01v8}} 2}
 
 tcltest::test good-parameters {bench parameters carry every size} -body {
     lines [file join $runs good sizes.spice] {^\.param (unit_l|unit_series|cascode_w|replica_units|load_ohm|output_low) }

@@ -51,6 +51,8 @@ foreach key {units_a units_b replica_units} {
 }
 set series $size(unit_series)
 
+source [file join $root design synapse_dac latch.tcl]
+
 # ----------------------------------------------------------------------------
 # dac_cell
 # ----------------------------------------------------------------------------
@@ -60,31 +62,54 @@ set device sky130_fd_pr__nfet_01v8
 set unit    "W=$size(unit_w)  L=$size(unit_l)  m=1  mult=1"
 set cascode "W=$size(cascode_w)  L=$size(cascode_l)  m=1"
 set switch  "W=$size(switch_w)  L=$size(switch_l)  m=1"
+set splitter "W=$size(splitter_w)  L=$size(splitter_l)  m=1"
 
 # Instance lines with the name and the four nodes in aligned columns
 proc align {rows} {
-    set widths {0 0 0 0 0}
+    set widths {0 0 0 0 0 0}
     foreach row $rows {
-        set widths [lmap width $widths field [lrange $row 0 4] {
+        set widths [lmap width $widths field [lrange $row 0 5] {
             expr {max($width, [string length $field])}
         }]
     }
     set lines {}
     foreach row $rows {
-        set fields [lmap width $widths field [lrange $row 0 4] {format %-*s $width $field}]
-        lappend lines [string trimright [join [concat $fields [lrange $row 5 end]] "  "]]
+        set fields [lmap width $widths field [lrange $row 0 5] {format %-*s $width $field}]
+        lappend lines [string trimright [join [concat $fields [lrange $row 6 end]] "  "]]
     }
     join $lines \n
 }
 
-# Each unit of a half: device k of unit u is XM1<half>_u_k, counted from the
-# drain, and <drain>_u_k is the node under it
-set halves {}
-foreach {half drain switch_node outp_gate outn_gate} {
-        A SA XA GAP GAN
-        B SB XB GBP GBN} {
+# Latch and drivers of one switch pair: the input inverter gives DN, the
+# pass transistors load LP from DN and LN from the line while CLK is high,
+# and the drivers invert LP onto GP and LN onto GN
+proc latch_rows {suffix line} {
+    set nodes [dict create \
+        input_p    [list DN$suffix $line  VDDD       VDDD] \
+        input_n    [list DN$suffix $line  VSS        VSS]  \
+        pass_p     [list LP$suffix CLK    DN$suffix  VSS]  \
+        pass_n     [list LN$suffix CLK    $line      VSS]  \
+        driver_p_p [list GP$suffix LP$suffix VDDD    VDDD] \
+        driver_p_n [list GP$suffix LP$suffix VSS     VSS]  \
+        driver_n_p [list GN$suffix LN$suffix VDDD    VDDD] \
+        driver_n_n [list GN$suffix LN$suffix VSS     VSS]]
+    set names {input_p IP input_n IN pass_p TP pass_n TN
+               driver_p_p DPP driver_p_n DPN driver_n_p DNP driver_n_n DNN}
     set rows {}
-    for {set number 1} {$number <= $size(units_[string tolower $half])} {incr number} {
+    foreach {device type w l} $::latch::devices {
+        set model [set ::latch::$type]
+        lappend rows [list XL${suffix}_[dict get $names $device] {*}[dict get $nodes $device] \
+                          $model "W=$w  L=$l  m=1"]
+    }
+    return $rows
+}
+
+# Unit sources of one current: device k of unit u is XM1<half>_u_k, counted
+# from the drain, and <drain>_u_k is the node under it
+proc unit_rows {half drain numbers} {
+    global series device unit
+    set rows {}
+    foreach number $numbers {
         set above $drain
         for {set index 1} {$index <= $series} {incr index} {
             set below [expr {$index < $series ? "${drain}_${number}_$index" : "VSS"}]
@@ -92,10 +117,28 @@ foreach {half drain switch_node outp_gate outn_gate} {
             set above $below
         }
     }
-    lappend rows \
-        [list XM2$half  $switch_node VBC        $drain       VSS $device $cascode] \
-        [list XM3P$half OUTP         $outp_gate $switch_node VSS $device $switch] \
-        [list XM3N$half OUTN         $outn_gate $switch_node VSS $device $switch]
+    return $rows
+}
+
+# Cascode, switch pair and latch of one current
+proc steer_rows {suffix drain cascode line} {
+    global device switch
+    concat \
+        [list [list XM2$suffix  X$suffix VBC         $drain   VSS $device $cascode] \
+              [list XM3P$suffix OUTP     GP$suffix   X$suffix VSS $device $switch] \
+              [list XM3N$suffix OUTN     GN$suffix   X$suffix VSS $device $switch]] \
+        [latch_rows $suffix $line]
+}
+
+set halves {}
+foreach {half line} {A TA B TB} {
+    set units $size(units_[string tolower $half])
+    set numbers {}
+    for {set number 1} {$number <= $units} {incr number} {
+        lappend numbers $number
+    }
+    set rows [unit_rows $half S$half $numbers]
+    lappend rows {*}[steer_rows $half S$half $cascode $line]
     lappend halves [align $rows]
 }
 
@@ -108,17 +151,21 @@ foreach key {units_a units_b} {
         fail "$key in $sizes_path must be at most $footprint, the slots of a half, not '$size($key)'"
     }
 }
-set dummies [expr {2 + 2 * $footprint - $size(units_a) - $size(units_b)}]
-set rows {}
-for {set number 1} {$number <= $dummies} {incr number} {
-    set above VSS
-    for {set index 1} {$index <= $series} {incr index} {
-        set below [expr {$index < $series ? "DUM_${number}_$index" : "VSS"}]
-        lappend rows [list XDUM_${number}_$index $above VBS $below VSS $device $unit]
-        set above $below
+proc dummy_lines {count} {
+    global series device unit
+    set rows {}
+    for {set number 1} {$number <= $count} {incr number} {
+        set above VSS
+        for {set index 1} {$index <= $series} {incr index} {
+            set below [expr {$index < $series ? "DUM_${number}_$index" : "VSS"}]
+            lappend rows [list XDUM_${number}_$index $above VBS $below VSS $device $unit]
+            set above $below
+        }
     }
+    align $rows
 }
-set dummy_lines [align $rows]
+set dummies [expr {2 + 2 * $footprint - $size(units_a) - $size(units_b)}]
+set dummy_lines [dummy_lines $dummies]
 
 if {$series == 1} {
     set stack "one device"
@@ -136,15 +183,18 @@ set cell [subst {* $ruler
 * ----------------------------------------------------------------------------
 * dac_cell
 * ----------------------------------------------------------------------------
-* Each half is M1 (its unit sources), the cascode M2 and the switch pair M3P
-* and M3N. SA and SB are the unit drains, XA and XB the common switch nodes.
+* Each half is M1 (its unit sources), the cascode M2, the switch pair M3P
+* and M3N, and the latch and drivers XL. SA and SB are the unit drains, XA
+* and XB the common switch nodes, GPA and GNA the switch gates of half A.
 * Half A has $size(units_a) units and half B $size(units_b), each unit $stack. Every
 * device has its own line, so that each draws its own mismatch and LVS meets
 * the drawn devices one for one. $names
+* The latch of half A passes TA while CLK is high: DNA is TA inverted, and
+* the pass transistors load LPA from DNA and LNA from TA, so GPA follows TA.
 * The $dummies dummy fingers of the unit array follow, XDUM_d_k being device k of
 * dummy d, each with both ends on VSS and its gates on VBS.
 
-.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
+.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDD VSS
 
 [lindex $halves 0]
 
@@ -153,6 +203,63 @@ set cell [subst {* $ruler
 $dummy_lines
 
 .ends dac_cell}]
+
+# ----------------------------------------------------------------------------
+# lsb_cell
+# ----------------------------------------------------------------------------
+
+# Units of each binary bit in one half, counted from unit 1; the unit of bit
+# 0 is split by two equal cascodes into bit 0 and a dummy to VDDA
+set bit_units {3 {1 2 3 4} 2 {5 6} 1 {7} 0 {8}}
+set halves {}
+foreach half {A B} {
+    set rows {}
+    foreach {bit numbers} $bit_units {
+        lappend rows {*}[unit_rows $half S$half$bit $numbers]
+    }
+    foreach {bit numbers} $bit_units {
+        set suffix $half$bit
+        if {$bit > 0} {
+            set length [expr {$size(cascode_l) * $footprint / [llength $numbers]}]
+            set bit_cascode "W=$size(cascode_w)  L=[format %g $length]  m=1"
+        } else {
+            set bit_cascode $splitter
+        }
+        lappend rows {*}[steer_rows $suffix S$suffix $bit_cascode L$suffix]
+    }
+    lappend rows [list XM2${half}D  XD$half VBC  S${half}0 VSS $device $splitter] \
+                 [list XM3${half}D  VDDA    VDDD XD$half   VSS $device $switch]
+    lappend halves [align $rows]
+}
+set lsb_dummy_lines [dummy_lines 2]
+
+set lsb [subst {* $ruler
+* lsb_cell.spice    Binary cell of the four LSBs, halves A and B
+* $ruler
+* Generated by design/synapse_dac/netlist.tcl from the sizes file; do not edit.
+
+* ----------------------------------------------------------------------------
+* lsb_cell
+* ----------------------------------------------------------------------------
+* The unit array of dac_cell with 8 units a half. In half A, units 1 to 4
+* feed bit 3 at node SA3, units 5 and 6 bit 2, unit 7 bit 1 and unit 8 bit
+* 0. Each bit has its cascode XM2A<bit>, its switch pair and its latch, as a
+* half of dac_cell has. The cascodes of bits 3 to 1 keep the current density
+* of the MSB cascode, so their length grows as their current falls. Node SA0
+* is split by two equal cascodes: XM2A0 feeds bit 0 and XM2AD takes the
+* other half of the unit to VDDA, through a switch XM3AD held on, so that
+* both cascodes see the drain voltage of an on switch. The line of bit k of
+* half A is LAk.
+
+.subckt lsb_cell OUTP OUTN LA3 LA2 LA1 LA0 LB3 LB2 LB1 LB0 CLK VBS VBC VDDA VDDD VSS
+
+[lindex $halves 0]
+
+[lindex $halves 1]
+
+$lsb_dummy_lines
+
+.ends lsb_cell}]
 
 # ----------------------------------------------------------------------------
 # Bench parameters
@@ -217,7 +324,7 @@ $stack_lines
 # no partial netlist.
 
 file mkdir $folder
-foreach {name text} [list dac_cell.spice $cell sizes.spice $parameters] {
+foreach {name text} [list dac_cell.spice $cell lsb_cell.spice $lsb sizes.spice $parameters] {
     set path [file join $folder $name]
     set stream [open $path.partial w]
     puts $stream $text
