@@ -23,53 +23,26 @@ Cell bench: half currents, saturation margins and output impedance of dac_cell
 .csparam zo_rule_mohm = {r_load * pow(10, sfdr_dbc/20) * pow(2, n_bits - 2) / units_half / 1e6}
 
 * ----------------------------------------------------------------------------
-* Supply, outputs and switch gates
+* Supplies, outputs and lines
 * ----------------------------------------------------------------------------
-* The reference cell steers both halves to its OUTN, so its OUTP carries only
-* the off switches.
+* CLK is held high, so the latches pass their lines. The reference cell
+* steers both halves to its OUTN, so its OUTP carries only the off switches.
 
 vdd   vdd   0  {vdd}
+vclk  clk   0  {vdd}
 voutp outp  0  dc {output_low}  ac 1
 voutn outn  0  dc {output_low}
 vrefp refp  0  dc {output_low}  ac 1
 vrefn refn  0  dc {output_low}
 
 * half A to OUTP, half B to OUTN
-vgap  gap   0  {vdd}
-vgan  gan   0  0
-vgbp  gbp   0  0
-vgbn  gbn   0  {vdd}
+vta   ta    0  {vdd}
+vtb   tb    0  0
 
 * ----------------------------------------------------------------------------
 * Bias replica
 * ----------------------------------------------------------------------------
-* The 16-unit diode stands under a copy of the cell's cascode at the same
-* current density, so its units see the cell's drain voltage. The cascode
-* gate comes from a diode copy of the cell's cascode at the cell's current,
-* on a long device gated by VBC, so the unit drains sit at that device's
-* drop. That copy takes its own ideal 2 uA. Devices with m repeat it in mult,
-* which scales the kit's mismatch draw.
-*
-* The unit drains have a window, 50 mV inside each margin: a unit's top
-* device needs its Vdsat over the drop of the devices under it, and the
-* cascode needs its Vdsat under the switch source, which sits a switch Vgs
-* below the gate drive. The floor rises with temperature and the ceiling
-* stays put, so for units of 0.42/13 um x 2 the window at ss closes from
-* 0.37 to 0.54 V at -40 C down to 0.48 to 0.53 V at 85 C. The long device's
-* drop rises faster still, with mobility, so a 5/1 diode beside it, whose
-* threshold falls when hot, takes part of the copy current there and holds
-* the drop inside the window at every corner.
-
-.subckt bias_replica vdd vbs vbc
-ibias   vdd  vbs     dc 4u
-xcas    vbs  vbc     bias_s  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}   m=2   mult=2
-xunit   bias_s  vbs  0       0  unit_source  count=16
-icopy   vdd  vbc     dc 2u
-xcopy   vbc  vbc     copy_s  0  sky130_fd_pr__nfet_01v8  w={cascode_w}  l={cascode_l}
-xfoot   copy_s  vbc  0       0  sky130_fd_pr__nfet_01v8  w=0.42  l=12
-xclamp  copy_s  copy_s  0    0  sky130_fd_pr__nfet_01v8  w=5  l=1
-.ends bias_replica
-
+* bias_replica comes from benches/bias_replica.spice.
 * The ideal 4 uA also balances against the models with VBS near 100 V, and
 * ngspice settled there at ss_85 once the replica current was moved by 10 %.
 * The nodesets start Newton near the real solution.
@@ -84,8 +57,8 @@ xclamp  copy_s  copy_s  0    0  sky130_fd_pr__nfet_01v8  w=5  l=1
 xbias  vdd  vbs     vbc     bias_replica
 xrbias vdd  refvbs  refvbc  bias_replica
 
-xdut  outp  outn  gap  gan  gbp  gbn  vbs     vbc     0  dac_cell
-xref  refp  refn  gan  gap  gbp  gbn  refvbs  refvbc  0  dac_cell
+xdut  outp  outn  ta  tb  clk  vbs     vbc     vdd  0  dac_cell
+xref  refp  refn  tb  tb  clk  refvbs  refvbc  vdd  0  dac_cell
 
 * ----------------------------------------------------------------------------
 * Saturation probes
@@ -129,10 +102,12 @@ let source_a  = v(xdut.sa) - v(xprobe_unit_a.below) - @m.xprobe_unit_a.xtop.msky
 let source_b  = v(xdut.sb) - v(xprobe_unit_b.below) - @m.xprobe_unit_b.xtop.msky130_fd_pr__nfet_01v8[vdsat]
 let cascode_a = v(xdut.xa) - v(xdut.sa) - @m.xprobe_cas_a.msky130_fd_pr__nfet_01v8[vdsat]
 let cascode_b = v(xdut.xb) - v(xdut.sb) - @m.xprobe_cas_b.msky130_fd_pr__nfet_01v8[vdsat]
-compose sources  values $&source_a  $&source_b
-compose cascodes values $&cascode_a $&cascode_b
-let margin_source_mv  = 1e3 * vecmin(sources)
-let margin_cascode_mv = 1e3 * vecmin(cascodes)
+* The lesser of two values as (a + b - |a - b|) / 2. compose would read
+* "x -y" as one difference and merge a negative margin into the one before
+* it, and an assignment by index to a missing value leaves the vector's
+* default in place without an error.
+let margin_source_mv  = 1e3 * (source_a + source_b - abs(source_a - source_b)) / 2
+let margin_cascode_mv = 1e3 * (cascode_a + cascode_b - abs(cascode_a - cascode_b)) / 2
 let dab_na  = 1e3 * (ia_ua - ib_ua)
 let probe_i1 = i(vprobe_ia)
 print ia_ua ib_ua dab_na margin_source_mv margin_cascode_mv
