@@ -144,7 +144,7 @@ One run of the cell bench on the extracted finger array cell of section 4 took 0
 4.1 Floor plan
 --------------
 
-``layout/dac_cell.tcl`` draws the cell from ``sizes.tcl`` with the procedures of ``layout/draw.tcl``, which the later generators are to share. The unit sources form one array of 18 vertical diffusion fingers, 0.42 µm wide at a pitch of 0.69 µm: a dummy at each end and the 16 unit slots between them in the order ABBA ABBA ABBA ABBA, so both halves have their centroid at the cell's centre. Each of the two series devices of a unit is one horizontal poly bar, 13 µm long, that crosses every finger. The bars lie 0.21 µm apart over the uncontacted node between the devices of a unit, and a poly spine right of the last finger joins them to one poly contact below the array, which carries VBS. The sources join one VSS bar of metal 1 over the bottom tap strip. Each drain runs up in li to the drain strap of its half, A below and B above, and each dummy runs on to the top tap strip, so both ends of a dummy are on VSS. The cascodes and switch pairs come from the kit's generator and sit above the top tap strip, under the metal 3 lines of the outputs. An empty slot, where a sizing gives a half fewer than eight units, becomes a dummy finger like those at the ends.
+``layout/dac_cell.tcl`` draws the cell from ``sizes.tcl`` with the procedures of ``layout/draw.tcl``, which the later generators are to share. The unit sources form one array of 18 vertical diffusion fingers, 0.42 µm wide at a pitch of 0.69 µm: a dummy at each end and the 16 unit slots between them in the order ABBA ABBA ABBA ABBA, so both halves have their centroid at the cell's centre. Each of the two series devices of a unit is one horizontal poly bar, 13 µm long, that crosses every finger. The bars lie 0.21 µm apart over the uncontacted node between the devices of a unit, and a poly spine right of the last finger joins them to one poly contact below the array, which carries VBS. The sources join one VSS bar of metal 1 over the bottom tap strip. Each drain runs up in li to the drain strap of its half, A below and B above, and each dummy runs on to the top tap strip, so both ends of a dummy are on VSS. The cascodes and switch pairs come from the kit's generator and sit above the top tap strip, under the metal 3 lines of the outputs, and the latch and drivers of each half sit above its switch pair (*Latch, drivers and the LSB cell*, section 2). An empty slot, where a sizing gives a half fewer than eight units, becomes a dummy finger like those at the ends.
 
 The lines run across the cell on metal 3, as the following table lists them from the bottom.
 
@@ -175,6 +175,14 @@ The lines run across the cell on metal 3, as the following table lists them from
    * - VSS shield
      - 0.34
      - the switch pairs
+   * - VDDD
+     - 0.40
+     - the VDDD rail between the rows of PMOS
+   * - CLK
+     - 0.40
+     - the second VSS rail of the latches
+
+The lines TA and TB enter from the top side on metal 2.
 
 The taps that reach the cell's sides stop 0.135 µm short of them, half the tap spacing, and mask hints run their P+ implant and the fingers' N+ implant out to the sides. Two cells placed side by side at the cell's width therefore join their implants and pass Magic's full rules, which the case ``series2-abutted`` of ``tests/layout.test`` checks. Placed 0.01 µm closer, their tap strips break the 0.27 µm diffusion spacing (case ``series2-abutted-close``).
 
@@ -205,16 +213,16 @@ The taps that reach the cell's sides stop 0.135 µm short of them, half the tap 
      - 25 %
      - 48.0 %
 
-The 18 fingers at the 0.69 µm pitch take 12.15 µm of the width. The rest is 0.13 µm left of the first finger and 0.46 µm right of the last for the poly spine, the bars' contact and its nitride cut. The fingers take 26.79 µm of the height, the tap strip and the VBS and VSS lines 0.8 µm below them, and the drain straps, the top tap, the cascodes, the output lines and the switches 4.53 µm above them. *fieldsizer architecture*, section 4.6, expects about 12 µm × 40 µm with 36 % unit gate, so the cell is 0.74 µm wider and 7.9 µm lower than that, with more of its area in unit gate. The latch and drivers of each half are not drawn yet (pending ``cells:dac_cell``), so the height will grow by their rows.
+The 18 fingers at the 0.69 µm pitch take 12.15 µm of the width. The rest is 0.13 µm left of the first finger and 0.46 µm right of the last for the poly spine, the bars' contact and its nitride cut. The fingers take 26.79 µm of the height, the tap strip and the VBS and VSS lines 0.8 µm below them, and the drain straps, the top tap, the cascodes, the output lines and the switches 4.53 µm above them. *fieldsizer architecture*, section 4.6, expects about 12 µm × 40 µm with 36 % unit gate, so the cell is 0.74 µm wider and 7.9 µm lower than that, with more of its area in unit gate. The latch and drivers of each half have since added 6.92 µm to the height, so the cell with them measures 12.74 µm × 39.04 µm, 497.37 µm² with 35.1 % unit gate (*Latch, drivers and the LSB cell*, section 3.3).
 
-At this pitch 64 cells take a row of 815.4 µm and 26 189 µm², 0.026 mm², against 0.045 mm² for the earlier cell and the 0.05 mm² of the stretch row ``area``. With the four local blocks and the global array each one slot wide, as the placement order assumes (*Sizing of the synapse DAC*, section 5.1), the row is 69 pitches, 879.1 µm, long.
+At this pitch 64 cells without latches took a row of 815.4 µm and 26 189 µm², 0.026 mm², against 0.045 mm² for the earlier cell and the 0.05 mm² of the stretch row ``area``. With the latches, 63 cells and the taller LSB cell take 32 453 µm² of cells in an outline of 0.0716 mm². With the four local blocks and the global array each one slot wide, as the placement order assumes (*Sizing of the synapse DAC*, section 5.1), the row is 69 pitches, 879.1 µm, long.
 
 The fingers' middles lie 13.99 µm from the nearer tap strip, inside the 15 µm of the kit's latch-up rule LU.2, with taps only at the two ends of the fingers. The generator refuses fingers whose middle would lie more than 14.9 µm from them, which at two devices in series is a unit over 13.91 µm long (cases ``latchup-just-inside``, ``latchup-just-past`` and ``series3-refused``). A longer unit would need tap columns at the array's sides, which are not drawn.
 
 4.3 Devices and wiring
 ----------------------
 
-Magic extracts 42 devices: 32 unit devices, the 4 devices of the two dummy fingers, the 2 cascodes and the 4 switches. The netlister writes the dummy fingers as stacks like the units, each from VSS through its own node to VSS with its gates on VBS, so LVS meets every device one for one (review case U4). A cell with an empty slot writes one more dummy finger for each. The extraction's wiring capacitance is 41.54 fF in all (``dac_cell.wiring_fF``). The capacitance on the unit drains fell with the layout, as the following table shows for the two layouts extracted by ``signoff extract``, with the sized unit in both.
+Before the latches, Magic extracted 42 devices: 32 unit devices, the 4 devices of the two dummy fingers, the 2 cascodes and the 4 switches. The latches and drivers add 16, to 58. The netlister writes the dummy fingers as stacks like the units, each from VSS through its own node to VSS with its gates on VBS, so LVS meets every device one for one (review case U4). A cell with an empty slot writes one more dummy finger for each. The extraction's wiring capacitance was 41.54 fF in all before the latches, and is 61.99 fF with them (``dac_cell.wiring_fF``). The capacitance on the unit drains fell with the layout, as the following table shows for the two layouts extracted by ``signoff extract``, with the sized unit in both.
 
 .. list-table::
    :header-rows: 1

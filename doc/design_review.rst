@@ -9,7 +9,7 @@ Design review table
 1. Scope
 ========
 
-This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, and the findings of the later reviews of the sized DAC and of the cell floor plan. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
+This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC and of the cell floor plan, and those of the work on the latches and the LSB cell. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
 
 2. Findings of the design review
 ================================
@@ -113,7 +113,7 @@ The second review of the plan was made by reading the plan and the specification
      - serious
      - Latches transparent while CLK is high. Decoder and swapper outputs change only after the falling edge, with setup and hold times to the latch. Both sfdr benches spread the line delays by several ns.
      - sfdr and sfdr_rz benches with spread line delays, decoder testbench for the output edge.
-     - not yet built (pending ``rtl:decoder``, ``cells:dac_cell``, ``synapse_dac:spec:sfdr``)
+     - met for the cells: each half of ``dac_cell`` and each bit half of ``lsb_cell`` has a latch transparent while CLK is high. With lines arriving 2 to 11 ns after the falling edge, the latch bench reads at most 37 ps of skew at all nine corners after extraction, against 0.13 ns in row ``latch_skew``, with a setup of at most 45 ps and a hold of −50 ps (*Latch, drivers and the LSB cell*, section 4.2). The decoder and the sfdr benches are not yet built (pending ``rtl:decoder``, ``synapse_dac:spec:sfdr``).
    * - S2
      - In random return-to-zero mode a gain difference between halves A and B puts an image at fs/2 − f. With σ(I)/I = 2 % and 512 units per half the difference has σ = 0.125 %, and the image after the hold response is −66.0 dBc at one sigma, so about 32 % of dies miss the 66 dBc row. A bench without mismatch cannot show it.
      - serious
@@ -199,7 +199,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - serious
      - Unit array as vertical fingers at the 0.69 µm pitch under shared poly bars, ABBA with end dummies.
      - Cell area and gate share printed by ``signoff``, cell rows at nine corners.
-     - met: ``dac_cell`` is drawn as 18 fingers under two shared bars and measures 12.74 µm × 32.12 µm, 409.21 µm² by ``signoff``, with 42.7 % of it unit gate. drc, lvs and pex pass, every row of the cell bench is met at all nine corners after extraction, and two cells side by side pass Magic's full rules (``tests/layout.test``, case ``series2-abutted``). 64 cells take 0.026 mm² and 815.4 µm of row (*Mismatch and cost facts of dac_cell*, section 4). The latch and drivers are not drawn yet (pending ``cells:dac_cell``).
+     - met: ``dac_cell`` is drawn as 18 fingers under two shared bars and measures 12.74 µm × 32.12 µm, 409.21 µm² by ``signoff``, with 42.7 % of it unit gate. drc, lvs and pex pass, every row of the cell bench is met at all nine corners after extraction, and two cells side by side pass Magic's full rules (``tests/layout.test``, case ``series2-abutted``). 64 cells take 0.026 mm² and 815.4 µm of row (*Mismatch and cost facts of dac_cell*, section 4). With the latch and drivers the cell measures 12.74 µm × 39.04 µm and 35.1 % unit gate, and the LSB cell, 87.82 µm tall, sets the row's outline at 0.0716 mm² (finding L4).
    * - U2
      - The A/B image taken from the full scales of the two halves weights every element equally and correlates with the true image at only 0.96.
      - serious
@@ -217,7 +217,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - Counted in the cost budget.
      - Cost report.
-     - met for the cell: the netlister writes each dummy finger as a stack like a unit, and LVS meets the 42 devices of the cell, 4 of them in the two dummy fingers, one for one (``tests/netlist.test``, cases ``good-dummies`` and ``series2-dummies``). 64 such cells hold 256 dummy devices. The count of the whole row waits for the row (pending ``cells:row``).
+     - met for the cell: the netlister writes each dummy finger as a stack like a unit, and LVS meets the devices of the cell, 4 of them in the two dummy fingers, one for one, now 58 with the latches (``tests/netlist.test``, cases ``good-dummies`` and ``series2-dummies``). 64 such cells hold 256 dummy devices. The count of the whole row waits for the row (pending ``cells:row``).
    * - U5
      - The bias ceiling of 90 µA with the 268.8 µA that 1024 units draw at +5 % full scale allows 358.8 µA against the 350 µA supply row.
      - minor
@@ -261,7 +261,47 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - CI stage times and peak memory.
      - not yet built (pending ``cells:row``). One run of the cell bench holds at most 125 MiB (*Mismatch and cost facts of dac_cell*, section 3.4).
 
-6. Cases found sound
+6. Findings of the latch and LSB cell work
+==========================================
+
+Building the latches and the LSB cell (*Latch, drivers and the LSB cell*) brought up the findings of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The dummy splitter of bit 0 drained straight into VDDA at 1.8 V while the bit's splitter drained into a switch at about 1 V, so the two split 52/48 and bit 0 read −0.0517 LSB at ss_m40 on the schematic, past its row's 0.05 LSB.
+     - serious
+     - The dummy drains through a switch held on by VDDD, as bit 0 does through its on switch.
+     - Rows ``lsb_weight0`` to ``lsb_weight3`` at nine corners, ``tests/lsb.test``.
+     - met: bit 0 lies within 0.0024 LSB at every corner after extraction
+   * - L2
+     - The cell bench took its least margin from a vector built by ``compose``, which reads "0.1 -0.05" as one difference, so a negative margin of half B would have printed as a positive one. The margins of every earlier run were positive, so no row was passed by it.
+     - serious
+     - The lesser of two margins as (a + b − |a − b|) / 2, which fails where a margin is missing.
+     - ``tests/cell_bench.test``, on the bench's own lines with margins in both orders.
+     - met
+   * - L3
+     - With driver PMOS of 0.42 µm, the wiring of the extracted cells took the crossover of the switch gates at ff_85 from 1.6 V on the schematic to 1.28 V.
+     - serious
+     - Driver PMOS of 0.84 µm, which makes their row taller and keeps the cell's width.
+     - Row ``latch_crossover``, at least 80 % of VDDD at nine corners.
+     - met: 1.54 V or more
+   * - L4
+     - ``lsb_cell`` is 87.82 µm tall against 39.04 µm for ``dac_cell``, so a row of 64 slots has an outline of 0.0716 mm², over the 0.05 mm² of the stretch row ``area``.
+     - minor
+     - Two bits a band with narrower latches, which would remove two bands of 12.2 µm.
+     - Stretch row ``area`` on the row.
+     - not repaired (pending ``cells:row``)
+
+7. Cases found sound
 ====================
 
 The design review and the review of the cell floor plan also worked cases that did not fail. The following table gives the test that holds each of them.
@@ -278,7 +318,7 @@ The design review and the review of the cell floor plan also worked cases that d
      - not yet built (pending ``fault:msb_15_units``)
    * - A metal strap across a cascode is caught by LVS, because the shorted device is dropped and one net disappears.
      - Fault ``cascode_short`` (``tests/faults/cascode_short.patch``), which must fail ``lvs``.
-     - caught by ``lvs`` of ``dac_cell`` in ``signoff run``, with the patch made again for the finger array generator
+     - caught by ``lvs`` of ``dac_cell`` in ``signoff run``, with the patch made again for the generator that draws the band of switches and latches
    * - The LFSR's period is exactly 2^35 − 1, so all zeros is its only lock-up state, and reset loads a non-zero seed.
      - LFSR testbench against a Tcl reference model.
      - not yet built (pending ``rtl:lfsr``)

@@ -11,7 +11,7 @@ The make targets are given in the following table. Each time is the wall-clock t
 | Command | What it does | Time |
 |---|---|---|
 | `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 170 s |
-| `make test` | runs the eight tcltest suites | 71 s |
+| `make test` | runs the twelve tcltest suites | 71 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
 | `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 16 s |
 | `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 87 s |
@@ -36,9 +36,9 @@ The folders are listed in the following table.
 | `tests/` | tcltest suites, own inputs in `cases/`, taken files in `fixtures/`, deliberate test bugs in `faults/` |
 | `.ci/run` | continuous integration script |
 
-The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, and the sizing of the DAC in *Sizing of the synapse DAC*. `bin/fieldsizer help` lists its commands.
+The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, the sizing of the DAC in *Sizing of the synapse DAC*, and the latches and the LSB cell in *Latch, drivers and the LSB cell*. `bin/fieldsizer help` lists its commands.
 
-`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` from them. The fit files, the width check, `order.tcl`, `sizes.tcl` and `dac_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice`, `build/design/lsb_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` and `build/layout/lsb_cell.gds` from them. Both netlists and both layouts take the sizes of the latch from `design/synapse_dac/latch.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl`, `dac_cell.spice` and `lsb_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
 
 The fit, the width check and the sizing each claim their run folder under `build/` with a lock file, so a second run in the same folder is refused while the first lives. A run whose `make` is stopped stops its ngspice runs and writes nothing, so the next `make` starts clean.
 
