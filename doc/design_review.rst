@@ -235,7 +235,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - One copy, or the figure only without mismatch.
      - Cell bench test.
-     - met: the bench solves one probe copy at VBS and 1 mV above it. Row ``cell_gmid_spread`` holds its σ over 40 samples at tt_27 and ff_m40 within 1 % of its mean, and reads 0.23 % and 0.27 % in ``signoff run``. Over 300 samples the mean lies within 0.02 % of the nominal value at both corners (*Sizing of the synapse DAC*, section 4.3).
+     - met: the bench solves one probe copy at VBS and 1 mV above it. Row ``cell_gmid_spread`` holds its σ over 40 samples at tt_27 and ff_m40 within 1 % of its mean, and reads 0.16 % at both corners in ``signoff run`` on the cell with its latches. Over 300 samples at ff_m40 the mean lies 0.03 % below the nominal value (*Sizing of the synapse DAC*, section 4.3).
    * - U8
      - Eight of 150 front-end inputs were handled badly.
      - serious

@@ -383,7 +383,7 @@ The case ``chain-second`` of ``tests/size.test`` checks the weight of each devic
 4.3 Predicted σ against ngspice Monte Carlo
 -------------------------------------------
 
-The cell bench draws fixed seeds on the extracted cell and its two bias replicas. The replica moves both halves together, so the spread of the units is taken from the difference of the two half currents. One half holds eight units of 250 nA, so σ(I)/I of a unit is √8 · σ(I_A − I_B) / (√2 · 2 µA), which is σ(I_A − I_B) / 1 µA. The 40-sample rows are ``cell_dab_sigma`` of the ``signoff run`` in ``make check``. The 300-sample rows come from ``signoff sim signoff/synapse_dac.toml cell --samples 300 --corner C`` on the same layout. The following table sets them beside the σ of the sizing, with the standard error of a σ from n samples, 1/√(2(n − 1)) of it.
+The cell bench draws fixed seeds on the extracted cell and its two bias replicas. The replica moves both halves together, so the spread of the units is taken from the difference of the two half currents. One half holds eight units of 250 nA, so σ(I)/I of a unit is √8 · σ(I_A − I_B) / (√2 · 2 µA), which is σ(I_A − I_B) / 1 µA. The 40-sample rows are ``cell_dab_sigma`` of the ``signoff run`` in ``make check``, on the cell with its latches (*Latch, drivers and the LSB cell*). The 300-sample rows come from ``signoff sim signoff/synapse_dac.toml cell --samples 300 --corner C`` on the same layout, run on 2026-12-20. The following table sets them beside the σ of the sizing, with the standard error of a σ from n samples, 1/√(2(n − 1)) of it.
 
 .. list-table::
    :header-rows: 1
@@ -396,32 +396,32 @@ The cell bench draws fixed seeds on the extracted cell and its two bias replicas
      - Ratio
    * - tt_27
      - 40
-     - 7.08 nA
-     - 0.708 %
+     - 9.16 nA
+     - 0.916 %
      - 0.846 %
-     - 0.84 ± 0.09
+     - 1.08 ± 0.12
    * - ff_m40
      - 40
-     - 8.85 nA
-     - 0.885 %
+     - 11.37 nA
+     - 1.137 %
      - 1.054 %
-     - 0.84 ± 0.09
+     - 1.08 ± 0.12
    * - tt_27
      - 300
-     - 8.06 nA
-     - 0.806 %
+     - 8.22 nA
+     - 0.822 %
      - 0.846 %
-     - 0.95 ± 0.04
+     - 0.97 ± 0.04
    * - ff_m40
      - 300
-     - 10.05 nA
-     - 1.005 %
+     - 10.23 nA
+     - 1.023 %
      - 1.054 %
-     - 0.95 ± 0.04
+     - 0.97 ± 0.04
 
-Both corners use the same seeds, so the ratios of one sample count are not independent. The 40-sample ratios lie 1.7 standard errors below 1. The 300-sample runs, whose first 40 seeds are those of the 40-sample runs, read 0.95 at both corners, within 1.3 standard errors of 1 and of the 1000-pair confirmation, 0.98. The 40 seeds of CI therefore draw a low spread on this layout. The earlier cell, whose units lay along the row and whose devices were numbered differently, read 0.92 at both corners with the same 40 seeds.
+Both corners use the same seeds, so the ratios of one sample count are not independent. The 40-sample ratios lie 0.7 standard errors above 1. The 300-sample runs, whose first 40 seeds are those of the 40-sample runs, read 0.97 at both corners, within 0.8 standard errors of 1 and of the 1000-pair confirmation, 0.98. The latches numbered the cell's devices anew, so the same seeds draw other offsets: on the finger array cell before the latches the 40 seeds read 0.84 and the 300 read 0.95, and on the earlier cell, whose units lay along the row, the 40 seeds read 0.92.
 
-The probe reads the gm/Id of one copy of the units at two operating points, so a mismatch draw moves it only through that copy's own current. Over 40 samples its σ is 0.23 % of its mean at tt_27 and 0.27 % at ff_m40, against at most 1 % in row ``cell_gmid_spread``, and over 300 samples 0.22 % and 0.24 %. The means of 4.7923 and 6.0317 over 300 samples lie within 0.02 % of the nominal 4.7930 and 6.0322. Read from two probe copies, each drawing its own offsets, the figure had spread from −3.1 to 15.7 at ff_m40 (review case U7). The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
+The probe reads the gm/Id of one copy of the units at two operating points, so a mismatch draw moves it only through that copy's own current. On the cell with its latches, over 40 samples its σ is 0.16 % of its mean at both corners, against at most 1 % in row ``cell_gmid_spread``, and over 300 samples 0.20 % at tt_27 and 0.23 % at ff_m40. The mean of 6.0305 over 300 samples at ff_m40 lies 0.03 % below the nominal 6.0322. On the cell before the latches, the means of 4.7923 and 6.0317 over 300 samples lay within 0.02 % of the nominal 4.7930 and 6.0322. Read from two probe copies, each drawing its own offsets, the figure had spread from −3.1 to 15.7 at ff_m40 (review case U7). The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
 
 5. Placement order and gradient check
 =====================================

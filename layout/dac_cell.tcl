@@ -52,13 +52,7 @@ proc dac_cell::settings {} {
     variable most_series
     variable root
 
-    # Sizes file of the sizing engine
-    if {[info exists ::env(DAC_SIZES)] && $::env(DAC_SIZES) ne ""} {
-        set path [file normalize $::env(DAC_SIZES)]
-    } else {
-        set path [file join $root build size sizes.tcl]
-    }
-    set config [fieldsizer::read_sizes $path $size_keys]
+    set config [fieldsizer::read_sizes [draw::sizes_path $root] $size_keys]
 
     # Environment overrides
     set names {
@@ -335,17 +329,8 @@ proc dac_cell::main {} {
     set config [settings]
     lassign [draw $config] width height
 
-    # Write beside the target and move, so that a failed run leaves no GDS
     set gds [dict get $config gds]
-    file mkdir [file dirname $gds]
-    set partial "$gds.partial"
-    file delete $partial
-    load dac_cell
-    gds write $partial
-    if {![file exists $partial]} {
-        error "magic wrote no GDS"
-    }
-    file rename -force $partial $gds
+    draw::write_gds dac_cell $gds
 
     set series [dict get $config unit_series]
     puts [format "dac_cell: %.2f x %.2f um, %d + %d units of %s, %s" \

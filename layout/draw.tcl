@@ -43,6 +43,32 @@ namespace eval draw {
 }
 
 # ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+# Sizes file of the sizing engine, or the one that DAC_SIZES names
+proc draw::sizes_path {root} {
+    if {[info exists ::env(DAC_SIZES)] && $::env(DAC_SIZES) ne ""} {
+        return [file normalize $::env(DAC_SIZES)]
+    }
+    file join $root build size sizes.tcl
+}
+
+# Write a cell beside its GDS target and move it there, so that a failed
+# run leaves no GDS
+proc draw::write_gds {cell gds} {
+    file mkdir [file dirname $gds]
+    set partial "$gds.partial"
+    file delete $partial
+    load $cell
+    gds write $partial
+    if {![file exists $partial]} {
+        error "magic wrote no GDS"
+    }
+    file rename -force $partial $gds
+}
+
+# ----------------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------------
 
@@ -423,6 +449,46 @@ proc draw::latch_plan {y0} {
         well [list [expr {$p1 - $well_gate}] [expr {$p2 + $row + $well_gate}]]
 }
 
+# Kind, width and length of a device of latch.tcl
+proc draw::latch_size {device} {
+    foreach {name type w l} $::latch::devices {
+        if {$name eq $device} {
+            return [list $type $w $l]
+        }
+    }
+    error "latch.tcl has no device $device"
+}
+
+# Cell of a latch device with its gate contact on the side given, made once
+# for each size and contact side
+proc draw::latch_cell {device side gate_via} {
+    variable latch_cells
+    lassign [latch_size $device] type w l
+    set key [list $type $w $l $side $gate_via]
+    if {![info exists latch_cells] || ![dict exists $latch_cells $key]} {
+        dict set latch_cells $key [mosfet $type $w $l $side $gate_via]
+    }
+    list [dict get $latch_cells $key] $type $w $l
+}
+
+# A latch device's centre to its diffusion contacts, and to its ends
+proc draw::latch_contact {device} {
+    variable contact_offset
+    expr {[lindex [latch_size $device] 2] / 2.0 + $contact_offset}
+}
+
+proc draw::latch_extent {device} {
+    variable diffusion_end
+    expr {[lindex [latch_size $device] 2] / 2.0 + $diffusion_end}
+}
+
+# An offset along the half of latch_half that calls it, from its x_gn
+# towards its x_gp
+proc draw::along {offset} {
+    upvar 1 x_gn x_gn sign sign
+    expr {$x_gn + $sign * $offset}
+}
+
 # One latch with its drivers, as in latch.tcl. The drains of the drivers
 # lie over the switch gates at x_gn and x_gp, and sign 1 builds the half
 # whose GN lies left of GP. Returns the x of the line's metal 2 column, which
@@ -436,58 +502,26 @@ proc draw::latch_half {plan x_gn x_gp sign {name ""}} {
     variable contact_size
     variable gate_to_diff
     variable pfet_gate_offset
-    variable latch_cells
     dict with plan {}
-
-    # Device cells, one for each size and contact side
-    set sizes {}
-    foreach {device type w l} $::latch::devices {
-        dict set sizes $device [list $type $w $l]
-    }
-    proc cell_of {device side gate_via} {
-        upvar sizes sizes
-        variable latch_cells
-        lassign [dict get $sizes $device] type w l
-        set key [list $type $w $l $side $gate_via]
-        if {![info exists latch_cells] || ![dict exists $latch_cells $key]} {
-            dict set latch_cells $key [mosfet $type $w $l $side $gate_via]
-        }
-        return [list [dict get $latch_cells $key] $type $w $l]
-    }
-    proc contact {device} {
-        upvar sizes sizes
-        variable contact_offset
-        expr {[lindex [dict get $sizes $device] 2] / 2.0 + $contact_offset}
-    }
-    proc extent {device} {
-        upvar sizes sizes
-        variable diffusion_end
-        expr {[lindex [dict get $sizes $device] 2] / 2.0 + $diffusion_end}
-    }
 
     # Offsets across the half, from x_gn towards x_gp
     set span [expr {abs($x_gp - $x_gn)}]
     set at [dict create]
-    dict set at driver_n_n [expr {-[contact driver_n_n]}]
-    dict set at driver_p_n [expr {$span + [contact driver_p_n]}]
-    dict set at driver_n_p [expr {-[contact driver_n_p]}]
-    dict set at driver_p_p [expr {$span + [contact driver_p_p]}]
-    set x_ln [expr {min(-2 * [contact driver_n_n], -2 * [contact driver_n_p]) - 0.41}]
-    set x_lp [expr {max($span + 2 * [contact driver_p_n], $span + 2 * [contact driver_p_p]) + 0.41}]
-    dict set at pass_n  [expr {$x_ln + [contact pass_n]}]
-    set x_line [expr {[dict get $at pass_n] + [contact pass_n]}]
-    dict set at input_n [expr {[dict get $at pass_n] + [extent pass_n] + 0.35 + [extent input_n]}]
+    dict set at driver_n_n [expr {-[latch_contact driver_n_n]}]
+    dict set at driver_p_n [expr {$span + [latch_contact driver_p_n]}]
+    dict set at driver_n_p [expr {-[latch_contact driver_n_p]}]
+    dict set at driver_p_p [expr {$span + [latch_contact driver_p_p]}]
+    set x_ln [expr {min(-2 * [latch_contact driver_n_n], -2 * [latch_contact driver_n_p]) - 0.41}]
+    set x_lp [expr {max($span + 2 * [latch_contact driver_p_n], $span + 2 * [latch_contact driver_p_p]) + 0.41}]
+    dict set at pass_n  [expr {$x_ln + [latch_contact pass_n]}]
+    set x_line [expr {[dict get $at pass_n] + [latch_contact pass_n]}]
+    dict set at input_n [expr {[dict get $at pass_n] + [latch_extent pass_n] + 0.35 + [latch_extent input_n]}]
     dict set at input_p [dict get $at input_n]
-    dict set at pass_p  [expr {[dict get $at input_n] + [extent input_n] + $diffusion_space + [extent pass_p]}]
-    set x_dn [expr {[dict get $at input_n] + [contact input_n]}]
-    set x_dp [expr {[dict get $at pass_p] + [contact pass_p]}]
-    set x_tap [expr {[dict get $at input_n] - [contact input_n]}]
-    set x_t_via [expr {[dict get $at input_n] - [extent input_n] + 0.015}]
-
-    proc x {offset} {
-        upvar x_gn x_gn sign sign
-        expr {$x_gn + $sign * $offset}
-    }
+    dict set at pass_p  [expr {[dict get $at input_n] + [latch_extent input_n] + $diffusion_space + [latch_extent pass_p]}]
+    set x_dn [expr {[dict get $at input_n] + [latch_contact input_n]}]
+    set x_dp [expr {[dict get $at pass_p] + [latch_contact pass_p]}]
+    set x_tap [expr {[dict get $at input_n] - [latch_contact input_n]}]
+    set x_t_via [expr {[dict get $at input_n] - [latch_extent input_n] + 0.015}]
 
     # ---- Devices ------------------------------------------------------------
 
@@ -500,9 +534,9 @@ proc draw::latch_half {plan x_gn x_gp sign {name ""}} {
             input_n    $n2 bottom 0 \
             pass_n     $n2 top    1 \
             pass_p     $n2 top    1] {
-        lassign [cell_of $device $side $gate_via] cell type w l
+        lassign [latch_cell $device $side $gate_via] cell type w l
         place $cell latch_${device}_[expr {$sign > 0 ? "l" : "r"}]_[format %.0f [expr {$x_gn * 1000}]]$name \
-            [x [dict get $at $device]] $row $w $l $side $type
+            [along [dict get $at $device]] $row $w $l $side $type
     }
 
     # Facing gate heads of one net are joined in poly, since apart they
@@ -513,22 +547,22 @@ proc draw::latch_half {plan x_gn x_gp sign {name ""}} {
             input_p    input_n    [expr {$p2 + 0.42 + $pfet_gate_offset}] [expr {$n2 - $gate_to_diff}]] {
         set edges {}
         foreach device [list $n_device $p_device] {
-            set head [expr {max([lindex [dict get $sizes $device] 2] / 2.0, $contact_size / 2.0 + 0.08)}]
+            set head [expr {max([lindex [latch_size $device] 2] / 2.0, $contact_size / 2.0 + 0.08)}]
             lappend edges [expr {[dict get $at $device] - $head}] [expr {[dict get $at $device] + $head}]
         }
         lassign $edges n0 n1_edge p0 p1_edge
-        rect poly [x [expr {max($n0, $p0)}]] $y0_head [x [expr {min($n1_edge, $p1_edge)}]] $y1_head
+        rect poly [along [expr {max($n0, $p0)}]] $y0_head [along [expr {min($n1_edge, $p1_edge)}]] $y1_head
     }
 
     # ---- Drivers ------------------------------------------------------------
 
     # Sources down to the VSS rail and up to the VDDD rail
     foreach {device rail row} [list driver_n_n $vss_low $n1 driver_p_n $vss_low $n1] {
-        set x [x [expr {[dict get $at $device] + ($device eq "driver_n_n" ? -1 : 1) * [contact $device]}]]
+        set x [along [expr {[dict get $at $device] + ($device eq "driver_n_n" ? -1 : 1) * [latch_contact $device]}]]
         rect metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] [expr {$row + 0.1}]
     }
     foreach device {driver_n_p driver_p_p} {
-        set x [x [expr {[dict get $at $device] + ($device eq "driver_n_p" ? -1 : 1) * [contact $device]}]]
+        set x [along [expr {[dict get $at $device] + ($device eq "driver_n_p" ? -1 : 1) * [latch_contact $device]}]]
         rect metal1 [expr {$x - 0.115}] [expr {$p1 + 0.3}] [expr {$x + 0.115}] $vddd
     }
 
@@ -545,42 +579,42 @@ proc draw::latch_half {plan x_gn x_gp sign {name ""}} {
         set inner [expr {$x_via < 0 ? max([dict get $at $near_n] + 0.25, [dict get $at $near_p] + 0.165) \
                                     : min([dict get $at $near_n] - 0.25, [dict get $at $near_p] - 0.165)}]
         set outer [expr {$x_via + ($x_via < 0 ? -0.165 : 0.165)}]
-        rect locali [x $inner] $y0_box [x $outer] $y1_box
-        li_via [x $x_via] $driver_gates
+        rect locali [along $inner] $y0_box [along $outer] $y1_box
+        li_via [along $x_via] $driver_gates
     }
 
     # ---- Input inverter and pass transistors --------------------------------
 
     # Sources of the input inverter to the rails
-    set x [x $x_tap]
+    set x [along $x_tap]
     rect locali [expr {$x - 0.085}] [expr {$n2 + 0.3}] [expr {$x + 0.085}] $vss_high
     rect metal1 [expr {$x - 0.115}] $vddd [expr {$x + 0.115}] [expr {$p2 + 0.1}]
 
     # Gate box of the line, reached from the line's column by a metal 2 jog
     set gate_y0 [expr {$p2 + 0.42 + $pfet_gate_offset - $contact_size / 2.0}]
     set gate_y1 [expr {$n2 - $gate_to_diff + $contact_size / 2.0}]
-    rect locali [x [expr {$x_t_via - 0.165}]] $gate_y0 [x [expr {[dict get $at input_n] + 0.165}]] $gate_y1
-    li_via [x $x_t_via] $input_gates
-    rect metal2 [x $x_line] [expr {$input_gates - 0.13}] [x $x_t_via] [expr {$input_gates + 0.13}]
-    via1 [x $x_line] [expr {$n2 + 0.21}] v v
-    rect metal2 [expr {[x $x_line] - 0.13}] $input_gates [expr {[x $x_line] + 0.13}] [expr {$n2 + 0.21}]
+    rect locali [along [expr {$x_t_via - 0.165}]] $gate_y0 [along [expr {[dict get $at input_n] + 0.165}]] $gate_y1
+    li_via [along $x_t_via] $input_gates
+    rect metal2 [along $x_line] [expr {$input_gates - 0.13}] [along $x_t_via] [expr {$input_gates + 0.13}]
+    via1 [along $x_line] [expr {$n2 + 0.21}] v v
+    rect metal2 [expr {[along $x_line] - 0.13}] $input_gates [expr {[along $x_line] + 0.13}] [expr {$n2 + 0.21}]
 
     # DN from the inverter's drains to the source of the pass transistor of LP
-    via1 [x $x_dn] [expr {$n2 + 0.21}] v v
-    via1 [x $x_dn] [expr {$p2 + 0.21}] v v
-    rect metal2 [expr {[x $x_dn] - 0.13}] [expr {$p2 + 0.21}] [expr {[x $x_dn] + 0.13}] [expr {$n2 + 0.21}]
-    set x_source [x [expr {[dict get $at pass_p] - [contact pass_p]}]]
-    rect metal1 [x $x_dn] $n2 $x_source [expr {$n2 + 0.42}]
+    via1 [along $x_dn] [expr {$n2 + 0.21}] v v
+    via1 [along $x_dn] [expr {$p2 + 0.21}] v v
+    rect metal2 [expr {[along $x_dn] - 0.13}] [expr {$p2 + 0.21}] [expr {[along $x_dn] + 0.13}] [expr {$n2 + 0.21}]
+    set x_source [along [expr {[dict get $at pass_p] - [latch_contact pass_p]}]]
+    rect metal1 [along $x_dn] $n2 $x_source [expr {$n2 + 0.42}]
 
     # LN and LP from the pass transistors down to the gate boxes
-    via1 [x $x_ln] [expr {$n2 + 0.21}] v v
-    rect metal2 [expr {[x $x_ln] - 0.13}] $driver_gates [expr {[x $x_ln] + 0.13}] [expr {$n2 + 0.21}]
-    via1 [x $x_dp] [expr {$n2 + 0.21}] v v
-    rect metal2 [expr {[x $x_dp] - 0.13}] $input_gates [expr {[x $x_dp] + 0.13}] [expr {$n2 + 0.21}]
-    rect metal2 [x $x_dp] [expr {$input_gates - 0.13}] [x $x_lp] [expr {$input_gates + 0.13}]
-    rect metal2 [expr {[x $x_lp] - 0.13}] $driver_gates [expr {[x $x_lp] + 0.13}] $input_gates
+    via1 [along $x_ln] [expr {$n2 + 0.21}] v v
+    rect metal2 [expr {[along $x_ln] - 0.13}] $driver_gates [expr {[along $x_ln] + 0.13}] [expr {$n2 + 0.21}]
+    via1 [along $x_dp] [expr {$n2 + 0.21}] v v
+    rect metal2 [expr {[along $x_dp] - 0.13}] $input_gates [expr {[along $x_dp] + 0.13}] [expr {$n2 + 0.21}]
+    rect metal2 [along $x_dp] [expr {$input_gates - 0.13}] [along $x_lp] [expr {$input_gates + 0.13}]
+    rect metal2 [expr {[along $x_lp] - 0.13}] $driver_gates [expr {[along $x_lp] + 0.13}] $input_gates
 
-    return [x $x_line]
+    return [along $x_line]
 }
 
 # ----------------------------------------------------------------------------

@@ -56,12 +56,7 @@ proc lsb_cell::settings {} {
     variable size_keys
     variable root
 
-    if {[info exists ::env(DAC_SIZES)] && $::env(DAC_SIZES) ne ""} {
-        set path [file normalize $::env(DAC_SIZES)]
-    } else {
-        set path [file join $root build size sizes.tcl]
-    }
-    set config [fieldsizer::read_sizes $path $size_keys]
+    set config [fieldsizer::read_sizes [draw::sizes_path $root] $size_keys]
 
     set text [dict get $config unit_series]
     if {![regexp {^[1-3]$} $text]} {
@@ -90,6 +85,12 @@ proc lsb_cell::settings {} {
 # ----------------------------------------------------------------------------
 # Rotated cascode
 # ----------------------------------------------------------------------------
+
+# Mirror of x about the x_axis of the calling procedure
+proc lsb_cell::mirror {x} {
+    upvar 1 x_axis x_axis
+    expr {2 * $x_axis - $x}
+}
 
 # A kit device turned a quarter clockwise, so that its length runs up the
 # cell, with its diffusion centred on x and its gate spanning y0 to y0 + l.
@@ -152,10 +153,6 @@ proc lsb_cell::draw {config} {
     set x_right [expr {$x0 + [llength $labels] * ($unit_w + $diffusion_space) - $diffusion_space}]
     set width   [draw::ceiling [expr {$x_right + $poly_contact_gap + $contact_size + $npc_reach}]]
     set x_axis  [expr {($x0 + $x_right) / 2.0}]
-    proc mirror {x} {
-        upvar x_axis x_axis
-        expr {2 * $x_axis - $x}
-    }
 
     cellname create lsb_cell
     load lsb_cell
@@ -249,15 +246,15 @@ proc lsb_cell::draw {config} {
             }
             if {$key in {0 D}} {
                 set cell $splitter
-                set width_key $splitter_w
+                set device_w $splitter_w
                 set length $splitter_l
             } else {
                 set cell [dict get $devices $key]
-                set width_key $cascode_w
+                set device_w $cascode_w
                 set length [dict get $lengths $key]
             }
             set y0 [expr {$y_centre - $length / 2.0}]
-            rotated $cell cascode_$half$key $x $y0 $width_key $length
+            rotated $cell cascode_$half$key $x $y0 $device_w $length
             dict set ends $half$key [list $x [expr {$y0 - 0.145}] [expr {$y0 + $length + 0.145}]]
         }
     }
@@ -479,17 +476,8 @@ proc lsb_cell::main {} {
     set config [settings]
     lassign [draw $config] width height
 
-    # Write beside the target and move, so that a failed run leaves no GDS
     set gds [dict get $config gds]
-    file mkdir [file dirname $gds]
-    set partial "$gds.partial"
-    file delete $partial
-    load lsb_cell
-    gds write $partial
-    if {![file exists $partial]} {
-        error "magic wrote no GDS"
-    }
-    file rename -force $partial $gds
+    draw::write_gds lsb_cell $gds
     puts [format "lsb_cell: %.2f x %.2f um, %s" $width $height $gds]
 }
 
