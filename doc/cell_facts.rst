@@ -136,7 +136,7 @@ With the default solver, ordering the matrix again for every operating point cos
 3.4 Cell bench on the finger array
 ----------------------------------
 
-One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores in the ``.ci/run`` of 2026-12-20 on a clean clone.
+One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores in the ``.ci/run`` of 2026-12-20 on a clean clone of 61d33cb. With the LSB and latch benches it took 65 s in the ``.ci/run`` on a clean clone of bd1a859.
 
 4. Finger array
 ===============
@@ -310,6 +310,8 @@ The cell bench on the extracted finger array cell gives the figures of the follo
      - 77.1
      - 299.3
      - 79.4
+
+With the latch and drivers drawn, the same rows in the ``.ci/run`` on a clean clone of bd1a859 keep the currents and margins of the table to the digits shown, I_A − I_B stays below 2·10⁻⁷ nA, the SFDR rule gives 79.2 dBc or more, and Zo of half A lies between 585 and 1251 MΩ.
 
 Every row of the cell bench is met at every corner: the half currents lie within 1 % of 2 µA, the least source margin is 71.2 mV and the least cascode margin 74.8 mV, both at ss_85, and the SFDR rule gives 79.3 dBc or more against 60 dBc. The currents and margins equal those of the earlier cell, because the bench's replicas set the node voltages and the extracted capacitance does not act at DC. The unit σ from 40 and 300 mismatch samples is compared with the sizing in *Sizing of the synapse DAC*, section 4.3.
 

@@ -9,7 +9,7 @@ Latch, drivers and the LSB cell
 1. Scope
 ========
 
-This report describes the latch and switch drivers that each half of ``dac_cell`` now carries, and the binary cell ``lsb_cell`` of the four LSBs. Unless a section names another run, every figure comes from the ``signoff run`` of ``make check`` in the ``.ci/run`` of 2026-12-20 on a clean clone of the revision that adds this report, on the extracted cells at all nine corners. The device sizes of the latch are kept in ``design/synapse_dac/latch.tcl``, which the netlister and both layout generators read, so the two views carry the same sizes.
+This report describes the latch and switch drivers that each half of ``dac_cell`` now carries, and the binary cell ``lsb_cell`` of the four LSBs. Unless a section names another run, every figure comes from the ``signoff run`` of ``make check`` in the ``.ci/run`` of 2026-12-20 on a clean clone of bd1a859, on the extracted cells at all nine corners. The device sizes of the latch are kept in ``design/synapse_dac/latch.tcl``, which the netlister and both layout generators read, so the two views carry the same sizes.
 
 2. Latch and drivers
 ====================

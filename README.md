@@ -6,15 +6,15 @@ fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for lineari
 
 The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib (`math::special`), and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
 
-The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone on this machine (8 cores), where `make` ran first and the other targets found the build done.
+The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of bd1a859 on this machine (8 cores), where `make` ran first and the other targets found the build done.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 170 s |
-| `make test` | runs the twelve tcltest suites | 71 s |
+| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 236 s |
+| `make test` | runs the twelve tcltest suites | 108 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
-| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 16 s |
-| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 87 s |
+| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 65 s |
+| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 173 s |
 | `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
