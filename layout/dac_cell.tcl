@@ -121,7 +121,7 @@ proc dac_cell::draw {config} {
         variable [namespace tail $name]
     }
     foreach name {contact_offset contact_size diffusion_end diffusion_space gate_to_diff
-                  contact_half tap_half pad_half poly_contact_gap npc_reach via_shift
+                  contact_half tap_half pad_half via_shift
                   implant_reach} {
         namespace upvar ::draw $name $name
     }
@@ -141,10 +141,9 @@ proc dac_cell::draw {config} {
 
     # Outline. The gate contact of the bars lies right of the last finger,
     # with its nitride cut inside the cell.
-    set x0      $left_margin
-    set x_right [expr {$x0 + [llength $labels] * ($unit_w + $diffusion_space) - $diffusion_space}]
-    set width   [draw::ceiling [expr {$x_right + $poly_contact_gap + $contact_size + $npc_reach}]]
-    set x_axis  [expr {($x0 + $x_right) / 2.0}]
+    set x0 $left_margin
+    set outline [draw::footprint $x0 [llength $labels] $unit_w]
+    dict with outline {}
 
     cellname create dac_cell
     load dac_cell

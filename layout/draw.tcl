@@ -268,6 +268,21 @@ proc draw::place {cell name x y0 w l side {model nfet}} {
 # Finger array
 # ----------------------------------------------------------------------------
 
+# Outline of a finger array of count fingers of width w from x0: the x of
+# its right side, the cell's width with the bars' gate contact and its
+# nitride cut right of the last finger, and the array's axis
+proc draw::footprint {x0 count w} {
+    variable diffusion_space
+    variable poly_contact_gap
+    variable contact_size
+    variable npc_reach
+    set x_right [expr {$x0 + $count * ($w + $diffusion_space) - $diffusion_space}]
+    dict create \
+        x_right $x_right \
+        width   [ceiling [expr {$x_right + $poly_contact_gap + $contact_size + $npc_reach}]] \
+        x_axis  [expr {($x0 + $x_right) / 2.0}]
+}
+
 # Vertical diffusion fingers under shared horizontal poly bars. Finger k
 # starts at x0 + k * (w + 0.27) and carries the label k of labels. The
 # fingers' sources at the bottom join one VSS bar over a tap strip. Each

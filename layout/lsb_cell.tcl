@@ -137,7 +137,7 @@ proc lsb_cell::draw {config} {
         variable [namespace tail $name]
     }
     foreach name {contact_size diffusion_end diffusion_space contact_inset li_extension
-                  poly_contact_gap npc_reach pad_half band_line_width} {
+                  pad_half band_line_width} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
@@ -149,10 +149,9 @@ proc lsb_cell::draw {config} {
         lappend labels [expr {$label in {A3 B3} ? $label : "open"}]
     }
     lappend labels dummy
-    set x0      $left_margin
-    set x_right [expr {$x0 + [llength $labels] * ($unit_w + $diffusion_space) - $diffusion_space}]
-    set width   [draw::ceiling [expr {$x_right + $poly_contact_gap + $contact_size + $npc_reach}]]
-    set x_axis  [expr {($x0 + $x_right) / 2.0}]
+    set x0 $left_margin
+    set outline [draw::footprint $x0 [llength $labels] $unit_w]
+    dict with outline {}
 
     cellname create lsb_cell
     load lsb_cell
