@@ -26,7 +26,8 @@ all: fit order size netlist layout
 # Each generated file is committed as a copy, and signoff's rebuilt check
 # compares the copy with the file built here: fit/mismatch.tcl, the
 # mismatch.tcl of fit/w1, fit/w2 and fit/w4, fit/widths.tcl,
-# design/synapse_dac/order.tcl, sizes.tcl, dac_cell.spice and lsb_cell.spice.
+# design/synapse_dac/order.tcl, sizes.tcl, and the netlists of dac_cell,
+# lsb_cell, bias_local, bias_global and load.
 FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
 	build/fit/w4/mismatch.tcl
 
@@ -78,13 +79,17 @@ build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits
 
 # One run writes both the cell netlist and the bench parameters that
 # signoff includes, so they are grouped targets.
-netlist: build/design/dac_cell.spice build/design/lsb_cell.spice build/design/sizes.spice
+NETLISTS := build/design/dac_cell.spice build/design/lsb_cell.spice build/design/bias_local.spice \
+	build/design/bias_global.spice build/design/load.spice build/design/sizes.spice
 
-build/design/dac_cell.spice build/design/lsb_cell.spice build/design/sizes.spice &: build/size/sizes.tcl design/synapse_dac/netlist.tcl design/synapse_dac/latch.tcl \
-		$(wildcard fieldsizer/*.tcl)
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: build/size/sizes.tcl design/synapse_dac/netlist.tcl design/synapse_dac/latch.tcl \
+		design/synapse_dac/bias.tcl $(wildcard fieldsizer/*.tcl)
 	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design
 
-layout: build/layout/dac_cell.gds build/layout/lsb_cell.gds
+layout: build/layout/dac_cell.gds build/layout/lsb_cell.gds build/layout/bias_local.gds \
+	build/layout/bias_global.gds build/layout/load.gds
 
 build/layout/dac_cell.gds: layout/dac_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
@@ -93,6 +98,18 @@ build/layout/dac_cell.gds: layout/dac_cell.tcl layout/draw.tcl design/synapse_da
 build/layout/lsb_cell.gds: layout/lsb_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/lsb_cell.tcl
+
+build/layout/bias_local.gds: layout/bias_local.tcl layout/draw.tcl design/synapse_dac/bias.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/bias_local.tcl
+
+build/layout/bias_global.gds: layout/bias_global.tcl layout/draw.tcl design/synapse_dac/bias.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/bias_global.tcl
+
+build/layout/load.gds: layout/load.tcl layout/draw.tcl design/synapse_dac/bias.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/load.tcl
 
 # ----------------------------------------------------------------------------
 # Checks
