@@ -99,7 +99,7 @@ build/layout/lsb_cell.gds: layout/lsb_cell.tcl layout/draw.tcl design/synapse_da
 	@mkdir -p build/layout
 	$(MAGIC) layout/lsb_cell.tcl
 
-build/layout/bias_local.gds: layout/bias_local.tcl layout/draw.tcl design/synapse_dac/bias.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+build/layout/bias_local.gds: layout/bias_local.tcl layout/draw.tcl design/synapse_dac/bias.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/bias_local.tcl
 

@@ -203,9 +203,9 @@ proc draw::pin {name index layer x0 y0 x1 y1} {
 # contact on the side given. Where gate_via is set, the gate contact carries
 # the smallest metal 1 pad; else it ends in li. Every PMOS is the
 # high-threshold device.
-proc draw::mosfet {model w l side {gate_via 1}} {
+proc draw::mosfet {model w l side {gate_via 1} {fingers 1}} {
     set device [dict get {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8_hvt} $model]
-    set parameters [dict create w $w l $l m 1 nf 1 guard 0 \
+    set parameters [dict create w $w l $l m 1 nf $fingers guard 0 \
                         topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
                         viagate [expr {$gate_via ? 1 : 0}] viasrc 100 viadrn 100]
 
@@ -227,17 +227,19 @@ proc draw::mosfet {model w l side {gate_via 1}} {
 }
 
 # Place a device so that its diffusion spans y0 to y0 + w, centred on x. A
-# PMOS comes with its own n-well, which sets its outline.
-proc draw::place {cell name x y0 w l side {model nfet}} {
+# PMOS comes with its own n-well, which sets its outline. A device of
+# several fingers has a contact between each two gates.
+proc draw::place {cell name x y0 w l side {model nfet} {fingers 1}} {
     variable gate_extension
     variable gate_to_diff
     variable contact_half
+    variable contact_offset
     variable diffusion_end
     variable well_side
     variable well_gate
     variable well_end
 
-    set half [expr {$l / 2.0 + $diffusion_end}]
+    set half [expr {($fingers * $l + 2 * ($fingers - 1) * $contact_offset) / 2.0 + $diffusion_end}]
     if {$model eq "pfet"} {
         set half   [expr {$half + $well_side}]
         set height [expr {$w + $well_gate + $well_end}]
@@ -260,6 +262,29 @@ proc draw::place {cell name x y0 w l side {model nfet}} {
     lassign [box values] bx0 by0 bx1 by1
     if {abs($bx0 - ($x - $half)) > 0.003 || abs($bx1 - ($x + $half)) > 0.003
             || abs($by0 - $bottom) > 0.003 || abs($by1 - ($bottom + $height)) > 0.003} {
+        error "device $name: outline $bx0 $by0 $bx1 $by1 differs from the plan"
+    }
+}
+
+# A kit device with its gate contact on top, turned a quarter clockwise, so
+# that its length runs up the cell, with its diffusion centred on x and its
+# gate spanning y0 to y0 + l. Its gate contact runs along its right side
+# with a metal 1 pad at mid length.
+proc draw::rotated {cell name x y0 w l} {
+    variable diffusion_end
+    variable gate_extension
+
+    set left   [expr {$x - $w / 2.0 - $gate_extension}]
+    set height [expr {$l + 2 * $diffusion_end}]
+    set top    [expr {$y0 + $l + $diffusion_end}]
+    units microns
+    box values 0 0 0 0
+    getcell $cell 90 child ll parent [format %.3f $left] [format %.3f $top]
+    identify $name
+
+    lassign [box values] bx0 by0 bx1 by1
+    if {abs($bx0 - $left) > 0.003 || abs($by1 - $top) > 0.003
+            || abs(($by1 - $by0) - $height) > 0.003} {
         error "device $name: outline $bx0 $by0 $bx1 $by1 differs from the plan"
     }
 }
@@ -292,11 +317,15 @@ proc draw::footprint {x0 count w} {
 # its drain contact, for the caller to wire. The bars are joined by a poly spine
 # right of the last finger, which ends below the fingers in a poly contact
 # with a via 1 under it. The bottom tap strip spans the fingers, and the top
-# one spans tap_x0 to tap_x1.
-proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
+# one spans tap_x0 to tap_x1. Type p draws P fingers with N taps, for the
+# caller to set in an n-well whose bar and taps it ties to the supply.
+proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1 {type n}} {
     foreach name [info vars [namespace current]::*] {
         variable [namespace tail $name]
     }
+    set diffusion [dict get {n ndiffusion p pdiffusion} $type]
+    set contact   [dict get {n ndcontact  p pdcontact}  $type]
+    set tap       [dict get {n p p n} $type]
     foreach label $labels {
         if {$label ni {dummy open} && $label ni $straps} {
             error "finger label '$label' has no drain strap"
@@ -338,10 +367,10 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
         set c1 [expr {$x + $w - $contact_inset}]
         lappend x_fingers $x
         lappend x_contacts [expr {$x + $w / 2.0}]
-        rect ndiffusion $x $y0 [expr {$x + $w}] $y_top
-        rect ndcontact  $c0 [expr {$y0 + $contact_inset}] \
+        rect $diffusion $x $y0 [expr {$x + $w}] $y_top
+        rect $contact   $c0 [expr {$y0 + $contact_inset}] \
                         $c1 [expr {$y0 + $contact_inset + $contact_size}]
-        rect ndcontact  $c0 [expr {$y_top - $contact_inset - $contact_size}] \
+        rect $contact   $c0 [expr {$y_top - $contact_inset - $contact_size}] \
                         $c1 [expr {$y_top - $contact_inset}]
     }
 
@@ -375,7 +404,7 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
 
     # The li over the source contacts runs over the bar's edge, so that it
     # passes the outer contacts by 0.08 um. Its mcons lie between the fingers.
-    tap_strip [expr {$x0 + $tap_inset}] [expr {$x_right - $tap_inset}] $y_tap_bottom
+    tap_strip [expr {$x0 + $tap_inset}] [expr {$x_right - $tap_inset}] $y_tap_bottom $tap
     rect locali $x0 [expr {$y0 + $contact_inset - $li_extension}] \
                 $x_right [expr {$y0 + $contact_inset + $contact_size + $li_extension}]
     foreach x [lrange $x_contacts 0 end-1] {
@@ -389,7 +418,7 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1} {
 
     # ---- Drains -------------------------------------------------------------
 
-    tap_strip $tap_x0 $tap_x1 $y_tap_top
+    tap_strip $tap_x0 $tap_x1 $y_tap_top $tap
     foreach label $labels x $x_fingers centre $x_contacts {
         set column_y0 [expr {$y_top - $contact_inset - $contact_size - $li_extension}]
         if {$label eq "dummy"} {

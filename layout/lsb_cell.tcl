@@ -36,7 +36,6 @@ namespace eval lsb_cell {
     variable riser_offset    3.005  ;# cell axis to the common node of half A
     variable supply_offset   4.785  ;# cell axis to the band's CLK and VDDD via stacks
     variable cascode_pitch   1.2    ;# diffusion centres of the rotated cascodes
-    variable rotated_offset  0.34   ;# rotated device's left side to its diffusion centre
     variable jog_space       0.65   ;# metal 3 jog to the line it passes
     variable vdda_offset     4.4    ;# low shield to the VDDA line
 
@@ -83,36 +82,13 @@ proc lsb_cell::settings {} {
 }
 
 # ----------------------------------------------------------------------------
-# Rotated cascode
+# Mirror and jog
 # ----------------------------------------------------------------------------
 
 # Mirror of x about the x_axis of the calling procedure
 proc lsb_cell::mirror {x} {
     upvar 1 x_axis x_axis
     expr {2 * $x_axis - $x}
-}
-
-# A kit device turned a quarter clockwise, so that its length runs up the
-# cell, with its diffusion centred on x and its gate spanning y0 to y0 + l.
-# Its gate contact runs along its right side with a metal 1 pad at mid
-# length.
-proc lsb_cell::rotated {cell name x y0 w l} {
-    variable rotated_offset
-    namespace upvar ::draw diffusion_end diffusion_end
-
-    set left   [expr {$x - $rotated_offset}]
-    set height [expr {$l + 2 * $diffusion_end}]
-    set top    [expr {$y0 + $l + $diffusion_end}]
-    units microns
-    box values 0 0 0 0
-    getcell $cell 90 child ll parent [format %.3f $left] [format %.3f $top]
-    identify $name
-
-    lassign [box values] bx0 by0 bx1 by1
-    if {abs($bx0 - $left) > 0.003 || abs($by1 - $top) > 0.003
-            || abs(($by1 - $by0) - $height) > 0.003} {
-        error "device $name: outline $bx0 $by0 $bx1 $by1 differs from the plan"
-    }
 }
 
 # Metal 3 jog along y from x0 to x1, at least long enough for the layer's
@@ -253,7 +229,7 @@ proc lsb_cell::draw {config} {
                 set length [dict get $lengths $key]
             }
             set y0 [expr {$y_centre - $length / 2.0}]
-            rotated $cell cascode_$half$key $x $y0 $device_w $length
+            draw::rotated $cell cascode_$half$key $x $y0 $device_w $length
             dict set ends $half$key [list $x [expr {$y0 - 0.145}] [expr {$y0 + $length + 0.145}]]
         }
     }

@@ -26,7 +26,7 @@ namespace eval bias {
     # PMOS units at 1 uA. The VBS copies keep the sigma of a 16-unit replica,
     # about 0.25 % at ff_m40, which needs their 16 um length; the VBC copies
     # only need headroom under the tracking replica.
-    variable source_unit    {2 16}
+    variable source_unit    {1.95 16}
     variable source_copy    4
     variable cascode_unit   {1.5 0.75}
     variable cascode_copy   2

@@ -53,7 +53,7 @@ bias_max           90e-6
 # block widths are in slot pitches.
 order              ../../build/order/order.tcl
 local_width        1
-global_width       1
+global_width       2
 
 # Gradient check. Each term spans 1 % over the row, and the INL budget is
 # 0.2 LSB, after the linear and quadratic gradient model of Van der Plas et

@@ -6,29 +6,29 @@
 # each thermometer element in switching order, and slot_groups the local bias group
 # of each slot. Each group is 16 adjacent slots with its local block in the
 # middle, and the global array sits at the row's centre. In slot pitches a local
-# block is 1 wide and the global array 1.
+# block is 1 wide and the global array 2.
 # The search took 11 sweeps of its descent.
 #
 # Gradient check, linear 1 % and quadratic 1 % over the row:
 #   reference          linear quadratic   INL_LSB   code
-#   the row's centre        +         +    0.1253    911
-#   the row's centre        +         -    0.1215     80
-#   the row's centre        -         +    0.1206     80
-#   the row's centre        -         -    0.1262    911
-#   the local blocks        +         +    0.0596     79
-#   the local blocks        +         -    0.0822    783
-#   the local blocks        -         +    0.0822    783
-#   the local blocks        -         -    0.0596     79
-# gradient check met: worst |INL| 0.1262 LSB within the budget of 0.2 LSB (linear -, quadratic -, referred to the row's centre, code 911)
+#   the row's centre        +         +    0.1173    816
+#   the row's centre        +         -    0.1167    720
+#   the row's centre        -         +    0.1159    720
+#   the row's centre        -         -    0.1182    816
+#   the local blocks        +         +    0.0649    975
+#   the local blocks        +         -    0.0887    719
+#   the local blocks        -         +    0.0887    719
+#   the local blocks        -         -    0.0649    975
+# gradient check met: worst |INL| 0.1182 LSB within the budget of 0.2 LSB (linear -, quadratic -, referred to the row's centre, code 816)
 
 slots        64
 groups       4
-lsb_slot     53
+lsb_slot     51
 thermometer {
-    47 21 10 50 2 36 30 61 13 27 32 57 25 1 45 54
-    37 18 15 60 9 17 43 56 6 22 33 58 38 26 5 52
-    23 8 40 59 11 16 46 55 14 24 34 62 12 20 44 51
-    0 31 39 48 3 28 35 63 29 7 49 42 4 19 41
+    42 19 9 59 12 29 47 54 21 2 36 57 15 16 38 56
+    7 17 33 58 11 30 44 55 3 24 40 52 5 27 34 61
+    18 13 32 62 14 25 35 60 28 6 41 48 0 46 20 49
+    31 10 39 63 8 23 37 53 4 26 43 50 1 22 45
 }
 slot_groups {
     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

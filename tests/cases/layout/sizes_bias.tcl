@@ -1,0 +1,18 @@
+# ============================================================================
+# sizes_bias.tcl    Sizes of the bias blocks
+# ============================================================================
+# Units of two 0.42/13 um devices in series and a replica of 16 units.
+
+unit_w        0.42
+unit_l        13
+unit_series   2
+units_a       8
+units_b       8
+output_low    1.24
+cascode_w     0.42
+cascode_l     1
+switch_w      0.42
+switch_l      0.15
+splitter_w    0.42
+splitter_l    4
+replica_units 16

@@ -1,0 +1,18 @@
+# ============================================================================
+# sizes_bias_garbled.tcl    A garbled unit width
+# ============================================================================
+# As sizes_bias.tcl, with the unit width written with its unit.
+
+unit_w        0.42um
+unit_l        13
+unit_series   2
+units_a       8
+units_b       8
+output_low    1.24
+cascode_w     0.42
+cascode_l     1
+switch_w      0.42
+switch_l      0.15
+splitter_w    0.42
+splitter_l    4
+replica_units 16
