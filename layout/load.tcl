@@ -1,0 +1,255 @@
+# ============================================================================
+# load.tcl    Layout generator of the output loads
+# ============================================================================
+# Two res_high_po resistors from VDDA to OUTP and OUTN, drawn by the kit's
+# generator at the length that bias.tcl gives for load_ohm of the sizes
+# file, so that the layout and the netlist carry one length. The resistors
+# lie along the cell, one over the other, between two P+ tap strips on VSS,
+# which is also the resistors' body terminal.
+
+namespace eval load {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    set ::auto_path [linsert $::auto_path 0 $root]
+    package require fieldsizer
+
+    variable size_keys {load_ohm}
+
+    # ------------------------------------------------------------------------
+    # Floor plan, um
+    # ------------------------------------------------------------------------
+    variable slot_width      12.74  ;# width of dac_cell, the pitch of the row
+    variable neighbour_inset 0.13   ;# N diffusion of a dac_cell to its side
+    variable body_clearance  3.0    ;# resistor body to a neighbour's N diffusion
+    variable head_length     2.16   ;# the kit's contact head past each body end
+    variable body_shortening 0.16   ;# drawn body less the netlist's l
+    variable rpm_reach       0.2    ;# resistor implant past the head
+    variable resistor_space  0.48   ;# the kit's spacing of res_high_po bodies
+    variable resistor_to_tap 0.48   ;# res_high_po to diffusion, rule poly.9
+    variable tap_side        0.4    ;# tap strips to the cell sides
+    variable column_width    0.26   ;# metal 1 VSS columns at the cell ends
+    variable via_half        0.6    ;# half length of the via bars on a head
+    variable line_width      0.4    ;# metal 3 lines
+    variable line_pitch      0.7
+
+    # dac_cell's VBS and VSS lines run across its sides near its bottom,
+    # from its bars' gate contact below the fingers. The VSS line here lies
+    # at the height of dac_cell's, so the two join, and no other line comes
+    # within a line pitch of it.
+    variable array_bottom    0.8    ;# dac_cell's fingers above its bottom
+}
+
+source [file join $load::root layout draw.tcl]
+source [file join $load::root design synapse_dac bias.tcl]
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+proc load::settings {} {
+    variable size_keys
+    variable root
+
+    set path   [draw::sizes_path $root]
+    set config [fieldsizer::read_sizes $path $size_keys]
+
+    # The same test as the netlister's, so that both views refuse alike
+    set text [dict get $config load_ohm]
+    if {![regexp {^[0-9]+(\.[0-9]+)?$} $text] || [scan $text %f ohm] != 1 || $ohm <= 0} {
+        error "load_ohm in $path must be a positive decimal number, not '$text'"
+    }
+    if {[catch {bias::load_length $text} length]} {
+        error "load_ohm in $path: $length"
+    }
+    dict set config load_ohm $ohm
+    dict set config length   $length
+
+    if {[info exists ::env(LOAD_GDS)] && $::env(LOAD_GDS) ne ""} {
+        dict set config gds [file normalize $::env(LOAD_GDS)]
+    } else {
+        dict set config gds [file join $root build layout load.gds]
+    }
+    return $config
+}
+
+# ----------------------------------------------------------------------------
+# Resistor
+# ----------------------------------------------------------------------------
+
+# One res_high_po resistor from the kit generator, without guard ring
+proc load::resistor {length} {
+    set device $bias::load_device
+    set parameters [dict create w $bias::load_width l $length m 1 nx 1 guard 0]
+
+    # The kit's check clamps a size silently, so a change is an error here
+    set full    [dict merge [sky130::${device}_defaults] $parameters]
+    set checked [sky130::${device}_check $full]
+    foreach key {w l} {
+        set value [magic::spice2float [dict get $checked $key]]
+        if {abs($value - [dict get $parameters $key]) > 1e-6} {
+            error "the kit generator refuses $device $key = [dict get $parameters $key]"
+        }
+    }
+
+    set saved [units]
+    units internal
+    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
+    units {*}$saved
+    return $cell
+}
+
+# Place a resistor turned a quarter, so that its length runs along x, with
+# its centre at x y
+proc load::place {cell name x y length} {
+    variable head_length
+    variable body_shortening
+
+    set half_length [expr {($length - $body_shortening) / 2.0 + $head_length}]
+    set half_width  [expr {$bias::load_width / 2.0}]
+    units microns
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [format %.3f $x] [format %.3f $y]
+    identify $name
+
+    lassign [box values] bx0 by0 bx1 by1
+    if {abs($bx0 - ($x - $half_length)) > 0.003 || abs($bx1 - ($x + $half_length)) > 0.003
+            || abs($by0 - ($y - $half_width)) > 0.003 || abs($by1 - ($y + $half_width)) > 0.003} {
+        error "resistor $name: outline $bx0 $by0 $bx1 $by1 differs from the plan"
+    }
+}
+
+# Bar of via 1 along x on a resistor head or a tap strip, with a bar of via
+# 2 over it where up is set; magic cuts each bar into an array of vias
+proc load::via_bar {x0 x1 y {up 1}} {
+    draw::rect via1   $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    draw::rect metal1 [expr {$x0 - 0.03}] [expr {$y - 0.13}] [expr {$x1 + 0.03}] [expr {$y + 0.13}]
+    draw::rect metal2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+    if {$up} {
+        draw::rect via2   $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
+        draw::rect metal2 [expr {$x0 - 0.045}] [expr {$y - 0.14}] [expr {$x1 + 0.045}] [expr {$y + 0.14}]
+        draw::rect metal3 [expr {$x0 - 0.025}] [expr {$y - 0.165}] [expr {$x1 + 0.025}] [expr {$y + 0.165}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+proc load::draw {config} {
+    foreach name [info vars [namespace current]::*] {
+        variable [namespace tail $name]
+    }
+    foreach name {tap_half implant_reach poly_contact_gap contact_size} {
+        namespace upvar ::draw $name $name
+    }
+    dict with config {}
+
+    # ---- Width --------------------------------------------------------------
+
+    # The body must stand body_clearance from the N diffusion of a dac_cell
+    # on either side, and the cell takes as many slots of the row as that
+    # needs, one for the loads of the sizes file
+    set body   [expr {$length - $body_shortening}]
+    set needed [expr {$body + 2 * ($body_clearance - $neighbour_inset)}]
+    set slots  [expr {max(1, int(ceil($needed / $slot_width - 1e-9)))}]
+    set width  [expr {$slots * $slot_width}]
+    set x_axis [expr {$width / 2.0}]
+    set x_head [expr {$body / 2.0 + $head_length / 2.0}]
+    set x_in   [draw::grid [expr {$x_axis - $x_head}]]
+    set x_out  [draw::grid [expr {$x_axis + $x_head}]]
+
+    # ---- Heights ------------------------------------------------------------
+
+    set y_vbs  [expr {$array_bottom - $poly_contact_gap - 1.5 * $contact_size}]
+    set y_vss  [expr {$y_vbs + $line_pitch}]
+    set half_w [expr {$bias::load_width / 2.0}]
+    set y_rp   [expr {$y_vss + $tap_half + $resistor_to_tap + $half_w}]
+    set y_rn   [expr {$y_rp + $bias::load_width + $resistor_space}]
+    set y_top  [expr {$y_rn + $half_w + $resistor_to_tap + $tap_half}]
+    set y_vdda [expr {($y_rp + $y_rn) / 2.0}]
+    set height [draw::ceiling [expr {$y_top + $tap_half + $implant_reach}]]
+    if {$y_rp - $y_vss < $line_pitch || $y_vdda - $y_rp < $line_pitch} {
+        error "the lines of the cell stand closer than $line_pitch um"
+    }
+
+    cellname create load
+    load load
+    units microns
+
+    # ---- Resistors ----------------------------------------------------------
+
+    set cell [resistor $length]
+    place $cell RP $x_axis $y_rp $length
+    place $cell RN $x_axis $y_rn $length
+    set x_end [expr {$x_axis - $body / 2.0 - $head_length - $rpm_reach}]
+    if {$x_end < 0} {
+        error "the resistors' implant runs past the cell side"
+    }
+
+    # ---- Taps and VSS -------------------------------------------------------
+
+    # Two tap strips along the resistors, away from the sides, where a
+    # neighbour's N diffusion comes within 0.13 um; metal 1 columns at the
+    # ends join them
+    set x0_tap $tap_side
+    set x1_tap [expr {$width - $tap_side}]
+    draw::tap_strip $x0_tap $x1_tap $y_vss
+    draw::tap_strip $x0_tap $x1_tap $y_top
+    foreach x [list $x0_tap [expr {$x1_tap - $column_width}]] {
+        draw::rect metal1 $x [expr {$y_vss - 0.115}] [expr {$x + $column_width}] [expr {$y_top + 0.115}]
+    }
+    via_bar [expr {$x0_tap + 0.2}] [expr {$x1_tap - 0.2}] $y_vss
+
+    # ---- Heads --------------------------------------------------------------
+
+    # VDDA from both inner heads by one metal 2 plate; OUTP and OUTN straight
+    # up from the outer heads to their lines over the resistors
+    set x0 [draw::grid [expr {$x_in - $via_half}]]
+    set x1 [draw::grid [expr {$x_in + $via_half}]]
+    via_bar $x0 $x1 $y_rp 0
+    via_bar $x0 $x1 $y_rn 0
+    draw::rect metal2 $x0 [expr {$y_rp - 0.16}] $x1 [expr {$y_rn + 0.16}]
+    via_bar $x0 $x1 $y_vdda
+    set x0 [draw::grid [expr {$x_out - $via_half}]]
+    set x1 [draw::grid [expr {$x_out + $via_half}]]
+    via_bar $x0 $x1 $y_rp
+    via_bar $x0 $x1 $y_rn
+
+    # ---- Lines and ports ----------------------------------------------------
+
+    set lines [dict create OUTP $y_rp OUTN $y_rn VDDA $y_vdda VSS $y_vss]
+    set index 0
+    foreach name {OUTP OUTN VDDA VSS} {
+        incr index
+        set y [dict get $lines $name]
+        draw::rect metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
+        draw::pin $name $index metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
+    }
+
+    units internal
+    property FIXED_BBOX "0 0 [draw::internal $width] [draw::internal $height]"
+    units microns
+    return [list $width $height $slots]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+proc load::main {} {
+    set config [settings]
+    lassign [draw $config] width height slots
+
+    set gds [dict get $config gds]
+    draw::write_gds load $gds
+
+    set length [dict get $config length]
+    puts [format "load: %.2f x %.2f um, %d slot%s, two res_high_po of %.2f x %.2f um for %.1f ohm at 30 C, %s" \
+              $width $height $slots [expr {$slots == 1 ? "" : "s"}] $bias::load_width $length \
+              [bias::load_ohm $length] $gds]
+}
+
+if {[catch {load::main} message]} {
+    puts stderr "load: $message"
+    exit 1
+}
+exit 0

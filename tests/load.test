@@ -1,0 +1,287 @@
+# ============================================================================
+# load.test    Layout generator of the output loads, and the load length
+# ============================================================================
+
+package require tcltest 2.5
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set runs    [file join $root build tests load]
+set cases   [file join $root tests cases layout]
+file delete -force $runs
+file mkdir $runs
+
+foreach name [array names env DAC_*] {
+    unset env($name)
+}
+unset -nocomplain env(LOAD_GDS) env(LSB_GDS)
+
+set auto_path [linsert $auto_path 0 $root]
+package require fieldsizer
+source [file join $root design synapse_dac bias.tcl]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# A tool that a test needs; a missing one fails the test instead of
+# skipping it
+proc need {tool} {
+    if {[auto_execok $tool] eq ""} {
+        error "$tool is not on the PATH"
+    }
+}
+
+# Run a generator on a sizes file in the case's folder; return its exit
+# status, its output and whether it left a GDS.
+proc generate {case cell sizes} {
+    global env root magicrc runs
+    need magic
+
+    set folder [file join $runs $case]
+    file mkdir $folder
+    set gds [file join $folder $cell.gds]
+    set variable [dict get {load LOAD_GDS dac_cell DAC_GDS} $cell]
+    set env(DAC_SIZES) $sizes
+    set env($variable) $gds
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc \
+            [file join $root layout $cell.tcl] < /dev/null 2>@1
+    } output options]
+    unset env(DAC_SIZES) env($variable)
+
+    set code 0
+    if {$status} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] ne "CHILDSTATUS"} {
+            return -code error "magic did not run: $output"
+        }
+        set code [lindex $error 2]
+    }
+    return [dict create code $code output $output gds [file exists $gds]]
+}
+
+proc refused {result key} {
+    expr {[dict get $result code] != 0 && ![dict get $result gds]
+          && [string match "*load:*$key*" [dict get $result output]]}
+}
+
+# Run a Magic script of lines in a case's folder and return its output
+proc magic_script {case name lines} {
+    global magicrc runs
+    need magic
+    set folder [file join $runs $case]
+    set stream [open [file join $folder $name.tcl] w]
+    puts $stream [join [concat $lines [list "quit -noprompt"]] \n]
+    close $stream
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$magicrc' $name.tcl < /dev/null 2>&1"
+}
+
+# Pins of a case's cell: the layers of its labels, and each port's index
+# and box in um
+proc pins {case} {
+    set output [magic_script $case pins {
+        "gds read load.gds"
+        "load load"
+        "units microns"
+        "select top cell"
+        "box values 0 0 100um 100um"
+        "select area labels"
+        {puts "labels: [lsort [lmap label [lindex [what -listall] 1] {lrange $label 0 1}]]"}
+        {foreach name {OUTP OUTN VDDA VSS} {findlabel $name; puts "pin: $name [port $name index] [box values]"}}
+    }]
+    if {![regexp -line {^labels: (.*)$} $output -> labels]} {
+        error "the pin script printed no labels: $output"
+    }
+    set ports {}
+    foreach {- line} [regexp -all -inline -line {^pin: (.*)$} $output] {
+        lappend ports $line
+    }
+    list $labels $ports
+}
+
+# The case's cell extracted by Magic: its port list and the length of each
+# device by model
+proc devices {case} {
+    magic_script $case extract {
+        "gds read load.gds"
+        "load load"
+        "select top cell"
+        "flatten load_flat"
+        "load load_flat"
+        "extract path ."
+        "extract all"
+        "ext2spice lvs"
+        "ext2spice -o load_flat.spice"
+    }
+    set stream [open [file join $::runs $case load_flat.spice]]
+    set text [read $stream]
+    close $stream
+    set devices {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ \S+ \S+ \S+ (sky130_fd_pr__\S+) .*l=(\S+)} $line -> model l]} {
+            lappend devices $model $l
+        }
+    }
+    regexp -line {^\.subckt load_flat (.*)$} $text -> ports
+    list [string trim $ports] $devices
+}
+
+# dac_cell, the load and dac_cell again side by side at the slot width,
+# checked by Magic's full rules; returns the number of error boxes and their
+# rules
+proc abutted {case width} {
+    set x2 [expr {12.74 + $width}]
+    set output [magic_script $case abut [list \
+        "gds read dac_cell.gds" \
+        "gds read load.gds" \
+        "cellname create row" \
+        "load row" \
+        "box values 0 0 0 0" \
+        "getcell dac_cell child ll parent 0um 0um" \
+        "box values 0 0 0 0" \
+        "getcell load child ll parent 12.74um 0um" \
+        "box values 0 0 0 0" \
+        "getcell dac_cell child ll parent ${x2}um 0um" \
+        "drc style drc(full)" \
+        "select top cell" \
+        "drc check" \
+        "drc catchup" \
+        {set errors [drc listall why]} \
+        {set count 0} \
+        {foreach {why boxes} $errors {incr count [llength $boxes]}} \
+        {puts "abutted: $count [lsort -unique [dict keys $errors]]"}]]
+    if {![regexp -line {^abutted: (\d+) (.*)$} $output -> count rules]} {
+        error "the abutment check printed no result: $output"
+    }
+    list $count $rules
+}
+
+# Resistance in ohm of one res_high_po_1p41 of the length given at tt and
+# the temperature given, from an ngspice operating point with 1 V across it.
+# The kit's scalable res_high_po and the parasitic capacitance that it
+# holds come from models_resistors.spice and models_capacitors.spice, which
+# fit/models_tt_mm.spice does not load, and its FET models are left out.
+proc spice_ohm {length celsius} {
+    global runs
+    need ngspice
+
+    set folder [file join $runs ngspice_$celsius]
+    file mkdir $folder
+    set stream [open [file join $folder .spiceinit] w]
+    puts $stream "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $stream
+    set stream [open [file join $folder load.sp] w]
+    puts $stream [join [list \
+        "* One load resistor at tt, without mismatch or process spread" \
+        ".param MC_MM_SWITCH      = 0" \
+        ".param MC_PR_SWITCH      = 0" \
+        ".param corner_factor     = 1" \
+        ".param process_mc_factor = 1" \
+        ".param mismatch_factor   = 1" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice" \
+        ".include \$PDK_ROOT/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice" \
+        "V1 a 0 1" \
+        "X1 a 0 0 $bias::load_device l=$length" \
+        ".temp $celsius" \
+        ".control" \
+        "op" \
+        "let ohm = -1 / i(V1)" \
+        "echo \"load_ohm \$&ohm\"" \
+        ".endc" \
+        ".end"] \n]
+    close $stream
+    set output [exec sh -c "cd '$folder' && ngspice -b load.sp 2>&1"]
+    if {![regexp -line {^load_ohm (\S+)$} $output -> ohm] || ![string is double -strict $ohm]} {
+        error "ngspice printed no resistance: $output"
+    }
+    return $ohm
+}
+
+# A parameter of the kit's resistor models
+proc card {name} {
+    global env
+    set stream [open [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_resistors.spice]]
+    set text [read $stream]
+    close $stream
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "the kit's resistor models have no $name"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+set sizes [fieldsizer::read_sizes [file join $cases sizes_load.tcl] load_ohm]
+set load_ohm [dict get $sizes load_ohm]
+
+tcltest::test good-draw {the loads fit one slot of the row} -body {
+    set result [generate good load [file join $cases sizes_load.tcl]]
+    list [dict get $result code] [dict get $result gds] \
+         [string match "*load: 12.74 x 5.70 um, 1 slot,*6.48 um*" [dict get $result output]]
+} -result {0 1 1}
+
+tcltest::test good-pins {the pins are metal 3 lines across the cell in port order} -body {
+    pins good
+} -result {{{OUTN metal3} {OUTP metal3} {VDDA metal3} {VSS metal3}} {{OUTP 1 0 2.125 12.74 2.525} {OUTN 2 0 4.015 12.74 4.415} {VDDA 3 0 3.07 12.74 3.47} {VSS 4 0 0.855 12.74 1.255}}}
+
+tcltest::test good-devices {the extracted cell holds both resistors at the netlist's length} -body {
+    devices good
+} -result [list {OUTP OUTN VDDA VSS} \
+    [list $bias::load_device [format %.2f [bias::load_length $load_ohm]] \
+          $bias::load_device [format %.2f [bias::load_length $load_ohm]]]]
+
+tcltest::test missing-load {a sizes file without load_ohm is refused} -body {
+    refused [generate missing load [file join $cases sizes_load_missing.tcl]] load_ohm
+} -result 1
+
+tcltest::test garbled-load {a load with a unit is refused} -body {
+    refused [generate garbled load [file join $cases sizes_load_garbled.tcl]] load_ohm
+} -result 1
+
+tcltest::test low-load {a load below the head resistance is refused} -body {
+    refused [generate low load [file join $cases sizes_load_low.tcl]] "below the head resistance"
+} -result 1
+
+tcltest::test abutted {the load between two dac_cells passes Magic's full rules} -body {
+    generate good dac_cell [file join $cases sizes_load.tcl]
+    abutted good 12.74
+} -result {0 {}}
+
+# The card at 30 C, its nominal temperature: the drawn length of the sizes
+# file's load gives that load, and bias::load_ohm gives the card's value
+tcltest::test ohm-30 {bias.tcl agrees with the kit's card within 0.2 % at 30 C} -body {
+    set length [bias::load_length $load_ohm]
+    set ohm [spice_ohm $length 30]
+    list [expr {abs($ohm / $load_ohm - 1) < 0.002}] \
+         [expr {abs($ohm / [bias::load_ohm $length] - 1) < 0.002}]
+} -result {1 1}
+
+# At 85 C only the body moves, by the body card's tc1 and tc2 from its tnom
+# of 30 C. The head card, rhead_model, has no temperature coefficient, so
+# the head keeps its 30 C resistance at every temperature.
+tcltest::test ohm-85 {at 85 C the body alone moves, by its card's coefficients} -body {
+    set length [bias::load_length $load_ohm]
+    set cold [spice_ohm $length 30]
+    set hot  [spice_ohm $length 85]
+    set head [expr {$bias::load_head / ($bias::load_width - $bias::load_width_loss
+                                        + $bias::load_head_width)}]
+    set tc1  [card tc1sky130_fd_pr__res_generic_pobody]
+    set tc2  [card tc2sky130_fd_pr__res_generic_pobody]
+    set rise 55.0
+    set expected [expr {$head + ($cold - $head) * (1 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+    list [expr {$hot > $cold * 1.02}] [expr {abs($hot / $expected - 1) < 1e-4}]
+} -result {1 1}
+
+tcltest::cleanupTests
