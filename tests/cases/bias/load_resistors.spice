@@ -1,0 +1,10 @@
+* ============================================================================
+* load_resistors.spice    Stand-in load of two ideal resistors
+* ============================================================================
+* The resistances are the parameters load_p_ohm and load_n_ohm of each test
+* case.
+
+.subckt load OUTP OUTN VDDA VSS
+rp  VDDA  OUTP  {load_p_ohm}
+rn  VDDA  OUTN  {load_n_ohm}
+.ends load

@@ -1,0 +1,8 @@
+* ============================================================================
+* local_resistors.spice    Stand-in bias_local of two resistors
+* ============================================================================
+
+.subckt bias_local VBS VBC VSS
+rbs  VBS  VSS  200k
+rbc  VBC  VSS  650k
+.ends bias_local
