@@ -215,7 +215,7 @@ The taps that reach the cell's sides stop 0.135 µm short of them, half the tap 
 
 The 18 fingers at the 0.69 µm pitch take 12.15 µm of the width. The rest is 0.13 µm left of the first finger and 0.46 µm right of the last for the poly spine, the bars' contact and its nitride cut. The fingers take 26.79 µm of the height, the tap strip and the VBS and VSS lines 0.8 µm below them, and the drain straps, the top tap, the cascodes, the output lines and the switches 4.53 µm above them. *fieldsizer architecture*, section 4.6, expects about 12 µm × 40 µm with 36 % unit gate, so the cell is 0.74 µm wider and 7.9 µm lower than that, with more of its area in unit gate. The latch and drivers of each half have since added 6.92 µm to the height, so the cell with them measures 12.74 µm × 39.04 µm, 497.37 µm² with 35.1 % unit gate (*Latch, drivers and the LSB cell*, section 3.3).
 
-At this pitch 64 cells without latches took a row of 815.4 µm and 26 189 µm², 0.026 mm², against 0.045 mm² for the earlier cell and the 0.05 mm² of the stretch row ``area``. With the latches, 63 cells and the taller LSB cell take 32 453 µm² of cells in an outline of 0.0716 mm². With the four local blocks and the global array each one slot wide, as the placement order assumes (*Sizing of the synapse DAC*, section 5.1), the row is 69 pitches, 879.1 µm, long.
+At this pitch 64 cells without latches took a row of 815.4 µm and 26 189 µm², 0.026 mm², against 0.045 mm² for the earlier cell and the 0.05 mm² of the stretch row ``area``. With the latches, 63 cells and the taller LSB cell take 32 453 µm² of cells in an outline of 0.0716 mm². With the four local blocks one slot wide and the global array two, as drawn and as the placement order assumes (*Sizing of the synapse DAC*, section 5.1), the row is 70 pitches, 891.8 µm, long.
 
 The fingers' middles lie 13.99 µm from the nearer tap strip, inside the 15 µm of the kit's latch-up rule LU.2, with taps only at the two ends of the fingers. The generator refuses fingers whose middle would lie more than 14.9 µm from them, which at two devices in series is a unit over 13.91 µm long (cases ``latchup-just-inside``, ``latchup-just-past`` and ``series3-refused``). A longer unit would need tap columns at the array's sides, which are not drawn.
 

@@ -67,7 +67,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - Worst case over the four sign combinations and over two reference models, budget 0.2 LSB.
      - Tool tests with both signs and unequal amplitudes in both orders, fault ``sequential_order``.
-     - met: ``fieldsizer gradient`` takes the worst over the four sign combinations and over the row's centre and the local blocks. The committed order reads 0.1262 LSB at worst, and a sequential order 1.72 LSB against the centre and 0.386 LSB against the blocks (``make check-gradient``, *Sizing of the synapse DAC*, section 5.3). ``tests/order.test`` holds hand cases on four cells and on the row of 64, the worst signs under unequal amplitudes in both orders, a 16-slot order whose worst lies against the blocks and the budget 0.2 % either side. The fault ``sequential_order`` is caught in ``signoff run``.
+     - met: ``fieldsizer gradient`` takes the worst over the four sign combinations and over the row's centre and the local blocks. The committed order reads 0.1182 LSB at worst, and a sequential order 1.73 LSB against the centre and 0.381 LSB against the blocks (``make check-gradient``, *Sizing of the synapse DAC*, section 5.3). ``tests/order.test`` holds hand cases on four cells and on the row of 64, the worst signs under unequal amplitudes in both orders, a 16-slot order whose worst lies against the blocks and the budget 0.2 % either side. The fault ``sequential_order`` is caught in ``signoff run``.
    * - R8
      - tcllib's inverse normal accepts any probability, so a yield typed as 90 or 0 writes an absurd unit size.
      - serious

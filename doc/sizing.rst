@@ -429,9 +429,9 @@ The probe reads the gm/Id of one copy of the units at two operating points, so a
 5.1 Row and order
 -----------------
 
-The row holds 64 slots, numbered from its left end, one for each thermometer cell and one for the LSB cell. Four groups of 16 adjacent slots each have their local bias block in the middle, and the global array sits at the row's centre. A local block and the global array are each one slot pitch wide at first cut, and these widths set the positions of the slots. ``fieldsizer order`` writes ``order.tcl`` from the specification alone, because the sizing's Monte Carlo reads its groups and no size enters the order. The file gives the slot of each thermometer element in switching order, the slot of the LSB cell and the group of every slot. Its reader refuses a missing or garbled file, a slot left out, given twice or past the row, a group that does not exist and a group that is not one span of 16 slots, with a message naming the fault.
+The row holds 64 slots, numbered from its left end, one for each thermometer cell and one for the LSB cell. Four groups of 16 adjacent slots each have their local bias block in the middle, and the global array sits at the row's centre. A local block is one slot pitch wide and the global array two, as drawn (*Bias blocks and loads of the synapse DAC*, section 3.3), and these widths set the positions of the slots. ``fieldsizer order`` writes ``order.tcl`` from the specification alone, because the sizing's Monte Carlo reads its groups and no size enters the order. The file gives the slot of each thermometer element in switching order, the slot of the LSB cell and the group of every slot. Its reader refuses a missing or garbled file, a slot left out, given twice or past the row, a group that does not exist and a group that is not one span of 16 slots, with a message naming the fault.
 
-The search takes the elements in runs of four, one from each group, so that the gain error of a group spreads evenly over the codes. The first order takes the slots of each group from its block outwards, alternating between the two sides, and the right half of the row mirrors the left. A descent then swaps two entries of one group, or two entries of one run, while the worst |INL| over the eight cases of section 5.2 falls, and at equal worst while their sum falls. The search has no random step. In this run it took 11 sweeps and 9 s, and it put the LSB cell in slot 53.
+The search takes the elements in runs of four, one from each group, so that the gain error of a group spreads evenly over the codes. The first order takes the slots of each group from its block outwards, alternating between the two sides, and the right half of the row mirrors the left. A descent then swaps two entries of one group, or two entries of one run, while the worst |INL| over the eight cases of section 5.2 falls, and at equal worst while their sum falls. The search has no random step. In this run it took 11 sweeps and 8 s, and it put the LSB cell in slot 51.
 
 5.2 Gradient check
 ------------------
@@ -456,45 +456,45 @@ The worst |INL| of the chosen order and of a sequential order, in which element 
    * - row's centre
      - \+
      - \+
-     - 0.1253
-     - 1.6798
+     - 0.1173
+     - 1.6874
    * - row's centre
      - \+
      - −
-     - 0.1215
-     - 1.7227
+     - 0.1167
+     - 1.7297
    * - row's centre
      - −
      - \+
-     - 0.1206
-     - 1.7107
+     - 0.1159
+     - 1.7175
    * - row's centre
      - −
      - −
-     - 0.1262
-     - 1.6915
+     - 0.1182
+     - 1.6994
    * - local blocks
      - \+
      - \+
-     - 0.0596
-     - 0.3393
+     - 0.0649
+     - 0.3355
    * - local blocks
      - \+
      - −
-     - 0.0822
-     - 0.3856
+     - 0.0887
+     - 0.3813
    * - local blocks
      - −
      - \+
-     - 0.0822
-     - 0.3854
+     - 0.0887
+     - 0.3812
    * - local blocks
      - −
      - −
-     - 0.0596
-     - 0.3394
+     - 0.0649
+     - 0.3356
 
-The chosen order meets the budget with a worst of 0.1262 LSB, referred to the row's centre with both terms negative, at code 911, so 37 % of the budget is left. The sequential order misses in both models. Against the local blocks it reads 0.386 LSB, near the 0.33 LSB that *fieldsizer architecture*, section 3.4, expects. Against the row's centre it reads 1.72 LSB, where that section expects about 1 LSB. The linear term alone gives 1.30 LSB on a row without block widths, as the hand case ``hand-linear-row`` confirms, so the estimate of about 1 LSB is low.
+The chosen order meets the budget with a worst of 0.1182 LSB, referred to the row's centre with both terms negative, at code 816, so 41 % of the budget is left. The sequential order misses in both models. Against the local blocks it reads 0.381 LSB, near the 0.33 LSB that *fieldsizer architecture*, section 3.4, expects. Against the row's centre it reads 1.73 LSB, where that section expects about 1 LSB. The linear term alone gives 1.30 LSB on a row without block widths, as the hand case ``hand-linear-row`` confirms, so the estimate of about 1 LSB is low.
 
 5.4 Groups of the Monte Carlo
 -----------------------------

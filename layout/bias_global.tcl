@@ -275,46 +275,52 @@ proc bias_global::draw {config} {
         }
     }
 
-    # Diode straps and gate pads: PS of the source rows and PC of the
-    # cascode row, each down to its NMOS copy
-    set x_ps ""
+    # Gate pads and diode strap of each kind of row on one column, PS for
+    # the source rows and PC for the cascode rows
+    set gates [dict create]
     foreach array $arrays {
+        set kind [dict get $array kind]
         lassign [dict get $array pad] x_pad y_pad
-        if {[dict get $array kind] eq "source"} {
-            set x_ps $x_pad
+        if {[dict exists $gates $kind]} {
+            lassign [dict get $gates $kind] x low high
+            if {abs($x - $x_pad) > 1e-6} {
+                error "the $kind rows differ in width"
+            }
+        } else {
+            lassign [list $x_pad $y_pad $y_pad] x low high
         }
-    }
-    set ps_top ""
-    set pc_strap ""
-    foreach array $arrays {
-        lassign [dict get $array pad] x_pad y_pad
-        set x_right [dict get $array x_right]
+        set low  [expr {min($low, $y_pad)}]
+        set high [expr {max($high, $y_pad)}]
         if {[dict exists $array y_strap R]} {
             set y_r [dict get $array y_strap R]
+            set x_right [dict get $array x_right]
             draw::via1 [expr {$x_right - 0.3}] $y_r h v
             draw::rect metal2 [expr {$x_right - 0.43}] [expr {$y_r - 0.13}] \
                               [expr {$x_pad + 0.13}] [expr {$y_r + 0.13}]
-            draw::rect metal2 [expr {$x_pad - 0.13}] $y_pad [expr {$x_pad + 0.13}] $y_r
-            if {[dict get $array kind] eq "source"} {
-                set ps_top $y_r
-            } else {
-                set pc_strap [list $x_pad $y_r]
-            }
+            set high [expr {max($high, $y_r)}]
         }
+        dict set gates $kind [list $x $low $high]
     }
+    dict for {kind column} $gates {
+        lassign $column x low high
+        draw::rect metal2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    }
+
+    # PS and PC down to their NMOS copies
+    lassign [dict get $gates source]  x_ps ps_low
+    lassign [dict get $gates cascode] x_gate_c pc_low
     set x_pc [expr {$x_ps + $side_column}]
     set row_s [dict get $rows S]
     set row_c [dict get $rows C]
     set row_r [dict get $rows R]
     draw::rect metal2 [expr {[dict get $row_s drain_x0] - 0.13}] [expr {[dict get $row_s y_drain] - 0.13}] \
                       [expr {$x_ps + 0.13}] [expr {[dict get $row_s y_drain] + 0.13}]
-    draw::rect metal2 [expr {$x_ps - 0.13}] [dict get $row_s y_drain] [expr {$x_ps + 0.13}] $ps_top
-    lassign $pc_strap x_pad_c y_r_c
+    draw::rect metal2 [expr {$x_ps - 0.13}] [dict get $row_s y_drain] [expr {$x_ps + 0.13}] $ps_low
     draw::rect metal2 [expr {[dict get $row_c drain_x0] - 0.13}] [expr {[dict get $row_c y_drain] - 0.13}] \
                       [expr {$x_pc + 0.13}] [expr {[dict get $row_c y_drain] + 0.13}]
-    draw::rect metal2 [expr {$x_pc - 0.13}] [dict get $row_c y_drain] [expr {$x_pc + 0.13}] [expr {$y_r_c + 0.13}]
-    draw::rect metal2 [expr {$x_pad_c - 0.13}] [expr {$y_r_c - 0.13}] \
-                      [expr {$x_pc + 0.13}] [expr {$y_r_c + 0.13}]
+    draw::rect metal2 [expr {$x_pc - 0.13}] [dict get $row_c y_drain] [expr {$x_pc + 0.13}] [expr {$pc_low + 0.13}]
+    draw::rect metal2 [expr {$x_gate_c - 0.13}] [expr {$pc_low - 0.13}] \
+                      [expr {$x_pc + 0.13}] [expr {$pc_low + 0.13}]
 
     # IREF: the reference's drains, every gate, up to its line
     set x_iref [dict get $row_r x_iref]
@@ -322,8 +328,8 @@ proc bias_global::draw {config} {
                       [expr {[dict get $row_r drain_x1] + 0.13}] [expr {[dict get $row_r y_drain] + 0.13}]
     set y_line [lindex [dict get $lines IREF] 0]
     draw::via2 $x_iref $y_line v
-    draw::rect metal2 [expr {$x_iref - 0.13}] [expr {[dict get $row_r gate_bottom] - 0.13}] \
-                      [expr {$x_iref + 0.13}] $y_line
+    set iref_low [expr {min([dict get $row_r gate_bottom], [dict get $row_r y_drain]) - 0.13}]
+    draw::rect metal2 [expr {$x_iref - 0.13}] $iref_low [expr {$x_iref + 0.13}] $y_line
 
     # VDDA: every source bar and top tap of the PMOS rows
     set y_line [lindex [dict get $lines VDDA] 0]

@@ -160,10 +160,10 @@ tcltest::test global-draw {bias_global takes two slots} -body {
 } -result {0 1 1}
 
 # 3 bottom devices of the mirror and 8 fingers of each top device; 20 PMOS
-# fingers of the VBS copies and 11 of the VBC copies, dummies included
+# fingers of the VBS copies and 14 of the VBC copies, dummies included
 tcltest::test global-devices {the extracted bias_global holds every device at its length} -body {
     devices good bias_global
-} -result {{sky130_fd_pr__nfet_01v8 27 sky130_fd_pr__pfet_01v8 31} {0.75 11 1 24 8 3 16 20}}
+} -result {{sky130_fd_pr__nfet_01v8 27 sky130_fd_pr__pfet_01v8 34} {1 24 4 14 8 3 16 20}}
 
 tcltest::test global-garbled {a garbled unit width is refused} -body {
     refused [generate garbled bias_global [file join $cases sizes_bias_garbled.tcl]] bias_global unit_w

@@ -42,7 +42,7 @@ proc pick {case margins} {
     puts -nonewline $stream $deck
     close $stream
     set code [catch {exec ngspice -b [file join $folder run.sp] 2>@1} output]
-    if {$code || [regexp -line {^\s*(Error|ERROR)\b} $output]} {
+    if {$code || [regexp -line {^\s*(Error|ERROR)\y} $output]} {
         error "ngspice failed on case $case"
     }
     foreach name {margin_source_mv margin_cascode_mv} {

@@ -251,8 +251,18 @@ tcltest::test garbled-load {a load with a unit is refused} -body {
 } -result 1
 
 tcltest::test low-load {a load below the head resistance is refused} -body {
-    refused [generate low load [file join $cases sizes_load_low.tcl]] "below the head resistance"
+    refused [generate low load [file join $cases sizes_load_low.tcl]] "below the kit's least length"
 } -result 1
+
+# About 393.3 ohm gives the kit's least length of 0.5 um
+tcltest::test least-length {a load at the least length is drawn, one just under it refused} -body {
+    list [bias::load_length 393.5] [catch {bias::load_length 392} message] \
+         [string match "*0.49 um, below the kit's least length of 0.5 um*" $message]
+} -result {0.5 1 1}
+
+tcltest::test garbled-ohm {a load that is no number is refused by the length} -body {
+    list [catch {bias::load_length 1772.6ohm} message] [string match "*number of ohm*" $message]
+} -result {1 1}
 
 tcltest::test abutted {the load between two dac_cells passes Magic's full rules} -body {
     generate good dac_cell [file join $cases sizes_load.tcl]

@@ -80,7 +80,7 @@ $body"
         exec env SPICE_USERINIT_DIR=$folder ngspice -b [file join $folder run.sp] 2>@1
     } output]
     write [file join $folder run.log] $output
-    if {$code || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted} $output]} {
+    if {$code || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted} $output]} {
         error "ngspice failed on case $case, see $folder/run.log"
     }
     set figures {}

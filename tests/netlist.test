@@ -255,6 +255,101 @@ tcltest::test series3-unit-source {the bench unit source is three devices in ser
 } -result {{xtop d g below b} {xmiddle below g lower b} {xbottom lower g s b}}
 
 # ----------------------------------------------------------------------------
+# Bias blocks and loads
+# ----------------------------------------------------------------------------
+
+tcltest::test good-bias-files {the bias blocks and the loads are written} -body {
+    lassign [run good [file join $cases sizes.tcl]] code output written
+    list $code [lsearch -all -inline -regexp $written {^(bias|load)}]
+} -result {0 {bias_global.spice bias_local.spice load.spice}}
+
+# 32 units of one device, one cascode for each 8 units, and the tracking
+# replica's copy, foot and clamp
+tcltest::test good-local {the replica of the sizes file, its cascodes and the tracking replica} -body {
+    set path [file join $runs good bias_local.spice]
+    list [llength [lines $path {^XM1_}]] \
+         [lmap line [lines $path {^XM[2-5]}] {lrange $line 0 end}]
+} -result [list 32 [list \
+    {XM2_1 VBS VBC S VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
+    {XM2_2 VBS VBC S VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
+    {XM2_3 VBS VBC S VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
+    {XM2_4 VBS VBC S VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
+    {XM3 VBC VBC T VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
+    {XM4 T VBC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 m=1} \
+    {XM5 T T VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 m=1}]]
+
+# Four fingers of each VBS copy and two of each VBC copy, one diode finger
+# in each branch, and the fingers of the three NMOS mirror devices
+tcltest::test good-global {the global array's copies follow the finger rows} -body {
+    set path [file join $runs good bias_global.spice]
+    set counts {}
+    foreach pattern {{^XN1} {^XN2R_} {^XPS0_} {^XPS3_} {^XPSR_} {^XPC1_} {^XPCR_}} {
+        lappend counts [llength [lines $path $pattern]]
+    }
+    list $counts [lines $path {^\.subckt}] [lrange [lindex [lines $path {^XPS2_1 }] 0] 0 4]
+} -result [list {3 8 4 4 1 2 1} \
+    {{.subckt bias_global IREF VBS0 VBS1 VBS2 VBS3 VBC0 VBC1 VBC2 VBC3 VDDA VSS}} \
+    {XPS2_1 VBS2 PS VDDA VDDA}]
+
+# 1900.5 ohm less 221.01 ohm of heads, over 325 ohm/sq on 1.409 um of
+# width, less 0.247 um: 7.03 um
+tcltest::test good-load {each output has its resistor at the length of the sizes' load} -body {
+    lmap line [lines [file join $runs good load.spice] {^XR}] {join $line " "}
+} -result {{XRP VDDA OUTP VSS sky130_fd_pr__res_high_po_1p41 l=7.03} {XRN VDDA OUTN VSS sky130_fd_pr__res_high_po_1p41 l=7.03}}
+
+tcltest::test bad-replica {a replica that does not fill whole cascodes} -body {
+    lassign [run replica [variant replica "replica_units   32" "replica_units   12"]] code output written
+    list $code [string match "*replica_units *multiple of 8*'12'*" $output] $written
+} -result {1 1 {}}
+
+tcltest::test bad-load {a load under the kit's least length} -body {
+    lassign [run load [variant load "load_ohm        1900.5" "load_ohm        392"]] code output written
+    list $code [string match "*load_ohm *least length*" $output] $written
+} -result {1 1 {}}
+
+# A copy of the netlister beside a bias device file with one line replaced,
+# for the checks of the finger rows
+proc bias_variant {case old new} {
+    set copy [file join $::runs $case root]
+    file mkdir [file join $copy design synapse_dac]
+    foreach name {netlist.tcl latch.tcl} {
+        file copy -force [file join $::root design synapse_dac $name] [file join $copy design synapse_dac]
+    }
+    file copy -force [file join $::root fieldsizer] $copy
+    set stream [open [file join $::root design synapse_dac bias.tcl]]
+    set text [read $stream]
+    close $stream
+    set changed [string map [list $old $new] $text]
+    if {$changed eq $text} {
+        error "variant $case changes nothing"
+    }
+    set stream [open [file join $copy design synapse_dac bias.tcl] w]
+    puts -nonewline $stream $changed
+    close $stream
+    set folder [file join $::runs $case out]
+    set code [catch {
+        exec [info nameofexecutable] [file join $copy design synapse_dac netlist.tcl] \
+            [file join $::cases sizes.tcl] $folder 2>@1
+    } output]
+    list $code $output [glob -nocomplain -directory $folder *]
+}
+
+tcltest::test bad-rows-count {a VBS copy with three fingers} -body {
+    lassign [bias_variant rows_count "{R 2 3 0 1 1 0 3 2 d}" "{R 2 3 0 1 d 0 3 2 d}"] code output written
+    list $code [string match "*source rows must hold 4 fingers of group 1*" $output] $written
+} -result {1 1 {}}
+
+tcltest::test bad-rows-label {a finger labelled with no group} -body {
+    lassign [bias_variant rows_label "{d 3 2 d 1 0 d}" "{d 3 2 x 1 0 d}"] code output written
+    list $code [string match "*cascode rows hold a label other than*" $output] $written
+} -result {1 1 {}}
+
+tcltest::test bad-rows-diode {cascode rows without their diode} -body {
+    lassign [bias_variant rows_diode "{d 0 1 R 2 3 d}" "{d 0 1 d 2 3 d}"] code output written
+    list $code [string match "*cascode rows must hold one diode finger R*" $output] $written
+} -result {1 1 {}}
+
+# ----------------------------------------------------------------------------
 # Bad cases
 # ----------------------------------------------------------------------------
 # Each must exit 1, name its cause and write nothing.

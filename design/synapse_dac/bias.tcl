@@ -19,16 +19,19 @@ namespace eval bias {
     # of drain, the same in the IREF diode as in a copy whose drain sits only
     # 0.24 V above VSS under the PMOS diode at ss_m40. The top device is
     # drawn as fingers of one kit device, each its own line in the netlist.
-    variable mirror_bottom  {2 8}
+    variable mirror_bottom  {4 8}
     variable mirror_top     {4 1}
     variable mirror_fingers 8
 
     # PMOS units at 1 uA. The VBS copies keep the sigma of a 16-unit replica,
-    # about 0.25 % at ff_m40, which needs their 16 um length; the VBC copies
-    # only need headroom under the tracking replica.
+    # about 0.25 % at ff_m40, which needs their 16 um length. The VBC copies
+    # need headroom under the tracking replica, and a sigma near 1 %,
+    # because the foot of the tracking replica turns half of their error
+    # into VBC: with 1.5/0.75 um units VBC spread by 34 to 39 mV over
+    # mismatch samples, with 2/4 um units by 11 mV.
     variable source_unit    {1.95 16}
     variable source_copy    4
-    variable cascode_unit   {1.5 0.75}
+    variable cascode_unit   {2 4}
     variable cascode_copy   2
 
     # Finger rows of the PMOS units from the left: the group whose copy a
@@ -40,7 +43,8 @@ namespace eval bias {
         {R 2 3 0 1 1 0 3 2 d}
     }
     variable cascode_rows {
-        {d 0 1 2 3 R 3 2 1 0 d}
+        {d 0 1 R 2 3 d}
+        {d 3 2 d 1 0 d}
     }
 
     # ------------------------------------------------------------------------
@@ -69,6 +73,9 @@ namespace eval bias {
     variable load_length_add  0.247
     variable load_width_loss  0.001
     variable load_head_width  0.1558
+
+    # The kit generator's least length of res_high_po
+    variable load_length_min  0.5
 }
 
 # Drawn length in um, on the 0.01 um grid, that gives the resistance at the
@@ -80,13 +87,18 @@ proc bias::load_length {ohm} {
     variable load_length_add
     variable load_width_loss
     variable load_head_width
-    set width [expr {$load_width - $load_width_loss}]
-    set head  [expr {$load_head / ($width + $load_head_width)}]
-    if {$ohm <= $head} {
-        error "a load of $ohm ohm is below the head resistance of $head ohm"
+    variable load_length_min
+    if {![string is double -strict $ohm]} {
+        error "a load must be a number of ohm, not '$ohm'"
     }
-    set length [expr {($ohm - $head) * $width / $load_sheet - $load_length_add}]
-    expr {round($length * 100.0) / 100.0}
+    set width  [expr {$load_width - $load_width_loss}]
+    set head   [expr {$load_head / ($width + $load_head_width)}]
+    set length [expr {round((($ohm - $head) * $width / $load_sheet - $load_length_add) * 100.0) / 100.0}]
+    if {$length < $load_length_min} {
+        error [format "a load of %g ohm needs a length of %.2f um, below the kit's least length of %g um" \
+                   $ohm $length $load_length_min]
+    }
+    return $length
 }
 
 # Resistance in ohm of a drawn length at 30 C

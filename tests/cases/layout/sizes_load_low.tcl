@@ -2,7 +2,7 @@
 # sizes_load_low.tcl    Sizes file with a load below the head resistance
 # ============================================================================
 # The heads of a res_high_po_1p41 alone give about 221 ohm at any length,
-# so no drawn length gives 200 ohm.
+# so 200 ohm would need a negative length.
 
 unit_w      0.42
 unit_l      13
