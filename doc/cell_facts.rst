@@ -136,7 +136,7 @@ With the default solver, ordering the matrix again for every operating point cos
 3.4 Cell bench on the finger array
 ----------------------------------
 
-One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores in the ``.ci/run`` of 2026-12-20 on a clean clone of 61d33cb. With the LSB and latch benches it took 65 s in the ``.ci/run`` on a clean clone of bd1a859.
+One run of the cell bench on the extracted finger array cell of section 4 took 0.92 to 1.10 s and held at most 125 MiB, in three runs of the deck of sample 1 at ff_m40 under ``/usr/bin/time``. ``signoff run`` makes 9 nominal runs and 80 runs with mismatch (40 seeds at tt_27 and at ff_m40), about 1.5 CPU-minutes, and the whole ``signoff run`` of ``make check`` took 16 s on 8 cores in the ``.ci/run`` of 2026-12-20 on a clean clone of 61d33cb. With the LSB and latch benches it took 65 s in the ``.ci/run`` on a clean clone of bd1a859, and with the bias bench 79 s on a clean clone of d4c63c5.
 
 4. Finger array
 ===============

@@ -9,7 +9,7 @@ Design review table
 1. Scope
 ========
 
-This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC and of the cell floor plan, and those of the work on the latches and the LSB cell. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
+This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC and of the cell floor plan, and those of the work on the latches, the LSB cell and the bias blocks. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
 
 2. Findings of the design review
 ================================
@@ -31,7 +31,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
      - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``cell_ia``, ``cell_ib``, ``cell_margin_source`` and ``cell_margin_cascode``. Later the dc bench margins.
-     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, drawn as a finger array, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, drawn as a finger array, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). Fed by the drawn bias chain, ``bias_global`` from an ideal 1 µA IREF and ``bias_local``, the extracted ``dac_cell`` gives half currents of 1.9842 to 1.9924 µA, a least source margin of 70.7 mV and a least cascode margin of 77.6 mV, both at ss_85, in the bias bench (rows ``bias_ia``, ``bias_ib``, ``bias_margin_source`` and ``bias_margin_cascode``, *Bias blocks and loads of the synapse DAC*, section 4). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
    * - R2
      - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
      - serious
@@ -49,7 +49,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The group error is part of the sizing and prediction Monte Carlo, and the replica grows at the unit's current density within a 90 µA bias budget.
      - Tool test with a group-error case, row ``dnl_yield``.
-     - met for the sizing: a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield of the Monte Carlo from 0.989 to 0.705 (``tests/size.test``, case ``r4-groups``), and the sizing grows the replica only while the DNL row misses (case ``replica-least``). At the chosen σ the DNL yield is 1.000 with a 16-unit replica and 26 µA of bias. The drawn local block and its measured group σ are not yet built (pending ``cells:bias_local``).
+     - met for the sizing: a group error of σ·√2/4 at σ = 2.44 % lowers the DNL yield of the Monte Carlo from 0.989 to 0.705 (``tests/size.test``, case ``r4-groups``), and the sizing grows the replica only while the DNL row misses (case ``replica-least``). At the chosen σ the DNL yield is 1.000 with a 16-unit replica and 26 µA of bias. Measured on the drawn blocks: over 40 samples of the extracted ``bias_global`` and four ``bias_local``, the σ of a group's gain is 0.311 % at tt_27 and 0.371 % at ff_m40, against the 0.299 % and 0.373 % that the sizing assumes, so the sizing input stands (row ``bias_group_sigma``, *Bias blocks and loads of the synapse DAC*, section 5). The bias chain draws 26.9 µA at most with IREF, against the ceiling of 81 µA. The DNL row itself needs the static bench (pending ``synapse_dac:spec:dnl_yield``).
    * - R5
      - A static run of the extracted row costs far more than the first budget, and the DNL fault alone would take about 100 minutes on a third of the cores.
      - serious
@@ -301,7 +301,59 @@ Building the latches and the LSB cell (*Latch, drivers and the LSB cell*) brough
      - Stretch row ``area`` on the row.
      - not repaired (pending ``cells:row``)
 
-7. Cases found sound
+7. Findings of the bias block work
+==================================
+
+Drawing the bias blocks and the loads (*Bias blocks and loads of the synapse DAC*) brought up the findings of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - The PMOS diode of the VBS copies needs up to 1.56 V of gate drive at ss_m40, so the NMOS copy that feeds it works at 0.24 V of drain. A single NMOS of 1/8 µm there lost 1.5 % to 3.1 % of its current against the IREF diode, and the half current of the cell fell to 1.936 to 1.967 µA in a throwaway schematic run of the chain.
+     - serious
+     - Each mirror device is a bottom device of 4/8 µm under a top device of 32/1 µm on the same gate, which holds the bottom devices of the reference and the copies at the same low drain voltage.
+     - Rows ``bias_ia`` and ``bias_ib``, within 1 % of 2 µA at nine corners on the extracted blocks.
+     - met: 1.9842 to 1.9924 µA
+   * - B2
+     - The foot of the tracking replica turns about half of a relative error of the VBC current into VBC. With PMOS copies of 1.5/0.75 µm, VBC spread by 34 to 39 mV over 40 samples of the schematic, and the least source margin of a cell among them fell to 26 mV at ff_m40.
+     - serious
+     - VBC copies of 2/4 µm units, in two rows about a common centroid.
+     - Stretch row ``bias_margin_source_spread`` at tt_27 and ff_m40.
+     - met: σ of 10.6 and 11.1 mV on the extracted blocks
+   * - B3
+     - The global array drawn first had its VSS line 0.5 µm above its bottom, where it would have joined the VBS line of the cell beside it, and an n-well 0.21 µm inside its sides, 1.06 µm short of the spacing to a neighbour's latch well.
+     - serious
+     - VSS at the height of ``dac_cell``'s VSS line, every other line 0.3 µm short of the sides, the n-well 1.27 µm and the taps 0.4 µm inside.
+     - ``tests/bias_layout.test``, cases ``abutted-global`` and ``abutted-close``, in Magic's full rules between two ``dac_cell``.
+     - met
+   * - B4
+     - The half current spreads by 1.28 % at tt_27 and 1.52 % at ff_m40 over 40 samples, mostly through the NMOS mirror and the PMOS diode, which every group shares. With the nominal offset of −0.6 %, about 0.2 % of dies at ff_m40 fall outside the ±5 % of the full-scale row before any error of IREF.
+     - minor
+     - A larger NMOS mirror, which the height of the two-slot array does not hold. Widening its bottom devices from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 %.
+     - Stretch row ``bias_ia_spread``.
+     - not repaired; the full-scale rows are nominal
+   * - B5
+     - The error check of ``tests/lsb.test`` and ``tests/cell_bench.test`` wrote ``\b`` in a Tcl regular expression, which Tcl reads as a backspace, so an ngspice error line never matched. A failed run was still caught by its missing figures.
+     - minor
+     - ``\y``, Tcl's word boundary.
+     - Both suites, which pass with the check in force.
+     - met
+   * - B6
+     - The load's length for a value just above its heads' 221 Ω came out at zero or below and would have been written to the netlist.
+     - minor
+     - ``bias::load_length`` refuses a length under the kit's least length of 0.5 µm.
+     - ``tests/load.test``, case ``least-length``, and ``tests/netlist.test``, case ``bad-load``.
+     - met
+
+8. Cases found sound
 ====================
 
 The design review and the review of the cell floor plan also worked cases that did not fail. The following table gives the test that holds each of them.

@@ -55,11 +55,7 @@ proc bias_global::settings {} {
     }
     dict set config unit_w $value
 
-    if {[info exists ::env(BIAS_GLOBAL_GDS)] && $::env(BIAS_GLOBAL_GDS) ne ""} {
-        dict set config gds [file normalize $::env(BIAS_GLOBAL_GDS)]
-    } else {
-        dict set config gds [file join $root build layout bias_global.gds]
-    }
+    dict set config gds [draw::gds_path $root bias_global BIAS_GLOBAL_GDS]
     return $config
 }
 
@@ -148,7 +144,7 @@ proc bias_global::draw {config} {
     foreach name [info vars [namespace current]::*] {
         variable [namespace tail $name]
     }
-    foreach name {diffusion_space tap_half pad_half poly_contact_gap contact_size} {
+    foreach name {diffusion_space tap_half poly_contact_gap contact_size} {
         namespace upvar ::draw $name $name
     }
     dict with config {}

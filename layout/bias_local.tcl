@@ -58,20 +58,9 @@ proc bias_local::settings {} {
     if {![regexp {^[1-3]$} $text]} {
         error "unit_series must be an integer from 1 to 3, not '$text'"
     }
-    foreach key {unit_w unit_l cascode_w cascode_l switch_w switch_l} {
-        set text [dict get $config $key]
-        if {![regexp {^[0-9]+(\.[0-9]+)?$} $text] || [scan $text %f value] != 1
-                || abs($value * 100.0 - round($value * 100.0)) > 1e-6 || $value < 0.15} {
-            error "$key must be a size in um on the 0.01 um grid, not '$text'"
-        }
-        dict set config $key [expr {round($value * 100.0) / 100.0}]
-    }
+    set config [draw::grid_sizes $config {unit_w unit_l cascode_w cascode_l switch_w switch_l}]
 
-    if {[info exists ::env(BIAS_LOCAL_GDS)] && $::env(BIAS_LOCAL_GDS) ne ""} {
-        dict set config gds [file normalize $::env(BIAS_LOCAL_GDS)]
-    } else {
-        dict set config gds [file join $root build layout bias_local.gds]
-    }
+    dict set config gds [draw::gds_path $root bias_local BIAS_LOCAL_GDS]
     return $config
 }
 

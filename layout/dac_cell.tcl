@@ -104,11 +104,7 @@ proc dac_cell::settings {} {
         dict set config $key [expr {$hundredths / 100.0}]
     }
 
-    if {[info exists ::env(DAC_GDS)] && $::env(DAC_GDS) ne ""} {
-        dict set config gds [file normalize $::env(DAC_GDS)]
-    } else {
-        dict set config gds [file join $root build layout dac_cell.gds]
-    }
+    dict set config gds [draw::gds_path $root dac_cell DAC_GDS]
     return $config
 }
 

@@ -54,6 +54,28 @@ proc draw::sizes_path {root} {
     file join $root build size sizes.tcl
 }
 
+# GDS target of a cell, or the file that the environment variable names
+proc draw::gds_path {root cell variable} {
+    if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+        return [file normalize $::env($variable)]
+    }
+    file join $root build layout $cell.gds
+}
+
+# Sizes of the keys given as numbers, each a size in um on the 0.01 um grid
+# and at least the kit's least length
+proc draw::grid_sizes {config keys} {
+    foreach key $keys {
+        set text [dict get $config $key]
+        if {![regexp {^[0-9]+(\.[0-9]+)?$} $text] || [scan $text %f value] != 1
+                || abs($value * 100.0 - round($value * 100.0)) > 1e-6 || $value < 0.15} {
+            error "$key must be a size in um on the 0.01 um grid, not '$text'"
+        }
+        dict set config $key [expr {round($value * 100.0) / 100.0}]
+    }
+    return $config
+}
+
 # Write a cell beside its GDS target and move it there, so that a failed
 # run leaves no GDS
 proc draw::write_gds {cell gds} {
@@ -209,11 +231,17 @@ proc draw::mosfet {model w l side {gate_via 1} {fingers 1}} {
                         topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
                         viagate [expr {$gate_via ? 1 : 0}] viasrc 100 viadrn 100]
 
-    # The kit's check clamps a size silently, so a change is an error here
+    kit_cell $device $parameters
+}
+
+# A cell from the kit generator. The kit's check clamps a size silently, so
+# a change of the width or length is an error here.
+proc draw::kit_cell {device parameters} {
     set full    [dict merge [sky130::${device}_defaults] $parameters]
     set checked [sky130::${device}_check $full]
     foreach key {w l} {
-        if {abs([dict get $checked $key] - [dict get $parameters $key]) > 1e-6} {
+        set value [magic::spice2float [dict get $checked $key]]
+        if {abs($value - [dict get $parameters $key]) > 1e-6} {
             error "the kit generator refuses $device $key = [dict get $parameters $key]"
         }
     }

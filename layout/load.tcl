@@ -63,11 +63,7 @@ proc load::settings {} {
     dict set config load_ohm $ohm
     dict set config length   $length
 
-    if {[info exists ::env(LOAD_GDS)] && $::env(LOAD_GDS) ne ""} {
-        dict set config gds [file normalize $::env(LOAD_GDS)]
-    } else {
-        dict set config gds [file join $root build layout load.gds]
-    }
+    dict set config gds [draw::gds_path $root load LOAD_GDS]
     return $config
 }
 
@@ -79,22 +75,7 @@ proc load::settings {} {
 proc load::resistor {length} {
     set device $bias::load_device
     set parameters [dict create w $bias::load_width l $length m 1 nx 1 guard 0]
-
-    # The kit's check clamps a size silently, so a change is an error here
-    set full    [dict merge [sky130::${device}_defaults] $parameters]
-    set checked [sky130::${device}_check $full]
-    foreach key {w l} {
-        set value [magic::spice2float [dict get $checked $key]]
-        if {abs($value - [dict get $parameters $key]) > 1e-6} {
-            error "the kit generator refuses $device $key = [dict get $parameters $key]"
-        }
-    }
-
-    set saved [units]
-    units internal
-    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
-    units {*}$saved
-    return $cell
+    draw::kit_cell $device $parameters
 }
 
 # Place a resistor turned a quarter, so that its length runs along x, with

@@ -61,23 +61,9 @@ proc lsb_cell::settings {} {
     if {![regexp {^[1-3]$} $text]} {
         error "unit_series must be an integer from 1 to 3, not '$text'"
     }
-    foreach key [lrange $size_keys 1 end] {
-        if {$key eq "unit_series"} {
-            continue
-        }
-        set text [dict get $config $key]
-        if {![regexp {^[0-9]+(\.[0-9]+)?$} $text] || [scan $text %f value] != 1
-                || abs($value * 100.0 - round($value * 100.0)) > 1e-6 || $value < 0.15} {
-            error "$key must be a size in um on the 0.01 um grid, not '$text'"
-        }
-        dict set config $key [expr {round($value * 100.0) / 100.0}]
-    }
+    set config [draw::grid_sizes $config [lsearch -all -inline -not [lrange $size_keys 1 end] unit_series]]
 
-    if {[info exists ::env(LSB_GDS)] && $::env(LSB_GDS) ne ""} {
-        dict set config gds [file normalize $::env(LSB_GDS)]
-    } else {
-        dict set config gds [file join $root build layout lsb_cell.gds]
-    }
+    dict set config gds [draw::gds_path $root lsb_cell LSB_GDS]
     return $config
 }
 

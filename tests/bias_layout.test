@@ -15,119 +15,7 @@ set cases   [file join $root tests cases layout]
 file delete -force $runs
 file mkdir $runs
 
-foreach name [concat [array names env DAC_*] [array names env BIAS_*]] {
-    unset env($name)
-}
-
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
-
-# Run a generator on a sizes file in the case's folder; return its exit
-# status, its output and whether it left a GDS
-proc generate {case cell sizes} {
-    global env root magicrc runs
-
-    set folder [file join $runs $case]
-    file mkdir $folder
-    set gds [file join $folder $cell.gds]
-    set variable [dict get {
-        dac_cell    DAC_GDS
-        bias_local  BIAS_LOCAL_GDS
-        bias_global BIAS_GLOBAL_GDS
-    } $cell]
-    set env(DAC_SIZES) $sizes
-    set env($variable) $gds
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root layout $cell.tcl] < /dev/null 2>@1
-    } output options]
-    unset env(DAC_SIZES) env($variable)
-
-    set code 0
-    if {$status} {
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            return -code error "magic did not run: $output"
-        }
-        set code [lindex $error 2]
-    }
-    return [dict create code $code output $output gds [file exists $gds]]
-}
-
-proc refused {result cell key} {
-    expr {[dict get $result code] != 0 && ![dict get $result gds]
-          && [string match "*$cell:*$key*" [dict get $result output]]}
-}
-
-# Extract a case's cell flat with Magic; return the count of each model
-# and the lengths of the devices
-proc devices {case cell} {
-    global magicrc runs
-
-    set folder [file join $runs $case]
-    set stream [open [file join $folder extract_$cell.tcl] w]
-    puts $stream [join [list \
-        "gds read $cell.gds" \
-        "load $cell" \
-        "select top cell" \
-        "flatten ${cell}_flat" \
-        "load ${cell}_flat" \
-        "extract path ." \
-        "extract all" \
-        "ext2spice lvs" \
-        "ext2spice -o ${cell}_flat.spice" \
-        "quit -noprompt"] \n]
-    close $stream
-    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$magicrc' extract_$cell.tcl < /dev/null > extract_$cell.log 2>&1"
-
-    set stream [open [file join $folder ${cell}_flat.spice]]
-    set text [read $stream]
-    close $stream
-    set counts {}
-    set lengths {}
-    foreach line [split $text \n] {
-        if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sky130_fd_pr__\S+) .* l=(\S+)} $line -> model l]} {
-            dict incr counts $model
-            dict incr lengths $l
-        }
-    }
-    list [lsort -stride 2 $counts] [lsort -stride 2 -real $lengths]
-}
-
-# Cells side by side from x = 0, each at the left side given, checked by
-# Magic's full rules; returns the number of error boxes and their rules
-proc abutted {case placements} {
-    global magicrc runs
-
-    set folder [file join $runs $case]
-    set lines {}
-    foreach cell [lsort -unique [dict values $placements]] {
-        lappend lines "gds read $cell.gds"
-    }
-    lappend lines "cellname create row" "load row"
-    foreach {x cell} $placements {
-        lappend lines "box values 0 0 0 0" "getcell $cell child ll parent ${x}um 0um"
-    }
-    lappend lines \
-        "drc style drc(full)" \
-        "select top cell" \
-        "drc check" \
-        "drc catchup" \
-        {set errors [drc listall why]} \
-        {set count 0} \
-        {foreach {why boxes} $errors {incr count [llength $boxes]}} \
-        {puts "abutted: $count [lsort -unique [dict keys $errors]]"} \
-        "quit -noprompt"
-    set stream [open [file join $folder abut.tcl] w]
-    puts $stream [join $lines \n]
-    close $stream
-    set output [exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$magicrc' abut.tcl < /dev/null 2>&1"]
-    if {![regexp -line {^abutted: (\d+) (.*)$} $output -> count rules]} {
-        error "the abutment check printed no result: $output"
-    }
-    list $count $rules
-}
+source [file join $root tests magic.tcl]
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -15,71 +15,14 @@ set cases   [file join $root tests cases layout]
 file delete -force $runs
 file mkdir $runs
 
-foreach name [array names env DAC_*] {
-    unset env($name)
-}
-unset -nocomplain env(LOAD_GDS) env(LSB_GDS)
-
 set auto_path [linsert $auto_path 0 $root]
 package require fieldsizer
 source [file join $root design synapse_dac bias.tcl]
+source [file join $root tests magic.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-# A tool that a test needs; a missing one fails the test instead of
-# skipping it
-proc need {tool} {
-    if {[auto_execok $tool] eq ""} {
-        error "$tool is not on the PATH"
-    }
-}
-
-# Run a generator on a sizes file in the case's folder; return its exit
-# status, its output and whether it left a GDS.
-proc generate {case cell sizes} {
-    global env root magicrc runs
-    need magic
-
-    set folder [file join $runs $case]
-    file mkdir $folder
-    set gds [file join $folder $cell.gds]
-    set variable [dict get {load LOAD_GDS dac_cell DAC_GDS} $cell]
-    set env(DAC_SIZES) $sizes
-    set env($variable) $gds
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root layout $cell.tcl] < /dev/null 2>@1
-    } output options]
-    unset env(DAC_SIZES) env($variable)
-
-    set code 0
-    if {$status} {
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            return -code error "magic did not run: $output"
-        }
-        set code [lindex $error 2]
-    }
-    return [dict create code $code output $output gds [file exists $gds]]
-}
-
-proc refused {result key} {
-    expr {[dict get $result code] != 0 && ![dict get $result gds]
-          && [string match "*load:*$key*" [dict get $result output]]}
-}
-
-# Run a Magic script of lines in a case's folder and return its output
-proc magic_script {case name lines} {
-    global magicrc runs
-    need magic
-    set folder [file join $runs $case]
-    set stream [open [file join $folder $name.tcl] w]
-    puts $stream [join [concat $lines [list "quit -noprompt"]] \n]
-    close $stream
-    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$magicrc' $name.tcl < /dev/null 2>&1"
-}
 
 # Pins of a case's cell: the layers of its labels, and each port's index
 # and box in um
@@ -104,23 +47,10 @@ proc pins {case} {
     list $labels $ports
 }
 
-# The case's cell extracted by Magic: its port list and the length of each
+# The case's load extracted by Magic: its port list and the length of each
 # device by model
-proc devices {case} {
-    magic_script $case extract {
-        "gds read load.gds"
-        "load load"
-        "select top cell"
-        "flatten load_flat"
-        "load load_flat"
-        "extract path ."
-        "extract all"
-        "ext2spice lvs"
-        "ext2spice -o load_flat.spice"
-    }
-    set stream [open [file join $::runs $case load_flat.spice]]
-    set text [read $stream]
-    close $stream
+proc load_devices {case} {
+    set text [extracted $case load]
     set devices {}
     foreach line [split $text \n] {
         if {[regexp {^X\S+ \S+ \S+ \S+ (sky130_fd_pr__\S+) .*l=(\S+)} $line -> model l]} {
@@ -129,36 +59,6 @@ proc devices {case} {
     }
     regexp -line {^\.subckt load_flat (.*)$} $text -> ports
     list [string trim $ports] $devices
-}
-
-# dac_cell, the load and dac_cell again side by side at the slot width,
-# checked by Magic's full rules; returns the number of error boxes and their
-# rules
-proc abutted {case width} {
-    set x2 [expr {12.74 + $width}]
-    set output [magic_script $case abut [list \
-        "gds read dac_cell.gds" \
-        "gds read load.gds" \
-        "cellname create row" \
-        "load row" \
-        "box values 0 0 0 0" \
-        "getcell dac_cell child ll parent 0um 0um" \
-        "box values 0 0 0 0" \
-        "getcell load child ll parent 12.74um 0um" \
-        "box values 0 0 0 0" \
-        "getcell dac_cell child ll parent ${x2}um 0um" \
-        "drc style drc(full)" \
-        "select top cell" \
-        "drc check" \
-        "drc catchup" \
-        {set errors [drc listall why]} \
-        {set count 0} \
-        {foreach {why boxes} $errors {incr count [llength $boxes]}} \
-        {puts "abutted: $count [lsort -unique [dict keys $errors]]"}]]
-    if {![regexp -line {^abutted: (\d+) (.*)$} $output -> count rules]} {
-        error "the abutment check printed no result: $output"
-    }
-    list $count $rules
 }
 
 # Resistance in ohm of one res_high_po_1p41 of the length given at tt and
@@ -237,21 +137,21 @@ tcltest::test good-pins {the pins are metal 3 lines across the cell in port orde
 } -result {{{OUTN metal3} {OUTP metal3} {VDDA metal3} {VSS metal3}} {{OUTP 1 0 2.125 12.74 2.525} {OUTN 2 0 4.015 12.74 4.415} {VDDA 3 0 3.07 12.74 3.47} {VSS 4 0 0.855 12.74 1.255}}}
 
 tcltest::test good-devices {the extracted cell holds both resistors at the netlist's length} -body {
-    devices good
+    load_devices good
 } -result [list {OUTP OUTN VDDA VSS} \
     [list $bias::load_device [format %.2f [bias::load_length $load_ohm]] \
           $bias::load_device [format %.2f [bias::load_length $load_ohm]]]]
 
 tcltest::test missing-load {a sizes file without load_ohm is refused} -body {
-    refused [generate missing load [file join $cases sizes_load_missing.tcl]] load_ohm
+    refused [generate missing load [file join $cases sizes_load_missing.tcl]] load load_ohm
 } -result 1
 
 tcltest::test garbled-load {a load with a unit is refused} -body {
-    refused [generate garbled load [file join $cases sizes_load_garbled.tcl]] load_ohm
+    refused [generate garbled load [file join $cases sizes_load_garbled.tcl]] load load_ohm
 } -result 1
 
 tcltest::test low-load {a load below the head resistance is refused} -body {
-    refused [generate low load [file join $cases sizes_load_low.tcl]] "below the kit's least length"
+    refused [generate low load [file join $cases sizes_load_low.tcl]] load "below the kit's least length"
 } -result 1
 
 # About 393.3 ohm gives the kit's least length of 0.5 um
@@ -266,7 +166,7 @@ tcltest::test garbled-ohm {a load that is no number is refused by the length} -b
 
 tcltest::test abutted {the load between two dac_cells passes Magic's full rules} -body {
     generate good dac_cell [file join $cases sizes_load.tcl]
-    abutted good 12.74
+    abutted good {0 dac_cell 12.74 load 25.48 dac_cell}
 } -result {0 {}}
 
 # The card at 30 C, its nominal temperature: the drawn length of the sizes

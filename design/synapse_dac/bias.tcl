@@ -78,21 +78,26 @@ namespace eval bias {
     variable load_length_min  0.5
 }
 
+# Body width and head resistance of a load, in um and ohm
+proc bias::load_terms {} {
+    variable load_width
+    variable load_head
+    variable load_width_loss
+    variable load_head_width
+    set width [expr {$load_width - $load_width_loss}]
+    list $width [expr {$load_head / ($width + $load_head_width)}]
+}
+
 # Drawn length in um, on the 0.01 um grid, that gives the resistance at the
 # card's nominal temperature of 30 C
 proc bias::load_length {ohm} {
-    variable load_width
     variable load_sheet
-    variable load_head
     variable load_length_add
-    variable load_width_loss
-    variable load_head_width
     variable load_length_min
     if {![string is double -strict $ohm]} {
         error "a load must be a number of ohm, not '$ohm'"
     }
-    set width  [expr {$load_width - $load_width_loss}]
-    set head   [expr {$load_head / ($width + $load_head_width)}]
+    lassign [load_terms] width head
     set length [expr {round((($ohm - $head) * $width / $load_sheet - $load_length_add) * 100.0) / 100.0}]
     if {$length < $load_length_min} {
         error [format "a load of %g ohm needs a length of %.2f um, below the kit's least length of %g um" \
@@ -103,13 +108,8 @@ proc bias::load_length {ohm} {
 
 # Resistance in ohm of a drawn length at 30 C
 proc bias::load_ohm {length} {
-    variable load_width
     variable load_sheet
-    variable load_head
     variable load_length_add
-    variable load_width_loss
-    variable load_head_width
-    set width [expr {$load_width - $load_width_loss}]
-    expr {$load_head / ($width + $load_head_width)
-          + $load_sheet * ($length + $load_length_add) / $width}
+    lassign [load_terms] width head
+    expr {$head + $load_sheet * ($length + $load_length_add) / $width}
 }

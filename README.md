@@ -6,15 +6,15 @@ fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for lineari
 
 The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib (`math::special`), and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
 
-The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of bd1a859 on this machine (8 cores), where `make` ran first and the other targets found the build done.
+The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of d4c63c5 on this machine (8 cores), where `make` ran first and the other targets found the build done.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 236 s |
-| `make test` | runs the twelve tcltest suites | 108 s |
+| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 210 s |
+| `make test` | runs the fifteen tcltest suites | 141 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
-| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 65 s |
-| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 173 s |
+| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 79 s |
+| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 220 s |
 | `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
@@ -28,7 +28,7 @@ The folders are listed in the following table.
 | `fieldsizer/` | Tcl package of the sizing engine |
 | `bin/fieldsizer` | command-line front end of the engine |
 | `fit/` | ngspice decks of the pair mismatch fit and the fitted constants `mismatch.tcl` of W = 0.42 µm, the families W = 1, 2 and 4 µm in `fit/w1/`, `fit/w2/` and `fit/w4/`, and the check at unused widths in `fit/widths/` with its result `fit/widths.tcl` |
-| `design/synapse_dac/` | the sizing specification `dac_spec.tcl`, the generated placement order `order.tcl` and `sizes.tcl`, the netlister `netlist.tcl` and the cell netlists |
+| `design/synapse_dac/` | the sizing specification `dac_spec.tcl`, the generated placement order `order.tcl` and `sizes.tcl`, the device files `latch.tcl` and `bias.tcl`, the netlister `netlist.tcl` and the cell netlists |
 | `layout/` | Magic Tcl layout generators, and `draw.tcl` with the drawing procedures that they share |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configuration, the locked specification and the pending list |
@@ -36,9 +36,9 @@ The folders are listed in the following table.
 | `tests/` | tcltest suites, own inputs in `cases/`, taken files in `fixtures/`, deliberate test bugs in `faults/` |
 | `.ci/run` | continuous integration script |
 
-The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, the sizing of the DAC in *Sizing of the synapse DAC*, and the latches and the LSB cell in *Latch, drivers and the LSB cell*. `bin/fieldsizer help` lists its commands.
+The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, the sizing of the DAC in *Sizing of the synapse DAC*, the latches and the LSB cell in *Latch, drivers and the LSB cell*, and the bias blocks and the loads in *Bias blocks and loads of the synapse DAC*. `bin/fieldsizer help` lists its commands.
 
-`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes `build/design/dac_cell.spice`, `build/design/lsb_cell.spice` and the bench parameters `build/design/sizes.spice` from the sizes, and `make layout` draws `build/layout/dac_cell.gds` and `build/layout/lsb_cell.gds` from them. Both netlists and both layouts take the sizes of the latch from `design/synapse_dac/latch.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl`, `dac_cell.spice` and `lsb_cell.spice` are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes the netlists of `dac_cell`, `lsb_cell`, `bias_local`, `bias_global` and `load` into `build/design/`, with the bench parameters `build/design/sizes.spice`, from the sizes, and `make layout` draws the same five cells into `build/layout/`. Netlists and layouts take the sizes of the latch from `design/synapse_dac/latch.tcl` and those of the bias devices and loads from `design/synapse_dac/bias.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl` and the five cell netlists are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
 
 The fit, the width check and the sizing each claim their run folder under `build/` with a lock file, so a second run in the same folder is refused while the first lives. A run whose `make` is stopped stops its ngspice runs and writes nothing, so the next `make` starts clean.
 
