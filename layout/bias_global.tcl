@@ -175,7 +175,7 @@ proc bias_global::draw {config} {
     # Sources to a VSS column over both taps
     set x_vss [dict get $rows R x_source]
     dict for {name row} $rows {
-        draw::via1 $x_vss [expr {[dict get $row y_source]}] v v
+        draw::via1 $x_vss [dict get $row y_source] v v
     }
     draw::via1 $x_vss $tap_y h v
     draw::via1 $x_vss $tap_top h v
@@ -185,6 +185,7 @@ proc bias_global::draw {config} {
 
     set well_y0 [expr {$tap_top + $tap_half + $well_space}]
     set y0 [expr {$well_y0 + 0.18 + 2 * $tap_half + $diffusion_space}]
+
     # A narrower row above a wider one keeps its own bottom tap, because its
     # gate contact would stand on the wider row's top tap
     set arrays {}
@@ -201,7 +202,6 @@ proc bias_global::draw {config} {
             set array [draw::finger_array $pmos_left $y0 $w $l 1 $labels $straps \
                            [expr {$pmos_left + 0.05}] [expr {$x_right - 0.05}] p]
             dict set array kind $kind
-            dict set array y0 $y0
             lappend arrays $array
             set y0 [expr {[dict get $array y_tap_top] + $tap_half + $diffusion_space}]
         }
