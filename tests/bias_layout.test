@@ -12,6 +12,7 @@ if {![info exists env(PDK_ROOT)]} {
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set runs    [file join $root build tests bias_layout]
 set cases   [file join $root tests cases layout]
+set sizes   [file join $cases sizes_bias.tcl]
 file delete -force $runs
 file mkdir $runs
 
@@ -22,7 +23,7 @@ source [file join $root tests magic.tcl]
 # ----------------------------------------------------------------------------
 
 tcltest::test local-draw {bias_local has the width of dac_cell} -body {
-    set result [generate good bias_local [file join $cases sizes_bias.tcl]]
+    set result [generate good bias_local $sizes]
     list [dict get $result code] [dict get $result gds] \
          [string match "*bias_local: 12.74 x * um, 16 units*" [dict get $result output]]
 } -result {0 1 1}
@@ -34,15 +35,15 @@ tcltest::test local-devices {the extracted bias_local holds every device at its 
 } -result {{sky130_fd_pr__nfet_01v8 41} {1 4 12 1 13 36}}
 
 tcltest::test local-half-units {a replica that leaves a half of the array short is refused} -body {
-    refused [generate half bias_local [file join $cases sizes_bias_12.tcl]] bias_local replica_units
+    refused [generate half bias_local [variant half $sizes "replica_units 16" "replica_units 12"]] bias_local replica_units
 } -result 1
 
 tcltest::test local-32-units {a replica of 32 units, which needs four cascodes, is refused} -body {
-    refused [generate double bias_local [file join $cases sizes_bias_32.tcl]] bias_local cascodes
+    refused [generate double bias_local [variant double $sizes "replica_units 16" "replica_units 32"]] bias_local cascodes
 } -result 1
 
 tcltest::test global-draw {bias_global takes two slots} -body {
-    set result [generate good bias_global [file join $cases sizes_bias.tcl]]
+    set result [generate good bias_global $sizes]
     list [dict get $result code] [dict get $result gds] \
          [string match "*bias_global: 25.48 x * um*" [dict get $result output]]
 } -result {0 1 1}
@@ -54,11 +55,11 @@ tcltest::test global-devices {the extracted bias_global holds every device at it
 } -result {{sky130_fd_pr__nfet_01v8 27 sky130_fd_pr__pfet_01v8 34} {1 24 4 14 8 3 16 20}}
 
 tcltest::test global-garbled {a garbled unit width is refused} -body {
-    refused [generate garbled bias_global [file join $cases sizes_bias_garbled.tcl]] bias_global unit_w
+    refused [generate garbled bias_global [variant garbled $sizes "unit_w        0.42" "unit_w        0.42um"]] bias_global unit_w
 } -result 1
 
 tcltest::test abutted-local {bias_local between two dac_cells at the cell width passes Magic's full rules} -body {
-    generate good dac_cell [file join $cases sizes_bias.tcl]
+    generate good dac_cell $sizes
     abutted good {0 dac_cell 12.74 bias_local 25.48 dac_cell}
 } -result {0 {}}
 

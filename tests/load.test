@@ -123,11 +123,11 @@ proc card {name} {
 # Tests
 # ----------------------------------------------------------------------------
 
-set sizes [fieldsizer::read_sizes [file join $cases sizes_load.tcl] load_ohm]
-set load_ohm [dict get $sizes load_ohm]
+set sizes    [file join $cases sizes_bias.tcl]
+set load_ohm [dict get [fieldsizer::read_sizes $sizes load_ohm] load_ohm]
 
 tcltest::test good-draw {the loads fit one slot of the row} -body {
-    set result [generate good load [file join $cases sizes_load.tcl]]
+    set result [generate good load $sizes]
     list [dict get $result code] [dict get $result gds] \
          [string match "*load: 12.74 x 5.70 um, 1 slot,*6.48 um*" [dict get $result output]]
 } -result {0 1 1}
@@ -143,15 +143,15 @@ tcltest::test good-devices {the extracted cell holds both resistors at the netli
           $bias::load_device [format %.2f [bias::load_length $load_ohm]]]]
 
 tcltest::test missing-load {a sizes file without load_ohm is refused} -body {
-    refused [generate missing load [file join $cases sizes_load_missing.tcl]] load load_ohm
+    refused [generate missing load [variant missing $sizes "load_ohm      1772.6\n" ""]] load load_ohm
 } -result 1
 
 tcltest::test garbled-load {a load with a unit is refused} -body {
-    refused [generate garbled load [file join $cases sizes_load_garbled.tcl]] load load_ohm
+    refused [generate garbled load [variant garbled $sizes "load_ohm      1772.6" "load_ohm      1772.6ohm"]] load load_ohm
 } -result 1
 
 tcltest::test low-load {a load below the head resistance is refused} -body {
-    refused [generate low load [file join $cases sizes_load_low.tcl]] load "below the kit's least length"
+    refused [generate low load [variant low $sizes "load_ohm      1772.6" "load_ohm      200"]] load "below the kit's least length"
 } -result 1
 
 # About 393.3 ohm gives the kit's least length of 0.5 um
@@ -165,7 +165,7 @@ tcltest::test garbled-ohm {a load that is no number is refused by the length} -b
 } -result {1 1}
 
 tcltest::test abutted {the load between two dac_cells passes Magic's full rules} -body {
-    generate good dac_cell [file join $cases sizes_load.tcl]
+    generate good dac_cell $sizes
     abutted good {0 dac_cell 12.74 load 25.48 dac_cell}
 } -result {0 {}}
 

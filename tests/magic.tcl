@@ -53,6 +53,24 @@ proc generate {case cell sizes} {
     return [dict create code $code output $output gds [file exists $gds]]
 }
 
+# A copy of a sizes file with one text replaced, in the case's folder
+proc variant {case sizes old new} {
+    set stream [open $sizes]
+    set text [read $stream]
+    close $stream
+    set changed [string map [list $old $new] $text]
+    if {$changed eq $text} {
+        error "variant $case changes nothing"
+    }
+    set folder [file join $::runs $case]
+    file mkdir $folder
+    set path [file join $folder sizes.tcl]
+    set stream [open $path w]
+    puts -nonewline $stream $changed
+    close $stream
+    return $path
+}
+
 # A generator's refusal: an exit status, no GDS and a message naming the key
 proc refused {result cell key} {
     expr {[dict get $result code] != 0 && ![dict get $result gds]

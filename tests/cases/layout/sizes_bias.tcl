@@ -1,7 +1,9 @@
 # ============================================================================
-# sizes_bias.tcl    Sizes of the bias blocks
+# sizes_bias.tcl    Sizes of the bias blocks and loads
 # ============================================================================
-# Units of two 0.42/13 um devices in series and a replica of 16 units.
+# Units of two 0.42/13 um devices in series, a replica of 16 units and the
+# load of design/synapse_dac/sizes.tcl. The suites write their variants of
+# this file into their run folders.
 
 unit_w        0.42
 unit_l        13
@@ -16,3 +18,4 @@ switch_l      0.15
 splitter_w    0.42
 splitter_l    4
 replica_units 16
+load_ohm      1772.6
