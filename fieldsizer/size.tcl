@@ -15,7 +15,7 @@ namespace eval fieldsizer {
 
     # Keys of a sizes file
     variable size_keys {unit_w unit_l unit_series units_a units_b output_low cascode_w cascode_l switch_w switch_l
-        splitter_w splitter_l replica_units load_ohm load_high_ohm load_corner worst_corner unit_sigma
+        switch_device splitter_w splitter_l replica_units load_ohm load_high_ohm load_corner worst_corner unit_sigma
         fitted_sigma confirm_sigma confirm_ratio width_error_pct
         group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2}
 
