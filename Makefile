@@ -15,7 +15,7 @@ CHECK_DIR ?= build/check
 
 export PDK_ROOT PDK
 
-.PHONY: all fit order size netlist layout check test check-gradient signoff clean
+.PHONY: all fit order size netlist layout check test check-gradient check-margins signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -116,8 +116,9 @@ build/layout/load.gds: layout/load.tcl layout/draw.tcl design/synapse_dac/bias.t
 # ----------------------------------------------------------------------------
 
 # The verdict of the signoff run is printed again after the pending list, so
-# that it is the last line of make check.
-check: test check-gradient signoff
+# that it is the last line of make check. check-margins reads the table of
+# the signoff run before it, so it stays after signoff in this list.
+check: test check-gradient signoff check-margins
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@grep '^SIGNOFF ' $(CHECK_DIR)/signoff.txt | tail -n 1 | grep . || \
@@ -130,6 +131,12 @@ test:
 # The committed order against the specification's gradients
 check-gradient:
 	$(TCLSH) bin/fieldsizer gradient design/synapse_dac/order.tcl -spec design/synapse_dac/dac_spec.tcl
+
+# The sizing's margin sigmas against the bias bench's spread in the table
+# of the last signoff run
+check-margins:
+	$(TCLSH) bin/fieldsizer margins design/synapse_dac/dac_spec.tcl -sizes design/synapse_dac/sizes.tcl \
+		-table build/signoff/synapse_dac/spec/values.csv
 
 signoff: all
 	@mkdir -p $(CHECK_DIR)

@@ -111,6 +111,11 @@ vsense3 sense3    0     dc {output_low}
 * ia_ua, ib_ua: half currents of the cell into its held outputs.
 * margin_source_mv, margin_cascode_mv: least Vds - Vdsat of the cell's
 *   unit sources and cascodes, both halves.
+* margin_source_a_mv, margin_source_b_mv, margin_cascode_a_mv,
+*   margin_cascode_b_mv: the same margins of each half.
+* margin_source_local_mv, margin_cascode_local_mv: the difference of the
+*   two halves' margins over sqrt(2). VBS and VBC move both halves alike,
+*   so its spread is that of one half's own devices.
 * supply_ua: current from VDDA into bias_global and IREF.
 * vbs_v, vbc_v: bias lines of group 0.
 * load_ohm: resistance of the OUTP resistor, its drop over its current.
@@ -139,6 +144,12 @@ let cascode_b = v(xdut.xb) - v(xdut.sb) - @m.xprobe_cas_b.msky130_fd_pr__nfet_01
 * default in place without an error.
 let margin_source_mv  = 1e3 * (source_a + source_b - abs(source_a - source_b)) / 2
 let margin_cascode_mv = 1e3 * (cascode_a + cascode_b - abs(cascode_a - cascode_b)) / 2
+let margin_source_a_mv  = 1e3 * source_a
+let margin_source_b_mv  = 1e3 * source_b
+let margin_cascode_a_mv = 1e3 * cascode_a
+let margin_cascode_b_mv = 1e3 * cascode_b
+let margin_source_local_mv  = 1e3 * (source_a - source_b) / sqrt(2)
+let margin_cascode_local_mv = 1e3 * (cascode_a - cascode_b) / sqrt(2)
 
 * bias chain
 let supply_ua = -1e6 * i(vdda)
@@ -154,6 +165,8 @@ let group_mean = (i(vsense0) + i(vsense1) + i(vsense2) + i(vsense3)) / 4
 let group_pct  = 100 * (i(vsense0) / group_mean - 1) * sqrt(4 / 3)
 
 print ia_ua ib_ua margin_source_mv margin_cascode_mv supply_ua vbs_v vbc_v
+print margin_source_a_mv margin_source_b_mv margin_cascode_a_mv margin_cascode_b_mv
+print margin_source_local_mv margin_cascode_local_mv
 print load_ohm output_low_v group_pct
 .endc
 

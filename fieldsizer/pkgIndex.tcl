@@ -11,5 +11,6 @@ package ifneeded fieldsizer 0.1 [list apply {{folder} {
     source [file join $folder predict.tcl]
     source [file join $folder order.tcl]
     source [file join $folder size.tcl]
+    source [file join $folder margins.tcl]
     package provide fieldsizer 0.1
 }} $dir]

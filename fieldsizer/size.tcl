@@ -10,14 +10,19 @@ namespace eval fieldsizer {
         groups replica_units tracking_current global_current bias_first bias_max
         order local_width global_width gradient_linear gradient_quadratic gradient_budget
         output_low load_device resistor_models load_spread margin source_target
-        cascode_w cascode_l switch_w switch_l splitter_w splitter_l}
-    variable dac_lists {corners fits widths replica_units}
+        margin_yield margin_copies margin_seed margin_runs margin_agreement
+        cascode_w cascode_l switch_devices switch_w switch_l splitter_w splitter_l}
+    variable dac_lists {corners fits widths replica_units switch_devices}
 
     # Keys of a sizes file
     variable size_keys {unit_w unit_l unit_series units_a units_b output_low cascode_w cascode_l switch_w switch_l
         switch_device splitter_w splitter_l replica_units load_ohm load_high_ohm load_corner worst_corner unit_sigma
         fitted_sigma confirm_sigma confirm_ratio width_error_pct
-        group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2}
+        group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2
+        margin_k source_sigma cascode_sigma}
+
+    # Keys of a sizes file that hold a list of corners and values
+    variable size_lists {source_sigma cascode_sigma}
 
     # Keys of the width check, of which the sizing reads the first
     variable width_check_keys {width_error_pct width_error_deck width_error_point
@@ -38,6 +43,7 @@ proc fieldsizer::read_dac_spec {path} {
     variable dac_lists
     variable width_check_keys
     variable row_keys
+    variable switch_kit
     set raw [read_spec $path $dac_keys {} $dac_lists]
     set spec $raw
 
@@ -46,13 +52,13 @@ proc fieldsizer::read_dac_spec {path} {
     if {![regexp {^[1-9][0-9]*$} $thermometer] || $thermometer >= $bits} {
         fail "thermometer_bits must be an integer from 1 to [expr {$bits - 1}], not '$thermometer'"
     }
-    foreach key {inl_yield dnl_yield image_share} {
+    foreach key {inl_yield dnl_yield image_share margin_yield margin_agreement} {
         dict set spec $key [fraction $key [dict get $raw $key]]
     }
     if {[number image_dbc [dict get $raw image_dbc]] >= 0} {
         fail "image_dbc must be a negative dBc figure, not '[dict get $raw image_dbc]'"
     }
-    foreach key {record cycles dies groups confirm_runs} {
+    foreach key {record cycles dies groups confirm_runs margin_runs} {
         if {![regexp {^[1-9][0-9]*$} [dict get $raw $key]]} {
             fail "$key must be a positive integer, not '[dict get $raw $key]'"
         }
@@ -61,6 +67,26 @@ proc fieldsizer::read_dac_spec {path} {
     if {[catch {seed [dict get $raw confirm_seed]}]} {
         fail "confirm_seed must be an integer from 1 to 2147483646 without leading zeros,\
 not '[dict get $raw confirm_seed]'"
+    }
+    if {[catch {seed [dict get $raw margin_seed]}]} {
+        fail "margin_seed must be an integer from 1 to 2147483646 without leading zeros,\
+not '[dict get $raw margin_seed]'"
+    }
+    set copies [dict get $raw margin_copies]
+    if {![regexp {^[1-9][0-9]*$} $copies] || $copies < 10 || $copies > 1000} {
+        fail "margin_copies must be an integer from 10 to 1000, not '$copies'"
+    }
+    set switches [dict get $raw switch_devices]
+    if {[llength $switches] == 0} {
+        fail "switch_devices names no device"
+    }
+    foreach switch $switches {
+        if {$switch ni $switch_kit} {
+            fail "switch_devices may name [join $switch_kit { and }], not '$switch'"
+        }
+    }
+    if {[llength [lsort -unique $switches]] != [llength $switches]} {
+        fail "switch_devices names a device twice"
     }
     set pairs [dict get $raw confirm_pairs]
     if {![regexp {^[1-9][0-9]*$} $pairs] || $pairs % 10 != 0 || $pairs < 100} {
@@ -583,10 +609,14 @@ proc fieldsizer::half_deck {corner spec candidates} {
     set units   [units_half $spec]
     set current [expr {$units * [dict get $spec unit_current]}]
     set lines [deck_header "Operating points of unit sources with cascode at $corner" $corner $spec]
-    lappend lines \
-        "vout     out  0  [dict get $spec output_low]" \
-        "xswitch  out  vdd  common  0  $device  w=[dict get $spec switch_w]  l=[dict get $spec switch_l]" \
-        [format "iswitch  common  0  %.6g" $current] ""
+    lappend lines "vout      out  0  [dict get $spec output_low]"
+    set switches [dict get $spec switch_devices]
+    for {set k 0} {$k < [llength $switches]} {incr k} {
+        lappend lines \
+            "xswitch$k  out  vdd  common$k  0  [lindex $switches $k]  w=[dict get $spec switch_w]  l=[dict get $spec switch_l]" \
+            [format "iswitch$k  common$k  0  %.6g" $current]
+    }
+    lappend lines ""
 
     set alters {}
     set lets {}
@@ -615,10 +645,12 @@ proc fieldsizer::half_deck {corner spec candidates} {
             "let candidate${i}_vdsat = $top\[vdsat\]" \
             "let candidate${i}_current = $top\[id\]" \
             "let candidate${i}_source_margin = v(s$i) - $below - $top\[vdsat\]" \
-            "let candidate${i}_cascode_margin = v(common) - v(t$i) - $cascode\[vdsat\]" \
             "let candidate${i}_cascode_gate = v(c$i)" \
             "let candidate${i}_gate = v(g$i)" \
             "let candidate${i}_drain = v(s$i)"
+        for {set k 0} {$k < [llength $switches]} {incr k} {
+            lappend lets "let candidate${i}_cascode_margin$k = v(common$k) - v(t$i) - $cascode\[vdsat\]"
+        }
     }
     lappend lines ".control" "set numdgt = 8" "op" {*}$alters "op" {*}$lets \
         "print all > op.txt" ".endc" "" ".end"
@@ -710,7 +742,7 @@ proc fieldsizer::operating_points {spec candidates runs jobs} {
                 continue
             }
             if {$message eq ""} {
-                set points [merge_points $points $corner [file join $folder op.txt] $members]
+                set points [merge_points $spec $points $corner [file join $folder op.txt] $members]
                 continue
             }
             if {[llength $members] == 1} {
@@ -728,18 +760,27 @@ proc fieldsizer::operating_points {spec candidates runs jobs} {
     dict create points $points dropped $dropped
 }
 
-proc fieldsizer::merge_points {points corner path members} {
+proc fieldsizer::merge_points {spec points corner path members} {
     set values [read_values $path]
     foreach candidate $members {
         set i [dict get $candidate index]
-        foreach key {gm_id mismatch_gm_id vdsat current source_margin cascode_margin
-                cascode_gate gate drain} {
+        set keys {gm_id mismatch_gm_id vdsat current source_margin cascode_gate gate drain}
+        for {set k 0} {$k < [llength [dict get $spec switch_devices]]} {incr k} {
+            lappend keys cascode_margin$k
+        }
+        foreach key $keys {
             set name candidate${i}_$key
             if {![dict exists $values $name]} {
                 fail "$path has no $name"
             }
             dict set points $i $corner $key [dict get $values $name]
         }
+        set margins {}
+        for {set k 0} {$k < [llength [dict get $spec switch_devices]]} {incr k} {
+            lappend margins [dict get $points $i $corner cascode_margin$k]
+            dict unset points $i $corner cascode_margin$k
+        }
+        dict set points $i $corner cascode_margins $margins
         positive "gm/Id of candidate $i at $corner" [dict get $points $i $corner gm_id]
         positive "mismatch gm/Id of candidate $i at $corner" [dict get $points $i $corner mismatch_gm_id]
         positive "current of candidate $i at $corner" [dict get $points $i $corner current]
@@ -908,9 +949,11 @@ proc fieldsizer::confirm_result {spec candidate path} {
 # ----------------------------------------------------------------------------
 
 # Per candidate: the sigma at every corner from the gm/Id that sets its
-# mismatch, the worst corner and whether the headroom holds
-proc fieldsizer::assess {spec candidates points} {
-    set margin [dict get $spec margin]
+# mismatch, the worst corner and whether the headroom holds with the switch
+# of that index. A candidate's margins take the sigmas of its own spread
+# decks where they ran, else those of prior, else none.
+proc fieldsizer::assess {spec candidates points {switch 0} {spreads {}} {prior {}}} {
+    set k [margin_k $spec]
     set assessed {}
     foreach candidate $candidates {
         set i [dict get $candidate index]
@@ -923,20 +966,32 @@ proc fieldsizer::assess {spec candidates points} {
         }
         set gm_ids {}
         set sigmas {}
+        set margins {}
         set headroom 1
         dict for {corner point} $corners {
             dict set gm_ids $corner [dict get $point mismatch_gm_id]
             dict set sigmas $corner [unit_sigma [dict get $candidate constants] \
                 [dict get $point mismatch_gm_id] [dict get $candidate area]]
-            if {[dict get $point source_margin] < $margin || [dict get $point cascode_margin] < $margin} {
+            set spread {}
+            if {[dict exists $spreads $i $corner]} {
+                set spread [dict get $spreads $i $corner]
+            } elseif {[dict exists $prior $corner]} {
+                set spread [dict get $prior $corner]
+            }
+            set check [margin_check $spec $point $switch $spread $k]
+            dict set margins $corner $check
+            if {![dict get $check holds]} {
                 set headroom 0
             }
+            dict set corners $corner cascode_margin [lindex [dict get $point cascode_margins] $switch]
         }
         set worst [worst_corner $gm_ids]
         dict set candidate fitted_sigmas $sigmas
         dict set candidate fitted_sigma [dict get $sigmas $worst]
         dict set candidate worst $worst
         dict set candidate headroom $headroom
+        dict set candidate switch $switch
+        dict set candidate margins $margins
         dict set candidate points $corners
         lappend assessed [scaled $candidate 1.0]
     }
@@ -1022,29 +1077,16 @@ proc fieldsizer::search {spec usable split_sigmas} {
 # The chosen unit is confirmed by its own pair deck and sized on the larger
 # of its fitted and confirmed sigma. If it then misses, the search goes on,
 # with every candidate not yet confirmed scaled by the largest ratio met so
-# far, and stops after confirm_runs confirmations.
-proc fieldsizer::size_dac {spec runs jobs} {
-    variable evaluations
-    array unset evaluations
-    set candidates [candidates $spec]
-    set run [operating_points $spec $candidates $runs $jobs]
-    set points [dict get $run points]
-
-    set split_sigmas {}
-    dict for {corner gm_id} [dict get $points splitter] {
-        dict set split_sigmas $corner [split_sigma $spec $gm_id]
-    }
-
-    set assessed [assess $spec $candidates $points]
-    set usable [lmap c $assessed {expr {[dict get $c headroom] ? $c : [continue]}}]
-    if {[llength $usable] == 0} {
-        fail "no candidate keeps its headroom at every corner"
-    }
-
-    set confirmations {}
+# far, and stops after confirm_runs confirmations. Confirmations are kept
+# in the caller's dict, because they do not depend on the switch.
+proc fieldsizer::choose_unit {spec usable split_sigmas runs confirmations_name} {
+    upvar 1 $confirmations_name confirmations
+    set used {}
     set prior 1.0
-    set chosen ""
-    while {$chosen eq ""} {
+    dict for {index confirmation} $confirmations {
+        set prior [expr {max($prior, [dict get $confirmation ratio])}]
+    }
+    while 1 {
         set pool {}
         foreach candidate $usable {
             set index [dict get $candidate index]
@@ -1058,25 +1100,94 @@ proc fieldsizer::size_dac {spec runs jobs} {
         set found [search $spec $pool $split_sigmas]
         set candidate [dict get $found chosen]
         set index [dict get $candidate index]
-        if {[dict exists $confirmations $index]} {
-            set chosen $candidate
-            set result [dict get $found result]
-            break
+        if {[dict exists $used $index] || [dict exists $confirmations $index]} {
+            return $found
         }
-        if {[dict size $confirmations] >= [dict get $spec confirm_runs]} {
-            fail "no unit meets the targets on its confirmed sigma after [dict size $confirmations] confirmation runs"
+        if {[dict size $used] >= [dict get $spec confirm_runs]} {
+            fail "no unit meets the targets on its confirmed sigma after [dict size $used] confirmation runs"
         }
         set confirmation [confirm_unit $spec $candidate $runs]
         dict set confirmations $index $confirmation
+        dict set used $index 1
         set ratio [dict get $confirmation ratio]
         set prior [expr {max($prior, $ratio)}]
         set candidate [scaled $candidate [expr {max(1.0, $ratio)}]]
         set result [evaluate $spec $candidate [dict get $candidate worst] $split_sigmas]
         if {[meets $spec $result]} {
-            set chosen $candidate
+            return [dict create chosen $candidate result $result]
         }
     }
-    set replica [dict get $result replica]
+}
+
+# The unit chosen with one switch. Its margins are checked at k sigma from
+# its own spread decks; one that misses them is set aside, and every
+# candidate without decks of its own takes the largest sigmas met so far,
+# until margin_runs units have had their decks.
+proc fieldsizer::size_for_switch {spec switch candidates points split_sigmas runs jobs confirmations_name} {
+    upvar 1 $confirmations_name confirmations
+    set device [lindex [dict get $spec switch_devices] $switch]
+    set spreads {}
+    set prior {}
+    while 1 {
+        set assessed [assess $spec $candidates $points $switch $spreads $prior]
+        set usable [lmap c $assessed {expr {[dict get $c headroom] ? $c : [continue]}}]
+        if {[llength $usable] == 0} {
+            fail "no candidate keeps its margins at every corner with $device"
+        }
+        set found [choose_unit $spec $usable $split_sigmas $runs confirmations]
+        set chosen [dict get $found chosen]
+        set index [dict get $chosen index]
+        if {[dict exists $spreads $index]} {
+            return [dict merge $found [dict create assessed $assessed spreads $spreads]]
+        }
+        if {[dict size $spreads] >= [dict get $spec margin_runs]} {
+            fail "no unit keeps its margins over mismatch with $device after [dict size $spreads] spread runs"
+        }
+        set spread [margin_spreads $spec $chosen $switch $runs $jobs]
+        dict set spreads $index $spread
+        set prior [largest_spreads $prior $spread]
+    }
+}
+
+# Every offered switch is tried, and the one whose unit takes the least
+# area is kept; at equal area the switch named first
+proc fieldsizer::size_dac {spec runs jobs} {
+    variable evaluations
+    array unset evaluations
+    set candidates [candidates $spec]
+    set run [operating_points $spec $candidates $runs $jobs]
+    set points [dict get $run points]
+
+    set split_sigmas {}
+    dict for {corner gm_id} [dict get $points splitter] {
+        dict set split_sigmas $corner [split_sigma $spec $gm_id]
+    }
+
+    set confirmations {}
+    set best ""
+    set outcomes {}
+    set switches [dict get $spec switch_devices]
+    for {set switch 0} {$switch < [llength $switches]} {incr switch} {
+        set device [lindex $switches $switch]
+        if {[catch {size_for_switch $spec $switch $candidates $points $split_sigmas $runs $jobs confirmations} \
+                found options]} {
+            if {[lindex [dict get $options -errorcode] 0] ne "FIELDSIZER"} {
+                return -options $options $found
+            }
+            dict set outcomes $device $found
+            continue
+        }
+        set chosen [dict get $found chosen]
+        dict set outcomes $device [format "%s um, %.2f um2" [geometry $chosen] [dict get $chosen area]]
+        if {$best eq "" || [dict get $chosen area] < [dict get $best chosen area] - 1e-9} {
+            set best $found
+        }
+    }
+    if {$best eq ""} {
+        fail "no switch device serves: [join [lmap {device reason} $outcomes {string cat "$device, " $reason}] {; }]"
+    }
+    set chosen [dict get $best chosen]
+    set replica [dict get $best result replica]
 
     set dropped {}
     foreach candidate $candidates {
@@ -1089,9 +1200,10 @@ proc fieldsizer::size_dac {spec runs jobs} {
 
     dict create chosen $chosen replica $replica \
         table [corner_results $spec $chosen $split_sigmas $replica] \
-        split_sigmas $split_sigmas assessed $assessed dropped $dropped \
+        split_sigmas $split_sigmas assessed [dict get $best assessed] dropped $dropped \
         candidates [llength $candidates] confirmations $confirmations \
         confirmation [dict get $confirmations [dict get $chosen index]] \
+        switch_outcomes $outcomes spreads [dict get $best spreads] \
         load [dict get $spec load]
 }
 
@@ -1105,7 +1217,8 @@ proc fieldsizer::corner_results {spec chosen split_sigmas replica} {
         dict set mc split    [dict get $split_sigmas $corner]
         dict set mc printed  [yield_for_sigma [dict get $spec bits] $sigma printed]
         dict set mc original [yield_for_sigma [dict get $spec bits] $sigma original]
-        dict set table $corner [dict merge $mc [dict get $chosen points $corner]]
+        dict set table $corner [dict merge $mc [dict get $chosen points $corner] \
+            [dict get $chosen margins $corner]]
     }
     return $table
 }
@@ -1126,6 +1239,13 @@ proc fieldsizer::predict_dac {spec sizes runs jobs} {
     }
     set replica [dict get $sizes replica_units]
     set series  [dict get $sizes unit_series]
+    if {![dict exists $sizes switch_device]} {
+        fail "the sizes give no switch_device"
+    }
+    set switch [lsearch -exact [dict get $spec switch_devices] [dict get $sizes switch_device]]
+    if {$switch < 0} {
+        fail "switch_device [dict get $sizes switch_device] of the sizes is not one of the specification's switch_devices"
+    }
     set ratio 1.0
     if {[dict exists $sizes confirm_ratio]} {
         set ratio [positive "confirm_ratio of the sizes" [dict get $sizes confirm_ratio]]
@@ -1146,7 +1266,9 @@ proc fieldsizer::predict_dac {spec sizes runs jobs} {
     dict for {corner gm_id} [dict get $run points splitter] {
         dict set split_sigmas $corner [split_sigma $spec $gm_id]
     }
-    set assessed [lindex [assess $spec [list $candidate] [dict get $run points]] 0]
+    set assessed [lindex [assess $spec [list $candidate] [dict get $run points] $switch] 0]
+    set spreads [dict create 0 [margin_spreads $spec $assessed $switch $runs $jobs]]
+    set assessed [lindex [assess $spec [list $candidate] [dict get $run points] $switch $spreads] 0]
     set assessed [scaled $assessed [expr {max(1.0, $ratio)}]]
     dict create chosen $assessed replica $replica \
         table [corner_results $spec $assessed $split_sigmas $replica]
@@ -1156,17 +1278,40 @@ proc fieldsizer::predict_dac {spec sizes runs jobs} {
 # Report and sizes file
 # ----------------------------------------------------------------------------
 
+# The margins' columns give each nominal margin, its sigma over mismatch
+# and the lesser of the two margins at k sigma below its centre
 proc fieldsizer::corner_lines {spec table} {
-    set lines [list [format "%-8s %6s %7s %7s %7s %7s %8s %8s %7s %7s %8s" \
-        corner gm/Id sigma_% INL_mc DNL_mc image INL_prnt INL_orig Vbc_V src_mV casc_mV]]
+    set lines [list [format "%-8s %6s %7s %7s %7s %7s %8s %8s %7s %7s %8s %6s %7s %7s" \
+        corner gm/Id sigma_% INL_mc DNL_mc image INL_prnt INL_orig Vbc_V src_mV casc_mV \
+        src_sd casc_sd low_mV]]
     dict for {corner row} $table {
-        lappend lines [format "%-8s %6.3f %7.4f %7.4f %7.4f %7.4f %8.4f %8.4f %7.4f %7.1f %8.1f" \
+        lappend lines [format "%-8s %6.3f %7.4f %7.4f %7.4f %7.4f %8.4f %8.4f %7.4f %7.1f %8.1f %6.2f %7.2f %7.1f" \
             $corner [dict get $row mismatch_gm_id] [expr {100 * [dict get $row sigma]}] \
             [dict get $row inl_yield] [dict get $row dnl_yield] [dict get $row image_share] \
             [dict get $row printed] [dict get $row original] [dict get $row cascode_gate] \
-            [expr {1e3 * [dict get $row source_margin]}] [expr {1e3 * [dict get $row cascode_margin]}]]
+            [expr {1e3 * [dict get $row source_margin]}] [expr {1e3 * [dict get $row cascode_margin]}] \
+            [expr {1e3 * [dict get $row source_sigma]}] [expr {1e3 * [dict get $row cascode_sigma]}] \
+            [expr {1e3 * min([dict get $row source_low], [dict get $row cascode_low])}]]
     }
     return $lines
+}
+
+# The switch of each offered device, or why it does not serve
+proc fieldsizer::switch_lines {sized} {
+    set lines {}
+    dict for {device outcome} [dict get $sized switch_outcomes] {
+        lappend lines [format "%-28s %s" $device $outcome]
+    }
+    return $lines
+}
+
+# Sigma of one margin at every corner, in V, as a list of corners and values
+proc fieldsizer::margin_sigmas {sized margin} {
+    set list {}
+    dict for {corner row} [dict get $sized table] {
+        lappend list $corner [format %.4g [dict get $row ${margin}_sigma]]
+    }
+    return $list
 }
 
 # Every candidate that kept its corners, with its fitted worst sigma
@@ -1211,6 +1356,7 @@ proc fieldsizer::sizes_figures {spec sized} {
         cascode_l       [format %.4g [dict get $spec cascode_l]] \
         switch_w        [format %.4g [dict get $spec switch_w]] \
         switch_l        [format %.4g [dict get $spec switch_l]] \
+        switch_device   [lindex [dict get $spec switch_devices] [dict get $chosen switch]] \
         splitter_w      [format %.4g [dict get $spec splitter_w]] \
         splitter_l      [format %.4g [dict get $spec splitter_l]] \
         replica_units   $replica \
@@ -1229,7 +1375,10 @@ proc fieldsizer::sizes_figures {spec sized} {
         bias_current    [format %.4g [bias_current $spec $replica]] \
         bias_first      [format %.4g [dict get $spec bias_first]] \
         unit_area_um2   [format %.4g [dict get $chosen area]] \
-        source_area_um2 [format %.5g [expr {$count * [dict get $chosen area]}]]
+        source_area_um2 [format %.5g [expr {$count * [dict get $chosen area]}]] \
+        margin_k        [format %.4f [margin_k $spec]] \
+        source_sigma    [list [margin_sigmas $sized source]] \
+        cascode_sigma   [list [margin_sigmas $sized cascode]]
 }
 
 # The order whose groups the Monte Carlo used
@@ -1259,6 +1408,13 @@ proc fieldsizer::sizes_text {spec sized source version} {
         "#"]
     foreach line [corner_lines $spec $table] {
         lappend lines "# $line"
+    }
+    lappend lines "#" [format "# Margins: nominal and over %d halves a deck, seed %s, each held at %.4f sigma\
+below its centre, so that %d margins hold in %g %% of dies." [dict get $spec margin_copies] \
+        [dict get $spec margin_seed] [margin_k $spec] [margin_count $spec] \
+        [expr {100 * [dict get $spec margin_yield]}]] "# Switch devices:"
+    foreach line [switch_lines $sized] {
+        lappend lines "#   $line"
     }
     lappend lines "#" "# Confirmation runs: $version, [dict get $spec confirm_pairs] pairs,\
 seed [dict get $spec confirm_seed], one thread, at the unit's drain voltage and 250 nA mean."
@@ -1306,8 +1462,10 @@ proc fieldsizer::write_text {path text} {
 # be one that the sizing writes
 proc fieldsizer::read_sizes {path {required {unit_w unit_l replica_units}}} {
     variable size_keys
+    variable size_lists
     if {![file exists $path]} {
         fail "sizes file $path does not exist; run 'make size'"
     }
-    read_spec $path $required [lmap key $size_keys {expr {$key in $required ? [continue] : $key}}] {} "sizes file"
+    read_spec $path $required [lmap key $size_keys {expr {$key in $required ? [continue] : $key}}] \
+        $size_lists "sizes file"
 }

@@ -73,9 +73,20 @@ load_spread        0.14
 margin             0.05
 source_target      0.1
 
+# Margins over mismatch. Each margin of a row holds at k sigma below its
+# centre, with k set by the count of margins and the yield target, and its
+# sigma comes from a deck of independent halves. The sigmas at tt_27 and
+# ss_85 must lie within margin_agreement of the bias bench's spread.
+margin_yield       0.98
+margin_copies      200
+margin_seed        20261221
+margin_runs        4
+margin_agreement   0.25
+
 # Fixed devices
 cascode_w          0.42
 cascode_l          1
+switch_devices     {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
 switch_w           0.42
 switch_l           0.15
 splitter_w         0.42

@@ -61,10 +61,16 @@ resistor_models    resistors.spice
 load_spread        0.14
 margin             0.05
 source_target      0.1
+margin_yield       0.98
+margin_copies      20
+margin_seed        19
+margin_runs        2
+margin_agreement   0.25
 
 # Fixed devices
 cascode_w          0.42
 cascode_l          1
+switch_devices     sky130_fd_pr__nfet_01v8
 switch_w           0.42
 switch_l           0.15
 splitter_w         0.42
