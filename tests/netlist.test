@@ -90,8 +90,27 @@ tcltest::test good-latch {each half has a latch of eight devices, three of them 
 tcltest::test good-switch-gates {the switches take their gates from the drivers} -body {
     devices good dac_cell {^XM3[PN]B }
 } -result [list \
-    {XM3PB OUTP GPB XB VSS sky130_fd_pr__nfet_01v8} \
-    {XM3NB OUTN GNB XB VSS sky130_fd_pr__nfet_01v8}]
+    {XM3PB OUTP GPB XB VSS sky130_fd_pr__nfet_01v8_lvt} \
+    {XM3NB OUTN GNB XB VSS sky130_fd_pr__nfet_01v8_lvt}]
+
+# Models of the switch lines of both cells, and the lines of any other
+# device that takes the switch's model
+proc switch_models {case} {
+    set result {}
+    foreach cell {dac_cell lsb_cell} {
+        set models {}
+        foreach line [lines [file join $::runs $case $cell.spice] {^XM3}] {
+            dict incr models [lindex $line 5]
+        }
+        lappend result $cell $models \
+            [llength [lines [file join $::runs $case $cell.spice] {^X(?!M3).*nfet_01v8_lvt}]]
+    }
+    return $result
+}
+
+tcltest::test good-switch-device {every switch, the held-on ones too, is the switch_device of the sizes and no other device is} -body {
+    switch_models good
+} -result {dac_cell {sky130_fd_pr__nfet_01v8_lvt 4} 0 lsb_cell {sky130_fd_pr__nfet_01v8_lvt 18} 0}
 
 tcltest::test lsb-ports {the LSB cell has four lines a half and VDDA for its dummy} -body {
     lines [file join $runs good lsb_cell.spice] {^\.subckt}
@@ -120,7 +139,7 @@ tcltest::test lsb-cascodes {bit cascodes keep the MSB current density, and bit 0
 
 tcltest::test lsb-dummy {the dummy half of bit 0 reaches VDDA through a switch held on} -body {
     devices good lsb_cell {^XM3BD }
-} -result {{XM3BD VDDA VDDD XDB VSS sky130_fd_pr__nfet_01v8}}
+} -result {{XM3BD VDDA VDDD XDB VSS sky130_fd_pr__nfet_01v8_lvt}}
 
 tcltest::test lsb-latches {each bit has its own latch and switch pair on its own line} -body {
     list [llength [lines [file join $runs good lsb_cell.spice] {^XL[AB][0-3]_}]] \
@@ -211,6 +230,10 @@ tcltest::test series2-dummies {each dummy finger is a stack from VSS through its
     {XDUM_1_1 VSS VBS DUM_1_1} {XDUM_1_2 DUM_1_1 VBS VSS} \
     {XDUM_2_1 VSS VBS DUM_2_1} {XDUM_2_2 DUM_2_1 VBS VSS} \
     {XDUM_3_1 VSS VBS DUM_3_1} {XDUM_3_2 DUM_3_1 VBS VSS}]
+
+tcltest::test series2-switch-device {a switch_device of the standard NMOS gives standard switches} -body {
+    switch_models series2
+} -result {dac_cell {sky130_fd_pr__nfet_01v8 4} 0 lsb_cell {sky130_fd_pr__nfet_01v8 18} 0}
 
 tcltest::test series2-unit-source {the bench unit source is two devices in series} -body {
     list [lines [file join $runs series2 sizes.spice] {^\.param unit_series}] \
@@ -363,6 +386,22 @@ tcltest::test bad-missing-key {a sizes file without cascode_l} -body {
     lassign [run no_key [variant no_key "cascode_l       2\n" ""]] code output written
     list $code [string match "*has no 'cascode_l'*" $output] $written
 } -result {1 1 {}}
+
+tcltest::test bad-switch-missing {a sizes file without switch_device} -body {
+    lassign [run switch_missing [variant switch_missing "switch_device   sky130_fd_pr__nfet_01v8_lvt\n" ""]] \
+        code output written
+    list $code [string match "*has no 'switch_device'*" $output] $written
+} -result {1 1 {}}
+
+foreach {case value} {nokit sky130_fd_pr__nfet_nokit pfet sky130_fd_pr__pfet_01v8_hvt
+                      short lvt} {
+    tcltest::test bad-switch-$case "a switch_device of $value" -body {
+        lassign [run switch_$case [variant switch_$case "sky130_fd_pr__nfet_01v8_lvt" $value]] \
+            code output written
+        list $code [string match "*switch_device *sky130_fd_pr__nfet_01v8 or sky130_fd_pr__nfet_01v8_lvt, not '$value'*" $output] \
+             $written
+    } -result {1 1 {}}
+}
 
 tcltest::test bad-garbled-size {a size with its unit glued on} -body {
     lassign [run garbled [variant garbled "unit_l          12" "unit_l          12um"]] code output written

@@ -23,8 +23,15 @@ package require fieldsizer
 
 set keys {units_a units_b unit_w unit_l unit_series output_low cascode_w cascode_l
           switch_w switch_l splitter_w splitter_l replica_units load_ohm}
-if {[catch {fieldsizer::read_sizes $sizes_path $keys} body]} {
+if {[catch {fieldsizer::read_sizes $sizes_path [concat $keys switch_device]} body]} {
     fail $body
+}
+
+# The switch device is a kit NMOS of 1.8 V, standard or low-threshold
+set switch_devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
+set switch_device [dict get $body switch_device]
+if {$switch_device ni $switch_devices} {
+    fail "switch_device in $sizes_path must be one of the kit devices [join $switch_devices { or }], not '$switch_device'"
 }
 
 # The series count and the lowest output have their own ranges
@@ -123,11 +130,11 @@ proc unit_rows {half drain numbers} {
 
 # Cascode, switch pair and latch of one current
 proc steer_rows {suffix drain cascode line} {
-    global device switch
+    global device switch switch_device
     concat \
-        [list [list XM2$suffix  X$suffix VBC         $drain   VSS $device $cascode] \
-              [list XM3P$suffix OUTP     GP$suffix   X$suffix VSS $device $switch] \
-              [list XM3N$suffix OUTN     GN$suffix   X$suffix VSS $device $switch]] \
+        [list [list XM2$suffix  X$suffix VBC         $drain   VSS $device        $cascode] \
+              [list XM3P$suffix OUTP     GP$suffix   X$suffix VSS $switch_device $switch] \
+              [list XM3N$suffix OUTN     GN$suffix   X$suffix VSS $switch_device $switch]] \
         [latch_rows $suffix $line]
 }
 
@@ -187,6 +194,7 @@ set cell [subst {* $ruler
 * Each half is M1 (its unit sources), the cascode M2, the switch pair M3P
 * and M3N, and the latch and drivers XL. SA and SB are the unit drains, XA
 * and XB the common switch nodes, GPA and GNA the switch gates of half A.
+* Every switch is $switch_device, the switch_device of the sizes file.
 * Half A has $size(units_a) units and half B $size(units_b), each unit $stack. Every
 * device has its own line, so that each draws its own mismatch and LVS meets
 * the drawn devices one for one. $names
@@ -229,7 +237,7 @@ foreach half {A B} {
         lappend rows {*}[steer_rows $suffix S$suffix $bit_cascode L$suffix]
     }
     lappend rows [list XM2${half}D  XD$half VBC  S${half}0 VSS $device $splitter] \
-                 [list XM3${half}D  VDDA    VDDD XD$half   VSS $device $switch]
+                 [list XM3${half}D  VDDA    VDDD XD$half   VSS $switch_device $switch]
     lappend halves [align $rows]
 }
 set lsb_dummy_lines [dummy_lines 2]
@@ -250,7 +258,7 @@ set lsb [subst {* $ruler
 * is split by two equal cascodes: XM2A0 feeds bit 0 and XM2AD takes the
 * other half of the unit to VDDA, through a switch XM3AD held on, so that
 * both cascodes see the drain voltage of an on switch. The line of bit k of
-* half A is LAk.
+* half A is LAk. Every switch, XM3AD too, is $switch_device.
 
 .subckt lsb_cell OUTP OUTN LA3 LA2 LA1 LA0 LB3 LB2 LB1 LB0 CLK VBS VBC VDDA VDDD VSS
 

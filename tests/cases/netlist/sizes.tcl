@@ -14,6 +14,7 @@ cascode_w       0.5
 cascode_l       2
 switch_w        0.42
 switch_l        0.18
+switch_device   sky130_fd_pr__nfet_01v8_lvt
 splitter_w      0.42
 splitter_l      4
 replica_units   32
