@@ -8,7 +8,7 @@ namespace eval dac_cell {
     package require fieldsizer
 
     variable size_keys {units_a units_b unit_w unit_l unit_series cascode_w cascode_l
-                        switch_w switch_l}
+                        switch_w switch_l switch_device}
     variable footprint 8
     variable most_series 3
 
@@ -61,6 +61,7 @@ proc dac_cell::settings {} {
         unit_series  DAC_UNIT_SERIES
         cascode_w    DAC_CASCODE_W      cascode_l  DAC_CASCODE_L
         switch_w     DAC_SWITCH_W       switch_l   DAC_SWITCH_L
+        switch_device DAC_SWITCH_DEVICE
     }
     foreach {key variable} $names {
         if {[info exists ::env($variable)]} {
@@ -103,6 +104,8 @@ proc dac_cell::settings {} {
         }
         dict set config $key [expr {$hundredths / 100.0}]
     }
+
+    dict set config switch_kind [draw::switch_kind $config]
 
     dict set config gds [draw::gds_path $root dac_cell DAC_GDS]
     return $config
@@ -233,7 +236,7 @@ proc dac_cell::draw {config} {
 
     set supply_x [list [expr {$x_axis - $supply_offset}] [expr {$x_axis + $supply_offset}]]
     set drawn [draw::band $band $width $side_in $side_out $x_axis $supply_x \
-                   [list $x_riser_a 1 A $x_riser_b -1 B] ""]
+                   [list $x_riser_a 1 A $x_riser_b -1 B] "" $switch_kind]
     set line_x [dict create {*}[concat {*}[lmap line {TA TB} x [dict get $drawn line_x] {list $line $x}]]]
 
     # Risers from the cascode drains to the common nodes

@@ -40,6 +40,13 @@ namespace eval draw {
     variable band_line_pitch   0.7    ;# second VSS rail to the CLK line
     variable band_latch_gap    0.45   ;# switch gate contact to the latch's VSS rail
     variable band_switch_gap   0.27   ;# diffusion gap inside a switch pair
+
+    # Kit devices that a switch may be, from the switch_device of the sizes,
+    # each with its kind for draw::mosfet
+    variable switch_devices {
+        sky130_fd_pr__nfet_01v8     nfet
+        sky130_fd_pr__nfet_01v8_lvt nfet_lvt
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -74,6 +81,16 @@ proc draw::grid_sizes {config keys} {
         dict set config $key [expr {round($value * 100.0) / 100.0}]
     }
     return $config
+}
+
+# Kind of draw::mosfet of the switch_device of the sizes
+proc draw::switch_kind {config} {
+    variable switch_devices
+    set device [dict get $config switch_device]
+    if {![dict exists $switch_devices $device]} {
+        error "switch_device must be one of the kit devices [join [dict keys $switch_devices] { or }], not '$device'"
+    }
+    dict get $switch_devices $device
 }
 
 # Write a cell beside its GDS target and move it there, so that a failed
@@ -224,9 +241,14 @@ proc draw::pin {name index layer x0 y0 x1 y1} {
 # One device from the kit generator, without guard ring, with one gate
 # contact on the side given. Where gate_via is set, the gate contact carries
 # the smallest metal 1 pad; else it ends in li. Every PMOS is the
-# high-threshold device.
+# high-threshold device; nfet_lvt is the low-threshold NMOS, which Magic
+# writes with its LVTN implant.
 proc draw::mosfet {model w l side {gate_via 1} {fingers 1}} {
-    set device [dict get {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8_hvt} $model]
+    set device [dict get {
+        nfet     sky130_fd_pr__nfet_01v8
+        nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+        pfet     sky130_fd_pr__pfet_01v8_hvt
+    } $model]
     set parameters [dict create w $w l $l m 1 nf $fingers guard 0 \
                         topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
                         viagate [expr {$gate_via ? 1 : 0}] viasrc 100 viadrn 100]
@@ -728,12 +750,14 @@ proc draw::band_geometry {y_low switch_w switch_l} {
 
 # One band across a cell of the width given: its lines, a switch pair at
 # each riser of pairs (x, sign, suffix), the latch of each pair, the rails
-# and the taps. sign 1 puts the pair's OUTN switch left of its OUTP switch.
-# The common node of each pair is a metal 1 strap between the inner
-# contacts at switch_middle, which the caller feeds. Returns the x of each
-# pair's line column, which starts at the latch and which the caller runs
-# on up, and the n-well and high-threshold implant boxes.
-proc draw::band {geometry width side_in side_out x_spine supply_x pairs name} {
+# and the taps. sign 1 puts the pair's OUTN switch left of its OUTP switch,
+# and switch_kind is the switches' kind of draw::mosfet, from
+# draw::switch_kind. The common node of each pair is a metal 1 strap
+# between the inner contacts at switch_middle, which the caller feeds.
+# Returns the x of each pair's line column, which starts at the latch and
+# which the caller runs on up, and the n-well and high-threshold implant
+# boxes.
+proc draw::band {geometry width side_in side_out x_spine supply_x pairs name switch_kind} {
     variable pad_half
     variable via_shift
     variable diffusion_space
@@ -753,7 +777,7 @@ proc draw::band {geometry width side_in side_out x_spine supply_x pairs name} {
 
     # ---- Switches -----------------------------------------------------------
 
-    set switch [mosfet nfet $switch_w $switch_l top]
+    set switch [mosfet $switch_kind $switch_w $switch_l top]
     set gates {}
     set edges {}
     foreach {riser sign suffix} $pairs {

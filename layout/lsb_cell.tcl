@@ -8,7 +8,7 @@ namespace eval lsb_cell {
     package require fieldsizer
 
     variable size_keys {unit_w unit_l unit_series cascode_w cascode_l switch_w switch_l
-                        splitter_w splitter_l}
+                        splitter_w splitter_l switch_device}
     variable footprint 8
 
     # Unit slots from the left. Half A lies left of the axis and half B is
@@ -61,7 +61,9 @@ proc lsb_cell::settings {} {
     if {![regexp {^[1-3]$} $text]} {
         error "unit_series must be an integer from 1 to 3, not '$text'"
     }
-    set config [draw::grid_sizes $config [lsearch -all -inline -not [lrange $size_keys 1 end] unit_series]]
+    set config [draw::grid_sizes $config [lsearch -all -inline -not -regexp [lrange $size_keys 1 end] \
+                                             {^(unit_series|switch_device)$}]]
+    dict set config switch_kind [draw::switch_kind $config]
 
     dict set config gds [draw::gds_path $root lsb_cell LSB_GDS]
     return $config
@@ -256,7 +258,7 @@ proc lsb_cell::draw {config} {
     # Dummy switches held on, each above its dummy cascode: the source on
     # the cascode's drain, the drain down to VDDA, and the gate over to a
     # column down to VDDD
-    set dummy_switch [draw::mosfet nfet $switch_w $switch_l top]
+    set dummy_switch [draw::mosfet $switch_kind $switch_w $switch_l top]
     namespace upvar ::draw contact_offset contact_offset gate_to_diff gate_to_diff
     set switch_pad [expr {$switch_l / 2.0 + $contact_offset}]
     foreach half {A B} sign {1 -1} {
@@ -302,7 +304,8 @@ proc lsb_cell::draw {config} {
     set line_columns {}
     foreach bit $bits {
         set geometry [draw::band_geometry $y_low $switch_w $switch_l]
-        set drawn [draw::band $geometry $width $side_in $side_out $x_axis $supply_x $pairs _$bit]
+        set drawn [draw::band $geometry $width $side_in $side_out $x_axis $supply_x $pairs _$bit \
+                       $switch_kind]
         lappend psdm {*}[dict get $drawn psdm]
         lappend nsdm {*}[dict get $drawn nsdm]
         lappend hvtp {*}[dict get $drawn hvtp]

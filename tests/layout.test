@@ -98,6 +98,49 @@ proc devices {case} {
     return $devices
 }
 
+# Models of the extracted devices with a source or drain on an output, which
+# are the switches, and the count of each low-threshold device, both sorted
+proc output_models {case} {
+    global runs
+    devices $case
+    set stream [open [file join $runs $case dac_cell_flat.spice]]
+    set text [read $stream]
+    close $stream
+    set outputs {}
+    set lvt {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S+ (\S+) \S+ (\S+) \S+ (sky130_fd_pr__\S+)} $line -> drain source model]} {
+            continue
+        }
+        if {$drain in {OUTP OUTN} || $source in {OUTP OUTN}} {
+            dict incr outputs $model
+        }
+        if {[string match *_lvt $model]} {
+            dict incr lvt $model
+        }
+    }
+    list [lsort -stride 2 $outputs] [lsort -stride 2 $lvt]
+}
+
+# A copy of a case's sizes file with one text replaced, outside the folders
+# that generate clears
+proc variant {case sizes old new} {
+    global runs
+    set stream [open $sizes]
+    set text [read $stream]
+    close $stream
+    set changed [string map [list $old $new] $text]
+    if {$changed eq $text} {
+        error "variant $case changes nothing"
+    }
+    file mkdir [file join $runs variants]
+    set path [file join $runs variants $case.tcl]
+    set stream [open $path w]
+    puts -nonewline $stream $changed
+    close $stream
+    return $path
+}
+
 # Count, gate nets and sizes of the unit devices, which are those of the
 # length given, and the inner nodes: nets that join two unit devices and
 # nothing else
@@ -237,6 +280,38 @@ tcltest::test sizes-read-devices {units of one device: 16 units and 2 dummies on
 tcltest::test sizes-read-dummies {each end dummy of one device has both ends on VSS} -body {
     llength [lsearch -all -inline -glob [devices sizes_read] {VSS VBS VSS 2 14}]
 } -result 2
+
+# ----------------------------------------------------------------------------
+# Switch device
+# ----------------------------------------------------------------------------
+
+tcltest::test switch-lvt {the drawn switches are the low-threshold NMOS of the sizes, and no other device is} -body {
+    output_models sizes_read
+} -result {{sky130_fd_pr__nfet_01v8_lvt 4} {sky130_fd_pr__nfet_01v8_lvt 4}}
+
+tcltest::test switch-standard {a switch_device of the standard NMOS draws standard switches} -body {
+    set result [generate switch_standard {DAC_SWITCH_DEVICE sky130_fd_pr__nfet_01v8}]
+    list [dict get $result code] [output_models switch_standard]
+} -result {0 {{sky130_fd_pr__nfet_01v8 4} {}}}
+
+tcltest::test switch-missing {a sizes file without switch_device} -body {
+    set sizes [variant switch_missing [file join $cases sizes.tcl] \
+                   "switch_device sky130_fd_pr__nfet_01v8_lvt\n" ""]
+    set result [generate switch_missing [list DAC_SIZES $sizes]]
+    list [dict get $result code] [dict get $result gds] \
+         [string match "*has no 'switch_device'*" [dict get $result output]]
+} -result {1 0 1}
+
+foreach {case value} {nokit sky130_fd_pr__nfet_nokit pfet sky130_fd_pr__pfet_01v8_hvt} {
+    tcltest::test switch-$case "a switch_device of $value" -body {
+        set sizes [variant switch_$case [file join $cases sizes.tcl] \
+                       sky130_fd_pr__nfet_01v8_lvt $value]
+        set result [generate switch_$case [list DAC_SIZES $sizes]]
+        list [refused $result switch_device] \
+             [string match "*sky130_fd_pr__nfet_01v8 or sky130_fd_pr__nfet_01v8_lvt, not '$value'*" \
+                  [dict get $result output]]
+    } -result {1 1}
+}
 
 # ----------------------------------------------------------------------------
 # Units in series

@@ -28,11 +28,24 @@ tcltest::test good-draw {the cell has the width of dac_cell and four bands} -bod
 } -result {0 1 1}
 
 # 32 unit devices and 2 dummy fingers of two devices, 10 cascodes, 18
-# switches with the two dummy switches, and 5 NMOS and 3 PMOS in each of 8
-# latches
+# low-threshold switches with the two dummy switches, and 5 NMOS and 3 PMOS
+# in each of 8 latches
 tcltest::test good-devices {the extracted cell holds every device at its length} -body {
     devices good lsb_cell
-} -result {{sky130_fd_pr__nfet_01v8 104 sky130_fd_pr__pfet_01v8_hvt 24} {0.15 82 2 2 4 6 8 2 13 36}}
+} -result {{sky130_fd_pr__nfet_01v8 86 sky130_fd_pr__nfet_01v8_lvt 18 sky130_fd_pr__pfet_01v8_hvt 24} {0.15 82 2 2 4 6 8 2 13 36}}
+
+tcltest::test switch-missing {a sizes file without switch_device is refused} -body {
+    set sizes [variant switch_missing [file join $cases sizes_lsb.tcl] \
+                   "switch_device sky130_fd_pr__nfet_01v8_lvt\n" ""]
+    refused [generate switch_missing lsb_cell $sizes] lsb_cell "has no 'switch_device'"
+} -result 1
+
+tcltest::test switch-nokit {a switch_device that the kit lacks is refused} -body {
+    set sizes [variant switch_nokit [file join $cases sizes_lsb.tcl] \
+                   sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_nokit]
+    refused [generate switch_nokit lsb_cell $sizes] lsb_cell \
+        "switch_device must be one of the kit devices*not 'sky130_fd_pr__nfet_nokit'"
+} -result 1
 
 tcltest::test missing-splitter {a sizes file without the splitter is refused} -body {
     refused [generate missing lsb_cell [file join $cases sizes_series2.tcl]] lsb_cell splitter_w

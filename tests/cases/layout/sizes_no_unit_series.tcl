@@ -11,3 +11,4 @@ cascode_w   0.42
 cascode_l   1
 switch_w    0.42
 switch_l    0.15
+switch_device sky130_fd_pr__nfet_01v8_lvt
