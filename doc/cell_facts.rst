@@ -17,7 +17,7 @@ This report records how the extracted current cell ``dac_cell`` carries the kit'
 2.1 Devices after extraction
 ----------------------------
 
-``signoff extract signoff/synapse_dac.toml dac_cell`` gives 22 devices of ``sky130_fd_pr__nfet_01v8``. The 16 unit sources stay separate devices, each with W = 0.42 µm and L = 16 µm and no multiplier, eight on SA and eight on SB. The cascodes (0.42/1) and the four switches (0.42/0.15) follow. Magic therefore does not merge the unit fingers, and each unit takes its own mismatch draw in ngspice. Netgen merges the parallel units for the comparison only.
+``signoff extract signoff/synapse_dac.toml dac_cell`` gives 22 devices of ``sky130_fd_pr__nfet_01v8``. The 16 unit sources stay separate devices, each with W = 0.42 µm and L = 16 µm and no multiplier, eight on SA and eight on SB. The cascodes (0.42/1) and the four switches (0.42/0.15) follow. The switches have since become the kit's low-threshold ``sky130_fd_pr__nfet_01v8_lvt``, which the key ``switch_device`` of ``sizes.tcl`` names, and extract as that device. Magic therefore does not merge the unit fingers, and each unit takes its own mismatch draw in ngspice. Netgen merges the parallel units for the comparison only.
 
 2.2 Hand value
 --------------

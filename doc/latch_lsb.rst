@@ -133,7 +133,7 @@ The dummy reaches VDDA through a switch held on, so that the two splitters see t
 
 The ten cascodes stand upright above the top tap strip, kit devices turned a quarter turn, centred on one height, so that one metal 1 bus joins their gate pads and one column takes it to VBC. Above them lie four bands like the band of ``dac_cell``, for bits 3, 2, 1 and 0 from the bottom, each with its output lines, two switch pairs, two latches, rails and taps. The common nodes of bit 3 rise to the first band on metal 2 with a metal 3 jog, and those of the other bits on metal 4 from stacks above the cascodes. The lines of the lower bands come down from the top side in metal 2 channels beside the bands above them, and jog on metal 3 to their latches. The output, CLK and VDDD lines of the bands reach the lines that ``dac_cell`` has at the same heights on four metal 4 straps, and VSS runs up the axis on metal 2. Every port is labelled on metal: the lines on metal 2 at the top side, the others on the metal 3 lines at the heights of ``dac_cell``, with VDDA on a line of its own among them.
 
-The cell passes drc and lvs alone, and placed beside ``dac_cell`` at the cell width it passes Magic's full rules, while 0.01 µm closer it does not (``tests/lsb_layout.test``). The extracted cell holds 104 NMOS and 24 PMOS.
+The cell passes drc and lvs alone, and placed beside ``dac_cell`` at the cell width it passes Magic's full rules, while 0.01 µm closer it does not (``tests/lsb_layout.test``). The extracted cell holds 104 NMOS, of which the 18 switches are the low-threshold ``nfet_01v8_lvt`` of the sizes' ``switch_device``, and 24 PMOS.
 
 3.3 Size
 --------
