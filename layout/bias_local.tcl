@@ -203,10 +203,8 @@ proc bias_local::draw {config} {
     set t_y [expr {$clamp_gate + 0.6}]
     draw::rect metal1 [expr {$x_clamp_drain - $pad_half}] $device_y0 \
                       [expr {$x_clamp_drain + $pad_half}] $t_y
-    draw::via1 $clamp_x [expr {$clamp_gate + $via_shift}] h h
-    draw::via1 $x_clamp_drain [expr {$clamp_gate + $via_shift}] h h
-    draw::rect metal2 [expr {$clamp_x - 0.13}] [expr {$clamp_gate + $via_shift - 0.13}] \
-                      [expr {$x_clamp_drain + 0.13}] [expr {$clamp_gate + $via_shift + 0.13}]
+    draw::rect metal1 [expr {$clamp_x - 0.16}] [expr {$clamp_gate + $via_shift - 0.13}] \
+                      [expr {$x_clamp_drain + $pad_half}] [expr {$clamp_gate + $via_shift + 0.13}]
     draw::rect metal1 [expr {$x_copy_source - $pad_half}] $device_y0 \
                       [expr {$x_copy_source + $pad_half}] $t_y
     draw::via1 $x_copy_source $t_y v h
