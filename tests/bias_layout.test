@@ -32,7 +32,7 @@ tcltest::test local-draw {bias_local has the width of dac_cell} -body {
 # clamp and the foot
 tcltest::test local-devices {the extracted bias_local holds every device at its length} -body {
     devices good bias_local
-} -result {{sky130_fd_pr__nfet_01v8 41} {1 4 12 1 13 36}}
+} -result {{sky130_fd_pr__nfet_01v8 41} {0.42 1 1 3 12 1 13 36}}
 
 tcltest::test local-half-units {a replica that leaves a half of the array short is refused} -body {
     refused [generate half bias_local [variant half $sizes "replica_units 16" "replica_units 12"]] bias_local replica_units

@@ -276,7 +276,7 @@ tcltest::test good-local {the replica of the sizes file, its cascodes and the tr
     {XM2_4 VBS VBC S VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
     {XM3 VBC VBC T VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 m=1} \
     {XM4 T VBC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 m=1} \
-    {XM5 T T VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 m=1}]]
+    {XM5 T T VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.42 m=1}]]
 
 # Four fingers of each VBS copy and two of each VBC copy, one diode finger
 # in each branch, and the fingers of the three NMOS mirror devices

@@ -51,10 +51,12 @@ namespace eval bias {
     # bias_local
     # ------------------------------------------------------------------------
     # The tracking replica: a copy of the cell's cascode at the cell's
-    # current as a diode on VBC, over a long foot gated by VBC and a wide
-    # clamp diode that takes part of the current when hot.
+    # current as a diode on VBC, over a long foot gated by VBC and a small
+    # clamp diode that takes part of the current when hot. The clamp is
+    # sized for the low-threshold switch, whose higher switch source leaves
+    # the foot's drop room to rise when hot.
     variable foot           {0.42 12}
-    variable clamp          {5 1}
+    variable clamp          {1.5 0.42}
 }
 
 # ----------------------------------------------------------------------------
