@@ -9,7 +9,7 @@ Bias blocks and loads of the synapse DAC
 1. Scope
 ========
 
-This report describes the bias chain from IREF to the cells, drawn as ``bias_global`` and ``bias_local``, and the two output loads, drawn as ``load``. Unless a section names another run, every figure comes from the ``signoff run`` of ``make check`` on the extracted blocks at all nine corners, in the ``.ci/run`` named in section 6. The sizes of the bias devices are kept in ``design/synapse_dac/bias.tcl``, which the netlister and the three layout generators read, so the two views carry the same sizes. The unit, the cascode and the load value come from the sizes file.
+This report describes the bias chain from IREF to the cells, drawn as ``bias_global`` and ``bias_local``, and the two output loads, drawn as ``load``. Unless a section names another run, every figure comes from the ``signoff run`` of ``make check`` on the extracted blocks at all nine corners, in the ``.ci/run`` named in section 6. The figures of the tracking replica's clamp in sections 2.5, 4 and 5 come from the runs that section 6 names. The sizes of the bias devices are kept in ``design/synapse_dac/bias.tcl``, which the netlister and the three layout generators read, so the two views carry the same sizes. The unit, the cascode and the load value come from the sizes file.
 
 2. Bias chain
 =============
@@ -19,7 +19,7 @@ This report describes the bias chain from IREF to the cells, drawn as ``bias_glo
 
 IREF, 1 µA sunk by the block, enters an NMOS mirror in ``bias_global``. One copy of the mirror sinks 1 µA from the PMOS diode PS, whose copies feed 4 µA into VBS of each local block. A second copy sinks 1 µA from the PMOS diode PC, whose copies feed 2 µA into VBC of each local block. The global array thus sends currents, not voltages, and each local block takes its own stretch of VSS as reference.
 
-``bias_local`` holds a replica of 16 unit sources, drawn as the finger array of a cell, which is a diode on VBS through two copies of the cell's cascode at the cell's current density, so the replica's units see the drain voltage of the cell's units. The tracking replica is a copy of the cell's cascode at 2 µA, a diode on VBC over a long foot of 0.42/12 µm gated by VBC and a clamp diode of 5/1 µm. The unit drains of the cells then sit at the drop across the foot, which tracks their Vdsat over process and temperature, and the clamp takes part of the current when hot. The tracking replica is the one that the cell benches use with ideal sources (``benches/bias_replica.spice``).
+``bias_local`` holds a replica of 16 unit sources, drawn as the finger array of a cell, which is a diode on VBS through two copies of the cell's cascode at the cell's current density, so the replica's units see the drain voltage of the cell's units. The tracking replica is a copy of the cell's cascode at 2 µA, a diode on VBC over a long foot of 0.42/12 µm gated by VBC and a clamp diode of 1.5/0.42 µm. The unit drains of the cells then sit at the drop across the foot, which tracks their Vdsat over process and temperature, and the clamp takes part of the current when hot. The clamp is sized for the cell's low-threshold switch, sky130_fd_pr__nfet_01v8_lvt of 0.42/0.15 µm, which the cell takes in a change of its own (section 2.5). The tracking replica is the one that the cell benches use with ideal sources (``benches/bias_replica.spice``).
 
 The currents of the chain are listed in the following table. Every current is drawn from VDDA except IREF, which the bench draws from VDDA as well.
 
@@ -124,12 +124,210 @@ The sizing assumes that the PMOS copy into a local block has the σ of the block
 
 A length of 16 µm meets the assumed σ at ff_m40. The PMOS diode needs the highest source-gate voltage, 1.56 V at ss_m40 for 2/16 µm, so its drain PS sits only 0.24 V above VSS. A width of 1.95 µm lets ten fingers of a row fit between the n-well insets of a two-slot array (section 3.3).
 
-The VBC copies need headroom, because VBC reaches 1.42 V at ss_27, and a σ near 1 %, because the foot of the tracking replica is a triode device that turns about half of a relative current error into volts of VBC. With copies of 1.5/0.75 µm units, VBC spread by 34 mV at tt_27 and 39 mV at ff_m40 over 40 mismatch samples of the schematic, and the least source margin of the cell among them was 46 mV and 26 mV. With units of 2/4 µm, as drawn, VBC spread by 11 mV in the same runs and the least source margin was 87 mV and 70 mV.
+The VBC copies need headroom, because VBC reaches 1.42 V at ss_27, and a σ near 1 %, because the foot of the tracking replica is a triode device that turns about half of a relative current error into volts of VBC. With copies of 1.5/0.75 µm units, VBC spread by 34 mV at tt_27 and 39 mV at ff_m40 over 40 mismatch samples of the schematic, and the least source margin of the cell among them was 46 mV and 26 mV. With units of 2/4 µm, as drawn, VBC spread by 11 mV in the same runs and the least source margin was 87 mV and 70 mV. These runs had the standard switch and the clamp of 5/1 µm.
 
 2.4 Choice of the NMOS mirror
 -----------------------------
 
 The copies of the NMOS mirror work into PS, at 0.24 V at ss_m40, while the reference sits at its own gate voltage of about 0.7 V. A single NMOS of 1/8 µm lost 1.5 % to 3.1 % of its current there, and the half current of the cell fell to 1.936 to 1.967 µA at the nine corners in a throwaway schematic run of the whole chain, outside the 1 % of the cell rows. Each mirror device is therefore a long bottom device under a wide top device of the same gate. The top device holds the bottom one at the same drain voltage, about 0.1 to 0.2 V, in the reference and in the copies. The top device must stay long: with a top of 0.25 µm the copy lost 3.5 % to 5.4 % at 0.25 V in throwaway runs of one mirror. The bottom of 4/8 µm under a top of 32/1 µm, drawn as eight fingers, keeps the half current within 0.8 % of 2 µA at every corner (section 4).
+
+2.5 Choice of the clamp
+-----------------------
+
+The unit drains of a cell sit at the foot's drop. The source margin needs that drop above the Vdsat of the unit's top device and the drop of the device under it. The cascode margin needs it below the switch source less the cascode's Vdsat. The low-threshold switch raises the switch source. In the bias bench on the schematic at ss_85, it raises the least cascode margin from 77.6 mV to 194.7 mV and moves the least source margin from 70.7 mV to 73.4 mV, with the clamp of 5/1 µm. That room lets the drop rise at the hot corners, where the source margin was least. The replica aims at a least source margin of 95 mV or more, near 100 to 120 mV, and a least cascode margin of 140 mV or more at every corner, so that both keep the rows' 50 mV over mismatch.
+
+The clamp's threshold falls with temperature, so the clamp lowers the drop at 85 °C and carries little current at −40 °C, where the foot alone sets it. A weaker clamp therefore raises the hot corners and leaves the cold ones, and a longer foot raises every corner. The alternatives run are listed in the following table, with the low-threshold switch in the bias bench on the schematic. Each row gives the least of the nine corners' least source margins and its corner, the range at the three 85 °C corners, the greatest, and the least cascode margin, which falls at ss_85 in every row. The half currents stay within 1.9843 to 1.9926 µA and the bias current near 26.8 µA in every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 11 11 17 17 17 16
+
+   * - Foot (µm)
+     - Clamp (µm)
+     - Clamp area (µm²)
+     - Least source margin (mV)
+     - Source margin at 85 °C (mV)
+     - Greatest source margin (mV)
+     - Least cascode margin (mV)
+   * - 0.42/12
+     - 5/1
+     - 5.00
+     - 73.4 at ss_85
+     - 73.4 to 78.2
+     - 123.8
+     - 194.7
+   * - 0.42/12
+     - 3/1
+     - 3.00
+     - 92.8 at ss_85
+     - 92.8 to 94.8
+     - 132.0
+     - 175.2
+   * - 0.42/12
+     - 2.5/1
+     - 2.50
+     - 98.4 at ss_85
+     - 98.4 to 99.8
+     - 134.4
+     - 169.6
+   * - 0.42/12
+     - 2/1
+     - 2.00
+     - 103.7 at ff_85
+     - 103.7 to 105.7
+     - 137.2
+     - 162.7
+   * - 0.42/12
+     - 1.5/1
+     - 1.50
+     - 105.2 at ff_m40
+     - 109.7 to 113.7
+     - 140.3
+     - 154.2
+   * - 0.42/12
+     - 1/1
+     - 1.00
+     - 105.3 at ff_m40
+     - 117.1 to 125.3
+     - 143.9
+     - 142.4
+   * - 0.42/12
+     - 1.5/0.75
+     - 1.13
+     - 105.2 at ff_m40
+     - 108.3 to 112.7
+     - 140.3
+     - 155.2
+   * - 0.42/12
+     - 1.5/0.5
+     - 0.75
+     - 105.2 at ff_m40
+     - 110.7 to 116.2
+     - 142.0
+     - 151.6
+   * - 0.42/12
+     - 1.5/0.42, drawn
+     - 0.63
+     - 105.2 at ff_m40
+     - 107.8 to 114.6
+     - 141.7
+     - 153.2
+   * - 0.42/12
+     - 1.25/0.42
+     - 0.53
+     - 105.2 at ff_m40
+     - 111.8 to 120.6
+     - 143.3
+     - 147.1
+   * - 0.42/12
+     - 1/0.5
+     - 0.50
+     - 105.3 at ff_m40
+     - 119.9 to 130.1
+     - 145.4
+     - 137.5
+   * - 0.42/12
+     - none
+     - 0
+     - 105.3 at ff_m40
+     - 152.8 to 172.5
+     - 172.5
+     - 94.4
+   * - 0.42/11.5
+     - 1.5/1
+     - 1.50
+     - 94.7 at ff_m40
+     - 101.8 to 106.7
+     - 128.9
+     - 161.2
+   * - 0.42/12.5
+     - 2.5/1
+     - 2.50
+     - 103.6 at ss_85
+     - 103.6 to 105.6
+     - 143.6
+     - 164.3
+   * - 0.42/13
+     - 5/1
+     - 5.00
+     - 81.3 at ss_85
+     - 81.3 to 87.4
+     - 146.3
+     - 186.8
+   * - 0.42/13
+     - 3/1
+     - 3.00
+     - 102.1 at ss_85
+     - 102.1 to 105.1
+     - 148.6
+     - 165.8
+   * - 0.42/14
+     - 5/1
+     - 5.00
+     - 87.6 at ss_85
+     - 87.6 to 94.9
+     - 167.9
+     - 180.4
+
+The clamp of 1.5/0.42 µm is drawn. It is the smallest clamp run that keeps every least source margin at 95 mV or more, the 85 °C corners within 100 to 120 mV and the cascode margin at 150 mV or more. The last bound leaves 10 mV over the aim of 140 mV, because the cell bench reads the cascode margin 3 to 4 mV lower and the extracted cell is not yet drawn with the low-threshold switch. The clamps of 2/1, 1.5/1, 1.5/0.75 and 1.5/0.5 µm meet the same bounds in more area, and so do the feet of 12.5 and 13 µm with clamps of 2.5/1 and 3/1 µm. The foot stays at 0.42/12 µm. The generator sets the block's height from the foot's upper end, so a longer foot raises the block by its added length, and the cold corners already keep 105 mV at ff_m40. A foot of 11.5 µm loses 10 mV there. The rows that meet the bounds keep 123 to 149 mV at the 27 °C corners, more than the aim of 100 to 120 mV, because the clamp carries little current at 27 °C.
+
+The margins over 40 mismatch samples of the schematic with the low-threshold switch are given in the following table, as the mean, the σ and the mean less three σ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Clamp and corner
+     - Source mean (mV)
+     - Source σ (mV)
+     - Source mean − 3σ (mV)
+     - Cascode mean (mV)
+     - Cascode σ (mV)
+     - Cascode mean − 3σ (mV)
+   * - 1.5/0.42, ss_85
+     - 108.1
+     - 9.9
+     - 78.3
+     - 140.8
+     - 18.2
+     - 86.2
+   * - 1.5/0.42, tt_27
+     - 125.1
+     - 10.2
+     - 94.4
+     - 311.2
+     - 18.1
+     - 257.0
+   * - 1.5/0.42, ff_m40
+     - 97.3
+     - 10.0
+     - 67.4
+     - 510.3
+     - 18.1
+     - 456.0
+   * - 5/1, ss_85
+     - 67.2
+     - 10.4
+     - 35.9
+     - 181.9
+     - 18.4
+     - 126.9
+   * - 5/1, tt_27
+     - 113.0
+     - 10.1
+     - 82.7
+     - 323.4
+     - 18.0
+     - 269.3
+   * - 5/1, ff_m40
+     - 97.3
+     - 10.0
+     - 67.3
+     - 510.4
+     - 18.1
+     - 456.1
+
+With the clamp of 1.5/0.42 µm, both margins keep 50 mV three σ below their mean at the three corners, and the least is the source margin at ff_m40 with 67.4 mV. The clamp of 5/1 µm keeps only 35.9 mV of source margin three σ below the mean at ss_85. The clamp changes the spread by 0.5 mV at most. The sample means lie 6.5 to 12.4 mV under the nominal figures of section 4.2.
 
 3. Layout
 =========
@@ -137,7 +335,7 @@ The copies of the NMOS mirror work into PS, at 0.24 V at ss_m40, while the refer
 3.1 bias_local
 --------------
 
-``layout/bias_local.tcl`` draws the unit array of ``dac_cell``, with the dummy finger at each end and the units in ABBA groups of four, and the two cascodes at the cascodes' places in ``dac_cell``. Both drain straps carry the replica's node, so they are joined along the array. The cascode drains reach VBS on metal 2 columns across the array. The tracking replica lies above the VBC line: a tap on VSS, the clamp, the copy and the foot turned upright. The lines VBS, VBC and VSS lie at the heights of ``dac_cell``'s lines, so that the cells of a group reach the block by abutment, and the block draws no metal 3 on ``dac_cell``'s tracks of OUTP, OUTN, the shields, VDDD and CLK, which the row may run through it. The block measures 12.74 µm × 44.42 µm, 565.91 µm², one slot. It draws a replica of 16 units and refuses another count with a message, because a larger replica needs more cascodes than the floor plan holds.
+``layout/bias_local.tcl`` draws the unit array of ``dac_cell``, with the dummy finger at each end and the units in ABBA groups of four, and the two cascodes at the cascodes' places in ``dac_cell``. Both drain straps carry the replica's node, so they are joined along the array. The cascode drains reach VBS on metal 2 columns across the array. The tracking replica lies above the VBC line: a tap on VSS, the clamp, the copy and the foot turned upright. The clamp's gate and drain, both on the foot's upper node, are joined on metal 1. At a length of 0.42 µm the metal 1 of the gate contact and that of the drain lie closer than the kit's 0.14 µm, which Magic's DRC found on the first draw. The lines VBS, VBC and VSS lie at the heights of ``dac_cell``'s lines, so that the cells of a group reach the block by abutment, and the block draws no metal 3 on ``dac_cell``'s tracks of OUTP, OUTN, the shields, VDDD and CLK, which the row may run through it. The block measures 12.74 µm × 44.42 µm, 565.91 µm², one slot. It draws a replica of 16 units and refuses another count with a message, because a larger replica needs more cascodes than the floor plan holds.
 
 3.2 Pins
 --------
@@ -176,7 +374,10 @@ The n-well stays 1.27 µm inside the sides, the spacing that the kit needs from 
 4. Results at nine corners
 ==========================
 
-The bias bench (``benches/bias.sp``) holds ``bias_global`` on an ideal 1 µA IREF, four ``bias_local`` on its outputs and one ``dac_cell`` on group 0 with its outputs at the lowest output of 1.24 V, as the cell bench holds them. A separate ``load`` sinks the highest full-scale current of the specification, 268.54 µA, from each output. The margins are read from probe copies at the cell's node voltages, as in the cell bench. The figures at each corner are listed in the following table.
+4.1 Extracted blocks
+--------------------
+
+The bias bench (``benches/bias.sp``) holds ``bias_global`` on an ideal 1 µA IREF, four ``bias_local`` on its outputs and one ``dac_cell`` on group 0 with its outputs at the lowest output of 1.24 V, as the cell bench holds them. A separate ``load`` sinks the highest full-scale current of the specification, 268.54 µA, from each output. The margins are read from probe copies at the cell's node voltages, as in the cell bench. The drawn ``dac_cell`` still has the standard switch, so the cascode margins of this section are not those of the cell with the low-threshold switch. The figures at each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -193,87 +394,149 @@ The bias bench (``benches/bias.sp``) holds ``bias_global`` on an ideal 1 µA IRE
      - Lowest output (V)
    * - tt_27
      - 1.9887
-     - 118.5
-     - 209.6
+     - 131.1
+     - 196.8
      - 26.83
-     - 0.9379
-     - 1.3513
+     - 0.9378
+     - 1.3663
      - 1770.3
      - 1.3246
    * - tt_m40
      - 1.9859
-     - 111.2
-     - 278.1
+     - 111.4
+     - 278.0
      - 26.80
      - 0.9294
-     - 1.2925
+     - 1.2927
      - 1726.1
      - 1.3365
    * - tt_85
      - 1.9908
-     - 75.4
-     - 200.0
-     - 26.86
-     - 0.9460
-     - 1.3427
+     - 110.2
+     - 164.7
+     - 26.85
+     - 0.9456
+     - 1.3840
      - 1822.2
      - 1.3107
    * - ss_27
      - 1.9870
-     - 121.1
-     - 85.3
-     - 26.79
-     - 0.9832
-     - 1.4160
-     - 1756.7
-     - 1.3283
+     - 138.7
+     - 67.2
+     - 26.78
+     - 0.9831
+     - 1.4373
+     - 1997.0
+     - 1.2637
    * - ss_m40
      - 1.9842
-     - 121.3
-     - 156.6
+     - 121.6
+     - 156.3
      - 26.77
      - 0.9712
-     - 1.3595
-     - 1712.9
-     - 1.3400
+     - 1.3599
+     - 1947.1
+     - 1.2771
    * - ss_85
-     - 1.9888
-     - 70.7
-     - 77.6
-     - 26.82
-     - 0.9943
-     - 1.4020
-     - 1808.3
-     - 1.3144
+     - 1.9889
+     - 111.0
+     - 36.0
+     - 26.79
+     - 0.9938
+     - 1.4511
+     - 2055.7
+     - 1.2480
    * - ff_27
      - 1.9902
-     - 114.2
-     - 312.9
-     - 26.86
-     - 0.8960
-     - 1.2894
-     - 1784.0
-     - 1.3209
+     - 123.5
+     - 303.5
+     - 26.85
+     - 0.8959
+     - 1.3004
+     - 1525.6
+     - 1.3903
    * - ff_m40
      - 1.9875
-     - 103.8
-     - 379.1
+     - 103.9
+     - 379.0
      - 26.83
      - 0.8907
-     - 1.2315
-     - 1739.5
-     - 1.3329
+     - 1.2317
+     - 1487.6
+     - 1.4005
    * - ff_85
-     - 1.9924
-     - 76.7
-     - 301.2
+     - 1.9923
+     - 106.2
+     - 271.3
      - 26.88
-     - 0.9015
-     - 1.2844
-     - 1836.4
-     - 1.3069
+     - 0.9012
+     - 1.3192
+     - 1570.2
+     - 1.3783
 
-Half B equals half A to the digits shown. Every binding row of the bench is met at every corner: the half currents lie within 0.8 % of 2 µA against 1 %, the least source margin is 70.7 mV and the least cascode margin 77.6 mV, both at ss_85, against 50 mV, the bias current is at most 26.9 µA against 81 µA, and the lowest output is 1.307 V against 1.24 V. The half current sits 0.4 % to 0.8 % low, most of it in the NMOS mirror's copy into PS. The corners hold the resistors typical, so the load's high-sheet end of 2085 Ω at 85 °C, which sets the lowest output of 1.24 V in the sizing, is not simulated here.
+Half B equals half A to the digits shown. The half currents lie within 0.8 % of 2 µA against 1 %, the least source margin is 103.9 mV at ff_m40, the bias current is at most 26.9 µA against 81 µA, and the lowest output is 1.248 V against 1.24 V. The least cascode margin is 36.0 mV at ss_85, under the row's 50 mV, so the row ``bias_margin_cascode`` misses with the standard switch. The cell bench misses its row ``cell_margin_cascode`` in the same way, with 31.8 mV at ss_85. The half current sits 0.4 % to 0.8 % low, most of it in the NMOS mirror's copy into PS. The slow corners take the kit's high resistor corner and the fast ones the low. The load reads 2055.7 Ω at ss_85, 1.4 % under the sizing's high-sheet end of 2085 Ω at 85 °C, which sets the lowest output of 1.24 V in the sizing.
+
+4.2 Schematic with the low-threshold switch
+-------------------------------------------
+
+The least margins with the low-threshold switch on the schematic are listed in the following table, for the bias bench and for the cell bench, whose replica is ``benches/bias_replica.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Bias bench source margin (mV)
+     - Bias bench cascode margin (mV)
+     - Cell bench source margin (mV)
+     - Cell bench cascode margin (mV)
+   * - tt_27
+     - 133.0
+     - 321.8
+     - 134.6
+     - 318.0
+   * - tt_m40
+     - 113.0
+     - 411.2
+     - 114.2
+     - 407.8
+   * - tt_85
+     - 112.2
+     - 284.3
+     - 113.3
+     - 281.2
+   * - ss_27
+     - 141.7
+     - 191.0
+     - 144.4
+     - 186.2
+   * - ss_m40
+     - 123.8
+     - 287.6
+     - 125.7
+     - 283.5
+   * - ss_85
+     - 114.6
+     - 153.2
+     - 116.6
+     - 149.1
+   * - ff_27
+     - 125.1
+     - 438.0
+     - 126.3
+     - 435.3
+   * - ff_m40
+     - 105.2
+     - 520.7
+     - 106.3
+     - 518.1
+   * - ff_85
+     - 107.8
+     - 400.2
+     - 108.6
+     - 398.1
+
+The least source margin is 105.2 mV in the bias bench and 106.3 mV in the cell bench, both at ff_m40. The least cascode margin is 153.2 mV and 149.1 mV, both at ss_85. The half currents lie within 1.9843 to 1.9924 µA in the bias bench and 1.9999 to 2.0002 µA in the cell bench, and the bias current within 26.77 to 26.88 µA.
 
 5. Mismatch
 ===========
@@ -290,8 +553,8 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - Sizing tt_27
      - Sizing ff_m40
    * - Group σ (%)
-     - 0.311
-     - 0.371
+     - 0.321
+     - 0.385
      - 0.299
      - 0.373
    * - Group σ with the sense (%)
@@ -300,22 +563,26 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - 0.304
      - 0.378
    * - σ of the least source margin (mV)
-     - 10.6
-     - 11.1
+     - 12.5
+     - 12.0
      - 
      - 
    * - σ/mean of the half current (%)
-     - 1.28
+     - 1.27
      - 1.52
      - 
      - 
 
-The measured group σ lies within 4 % of the sizing's at both corners, well inside the 25 % at which the sizing input would be corrected, and within the ±11 % standard error of a σ from 40 samples. The sizing input stands. The half current spreads far more than the groups do, and the half currents of all groups move together. Most of that spread is the mismatch of the NMOS mirror and of the PMOS diode, which is common to every group, so it moves the full scale and not the linearity. At ff_m40 a spread of 1.52 % with the nominal offset of −0.6 % puts about 0.2 % of dies outside the ±5 % of the full-scale row, before any error of IREF itself. The bottom devices of the mirror run in weak inversion, because the copy into PS has only about 0.24 V, and a larger bottom device lowers the spread only with the root of its area. Widening it from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 % in two extracted runs, which also differed in the VBC copies. The full-scale rows of the dc bench are nominal, so no row of the specification holds this spread.
+The measured group σ lies within 8 % of the sizing's at both corners, well inside the 25 % at which the sizing input would be corrected, and within the ±11 % standard error of a σ from 40 samples. The sizing input stands. The half current spreads far more than the groups do, and the half currents of all groups move together. Most of that spread is the mismatch of the NMOS mirror and of the PMOS diode, which is common to every group, so it moves the full scale and not the linearity. At ff_m40 a spread of 1.52 % with the nominal offset of −0.6 % puts about 0.2 % of dies outside the ±5 % of the full-scale row, before any error of IREF itself. The bottom devices of the mirror run in weak inversion, because the copy into PS has only about 0.24 V, and a larger bottom device lowers the spread only with the root of its area. Widening it from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 % in two extracted runs, which also differed in the VBC copies. The full-scale rows of the dc bench are nominal, so no row of the specification holds this spread.
+
+With the clamp of 5/1 µm, the ``.ci/run`` of section 6 gave a group σ of 0.311 % and 0.371 % and a σ of the least source margin of 10.6 mV and 11.1 mV. The new clamp changed the order in which Magic extracts the replica's devices, so each fixed seed gives the devices other draws. The σ of the least source margin rose at ff_m40 as well, where the new clamp moves the nominal margin by 0.1 mV. On the schematic, whose order did not change, the clamp moved that σ by 0.5 mV at most (section 2.5). The rise is therefore most likely a change of draws and not of the circuit, but no run with the same draws on the extracted blocks tests this.
 
 6. Runs and cost
 ================
 
-The figures of sections 4 and 5 come from the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5. One extracted run of the bias bench takes 1.7 s and holds 254 MiB, measured with ``/usr/bin/time -v`` on a deck that ``signoff run`` left. ``signoff run`` makes 89 of them, nine corners and 40 samples at tt_27 and ff_m40, about 150 CPU-seconds.
+The figures of sections 4.1 and 5 come from ``signoff run signoff/synapse_dac.toml -j 3`` on a tree equal to e867f32, whose drawn ``dac_cell`` has the standard switch. The figures with the low-threshold switch come from the same tree with the switch lines of the ``dac_cell`` and ``lsb_cell`` schematics changed to sky130_fd_pr__nfet_01v8_lvt. Those of section 4.2 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` and the same command with the bench ``cell``. The mismatch table of section 2.5 comes from ``signoff sim signoff/synapse_dac.toml bias --corner C --schematic --samples 40`` at ss_85, tt_27 and ff_m40, and its rows of the clamp of 5/1 µm from the same command on 7e1e9aa with the switch lines changed likewise. The standard switch's figures of section 2.5 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` on 7e1e9aa. The alternatives of section 2.5 are ngspice runs, one thread each, of the bias decks that ``signoff sim`` wrote at the nine corners, with the lines of the foot and the clamp of ``bias_local`` changed.
+
+The other figures come from the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5. One extracted run of the bias bench takes 1.7 s and holds 254 MiB, measured with ``/usr/bin/time -v`` on a deck that ``signoff run`` left. ``signoff run`` makes 89 of them, nine corners and 40 samples at tt_27 and ff_m40, about 150 CPU-seconds.
 
 7. Limits of this work
 ======================
@@ -323,6 +590,8 @@ The figures of sections 4 and 5 come from the ``.ci/run`` of 2026-12-20 on a cle
 The following points are known and not repaired here.
 
 - The local block is drawn for a replica of 16 units only. A sizing that chose 32 units would need four cascodes in the block, and the generator refuses it.
-- The margins are rows at the nominal corners only. Over mismatch the least source margin spreads by 11 mV, so a die at ss_85, nominally at 70.7 mV, keeps 50 mV only within about 1.9 σ of its VBC.
-- The loads are simulated at the typical sheet only, because the locked corners set no resistor corner.
+- The margins are rows at the nominal corners only. Over 40 mismatch samples of the schematic with the low-threshold switch, the least source margin keeps 67.4 mV three σ below its mean at ff_m40 and 78.3 mV at ss_85, and the cascode margin 86.2 mV at ss_85 (section 2.5). The extracted blocks are not sampled with that switch.
+- The clamp is sized for the low-threshold switch. With the standard switch, which the drawn ``dac_cell`` still has, the extracted cascode margin is 36.0 mV at ss_85 in the bias bench and 31.8 mV in the cell bench, under the rows' 50 mV. The replica and the switch must therefore be signed off together.
+- The 27 °C corners keep 125 to 142 mV of source margin, above the 105 to 124 mV of the other corners, because the clamp carries little current at 27 °C. No size of the clamp or the foot that was run flattens them.
+- The load's high-sheet end of 2085 Ω at 85 °C is not simulated. The slow corners reach 2055.7 Ω at ss_85 with the kit's high resistor corner.
 - The lines of ``bias_global`` other than VSS stop short of the sides, so the row must route IREF, VDDA and the eight bias lines (pending ``cells:row``).
