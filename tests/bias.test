@@ -77,7 +77,9 @@ exec [info nameofexecutable] [file join $root design synapse_dac netlist.tcl] \
     [file join $runs sizes.tcl] $cells 2>@1
 
 set figure_names {ia_ua ib_ua margin_source_mv margin_cascode_mv supply_ua
-                  vbs_v vbc_v load_ohm output_low_v group_pct}
+                  vbs_v vbc_v load_ohm output_low_v group_pct
+                  margin_source_a_mv margin_source_b_mv margin_cascode_a_mv margin_cascode_b_mv
+                  margin_source_local_mv margin_cascode_local_mv}
 
 # Cell text of each name: a stand-in of tests/cases/bias, or the netlist
 # built from the sizes
@@ -305,6 +307,33 @@ tcltest::test bias-pick-negative {a negative margin of either half is the least}
     list [pick pick_negative_b {source_a 0.1 source_b -0.05 cascode_a 0.2 cascode_b -0.03}] \
          [pick pick_negative_a {source_a -0.05 source_b 0.1 cascode_a -0.03 cascode_b 0.2}]
 } -result {{-50.0 -30.0} {-50.0 -30.0}}
+
+# The halves' own margins and their difference over sqrt(2), which changes
+# sign with the order: 20 mV and 10 mV apart read 14.142 and 7.071 mV
+proc halves {case margins} {
+    set lines [split [read_text [file join $::root benches bias.sp]] \n]
+    set first [lsearch -regexp $lines {^let margin_source_a_mv\s+=}]
+    set last  [lsearch -regexp $lines {^let margin_cascode_local_mv\s+=}]
+    if {$first < 0 || $last < $first} {
+        error "benches/bias.sp holds no margins of the halves"
+    }
+    set names {margin_source_a_mv margin_source_b_mv margin_cascode_a_mv margin_cascode_b_mv
+               margin_source_local_mv margin_cascode_local_mv}
+    set body "vnode node 0 1\nrload node 0 1k\n.control\nop\n"
+    foreach {name value} $margins {
+        append body "let $name = $value\n"
+    }
+    append body "[join [lrange $lines $first $last] \n]\nprint [join $names]\n.endc\n.end\n"
+    set figures [run_deck $case $body {} "" $names]
+    lmap name $names {
+        format %.3f [dict get $figures $name]
+    }
+}
+
+tcltest::test bias-halves-orders {each half's margins and their difference, in both orders} -body {
+    list [halves halves_ab {source_a 0.09 source_b 0.07 cascode_a 0.16 cascode_b 0.15}] \
+         [halves halves_ba {source_a 0.07 source_b 0.09 cascode_a 0.15 cascode_b 0.16}]
+} -result {{90.000 70.000 160.000 150.000 14.142 7.071} {70.000 90.000 150.000 160.000 -14.142 -7.071}}
 
 tcltest::test bias-pick-missing {a margin that the bench did not compute fails the run} -body {
     fails {pick pick_missing {source_a 0.08 cascode_a 0.075 cascode_b 0.074}}
