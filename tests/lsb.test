@@ -52,18 +52,10 @@ set header "* tt, 1.8 V, 27 C
 .param vdd=1.8
 "
 
-# Cells and bench parameters from the committed sizes. Until the sizing
-# writes switch_device, the committed sizes lack it, and the design's
-# low-threshold switch is added to a copy here.
+# Cells and bench parameters from the committed sizes
 set cells [file join $runs cells]
-set sizes_text [read_text [file join $root design synapse_dac sizes.tcl]]
-if {![regexp -line {^switch_device\s} $sizes_text]} {
-    append sizes_text "switch_device    sky130_fd_pr__nfet_01v8_lvt\n"
-}
-file mkdir $runs
-write [file join $runs sizes.tcl] $sizes_text
 exec [info nameofexecutable] [file join $root design synapse_dac netlist.tcl] \
-    [file join $runs sizes.tcl] $cells 2>@1
+    [file join $root design synapse_dac sizes.tcl] $cells 2>@1
 set lsb_cell [read_text [file join $cells lsb_cell.spice]]
 
 # Run benches/lsb.sp on an lsb_cell netlist in a folder of its own and
