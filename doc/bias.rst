@@ -327,7 +327,7 @@ The margins over 40 mismatch samples of the schematic with the low-threshold swi
      - 18.1
      - 456.1
 
-With the clamp of 1.5/0.42 µm, both margins keep 50 mV three σ below their mean at the three corners, and the least is the source margin at ff_m40 with 67.4 mV. The clamp of 5/1 µm keeps only 35.9 mV of source margin three σ below the mean at ss_85. The clamp changes the spread by 0.5 mV at most. The sample means lie 6.5 to 12.4 mV under the nominal figures of section 4.2.
+With the clamp of 1.5/0.42 µm, both margins keep 50 mV three σ below their mean at the three corners, and the least is the source margin at ff_m40 with 67.4 mV. The clamp of 5/1 µm keeps only 35.9 mV of source margin three σ below the mean at ss_85. The clamp changes the spread by 0.5 mV at most. The sample means lie 6.5 to 12.4 mV under the nominal figures of the schematic, which equal those of section 4 within 0.1 mV.
 
 3. Layout
 =========
@@ -374,10 +374,7 @@ The n-well stays 1.27 µm inside the sides, the spacing that the kit needs from 
 4. Results at nine corners
 ==========================
 
-4.1 Extracted blocks
---------------------
-
-The bias bench (``benches/bias.sp``) holds ``bias_global`` on an ideal 1 µA IREF, four ``bias_local`` on its outputs and one ``dac_cell`` on group 0 with its outputs at the lowest output of 1.24 V, as the cell bench holds them. A separate ``load`` sinks the highest full-scale current of the specification, 268.54 µA, from each output. The margins are read from probe copies at the cell's node voltages, as in the cell bench. The drawn ``dac_cell`` still has the standard switch, so the cascode margins of this section are not those of the cell with the low-threshold switch. The figures at each corner are listed in the following table.
+The bias bench (``benches/bias.sp``) holds ``bias_global`` on an ideal 1 µA IREF, four ``bias_local`` on its outputs and one ``dac_cell`` on group 0 with its outputs at the lowest output of 1.24 V, as the cell bench holds them. A separate ``load`` sinks the highest full-scale current of the specification, 268.54 µA, from each output. The margins are read from probe copies at the cell's node voltages, as in the cell bench. The figures of the extracted blocks, with the low-threshold switch in ``dac_cell``, are listed at each corner in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -393,150 +390,90 @@ The bias bench (``benches/bias.sp``) holds ``bias_global`` on an ideal 1 µA IRE
      - Load (Ω)
      - Lowest output (V)
    * - tt_27
-     - 1.9887
-     - 131.1
-     - 196.8
+     - 1.9889
+     - 133.0
+     - 321.8
      - 26.83
      - 0.9378
      - 1.3663
      - 1770.3
      - 1.3246
    * - tt_m40
-     - 1.9859
-     - 111.4
-     - 278.0
+     - 1.9861
+     - 113.0
+     - 411.2
      - 26.80
      - 0.9294
      - 1.2927
      - 1726.1
      - 1.3365
    * - tt_85
-     - 1.9908
-     - 110.2
-     - 164.7
+     - 1.9909
+     - 112.2
+     - 284.3
      - 26.85
      - 0.9456
      - 1.3840
      - 1822.2
      - 1.3107
    * - ss_27
-     - 1.9870
-     - 138.7
-     - 67.2
+     - 1.9872
+     - 141.7
+     - 191.0
      - 26.78
      - 0.9831
      - 1.4373
      - 1997.0
      - 1.2637
    * - ss_m40
-     - 1.9842
-     - 121.6
-     - 156.3
+     - 1.9843
+     - 123.8
+     - 287.6
      - 26.77
      - 0.9712
      - 1.3599
      - 1947.1
      - 1.2771
    * - ss_85
-     - 1.9889
-     - 111.0
-     - 36.0
+     - 1.9892
+     - 114.6
+     - 153.2
      - 26.79
      - 0.9938
      - 1.4511
      - 2055.7
      - 1.2480
    * - ff_27
-     - 1.9902
-     - 123.5
-     - 303.5
+     - 1.9903
+     - 125.1
+     - 438.0
      - 26.85
      - 0.8959
      - 1.3004
      - 1525.6
      - 1.3903
    * - ff_m40
-     - 1.9875
-     - 103.9
-     - 379.0
+     - 1.9876
+     - 105.2
+     - 520.7
      - 26.83
      - 0.8907
      - 1.2317
      - 1487.6
      - 1.4005
    * - ff_85
-     - 1.9923
-     - 106.2
-     - 271.3
+     - 1.9924
+     - 107.8
+     - 400.2
      - 26.88
      - 0.9012
      - 1.3192
      - 1570.2
      - 1.3783
 
-Half B equals half A to the digits shown. The half currents lie within 0.8 % of 2 µA against 1 %, the least source margin is 103.9 mV at ff_m40, the bias current is at most 26.9 µA against 81 µA, and the lowest output is 1.248 V against 1.24 V. The least cascode margin is 36.0 mV at ss_85, under the row's 50 mV, so the row ``bias_margin_cascode`` misses with the standard switch. The cell bench misses its row ``cell_margin_cascode`` in the same way, with 31.8 mV at ss_85. The half current sits 0.4 % to 0.8 % low, most of it in the NMOS mirror's copy into PS. The slow corners take the kit's high resistor corner and the fast ones the low. The load reads 2055.7 Ω at ss_85, 1.4 % under the sizing's high-sheet end of 2085 Ω at 85 °C, which sets the lowest output of 1.24 V in the sizing.
+Half B equals half A to the digits shown. The half currents lie within 0.8 % of 2 µA against 1 %, the least source margin is 105.2 mV at ff_m40, the least cascode margin 153.2 mV at ss_85, the bias current at most 26.9 µA against 81 µA, and the lowest output 1.248 V against 1.24 V. The half current sits 0.4 % to 0.8 % low, most of it in the NMOS mirror's copy into PS. The slow corners take the kit's high resistor corner and the fast ones the low. The load reads 2055.7 Ω at ss_85, 1.4 % under the sizing's high-sheet end of 2085 Ω at 85 °C, which sets the lowest output of 1.24 V in the sizing.
 
-4.2 Schematic with the low-threshold switch
--------------------------------------------
-
-The least margins with the low-threshold switch on the schematic are listed in the following table, for the bias bench and for the cell bench, whose replica is ``benches/bias_replica.spice``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - Corner
-     - Bias bench source margin (mV)
-     - Bias bench cascode margin (mV)
-     - Cell bench source margin (mV)
-     - Cell bench cascode margin (mV)
-   * - tt_27
-     - 133.0
-     - 321.8
-     - 134.6
-     - 318.0
-   * - tt_m40
-     - 113.0
-     - 411.2
-     - 114.2
-     - 407.8
-   * - tt_85
-     - 112.2
-     - 284.3
-     - 113.3
-     - 281.2
-   * - ss_27
-     - 141.7
-     - 191.0
-     - 144.4
-     - 186.2
-   * - ss_m40
-     - 123.8
-     - 287.6
-     - 125.7
-     - 283.5
-   * - ss_85
-     - 114.6
-     - 153.2
-     - 116.6
-     - 149.1
-   * - ff_27
-     - 125.1
-     - 438.0
-     - 126.3
-     - 435.3
-   * - ff_m40
-     - 105.2
-     - 520.7
-     - 106.3
-     - 518.1
-   * - ff_85
-     - 107.8
-     - 400.2
-     - 108.6
-     - 398.1
-
-The least source margin is 105.2 mV in the bias bench and 106.3 mV in the cell bench, both at ff_m40. The least cascode margin is 153.2 mV and 149.1 mV, both at ss_85. The half currents lie within 1.9843 to 1.9924 µA in the bias bench and 1.9999 to 2.0002 µA in the cell bench, and the bias current within 26.77 to 26.88 µA.
+The cell bench, whose replica is ``benches/bias_replica.spice``, gives a least source margin of 106.3 mV at ff_m40 and a least cascode margin of 149.1 mV at ss_85 on the extracted ``dac_cell``. On the schematics the operating points of both benches agree with the extracted ones within 0.1 mV, since the extraction adds only capacitance. With the standard switch and the clamp of 5/1 µm, the bias bench read 70.7 mV of source margin and 77.6 mV of cascode margin at ss_85. With the standard switch and the new clamp, the cascode margin fell to 36.0 mV there, so the replica and the switch are signed off together.
 
 5. Mismatch
 ===========
@@ -553,8 +490,8 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - Sizing tt_27
      - Sizing ff_m40
    * - Group σ (%)
-     - 0.321
-     - 0.385
+     - 0.315
+     - 0.377
      - 0.299
      - 0.373
    * - Group σ with the sense (%)
@@ -563,26 +500,61 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - 0.304
      - 0.378
    * - σ of the least source margin (mV)
-     - 12.5
-     - 12.0
+     - 13.4
+     - 12.7
      - 
      - 
    * - σ/mean of the half current (%)
-     - 1.27
-     - 1.52
+     - 1.23
+     - 1.46
      - 
      - 
 
-The measured group σ lies within 8 % of the sizing's at both corners, well inside the 25 % at which the sizing input would be corrected, and within the ±11 % standard error of a σ from 40 samples. The sizing input stands. The half current spreads far more than the groups do, and the half currents of all groups move together. Most of that spread is the mismatch of the NMOS mirror and of the PMOS diode, which is common to every group, so it moves the full scale and not the linearity. At ff_m40 a spread of 1.52 % with the nominal offset of −0.6 % puts about 0.2 % of dies outside the ±5 % of the full-scale row, before any error of IREF itself. The bottom devices of the mirror run in weak inversion, because the copy into PS has only about 0.24 V, and a larger bottom device lowers the spread only with the root of its area. Widening it from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 % in two extracted runs, which also differed in the VBC copies. The full-scale rows of the dc bench are nominal, so no row of the specification holds this spread.
+The measured group σ lies within 5 % of the sizing's at both corners, well inside the 25 % at which the sizing input would be corrected, and within the ±11 % standard error of a σ from 40 samples. The sizing input stands. The half current spreads far more than the groups do, and the half currents of all groups move together. Most of that spread is the mismatch of the NMOS mirror and of the PMOS diode, which is common to every group, so it moves the full scale and not the linearity. At ff_m40 a spread of 1.46 % with the nominal offset of −0.6 % puts about 0.2 % of dies outside the ±5 % of the full-scale row, before any error of IREF itself. The bottom devices of the mirror run in weak inversion, because the copy into PS has only about 0.24 V, and a larger bottom device lowers the spread only with the root of its area. Widening it from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 % in two extracted runs, which also differed in the VBC copies. The full-scale rows of the dc bench are nominal, so no row of the specification holds this spread.
 
-With the clamp of 5/1 µm, the ``.ci/run`` of section 6 gave a group σ of 0.311 % and 0.371 % and a σ of the least source margin of 10.6 mV and 11.1 mV. The new clamp changed the order in which Magic extracts the replica's devices, so each fixed seed gives the devices other draws. The σ of the least source margin rose at ff_m40 as well, where the new clamp moves the nominal margin by 0.1 mV. On the schematic, whose order did not change, the clamp moved that σ by 0.5 mV at most (section 2.5). The rise is therefore most likely a change of draws and not of the circuit, but no run with the same draws on the extracted blocks tests this.
+The least margins of the cell hold over the same 40 samples at ss_85, tt_27 and ff_m40 in the rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma``, which take the mean less three σ against 50 mV. The bench also prints the margins of each half and their difference over √2, in which VBS and VBC cancel, so that the spread of one half's own devices can be set beside the sizing's (*Sizing of the synapse DAC*, section 4.4). The following table gives these figures in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ss_85
+     - tt_27
+     - ff_m40
+   * - Least source margin, mean − 3σ
+     - 66.7
+     - 86.8
+     - 61.6
+   * - Least cascode margin, mean − 3σ
+     - 85.5
+     - 254.0
+     - 452.8
+   * - σ of the source margin, half A and half B
+     - 13.9, 14.4
+     - 13.7, 14.1
+     - 
+   * - σ of the source margin, own devices
+     - 8.2
+     - 8.2
+     - 
+   * - σ of the cascode margin, half A and half B
+     - 26.9, 18.2
+     - 26.3, 18.5
+     - 
+   * - σ of the cascode margin, own devices
+     - 21.3
+     - 20.9
+     - 
+
+The source margin of each half spreads by about 14 mV, of which about 11 mV is common to both halves of the cell and comes from VBC. The foot of the tracking replica turns about half of a relative error of the VBC current into VBC (section 2.3). Before the new clamp, the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5 gave a group σ of 0.311 % and 0.371 % and a σ of the least source margin of 10.6 mV and 11.1 mV. The new clamp changed the order in which Magic extracts the replica's devices, so each fixed seed gives the devices other draws. On the schematic, whose order did not change, the clamp moved the σ of the least source margin by 0.5 mV at most (section 2.5). The rise is therefore most likely a change of draws and not of the circuit, but no run with the same draws on the extracted blocks tests this.
 
 6. Runs and cost
 ================
 
-The figures of sections 4.1 and 5 come from ``signoff run signoff/synapse_dac.toml -j 3`` on a tree equal to e867f32, whose drawn ``dac_cell`` has the standard switch. The figures with the low-threshold switch come from the same tree with the switch lines of the ``dac_cell`` and ``lsb_cell`` schematics changed to sky130_fd_pr__nfet_01v8_lvt. Those of section 4.2 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` and the same command with the bench ``cell``. The mismatch table of section 2.5 comes from ``signoff sim signoff/synapse_dac.toml bias --corner C --schematic --samples 40`` at ss_85, tt_27 and ff_m40, and its rows of the clamp of 5/1 µm from the same command on 7e1e9aa with the switch lines changed likewise. The standard switch's figures of section 2.5 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` on 7e1e9aa. The alternatives of section 2.5 are ngspice runs, one thread each, of the bias decks that ``signoff sim`` wrote at the nine corners, with the lines of the foot and the clamp of ``bias_local`` changed.
+The figures of sections 4 and 5 come from ``signoff run signoff/synapse_dac.toml -j 8`` on 2026-12-20 on the tree of 3879576, with the low-threshold switch and the clamp of 1.5/0.42 µm drawn. The figures with the standard switch and the new clamp come from ``signoff run signoff/synapse_dac.toml -j 3`` on e867f32. The mismatch table of section 2.5 comes from ``signoff sim signoff/synapse_dac.toml bias --corner C --schematic --samples 40`` at ss_85, tt_27 and ff_m40, with the switch lines of the ``dac_cell`` and ``lsb_cell`` schematics changed to sky130_fd_pr__nfet_01v8_lvt, and its rows of the clamp of 5/1 µm from the same command on 7e1e9aa with the switch lines changed likewise. The standard switch's figures of section 2.5 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` on 7e1e9aa. The alternatives of section 2.5 are ngspice runs, one thread each, of the bias decks that ``signoff sim`` wrote at the nine corners, with the lines of the foot and the clamp of ``bias_local`` changed.
 
-The other figures come from the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5. One extracted run of the bias bench takes 1.7 s and holds 254 MiB, measured with ``/usr/bin/time -v`` on a deck that ``signoff run`` left. ``signoff run`` makes 89 of them, nine corners and 40 samples at tt_27 and ff_m40, about 150 CPU-seconds.
+One extracted run of the bias bench takes 1.7 s and holds 254 MiB, measured with ``/usr/bin/time -v`` on a deck that ``signoff run`` left in the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5. ``signoff run`` now makes 129 of them, nine corners and 40 samples at tt_27, ss_85 and ff_m40, about 220 CPU-seconds.
 
 7. Limits of this work
 ======================
@@ -590,8 +562,7 @@ The other figures come from the ``.ci/run`` of 2026-12-20 on a clean clone of d4
 The following points are known and not repaired here.
 
 - The local block is drawn for a replica of 16 units only. A sizing that chose 32 units would need four cascodes in the block, and the generator refuses it.
-- The margins are rows at the nominal corners only. Over 40 mismatch samples of the schematic with the low-threshold switch, the least source margin keeps 67.4 mV three σ below its mean at ff_m40 and 78.3 mV at ss_85, and the cascode margin 86.2 mV at ss_85 (section 2.5). The extracted blocks are not sampled with that switch.
-- The clamp is sized for the low-threshold switch. With the standard switch, which the drawn ``dac_cell`` still has, the extracted cascode margin is 36.0 mV at ss_85 in the bias bench and 31.8 mV in the cell bench, under the rows' 50 mV. The replica and the switch must therefore be signed off together.
+- The sizing holds each margin at k σ of one half's own devices with VBS and VBC ideal. The spread of VBC, about 11 mV of source margin common to a group, is held only by the bench's rows over 40 samples at three σ.
 - The 27 °C corners keep 125 to 142 mV of source margin, above the 105 to 124 mV of the other corners, because the clamp carries little current at 27 °C. No size of the clamp or the foot that was run flattens them.
 - The load's high-sheet end of 2085 Ω at 85 °C is not simulated. The slow corners reach 2055.7 Ω at ss_85 with the kit's high resistor corner.
 - The lines of ``bias_global`` other than VSS stop short of the sides, so the row must route IREF, VDDA and the eight bias lines (pending ``cells:row``).

@@ -9,7 +9,7 @@ Design review table
 1. Scope
 ========
 
-This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC and of the cell floor plan, and those of the work on the latches, the LSB cell and the bias blocks. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
+This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC, of the cell floor plan and of the row's assembly, and those of the work on the latches, the LSB cell and the bias blocks. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
 
 2. Findings of the design review
 ================================
@@ -31,7 +31,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - The cascode gate comes from a tracking replica. The LSB cascodes run at the MSB current density.
      - Cell bench ``cell`` on the extracted ``dac_cell`` at all nine corners, rows ``cell_ia``, ``cell_ib``, ``cell_margin_source`` and ``cell_margin_cascode``. Later the dc bench margins.
-     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, drawn as a finger array, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). Fed by the drawn bias chain, ``bias_global`` from an ideal 1 µA IREF and ``bias_local``, the extracted ``dac_cell`` gives half currents of 1.9842 to 1.9924 µA, a least source margin of 70.7 mV and a least cascode margin of 77.6 mV, both at ss_85, in the bias bench (rows ``bias_ia``, ``bias_ib``, ``bias_margin_source`` and ``bias_margin_cascode``, *Bias blocks and loads of the synapse DAC*, section 4). The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the cell: on the extracted ``dac_cell`` of the sized unit, two 0.42/13 µm in series, drawn as a finger array, with its outputs at the lowest output of 1.24 V, at all nine corners the half currents are 1.9995 to 2.0002 µA, the least source margin is 71 mV and the least cascode margin 75 mV, both at ss_85, in ``signoff run``. The source margin of a stack is that of its top device. The bench's own bias replica was retuned for the stack, and the drawn ``bias_local`` must hold the same window. The sizing itself checks both margins at every corner (*Sizing of the synapse DAC*, section 2.2). Fed by the drawn bias chain, ``bias_global`` from an ideal 1 µA IREF and ``bias_local``, the extracted ``dac_cell`` gives half currents of 1.9842 to 1.9924 µA, a least source margin of 70.7 mV and a least cascode margin of 77.6 mV, both at ss_85, in the bias bench (rows ``bias_ia``, ``bias_ib``, ``bias_margin_source`` and ``bias_margin_cascode``, *Bias blocks and loads of the synapse DAC*, section 4). With the low-threshold switch and the clamp of 1.5/0.42 µm (finding V6), the extracted ``dac_cell`` keeps a least source margin of 106.3 mV at ff_m40 and a least cascode margin of 149.1 mV at ss_85 in the cell bench, and 105.2 mV and 153.2 mV in the bias bench, in the ``signoff run`` on 3879576. The dc bench margins are not yet built (pending ``synapse_dac:spec:full_scale``).
    * - R2
      - The printed yield rule at N = 10 and Y = 0.9 gives σ(I)/I = 2.44 %, which yields about 92 % at tt_27 and 75 % at ff_m40, so 40 samples pass the 90 % row only by luck.
      - serious
@@ -327,7 +327,7 @@ Drawing the bias blocks and the loads (*Bias blocks and loads of the synapse DAC
      - serious
      - VBC copies of 2/4 µm units, in two rows about a common centroid.
      - Stretch row ``bias_margin_source_spread`` at tt_27 and ff_m40.
-     - met: σ of 10.6 and 11.1 mV on the extracted blocks
+     - met: σ of 10.6 and 11.1 mV on the extracted blocks with the clamp of 5/1 µm, and 13.4 and 12.7 mV with the clamp of 1.5/0.42 µm, whose extraction gives the fixed seeds other draws (*Bias blocks and loads of the synapse DAC*, section 5). Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` hold the margins with this spread (finding V6).
    * - B3
      - The global array drawn first had its VSS line 0.5 µm above its bottom, where it would have joined the VBS line of the cell beside it, and an n-well 0.21 µm inside its sides, 1.06 µm short of the spacing to a neighbour's latch well.
      - serious
@@ -353,7 +353,65 @@ Drawing the bias blocks and the loads (*Bias blocks and loads of the synapse DAC
      - ``tests/load.test``, case ``least-length``, and ``tests/netlist.test``, case ``bad-load``.
      - met
 
-8. Cases found sound
+8. Findings of the review of the row's assembly
+===============================================
+
+The review of the row's assembly (*Design review of the architecture*, section 7) abutted the drawn blocks, counted the extracted devices, read the job handling of ``signoff`` and sampled the extracted bias chain and cell with 100 new seeds. Its findings V1 to V6, and the change of the locked corners that came with it, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The blocks add up to 0.0368 mm², but 71 slots at the height of ``lsb_cell``, 87.82 µm, give an outline of 904.5 µm × 87.82 µm, 0.0794 mm², over the 0.05 mm² of the stretch row ``area``.
+     - serious
+     - First row at the present heights, then every block at the height of ``dac_cell`` with slot counts from the specification.
+     - ``synapse_dac.area_um2`` in ``signoff run``.
+     - not yet built (pending ``cells:row``)
+   * - V2
+     - The drawn VSS carries 283 µA to one pin, so group 0's local block sits 1.26 mV above its end cell, four times the 0.3 mV rule, in a sawtooth that the gradient cases do not describe.
+     - serious
+     - VSS pins at both ends and the centre, a metal 4 strap over the row, benches fed at the pins, rc extraction of the row.
+     - Row extracted with resistance, static bench.
+     - not yet built (pending ``cells:row``)
+   * - V3
+     - ``dac_cell``, ``lsb_cell`` and ``bias_local`` run VBS and VBC from edge to edge, so two seams would join the lines of two groups. The load carries OUTP, OUTN and VDDA at other heights, and only ``lsb_cell`` carries VDDA.
+     - serious
+     - A group-end variant of ``dac_cell``, the load on the row's heights, a VDDA track in every block, one table of rails.
+     - lvs of ``synapse_dac``, abutment tests of every neighbour pair.
+     - not yet repaired (pending ``cells:row``)
+   * - V4
+     - The row's 4007 transistors need about 3.2 GB an operating point, and CI's ``-j 16`` would start runs needing 51 to 74 GB on 23 GiB.
+     - serious
+     - ``-j`` from memory, the 15-unit fault held by ``spec:dnl_nominal``, the transient corner lists set in the lock.
+     - CI stage times and peak memory in the cost report.
+     - not yet repaired; no row bench runs yet (pending ``synapse_dac:spec:inl_nominal`` and ``fault:msb_15_units``)
+   * - V5
+     - At every ``dac_cell``\|``bias_local`` seam the tap hints leave a 0.28 µm psdm neck, and the global array's bottom hint ends 0.33 µm from its neighbour's, both under 0.38 µm.
+     - minor
+     - The local block's top tap at the height of ``dac_cell``'s, the global array's hint run out to its side.
+     - drc of ``synapse_dac``.
+     - not yet repaired (pending ``cells:row``)
+   * - V6
+     - The least cascode margin of a cell spreads by 44 to 45 mV over mismatch, set by the minimum-size switch's threshold. At ss_85, 45 of 100 new-seed samples have a half under 50 mV and 11 a cascode in triode, so nearly every die has cascodes in triode there. The sizing checked the margins at the nominal point only.
+     - serious
+     - The sizing holds each margin 50 mV above zero at 3.7745 σ below its centre, with σ from a deck of 200 halves of switch, cascode and unit, for every offered switch. The low-threshold switch at minimum size serves with the unit of least area. The clamp of the tracking replica is 1.5/0.42 µm, so that the source margin takes part of the room gained.
+     - Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` at ss_85, tt_27 and ff_m40, ``make check-margins``, ``tests/size.test`` cases ``margin-*``, ``loop-spread-*`` and ``switch-choice``, ``tests/bias.test`` case ``bias-halves-orders``.
+     - met: three σ below the mean of 40 samples the least source margin keeps 66.7, 86.8 and 61.6 mV and the least cascode margin 85.5, 254.0 and 453 mV at ss_85, tt_27 and ff_m40, against 36.0 and −57.0 mV at ss_85 before. The sizing's σ agrees with the bench's spread of one half's own devices within 6 % at tt_27 and ss_85 (*Sizing of the synapse DAC*, sections 3.7 and 4.4). The spread of VBC, about 11 mV of source margin, is held by the rows and not by the sizing's k σ.
+   * - Corners
+     - The locked corners set no resistor corner, so the loads were simulated on the typical sheet, and their high end of 2085 Ω at 85 °C rested on the sizing's own arithmetic.
+     - minor
+     - The locked ss corners take the kit's high resistor and capacitor corner and the ff corners the low one.
+     - Row ``load_low`` and every row of the cell, LSB, latch and bias benches at nine corners.
+     - met: with the lock of 745761a every row stays met, and the lowest loaded output at ss_85 reads 1.248 V against 1.24 V, with the load at 2055.7 Ω, in the ``signoff run`` on 3879576
+
+9. Cases found sound
 ====================
 
 The design review and the review of the cell floor plan also worked cases that did not fail. The following table gives the test that holds each of them.

@@ -9,7 +9,7 @@ Sizing of the synapse DAC
 1. Scope
 ========
 
-This report describes how ``fieldsizer size`` turns the DAC specification ``design/synapse_dac/dac_spec.tcl`` into the device sizes of ``design/synapse_dac/sizes.tcl``, and what the sized DAC is predicted to yield. Unless a section names another command, every figure comes from ``make`` on 2026-12-20 on this machine (8 cores), with ngspice 45, the SKY130A kit under ``$PDK_ROOT`` and the fitted constants of *Mismatch fit of nfet_01v8*, at the revision that adds the placement order. That run wrote ``build/order/order.tcl`` and ``build/size/sizes.tcl``, which are committed as ``design/synapse_dac/order.tcl`` and ``sizes.tcl``. It chose the same devices as the earlier run of the width search, and of its figures only the image shares moved, by at most 0.0007, because the Monte Carlo now takes each element's group from the order. ``make`` then writes the cell netlist and the layout from it, so the chain from specification to GDS is one job.
+This report describes how ``fieldsizer size`` turns the DAC specification ``design/synapse_dac/dac_spec.tcl`` into the device sizes of ``design/synapse_dac/sizes.tcl``, and what the sized DAC is predicted to yield. Unless a section names another command, every figure comes from ``make`` on 2026-12-20 on this machine (8 cores), with ngspice 45, the SKY130A kit under ``$PDK_ROOT`` and the fitted constants of *Mismatch fit of nfet_01v8*, at the revision that adds the placement order. That run wrote ``build/order/order.tcl`` and ``build/size/sizes.tcl``, which are committed as ``design/synapse_dac/order.tcl`` and ``sizes.tcl``. It chose the same devices as the earlier run of the width search, and of its figures only the image shares moved, by at most 0.0007, because the Monte Carlo now takes each element's group from the order. ``make`` then writes the cell netlist and the layout from it, so the chain from specification to GDS is one job. The margins over mismatch of sections 2.6 and 3.7 come from ``make`` at the revision that adds them (e462052), run with 8 jobs on 2026-12-20 beside other work on the machine. That run kept every size of the earlier one and changed only the switch device and the margin figures of the file.
 
 2. Method
 =========
@@ -82,18 +82,27 @@ The specification file is a Tcl dict with comments. INL and DNL limits and the c
    * - ``margin``, ``source_target``
      - 50 mV, 100 mV
      - least Vds − Vdsat, and the unit's margin that the bias aims at
+   * - ``margin_yield``, ``margin_copies``, ``margin_seed``, ``margin_runs``
+     - 0.98, 200, 20261221, 4
+     - share of dies in which every margin of the row holds, the halves of each spread deck, its seed, and the most units whose spread is run for one switch
+   * - ``margin_agreement``
+     - 0.25
+     - largest relative difference between the sizing's margin σ and the bias bench's spread at tt_27 and ss_85
+   * - ``switch_devices``
+     - nfet_01v8, nfet_01v8_lvt
+     - kit devices offered for the switch, at ``switch_w`` and ``switch_l``
    * - cascode, switch, splitter
      - 0.42/1, 0.42/0.15, 0.42/4
-     - fixed devices
+     - fixed sizes
 
-A missing or unknown key, a garbled number, a yield outside the open interval (0, 1), a resolution outside 1 to 16 bits, a missing fit, width check, limits or card file, a folder given in place of a file, a width outside the fitted ones, a corner that the limits file lacks, a card without one coefficient and an output_low above a corner's supply each stop the tool with a message that names the key, before anything is written.
+A missing or unknown key, a garbled number, a yield outside the open interval (0, 1), a switch device other than the two offered, a spread deck of fewer than 10 or more than 1000 halves, a resolution outside 1 to 16 bits, a missing fit, width check, limits or card file, a folder given in place of a file, a width outside the fitted ones, a corner that the limits file lacks, a card without one coefficient and an output_low above a corner's supply each stop the tool with a message that names the key, before anything is written.
 
 2.2 Candidates and operating points
 -----------------------------------
 
 Each width of the ``widths`` list offers a single device at every length from 4 to 20 µm in steps of 1 µm, and stacks of two and three equal devices where the stack is longer than one device fewer could be: two devices of 11 to 20 µm and three of 14 to 20 µm. The kit's nfet_01v8 has no model bin beyond 20.2 µm, so the stack is how a unit reaches a longer channel. Each width takes A_VT and A_β from its two nearest fitted families, linearly in 1/W, as the kit scales a device's threshold offset (*Mismatch fit of nfet_01v8*, section 8). The ten widths give 340 candidates.
 
-For each corner and width one ngspice deck holds one half cell per candidate, with one thread and its own run folder. Eight unit sources mirror a diode of the same stack at their own current, with the drain of their top device held at its Vdsat plus 100 mV. A diode-connected cascode carries the half's 2 µA with its source at the same voltage, which gives the cascode gate voltage. One switch carries 2 µA from an output held at the lowest output of section 2.5 and sets the common node. The deck reads the unit's margin, the top device's Vds − Vdsat, the cascode gate voltage and the cascode's margin, Vcommon − Vsource − Vdsat. A deck that fails is split in two and both halves are run again, until each candidate that fails stands alone, and such a candidate is dropped and listed. In this run 0.42/20 fails at ss_27, ss_m40 and ss_85, alone and in both stacks, where the operating point meets a singular matrix at the unit's nodes.
+For each corner and width one ngspice deck holds one half cell per candidate, with one thread and its own run folder. Eight unit sources mirror a diode of the same stack at their own current, with the drain of their top device held at its Vdsat plus 100 mV. A diode-connected cascode carries the half's 2 µA with its source at the same voltage, which gives the cascode gate voltage. One switch of each offered device carries 2 µA from an output held at the lowest output of section 2.5 and sets its own common node. The deck reads the unit's margin, the top device's Vds − Vdsat, the cascode gate voltage and the cascode's margin, Vcommon − Vsource − Vdsat, once for each switch. A deck that fails is split in two and both halves are run again, until each candidate that fails stands alone, and such a candidate is dropped and listed. In this run 0.42/20 fails at ss_27, ss_m40 and ss_85, alone and in both stacks, where the operating point meets a singular matrix at the unit's nodes.
 
 A stack's gm is built from the bottom up with the kit's gm, gmbs and gds of each device. Below any node the devices act as I = Σ c_k·v_k + r·v, where v_k are the gate voltages and v is the node's. The device above, with g = gm + gmbs + gds, scales every c_k by g/(r + g), adds its own weight gm·r/(r + g) and leaves r' = gds·r/(r + g). The gm/Id of the unit is Σ c_k / Id. A threshold offset of σ_VT in each device spreads the current by σ_VT·√(Σ c_k²), which is the spread of one device of the whole stack's area at an effective gm/Id of √(n·Σ c_k²) / Id. The top device, in saturation, carries the larger weight, so a stack of two is about 6 % worse than one device of twice the length with equal weights would be. The unit's σ(I)/I at each corner is σ = √((gm/Id)²·A_VT² + A_β²) / √(2·n·W·L) with that effective gm/Id, and the corner of highest effective gm/Id sets the sizing. A separate deck at each corner gives the gm/Id of the splitter, whose bit 0 error is half its pair spread.
 
@@ -111,7 +120,7 @@ In normal mode both halves carry the code, and INL and DNL are taken against the
 2.4 Choice and confirmation of the unit
 ---------------------------------------
 
-The candidates whose margins hold at every corner are sorted by their worst-corner σ, and a bisection finds the largest σ that meets all three targets there. Among the candidates at or below that σ, the one of least unit area is checked by its own Monte Carlo. For each candidate the replica starts at 16 units and grows through the offered sizes only while the DNL row misses and the bias stays within 90 µA. The cascode, switch and splitter are those of the specification, checked by the margins of section 2.2.
+The search runs once for each offered switch. The candidates whose margins hold at every corner with that switch (section 2.6) are sorted by their worst-corner σ, and a bisection finds the largest σ that meets all three targets there. Among the candidates at or below that σ, the one of least unit area is checked by its own Monte Carlo. For each candidate the replica starts at 16 units and grows through the offered sizes only while the DNL row misses and the bias stays within 90 µA. The cascode, switch and splitter sizes are those of the specification, checked by the margins of section 2.6. Of the units that the switches give, the one of least area is kept with its switch, and at equal area the switch listed first.
 
 The chosen unit is then confirmed by a deck of 1000 pairs of its own stack, each device drawing its own offset, at its own drain voltage and at the corner of its highest gm/Id, with a fixed seed, one thread and its own run folder. The gate is moved once by a Newton step on the logarithm of the bank's mean current, so that the mean lands at 250 nA, and the mean must end within 2 % of it. The unit's σ is the pair spread over √2. The unit is sized on the larger of the fitted and the confirmed σ at every corner. If it then misses a target, the search goes on with every candidate not yet confirmed taken at the fitted σ times the largest ratio found so far, and stops with a miss after four confirmation runs.
 
@@ -119,6 +128,15 @@ The chosen unit is then confirmed by a deck of 1000 pairs of its own stack, each
 --------
 
 The load is set at the lowest output over corners, temperature and the full-scale tolerance. The highest full-scale current is the maximum of the specification's ``full_scale`` row, 268.54 µA. The temperature coefficients of the res_high_po body, tc1 = 0.514·10⁻³ and tc2 = 1.22·10⁻⁶ at tnom = 30 °C, are read from the kit's card ``models_resistors.spice``, where they stand as two ``.param`` lines. At each corner the load must leave output_low, 1.24 V, across the high end of the sheet, 1.14 times nominal, at the corner's temperature. The corner that needs the least load sets it, and the margins of section 2.2 are taken at that output. The factor is applied to the whole resistor, although the kit gives the head resistance no temperature coefficient, which errs on the low side of the output.
+
+2.6 Margins over mismatch
+-------------------------
+
+A margin that holds at the nominal point can still fail in many halves of a row. The minimum-size switch sets the common node, and under mismatch its threshold moves that node, and with it the cascode's margin, by tens of millivolts. Each of the two margins of a half must therefore hold at least ``margin`` above zero at k σ below its centre, at every corner. A row holds 63 thermometer cells of two halves with two margins each, 252 margins. For all of them to hold in 98 % of dies, each may fail in 1 − 0.98^(1/252) = 8.0·10⁻⁵ of draws, so k = 3.7745.
+
+The σ of each margin comes from a spread deck at each corner. It holds 200 independent halves, each a unit stack of eight units in one instance with its ``mult``, a cascode and the switch that is on, with every device drawing its own offset and a fixed seed. The unit gates sit at the candidate's VBS and the cascode gates at its VBC, both from the operating-point deck, and the outputs at the lowest output. The bias lines are thus ideal, so the deck gives the spread of one half's own devices. The centre of a margin is the lesser of its nominal value and its mean over the halves. The cascode in the operating-point deck is a diode, so its drain sits higher than in a cell and the kit's drain-induced barrier lowering puts its source about 9 mV above the cell's at ss_85. The mean of the spread deck sees the cell's drain.
+
+A spread deck of every candidate would cost nine decks each, so the decks run only for the unit that the search picks. The margins of a candidate without decks of its own take the largest σ met so far at each corner, which depends mostly on the switch and the cascode, and none before the first deck. A picked unit whose margins miss is set aside, the candidates are assessed again, and the search goes on, for at most ``margin_runs`` units a switch. The sizes file records the switch, k and the σ of both margins at every corner.
 
 3. Results
 ==========
@@ -141,8 +159,8 @@ The chosen sizes are listed in the following table.
      - 0.42/1 µm
      - gate 1.224 to 1.427 V over the corners
    * - switch
-     - 0.42/0.15 µm
-     - minimum
+     - 0.42/0.15 µm, nfet_01v8_lvt
+     - minimum size, low threshold (section 3.7)
    * - splitter
      - 0.42/4 µm, two equal
      - as before
@@ -273,12 +291,12 @@ The confirmed σ lies 2 % under the fitted one, within the 2.2 % standard error 
 3.4 Load and headroom
 ---------------------
 
-The 85 °C corners need the least load, so they set it. The lowest output at full scale is 1.240 V at tt_85, ss_85 and ff_85, 1.258 V at 27 °C and 1.274 V at −40 °C. The least margins of the unit, the top device's Vds − Vdsat, are 99.6 to 99.9 mV, as the bias aims. The least cascode margin is 58.5 mV at ss_85. Before the load was set at temperature, it was 1920.7 Ω and left 1.221 V at 85 °C, or 1.192 V at the top of the full-scale tolerance, below the 1.24 V at which the margins were taken. The stacks of two 0.42 µm devices of 14 µm and longer lose the cascode margin at ss_85, because their top device's drain sits higher, so two of 13 µm is also the longest narrow stack that keeps its headroom.
+The 85 °C corners need the least load, so they set it. The lowest output at full scale is 1.240 V at tt_85, ss_85 and ff_85, 1.258 V at 27 °C and 1.274 V at −40 °C. The least margins of the unit, the top device's Vds − Vdsat, are 99.6 to 99.9 mV, as the bias aims. With the standard switch the least cascode margin was 58.5 mV at ss_85, and with the low-threshold switch it is 175.4 mV there. Before the load was set at temperature, it was 1920.7 Ω and left 1.221 V at 85 °C, or 1.192 V at the top of the full-scale tolerance, below the 1.24 V at which the margins were taken. With the standard switch the stacks of two 0.42 µm devices of 14 µm and longer lost the cascode margin at ss_85, because their top device's drain sits higher. With the low-threshold switch two of 14 µm keep it, and the stacks of 19 µm and longer still lose it.
 
 3.5 Candidates not chosen
 -------------------------
 
-Of the 340 candidates, 304 keep their margins at every corner, 33 lose them and 3 are dropped. The fitted σ of some of them at ff_m40, beside the direct 400-pair runs of the review of the sized DAC (seed 17, ff, −40 °C, 250 nA) where it gives one, is listed in the following table.
+Of the 340 candidates, 315 keep their margins at every corner with the low-threshold switch, 22 lose them and 3 are dropped. The margins count at k σ below their centre with the σ of the chosen unit's spread decks, the only ones that ran for this switch. With the standard switch 304 kept the nominal margins. The fitted σ of some of them at ff_m40, beside the direct 400-pair runs of the review of the sized DAC (seed 17, ff, −40 °C, 250 nA) where it gives one, is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +330,7 @@ Of the 340 candidates, 304 keep their margins at every corner, 33 lose them and 
      - 11.76
      - 0.980
      -
-     - lost
+     - kept
    * - 0.5/12 × 2
      - 12.00
      - 1.064
@@ -345,6 +363,117 @@ The fitted σ lies 1.7 to 6.2 % under the review's runs. A σ from 400 pairs has
 --------
 
 The 1024 unit sources hold 11 182 µm² of gate, against 28 672 µm² for the 2/14 µm unit. The drawn ``dac_cell`` of the new unit is 27.75 × 25.25 µm, 700.7 µm² by its outline and 709.66 µm² by the area figure of ``signoff run``, against 766.97 µm² for the 2/14 µm cell. Its 16 units hold 174.7 µm² of gate, 24.9 % of the outline, against 58 % before. A narrow unit drawn along the row costs as much height for its tap, gate contact and gap as a wide one, so that cell shrank by only 8.5 % while the gate area fell by 61 %. The cell is now drawn as a finger array of the same unit, 12.74 × 32.12 µm and 409.21 µm² by ``signoff run``, with 42.7 % of it unit gate, so 64 cells take 26 189 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification (*Mismatch and cost facts of dac_cell*, section 4.2). The row is not drawn yet (pending ``cells:row``), so the area row stays open.
+
+3.7 Switch and margins over mismatch
+------------------------------------
+
+The search ran with both offered switches. With the standard nfet_01v8, the unit of section 3.1 keeps 58.5 mV of cascode margin at ss_85, but its spread deck reads a σ of 47.3 mV, so the margin at k σ below its centre lies at −120 mV, and 50 mV would need 229 mV. The kit draws the threshold offset of a 0.42/0.15 µm nfet_01v8 from 3.356 mV·µm over √(W·L), times its width, length and area factors of 1.55, 1.42 and 1.89, which is 55 mV. Its low-threshold device nfet_01v8_lvt draws 5.456 mV·µm over √(W·L) without those factors, 22 mV at the same size, and its lower threshold lifts the common node. The following table gives the sizing's figures of the unit's margins at both switches, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source margin (mV)
+     - σ (mV)
+     - Cascode margin, nfet_01v8_lvt (mV)
+     - σ (mV)
+     - Least margin at k σ (mV)
+   * - tt_27
+     - 99.8
+     - 7.70
+     - 357.6
+     - 21.03
+     - 67.8
+   * - tt_m40
+     - 99.9
+     - 7.60
+     - 426.0
+     - 21.44
+     - 68.8
+   * - tt_85
+     - 99.9
+     - 7.78
+     - 300.0
+     - 20.47
+     - 67.1
+   * - ss_27
+     - 99.6
+     - 7.64
+     - 239.1
+     - 21.41
+     - 65.8
+   * - ss_m40
+     - 99.8
+     - 7.52
+     - 316.1
+     - 21.62
+     - 67.2
+   * - ss_85
+     - 99.8
+     - 7.72
+     - 175.4
+     - 21.14
+     - 64.7
+   * - ff_27
+     - 99.8
+     - 7.73
+     - 464.5
+     - 20.32
+     - 69.2
+   * - ff_m40
+     - 99.9
+     - 7.64
+     - 526.5
+     - 21.32
+     - 69.9
+   * - ff_85
+     - 99.8
+     - 7.80
+     - 409.7
+     - 18.56
+     - 68.7
+
+With the low-threshold switch the source margin binds at every corner. Its mean over the spread deck lies 6 to 9 mV below the nominal value, because the cell's cascode sees a lower drain than the operating-point deck's diode. The least margin at k σ is 64.7 mV at ss_85, against the 50 mV of ``margin``.
+
+The headroom can come from four places, and the sizing or a run of it with an edited specification gives each one's effect on the unit of section 3.1 at ss_85, as the following table shows. The cascode gate target moves headroom between the two margins but leaves their sum, 158 mV at ss_85 with the standard switch, against the 308 mV that both margins need at k σ. A higher lowest output leaves the common node where it is, because the switch stays in saturation and its gate is driven to VDDD, so 160 mV of output swing buy 10 mV of margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Cascode margin (mV)
+     - σ (mV)
+     - At k σ (mV)
+     - Cost
+   * - none, nfet_01v8, lowest output 1.24 V
+     - 58.5
+     - 47.3
+     - −120.1
+     - 
+   * - lowest output 1.40 V, load 1266.2 Ω
+     - 68.6
+     - 47.8
+     - −111.8
+     - swing 0.40 V against 0.56 V, 2.9 dB less signal, 2.9 dB more from the impedance rule
+   * - cascode gate target
+     - sum of both margins unchanged
+     - 
+     - 
+     - no headroom gained
+   * - nfet_01v8 with a wider unit, 1/18 µm
+     - 265.6
+     - 52.6
+     - 67.0
+     - unit of 18.00 µm² against 10.92 µm², 7250 µm² more gate in the row
+   * - nfet_01v8_lvt
+     - 175.4
+     - 21.1
+     - 95.6
+     - the kit's LVTN implant, no area and no swing, Zo lower at the hot corners
+
+The run with the lowest output at 1.40 V is ``bin/fieldsizer size`` on a copy of the specification with ``output_low 1.40`` and the standard switch alone, on 2026-12-20. Like the run of the committed specification, it set aside the unit of section 3.1 after its spread decks and chose the 1/18 µm unit. The 1/18 µm unit's cascode margin spreads by 52.6 mV, against 47.3 mV for the narrow stack, which its higher nominal margin more than pays for.
+
+The sizing keeps the low-threshold switch, because its unit takes the least area. On the extracted ``dac_cell`` in ``signoff run`` its Zo at 2.5 MHz rises at the cold and slow corners and falls at the hot ones, from 585 to 204 MΩ at ff_85 and from 894 to 644 MΩ at tt_85, and the output-impedance rule's SFDR of half A falls from 79.2 to 70.1 dBc at ff_85, against the 60 dBc of row ``cell_sfdr_rule``. The lowest output, the load and the output swing do not change. The switch length is not yet studied against Zo (pending ``synapse_dac:spec:sfdr``, review finding R10).
 
 4. Cross-checks
 ===============
@@ -422,6 +551,42 @@ The cell bench draws fixed seeds on the extracted cell and its two bias replicas
 Both corners use the same seeds, so the ratios of one sample count are not independent. The 40-sample ratios lie 0.7 standard errors above 1. The 300-sample runs, whose first 40 seeds are those of the 40-sample runs, read 0.97 at both corners, within 0.8 standard errors of 1 and of the 1000-pair confirmation, 0.98. The latches numbered the cell's devices anew, so the same seeds draw other offsets: on the finger array cell before the latches the 40 seeds read 0.84 and the 300 read 0.95, and on the earlier cell, whose units lay along the row, the 40 seeds read 0.92.
 
 The probe reads the gm/Id of one copy of the units at two operating points, so a mismatch draw moves it only through that copy's own current. On the cell with its latches, over 40 samples its σ is 0.16 % of its mean at both corners, against at most 1 % in row ``cell_gmid_spread``, and over 300 samples 0.20 % at tt_27 and 0.23 % at ff_m40. The mean of 6.0305 over 300 samples at ff_m40 lies 0.03 % below the nominal 6.0322. On the cell before the latches, the means of 4.7923 and 6.0317 over 300 samples lay within 0.02 % of the nominal 4.7930 and 6.0322. Read from two probe copies, each drawing its own offsets, the figure had spread from −3.1 to 15.7 at ff_m40 (review case U7). The 500-sample run of ``make mc-long`` (pending ``mc:long``) and the sfdr_rz bench with mismatch (pending ``fieldsizer:sizing:ab_image``) decide the image row.
+
+4.4 Margin σ against the bias bench
+-----------------------------------
+
+``make check`` runs ``bin/fieldsizer margins`` after ``signoff run``. It reads the σ of both margins at tt_27 and ss_85 from ``sizes.tcl`` and the bias bench's spreads over 40 samples from the table ``spec/values.csv`` that ``signoff run`` leaves, and fails where the two differ by more than 25 %. The sizing's decks hold VBS and VBC ideal, so their σ is compared with the spread of the two halves' difference over √2, from which the shared bias lines cancel. The spread of each half, which adds the spread of VBC, is printed beside it. The following table gives the figures of the ``signoff run`` on 3879576 in mV (*Bias blocks and loads of the synapse DAC*, section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin and corner
+     - Sizing
+     - Bench, own devices
+     - Ratio
+     - Bench, half A and half B
+   * - source, tt_27
+     - 7.70
+     - 8.17
+     - 0.943
+     - 13.68, 14.13
+   * - source, ss_85
+     - 7.73
+     - 8.16
+     - 0.946
+     - 13.94, 14.36
+   * - cascode, tt_27
+     - 21.03
+     - 20.88
+     - 1.007
+     - 26.30, 18.46
+   * - cascode, ss_85
+     - 21.14
+     - 21.25
+     - 0.995
+     - 26.86, 18.22
+
+All four agree within 6 %, inside the ±11 % standard error of a σ from 40 samples. The same check on the extracted blocks with the standard switch, from ``signoff sim signoff/synapse_dac.toml bias --corner ss_85 --samples 40`` on d8fc400, gave 6.53 mV for the source margin's own spread and 47.8 mV for the cascode's, against the sizing's 8.16 mV and 47.3 mV for that switch. A swapped margin or a factor of 2 would show in both. The spread of each half's source margin, about 14 mV, holds about 11 mV from VBC, which the sizing's k σ leaves out. Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` hold the least margins over the same samples with that spread included.
 
 5. Placement order and gradient check
 =====================================

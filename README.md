@@ -13,8 +13,9 @@ The make targets are given in the following table. Each time is the wall-clock t
 | `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 210 s |
 | `make test` | runs the fifteen tcltest suites | 141 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
+| `make check-margins` | sets the sizing's σ of each saturation margin beside the bias bench's spread in the table of the last `signoff run`, and fails where they differ by more than 25 % | under 1 s |
 | `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 79 s |
-| `make check` | runs `make test`, `make check-gradient` and `make signoff`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 220 s |
+| `make check` | runs `make test`, `make check-gradient`, `make signoff` and `make check-margins`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 220 s |
 | `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
@@ -38,10 +39,10 @@ The folders are listed in the following table.
 
 The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, the sizing of the DAC in *Sizing of the synapse DAC*, the latches and the LSB cell in *Latch, drivers and the LSB cell*, and the bias blocks and the loads in *Bias blocks and loads of the synapse DAC*. `bin/fieldsizer help` lists its commands.
 
-`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes the netlists of `dac_cell`, `lsb_cell`, `bias_local`, `bias_global` and `load` into `build/design/`, with the bench parameters `build/design/sizes.spice`, from the sizes, and `make layout` draws the same five cells into `build/layout/`. Netlists and layouts take the sizes of the latch from `design/synapse_dac/latch.tcl` and those of the bias devices and loads from `design/synapse_dac/bias.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl` and the five cell netlists are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes the netlists of `dac_cell`, `lsb_cell`, `bias_local`, `bias_global` and `load` into `build/design/`, with the bench parameters `build/design/sizes.spice`, from the sizes, and `make layout` draws the same five cells into `build/layout/`. Netlists and layouts take the switch device from the sizes, the sizes of the latch from `design/synapse_dac/latch.tcl` and those of the bias devices and loads from `design/synapse_dac/bias.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl` and the five cell netlists are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
 
 The fit, the width check and the sizing each claim their run folder under `build/` with a lock file, so a second run in the same folder is refused while the first lives. A run whose `make` is stopped stops its ngspice runs and writes nothing, so the next `make` starts clean.
 
-`make check-gradient`, a step of `make check`, runs `bin/fieldsizer gradient` on the committed order. It prints the worst |INL| of a linear and a quadratic gradient over the four sign combinations and two reference models, and fails where that exceeds the specification's budget of 0.2 LSB.
+`make check-gradient`, a step of `make check`, runs `bin/fieldsizer gradient` on the committed order. It prints the worst |INL| of a linear and a quadratic gradient over the four sign combinations and two reference models, and fails where that exceeds the specification's budget of 0.2 LSB. `make check-margins`, the step after `make signoff`, runs `bin/fieldsizer margins` on the committed sizes and on `build/signoff/synapse_dac/spec/values.csv`.
 
 `signoff/synapse_dac.limits.toml` and the keys of `signoff/pending` are locked copies of the specification and are never edited here, apart from dropping or narrowing pending rows.
