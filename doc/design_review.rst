@@ -403,7 +403,7 @@ The review of the row's assembly (*Design review of the architecture*, section 7
      - serious
      - The sizing holds each margin 50 mV above zero at 3.7745 σ below its centre, with σ from a deck of 200 halves of switch, cascode and unit, for every offered switch. The low-threshold switch at minimum size serves with the unit of least area. The clamp of the tracking replica is 1.5/0.42 µm, so that the source margin takes part of the room gained.
      - Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` at ss_85, tt_27 and ff_m40, ``make check-margins``, ``tests/size.test`` cases ``margin-*``, ``loop-spread-*`` and ``switch-choice``, ``tests/bias.test`` case ``bias-halves-orders``.
-     - met: three σ below the mean of 40 samples the least source margin keeps 66.7, 86.8 and 61.6 mV and the least cascode margin 85.5, 254.0 and 453 mV at ss_85, tt_27 and ff_m40, against 36.0 and −57.0 mV at ss_85 before. The sizing's σ agrees with the bench's spread of one half's own devices within 6 % at tt_27 and ss_85 (*Sizing of the synapse DAC*, sections 3.7 and 4.4). The spread of VBC, about 11 mV of source margin, is held by the rows and not by the sizing's k σ.
+     - met: three σ below the mean of 40 samples the least source margin keeps 66.7, 86.8 and 61.6 mV and the least cascode margin 85.5, 254.0 and 453 mV at ss_85, tt_27 and ff_m40, against 36.0 and −57.0 mV at ss_85 before. The sizing's σ agrees with the bench's spread of one half's own devices within 6 % at tt_27 and ss_85 (*Sizing of the synapse DAC*, sections 3.7 and 4.4). The spread of VBC, about 11 mV of source margin, is held by the rows and not by the sizing's k σ. The low-threshold switch takes its headroom from its own drain: at ff_85 it keeps 127 mV of drain-source voltage at the lowest output, and Zo of half A there falls from 585 to 222 MΩ, which leaves 70.8 dBc in row ``cell_sfdr_rule`` against 60 dBc. No row holds the switch's own margin.
    * - Corners
      - The locked corners set no resistor corner, so the loads were simulated on the typical sheet, and their high end of 2085 Ω at 85 °C rested on the sizing's own arithmetic.
      - minor

@@ -473,7 +473,7 @@ The headroom can come from four places, and the sizing or a run of it with an ed
 
 The run with the lowest output at 1.40 V is ``bin/fieldsizer size`` on a copy of the specification with ``output_low 1.40`` and the standard switch alone, on 2026-12-20. Like the run of the committed specification, it set aside the unit of section 3.1 after its spread decks and chose the 1/18 µm unit. The 1/18 µm unit's cascode margin spreads by 52.6 mV, against 47.3 mV for the narrow stack, which its higher nominal margin more than pays for.
 
-The sizing keeps the low-threshold switch, because its unit takes the least area. On the extracted ``dac_cell`` in ``signoff run`` its Zo at 2.5 MHz rises at the cold and slow corners and falls at the hot ones, from 585 to 204 MΩ at ff_85 and from 894 to 644 MΩ at tt_85, and the output-impedance rule's SFDR of half A falls from 79.2 to 70.1 dBc at ff_85, against the 60 dBc of row ``cell_sfdr_rule``. The lowest output, the load and the output swing do not change. The switch length is not yet studied against Zo (pending ``synapse_dac:spec:sfdr``, review finding R10).
+The sizing keeps the low-threshold switch, because its unit takes the least area. The lowest output, the load and the output swing do not change. The headroom that the cascode gains is taken from the switch itself. The decks of the cell bench at ff_85 and ss_85 that the ``signoff run`` on 3879576 left, run again with the common node of half A printed, put it at 1.113 V and 0.966 V, so the on switch keeps only 127 mV of drain-source voltage at the lowest output at ff_85, against 274 mV at ss_85. Its gain as a cascode falls there, and so does Zo. Between the ``signoff run`` on 7e1e9aa, with the standard switch, and the one on 3879576, Zo of half A at 2.5 MHz falls most at the fast corners, from 585 to 222 MΩ at ff_85 and from 760 to 590 MΩ at ff_27, and rises at ss_85, from 707 to 1520 MΩ. The output-impedance rule's SFDR falls from 79.2 to 70.8 dBc at ff_85, the least of the nine corners, against the 60 dBc of row ``cell_sfdr_rule``. No row holds the switch's own saturation margin, and the switch length is not yet studied against Zo (pending ``synapse_dac:spec:sfdr``, review finding R10).
 
 4. Cross-checks
 ===============
