@@ -554,7 +554,7 @@ The source margin of each half spreads by about 14 mV, of which about 11 mV is c
 
 The figures of sections 4 and 5 come from ``signoff run signoff/synapse_dac.toml -j 8`` on 2026-12-20 on the tree of 3879576, with the low-threshold switch and the clamp of 1.5/0.42 µm drawn. The figures with the standard switch and the new clamp come from ``signoff run signoff/synapse_dac.toml -j 3`` on e867f32. The mismatch table of section 2.5 comes from ``signoff sim signoff/synapse_dac.toml bias --corner C --schematic --samples 40`` at ss_85, tt_27 and ff_m40, with the switch lines of the ``dac_cell`` and ``lsb_cell`` schematics changed to sky130_fd_pr__nfet_01v8_lvt, and its rows of the clamp of 5/1 µm from the same command on 7e1e9aa with the switch lines changed likewise. The standard switch's figures of section 2.5 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` on 7e1e9aa. The alternatives of section 2.5 are ngspice runs, one thread each, of the bias decks that ``signoff sim`` wrote at the nine corners, with the lines of the foot and the clamp of ``bias_local`` changed.
 
-One extracted run of the bias bench takes 1.7 s and holds 254 MiB, measured with ``/usr/bin/time -v`` on a deck that ``signoff run`` left in the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5. ``signoff run`` now makes 129 of them, nine corners and 40 samples at tt_27, ss_85 and ff_m40, about 220 CPU-seconds.
+One extracted run of the bias bench took 2.67 to 2.84 s and held at most 315 MiB in three runs under ``/usr/bin/time`` of the deck of sample 1 at ss_85 that the ``signoff run`` on 3879576 left, against 1.7 s and 254 MiB on a deck of the ``.ci/run`` on d4c63c5. ``signoff run`` now makes 129 of them, nine corners and 40 samples at tt_27, ss_85 and ff_m40, where it made 89, so the bench takes about 6 CPU-minutes.
 
 7. Limits of this work
 ======================

@@ -677,3 +677,5 @@ The sizing answers three findings of *Design review of the architecture*. For R2
 ``make fit size FIT_JOBS=4 SIZE_JOBS=4`` took 58 s for the fit and 199 s for the sizing. One run of ``bin/fieldsizer size design/synapse_dac/dac_spec.tcl -jobs 1`` took 332 s, with 304 s of user and 26 s of system time, and wrote the same file, against 100 s for the two-family search before. The operating points of 340 candidates at nine corners, 90 whole decks and the split decks of the three W = 0.42 µm decks that fail at the ss corners, take about half of it. The rest is the Monte Carlo, about 5 s for each evaluation of 10 000 dies, for the bisection and the nine corners, and the 1000-pair confirmation deck, about 40 s and 3 GB of memory on one thread. The fit takes 169 CPU-s (*Mismatch fit of nfet_01v8*, section 8). The build stage of *fieldsizer architecture*, section 8.2, allows 5 CPU-minutes, and the fit and the sizing together now take about 8.3, so the build row is missed by about two thirds. On a machine of two cores that is about four minutes of the build.
 
 At the revision that adds the placement order, ``make`` with its default of 8 jobs took 197 s of wall time and 431 s of user time on 2026-12-20: 8 to 9 s for each of the five fit stages, 9 s for the order and 153 s for the sizing. The order's search runs on one thread and took 9 to 14 s in three runs, which adds about 0.2 CPU-minutes to the build row.
+
+With the margins over mismatch and two offered switches, the sizing took 192 s of the 235 s of ``make`` in the ``.ci/run`` of 2026-12-20 on a clean clone of e76307e. It ran 27 spread decks, nine for the chosen unit with each switch and nine for the 1/18 µm unit with the standard switch, and a second confirmation deck, for the 1/18 µm unit. One spread deck of 200 halves took 4.0 to 4.3 s and held 554 MiB in two runs under ``/usr/bin/time`` at ss_85, so the decks take about 2 CPU-minutes. The standard switch's search, which does not win, costs 18 of the decks and the second confirmation, about 40 s on one thread.
