@@ -27,7 +27,7 @@ all: fit order size netlist layout
 # compares the copy with the file built here: fit/mismatch.tcl, the
 # mismatch.tcl of fit/w1, fit/w2 and fit/w4, fit/widths.tcl,
 # design/synapse_dac/order.tcl, sizes.tcl, and the netlists of dac_cell,
-# lsb_cell, bias_local, bias_global and load.
+# dac_cell_end, lsb_cell, bias_local, bias_global and load.
 FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
 	build/fit/w4/mismatch.tcl
 
@@ -79,8 +79,9 @@ build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits
 
 # One run writes both the cell netlist and the bench parameters that
 # signoff includes, so they are grouped targets.
-NETLISTS := build/design/dac_cell.spice build/design/lsb_cell.spice build/design/bias_local.spice \
-	build/design/bias_global.spice build/design/load.spice build/design/sizes.spice
+NETLISTS := build/design/dac_cell.spice build/design/dac_cell_end.spice build/design/lsb_cell.spice \
+	build/design/bias_local.spice build/design/bias_global.spice build/design/load.spice \
+	build/design/sizes.spice
 
 netlist: $(NETLISTS)
 
@@ -88,10 +89,11 @@ $(NETLISTS) &: build/size/sizes.tcl design/synapse_dac/netlist.tcl design/synaps
 		design/synapse_dac/bias.tcl $(wildcard fieldsizer/*.tcl)
 	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design
 
-layout: build/layout/dac_cell.gds build/layout/lsb_cell.gds build/layout/bias_local.gds \
-	build/layout/bias_global.gds build/layout/load.gds
+layout: build/layout/dac_cell.gds build/layout/dac_cell_end.gds build/layout/lsb_cell.gds \
+	build/layout/bias_local.gds build/layout/bias_global.gds build/layout/load.gds
 
-build/layout/dac_cell.gds: layout/dac_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+# One run draws dac_cell and its group-end variant
+build/layout/dac_cell.gds build/layout/dac_cell_end.gds &: layout/dac_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_cell.tcl
 
@@ -103,11 +105,11 @@ build/layout/bias_local.gds: layout/bias_local.tcl layout/draw.tcl design/synaps
 	@mkdir -p build/layout
 	$(MAGIC) layout/bias_local.tcl
 
-build/layout/bias_global.gds: layout/bias_global.tcl layout/draw.tcl design/synapse_dac/bias.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+build/layout/bias_global.gds: layout/bias_global.tcl layout/draw.tcl design/synapse_dac/bias.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/bias_global.tcl
 
-build/layout/load.gds: layout/load.tcl layout/draw.tcl design/synapse_dac/bias.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
+build/layout/load.gds: layout/load.tcl layout/draw.tcl design/synapse_dac/bias.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/load.tcl
 

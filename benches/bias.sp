@@ -31,12 +31,12 @@ iref   vdda  iref  dc {reference}
 * Bias chain
 * ----------------------------------------------------------------------------
 
-xglobal  iref  vbs0  vbs1  vbs2  vbs3  vbc0  vbc1  vbc2  vbc3  vdda  0  bias_global
+xglobal  iref  vbs0  vbs1  vbs2  vbs3  vbc0  vbc1  vbc2  vbc3  outp  outn  clk  vdda  vddd  0  bias_global
 
-xlocal0  vbs0  vbc0  0  bias_local
-xlocal1  vbs1  vbc1  0  bias_local
-xlocal2  vbs2  vbc2  0  bias_local
-xlocal3  vbs3  vbc3  0  bias_local
+xlocal0  outp  outn  clk  vbs0  vbc0  vdda  vddd  0  bias_local
+xlocal1  outp  outn  clk  vbs1  vbc1  vdda  vddd  0  bias_local
+xlocal2  outp  outn  clk  vbs2  vbc2  vdda  vddd  0  bias_local
+xlocal3  outp  outn  clk  vbs3  vbc3  vdda  vddd  0  bias_local
 
 * ----------------------------------------------------------------------------
 * Cell on group 0
@@ -50,7 +50,7 @@ vtb    tb    0  0
 voutp  outp  0  dc {output_low}
 voutn  outn  0  dc {output_low}
 
-xdut  outp  outn  ta  tb  clk  vbs0  vbc0  vddd  0  dac_cell
+xdut  outp  outn  ta  tb  clk  vbs0  vbc0  vdda  vddd  0  dac_cell
 
 * ----------------------------------------------------------------------------
 * Saturation probes
@@ -74,7 +74,7 @@ xprobe_cas_b   probe_xb  vbc0  probe_sb  0  sky130_fd_pr__nfet_01v8  w={cascode_
 * Each output sinks the highest full-scale current through a 0 V source
 * that reads it.
 
-xload    loadp  loadn  vload  0  load
+xload    loadp  loadn  clk  vload  vddd  0  load
 vsense_p loadp  sinkp  0
 vsense_n loadn  sinkn  0
 isink_p  sinkp  0      dc {full_scale}

@@ -30,7 +30,7 @@ write_deck() {
         echo "vbc  vbc  0  1.25"
         echo "vout out  0  1.24"
         for index in $(seq 1 "$cells"); do
-            echo "xcell$index out out vdd 0 vdd 0 vbs vbc 0 dac_cell"
+            echo "xcell$index out out vdd 0 vdd vbs vbc vdd vdd 0 dac_cell"
         done
         echo ".control"
         echo "op"

@@ -107,16 +107,16 @@ xlines7  hold_a7  hold_b7  hold_lines  offset=100p
 xbias         vdd  vbs         vbc         bias_replica
 xtiming_bias  vdd  timing_vbs  timing_vbc  bias_replica
 
-xdut    outp      outn      ta       tb       clk  vbs         vbc         vddd  0  dac_cell
+xdut    outp      outn      ta       tb       clk  vbs         vbc         vdd  vddd  0  dac_cell
 xlsb    outp      outn      la3  la2  la1  la0  lb3  lb2  lb1  lb0  clk  vbs  vbc  vdd  vdd  0  lsb_cell
-xsetup  timing_p  timing_n  setup_a  setup_b  vdd  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold1  timing_p  timing_n  hold_a1  hold_b1  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold2  timing_p  timing_n  hold_a2  hold_b2  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold3  timing_p  timing_n  hold_a3  hold_b3  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold4  timing_p  timing_n  hold_a4  hold_b4  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold5  timing_p  timing_n  hold_a5  hold_b5  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold6  timing_p  timing_n  hold_a6  hold_b6  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
-xhold7  timing_p  timing_n  hold_a7  hold_b7  clk  timing_vbs  timing_vbc  vdd   0  dac_cell
+xsetup  timing_p  timing_n  setup_a  setup_b  vdd  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold1  timing_p  timing_n  hold_a1  hold_b1  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold2  timing_p  timing_n  hold_a2  hold_b2  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold3  timing_p  timing_n  hold_a3  hold_b3  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold4  timing_p  timing_n  hold_a4  hold_b4  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold5  timing_p  timing_n  hold_a5  hold_b5  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold6  timing_p  timing_n  hold_a6  hold_b6  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
+xhold7  timing_p  timing_n  hold_a7  hold_b7  clk  timing_vbs  timing_vbc  vdd  vdd  0  dac_cell
 
 * ----------------------------------------------------------------------------
 * Analyses

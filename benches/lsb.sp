@@ -59,7 +59,7 @@ vlb0  lb0  0  0
 xbias  vdd  vbs  vbc  bias_replica
 
 xdut  outp  outn  la3  la2  la1  la0  lb3  lb2  lb1  lb0  clk  vbs  vbc  vdda  vdd  0  lsb_cell
-xref  refp  refn  vdd  vdd  clk  vbs  vbc  vdd  0  dac_cell
+xref  refp  refn  vdd  vdd  clk  vbs  vbc  vdd  vdd  0  dac_cell
 
 * ----------------------------------------------------------------------------
 * Analyses

@@ -12,14 +12,15 @@ namespace eval bias_global {
     # ------------------------------------------------------------------------
     # The array takes two slots of the row. The NMOS mirror lies at the
     # bottom, three rows of a bottom device left of its top device, and the
-    # PMOS rows lie above it in one n-well.
+    # PMOS rows lie above it in one n-well. The array carries the row's
+    # rails but not VBS and VBC, which belong to the groups on either side.
     variable slots           2
     variable side_inset      0.4    ;# taps to the cell side, for the neighbour's N fingers
+    variable bottom_inset    0.45   ;# bottom tap to the cell side, for the neighbour's tap implant
     variable well_inset      1.27   ;# n-well to the cell side, for the neighbour's n-well
     variable pmos_left       1.45   ;# first P finger to the cell side
     variable line_inset      0.3    ;# lines other than VSS to the cell side
     variable tap_y           0.5    ;# bottom VSS tap
-    variable array_bottom    0.8    ;# dac_cell's unit array, which sets its VSS line
     variable mirror_pitch    5.0    ;# NMOS rows
     variable mirror_left     0.61   ;# bottom devices' diffusion to the cell side
     variable mirror_gap      1.71   ;# bottom device to top device
@@ -33,7 +34,7 @@ namespace eval bias_global {
     variable column_left     1.5    ;# first output column
     variable vdda_column     12.0
     variable side_column     0.55   ;# pad column to the PC column
-    variable line_pitch      0.7
+    variable line_pitch      0.7    ;# lines of the groups, at the top
     variable line_width      0.4
     variable supply_width    0.8
     variable top_margin      0.2
@@ -41,6 +42,7 @@ namespace eval bias_global {
 
 source [file join $bias_global::root layout draw.tcl]
 source [file join $bias_global::root design synapse_dac bias.tcl]
+source [file join $bias_global::root design synapse_dac latch.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -48,12 +50,18 @@ source [file join $bias_global::root design synapse_dac bias.tcl]
 
 proc bias_global::settings {} {
     variable root
-    set config [fieldsizer::read_sizes [draw::sizes_path $root] {unit_w}]
+    set config [fieldsizer::read_sizes [draw::sizes_path $root] \
+                    {unit_w unit_l unit_series switch_w switch_l}]
     set text [dict get $config unit_w]
     if {![regexp {^[0-9]+(\.[0-9]+)?$} $text] || [scan $text %f value] != 1 || $value < 0.42} {
         error "unit_w must be a size in um of at least 0.42, not '$text'"
     }
     dict set config unit_w $value
+    set text [dict get $config unit_series]
+    if {![regexp {^[1-3]$} $text]} {
+        error "unit_series must be an integer from 1 to 3, not '$text'"
+    }
+    set config [draw::grid_sizes $config {unit_l switch_w switch_l}]
 
     dict set config gds [draw::gds_path $root bias_global BIAS_GLOBAL_GDS]
     return $config
@@ -144,10 +152,11 @@ proc bias_global::draw {config} {
     foreach name [info vars [namespace current]::*] {
         variable [namespace tail $name]
     }
-    foreach name {diffusion_space tap_half poly_contact_gap contact_size} {
+    foreach name {diffusion_space tap_half} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
+    set plan [draw::rail_plan $config]
 
     # Slot width from the cell's finger array
     set slot [dict get [draw::footprint 0.13 18 $unit_w] width]
@@ -161,7 +170,7 @@ proc bias_global::draw {config} {
 
     # ---- NMOS mirror ---------------------------------------------------------
 
-    draw::tap_strip $side_in $side_out $tap_y
+    draw::tap_strip $bottom_inset [expr {$width - $bottom_inset}] $tap_y
     set y [expr {$tap_y + $tap_half + $diffusion_space}]
     set rows [dict create]
     foreach name {R C S} {
@@ -172,14 +181,19 @@ proc bias_global::draw {config} {
     set tap_top [expr {$mirror_top + 0.6}]
     draw::tap_strip $side_in $side_out $tap_top
 
-    # Sources to a VSS column over both taps
+    # Sources to a VSS column over both taps, which runs on up to the
+    # shields
     set x_vss [dict get $rows R x_source]
     dict for {name row} $rows {
         draw::via1 $x_vss [dict get $row y_source] v v
     }
     draw::via1 $x_vss $tap_y h v
     draw::via1 $x_vss $tap_top h v
-    draw::rect metal2 [expr {$x_vss - 0.13}] $tap_y [expr {$x_vss + 0.13}] $tap_top
+    set shields [list [dict get $plan rails SHIELD_LOW y] [dict get $plan rails SHIELD_HIGH y]]
+    foreach y $shields {
+        draw::via2 $x_vss $y v
+    }
+    draw::rect metal2 [expr {$x_vss - 0.13}] $tap_y [expr {$x_vss + 0.13}] [lindex $shields end]
 
     # ---- PMOS rows -----------------------------------------------------------
 
@@ -226,18 +240,16 @@ proc bias_global::draw {config} {
     }
     set line_y [expr {$line_y + ($supply_width - $line_width) / 2.0}]
     dict set lines VDDA [list $line_y [expr {$supply_width / 2.0}]]
-    set y_vss [expr {$array_bottom - $poly_contact_gap - 1.5 * $contact_size + $line_pitch}]
-    dict set lines VSS  [list $y_vss [expr {$line_width / 2.0}]]
     set height [draw::ceiling [expr {$line_y + $supply_width / 2.0 + $top_margin}]]
 
-    # VSS runs to both sides at the height of dac_cell's VSS line, and the
-    # other lines stop short of the sides, so that no line of a neighbour's
-    # group joins them
+    # The lines of the groups stop short of the sides, so that no line of a
+    # neighbour's group joins them
     dict for {name line} $lines {
         lassign $line y half
-        set inset [expr {$name eq "VSS" ? 0 : $line_inset}]
-        draw::rect metal3 $inset [expr {$y - $half}] [expr {$width - $inset}] [expr {$y + $half}]
+        draw::rect metal3 $line_inset [expr {$y - $half}] [expr {$width - $line_inset}] [expr {$y + $half}]
     }
+    set boxes [draw::rail_lines $plan [draw::row_rails $plan] $width]
+    set y_vss [dict get $plan rails VSS y]
     draw::via2 $x_vss $y_vss v
 
     # ---- Columns --------------------------------------------------------------
@@ -339,15 +351,24 @@ proc bias_global::draw {config} {
     }
     draw::via2 $vdda_column $y_line v
     draw::rect metal2 [expr {$vdda_column - 0.13}] $low [expr {$vdda_column + 0.13}] $y_line
+    set y_rail [dict get $plan rails VDDA y]
+    if {$y_rail < $low} {
+        error "the VDDA rail lies below the PMOS rows"
+    }
+    draw::via2 $vdda_column $y_rail v
 
     # ---- Ports --------------------------------------------------------------
 
     set index 0
-    foreach name [concat $names VDDA VSS] {
+    foreach name [concat $names OUTP OUTN CLK VDDA VDDD VSS] {
         incr index
-        lassign [dict get $lines $name] y half
-        set inset [expr {$name eq "VSS" ? 0 : $line_inset}]
-        draw::pin $name $index metal3 $inset [expr {$y - $half}] [expr {$width - $inset}] [expr {$y + $half}]
+        if {[dict exists $lines $name]} {
+            lassign [dict get $lines $name] y half
+            draw::pin $name $index metal3 $line_inset [expr {$y - $half}] \
+                                          [expr {$width - $line_inset}] [expr {$y + $half}]
+        } else {
+            draw::pin $name $index metal3 {*}[dict get $boxes $name]
+        }
     }
 
     units internal

@@ -14,20 +14,15 @@ namespace eval bias_local {
     # ------------------------------------------------------------------------
     # Floor plan, um
     # ------------------------------------------------------------------------
-    # The unit array, the cascodes and the lines VBS, VBC and VSS lie where
-    # dac_cell has them, so that a group's cells reach the block's lines by
-    # abutment. The block draws no metal 3 on dac_cell's tracks of OUTP,
-    # OUTN, the shields, VDDD and CLK, which the row may run through it.
+    # The unit array and the cascodes lie where dac_cell has them, and the
+    # block carries every rail of the row. OUTP, OUTN, CLK, VDDA and VDDD
+    # only pass through it. The tracking replica stands on a tap under the
+    # high shield, where dac_cell has its tap, so that their implants meet.
     variable left_margin     0.13
     variable side_inset      0.135
-    variable array_bottom    0.8
     variable column_offset   4.8    ;# cell axis to the cascode source columns
     variable drain_offset    1.15   ;# cascode centre to its VBS column
-    variable line_width      0.4
-    variable line_pitch      0.7    ;# VBS to VSS
-    variable narrow_width    0.34
     variable top_margin      0.2
-    variable tracking_gap    1.2    ;# VBC line to the tracking replica's tap
     variable clamp_x         1.3    ;# cell side to the clamp's centre
     variable copy_x          4.2    ;# cell side to the copy's centre
     variable foot_x          7.6    ;# cell side to the foot's diffusion centre
@@ -73,10 +68,11 @@ proc bias_local::draw {config} {
         variable [namespace tail $name]
     }
     foreach name {contact_offset diffusion_end diffusion_space gate_to_diff
-                  tap_half pad_half via_shift implant_reach} {
+                  tap_half pad_half via_shift implant_reach array_bottom} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
+    set plan [draw::rail_plan $config]
 
     # Fingers from the left: a dummy at each end, and the units in ABBA
     # groups of four as in dac_cell. Both straps carry the replica's drain
@@ -109,9 +105,7 @@ proc bias_local::draw {config} {
     draw::rect metal1 $x0 [expr {[dict get $y_strap A] - 0.13}] \
                       $x_right [expr {[dict get $y_strap B] + 0.13}]
 
-    # dac_cell's heights of the VBC line and of its tracks above
-    set band [draw::band_geometry $top_tap $switch_w $switch_l]
-    set vbc [dict get $band vbc]
+    set vbc [dict get $plan rails VBC y]
 
     # ---- Cascodes -----------------------------------------------------------
 
@@ -152,7 +146,7 @@ proc bias_local::draw {config} {
     # Drains down to VBS in their own columns, which cross the array on
     # metal 2
     lassign [dict get $array pad] x_pad y_vbs
-    set y_vss [expr {$y_vbs + $line_pitch}]
+    set y_vss [dict get $plan rails VSS y]
     foreach {x_cascode sign} [list $x_cascode_a 1 $x_cascode_b -1] {
         set x_pad_drain [expr {$x_cascode + $sign * $cascode_half}]
         set x_column    [expr {$x_cascode + $sign * $drain_offset}]
@@ -167,7 +161,7 @@ proc bias_local::draw {config} {
 
     # A tap strip on VSS, and above it the clamp, the copy of the cascode
     # and the foot turned upright
-    set tap_y [expr {$vbc + $tracking_gap}]
+    set tap_y [dict get $plan rails SHIELD_HIGH y]
     draw::tap_strip $side_in $side_out $tap_y
     set device_y0 [expr {$tap_y + $tap_half + $diffusion_space}]
 
@@ -247,31 +241,28 @@ proc bias_local::draw {config} {
     draw::rect metal2 [expr {$x_vbs_via - 0.14}] [expr {$y_vbs - 0.13}] \
                       [expr {$x_pad + 0.13}] [expr {$y_vbs + 0.13}]
 
-    # VSS from the source bar up the axis to the tracking replica's tap
+    # VSS from the source bar up the axis to the tracking replica's tap,
+    # with both shields on it
     lassign [dict get $array vss_bar] - bar_y0 - bar_y1
     set y_bar [expr {($bar_y0 + $bar_y1) / 2.0}]
     draw::via1 $x_axis $y_bar h v
     draw::via2 $x_axis $y_vss v
-    draw::via1 $x_axis $top_tap h v
-    draw::via1 $x_axis $tap_y h v
-    draw::rect metal2 [expr {$x_axis - 0.13}] $y_bar [expr {$x_axis + 0.13}] $tap_y
-
-    set lines [dict create \
-        VBS [list $y_vbs [expr {$line_width / 2.0}]] \
-        VBC [list $vbc   [expr {$narrow_width / 2.0}]] \
-        VSS [list $y_vss [expr {$line_width / 2.0}]]]
-    dict for {name line} $lines {
-        lassign $line y half
-        draw::rect metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    foreach y [list $top_tap $tap_y] {
+        draw::via1 $x_axis $y h h
+        draw::via2 $x_axis $y h
     }
+    draw::rect metal2 [expr {$x_axis - 0.13}] $y_bar [expr {$x_axis + 0.13}] $tap_y
+    if {abs($top_tap - [dict get $plan rails SHIELD_LOW y]) > 1e-6} {
+        error "the block's top tap differs from the rail plan's low shield"
+    }
+    set boxes [draw::rail_lines $plan [dict keys [dict get $plan rails]] $width]
 
     # ---- Ports --------------------------------------------------------------
 
     set index 0
-    foreach name {VBS VBC VSS} {
+    foreach name {OUTP OUTN CLK VBS VBC VDDA VDDD VSS} {
         incr index
-        lassign [dict get $lines $name] y half
-        draw::pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        draw::pin $name $index metal3 {*}[dict get $boxes $name]
     }
 
     # ---- Implant and outline ------------------------------------------------

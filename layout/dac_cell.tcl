@@ -28,15 +28,18 @@ namespace eval dac_cell {
     # ------------------------------------------------------------------------
     variable left_margin     0.13   ;# first finger to cell side
     variable side_inset      0.135  ;# tap strip to cell side
-    variable array_bottom    0.8    ;# cell bottom to the fingers
     variable column_offset   4.8    ;# cell axis to the cascode source columns
     variable riser_offset    0.3    ;# cascode drain contact to its riser
-    variable line_width      0.4    ;# metal 3 lines
-    variable line_pitch      0.7    ;# VBS to VSS
-    variable narrow_width    0.34   ;# VBC and the shields, which carry no current
     variable metal_space     0.14   ;# metal 1 and metal 2
-    variable top_margin      0.2
     variable supply_offset   0.7    ;# cell axis to the via stacks of CLK and VDDD
+
+    # Cells that one run draws, each with the rails that stop short of its
+    # right side. The group-end cell sits left of the seam between two
+    # groups, so that VBS and VBC of the two groups stay apart.
+    variable variants {
+        dac_cell     {}
+        dac_cell_end {VBS VBC}
+    }
 }
 
 source [file join $dac_cell::root layout draw.tcl]
@@ -115,13 +118,13 @@ proc dac_cell::settings {} {
 # Cell
 # ----------------------------------------------------------------------------
 
-proc dac_cell::draw {config} {
+proc dac_cell::draw {config cell short} {
     foreach name [info vars [namespace current]::*] {
         variable [namespace tail $name]
     }
     foreach name {contact_offset contact_size diffusion_end diffusion_space gate_to_diff
                   contact_half tap_half pad_half via_shift
-                  implant_reach} {
+                  implant_reach array_bottom} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
@@ -144,8 +147,10 @@ proc dac_cell::draw {config} {
     set outline [draw::footprint $x0 [llength $labels] $unit_w]
     dict with outline {}
 
-    cellname create dac_cell
-    load dac_cell
+    set plan [draw::rail_plan $config]
+
+    cellname create $cell
+    load $cell
     units microns
 
     # ---- Unit array ---------------------------------------------------------
@@ -173,7 +178,7 @@ proc dac_cell::draw {config} {
     foreach key {vbc shield_high switch_y1 switch_pad spread switch_half} {
         set $key [dict get $band $key]
     }
-    set height [draw::ceiling [expr {[dict get $band clk_line] + $line_width / 2.0 + $top_margin}]]
+    set height [dict get $plan height]
 
     # ---- Cascodes -----------------------------------------------------------
 
@@ -236,7 +241,7 @@ proc dac_cell::draw {config} {
 
     set supply_x [list [expr {$x_axis - $supply_offset}] [expr {$x_axis + $supply_offset}]]
     set drawn [draw::band $band $width $side_in $side_out $x_axis $supply_x \
-                   [list $x_riser_a 1 A $x_riser_b -1 B] "" $switch_kind]
+                   [list $x_riser_a 1 A $x_riser_b -1 B] "" $switch_kind 0]
     set line_x [dict create {*}[concat {*}[lmap line {TA TB} x [dict get $drawn line_x] {list $line $x}]]]
 
     # Risers from the cascode drains to the common nodes
@@ -256,7 +261,7 @@ proc dac_cell::draw {config} {
 
     # VBS from the bars' gate contact
     lassign [dict get $array pad] x_pad y_vbs
-    set y_vss     [expr {$y_vbs + $line_pitch}]
+    set y_vss     [dict get $plan rails VSS y]
     set x_vbs_via [expr {[dict get $array x_right] - 0.2}]
     draw::via2 $x_vbs_via $y_vbs v
     draw::rect metal2 [expr {$x_vbs_via - 0.14}] [expr {$y_vbs - 0.13}] \
@@ -268,32 +273,25 @@ proc dac_cell::draw {config} {
     draw::via1 $x_axis $y_bar h v
     draw::via2 $x_axis $y_vss v
     draw::rect metal2 [expr {$x_axis - 0.13}] $y_bar [expr {$x_axis + 0.13}] [dict get $band shield_low]
-    foreach y [list $y_vbs $y_vss] {
-        draw::rect metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
-    }
 
-    # Lines as centre and half width
-    set lines [dict create \
-        OUTP [list [dict get $band outp]      [expr {$line_width / 2.0}]] \
-        OUTN [list [dict get $band outn]      [expr {$line_width / 2.0}]] \
-        VBS  [list $y_vbs                     [expr {$line_width / 2.0}]] \
-        VBC  [list $vbc                       [expr {$narrow_width / 2.0}]] \
-        VSS  [list $y_vss                     [expr {$line_width / 2.0}]] \
-        CLK  [list [dict get $band clk_line]  [expr {$line_width / 2.0}]] \
-        VDDD [list [dict get $band vddd_line] [expr {$line_width / 2.0}]]]
+    # Rails of the row, the band's lines among them
+    if {abs([dict get $plan rails OUTP y] - [dict get $band outp]) > 1e-6
+            || abs([dict get $plan rails VSS y] - $y_vss) > 1e-6} {
+        error "the cell's lines differ from the rail plan"
+    }
+    set boxes [draw::rail_lines $plan [dict keys [dict get $plan rails]] $width $short]
 
     # ---- Ports --------------------------------------------------------------
 
     set index 0
-    foreach name {OUTP OUTN TA TB CLK VBS VBC VDDD VSS} {
+    foreach name {OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS} {
         incr index
         if {[dict exists $line_x $name]} {
             set x [dict get $line_x $name]
             draw::pin $name $index metal2 [expr {$x - 0.13}] [expr {$height - 0.32}] \
                                           [expr {$x + 0.13}] $height
         } else {
-            lassign [dict get $lines $name] y half
-            draw::pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+            draw::pin $name $index metal3 {*}[dict get $boxes $name]
         }
     }
 
@@ -324,16 +322,21 @@ proc dac_cell::draw {config} {
 # ----------------------------------------------------------------------------
 
 proc dac_cell::main {} {
+    variable variants
     set config [settings]
-    lassign [draw $config] width height
-
-    set gds [dict get $config gds]
-    draw::write_gds dac_cell $gds
-
+    set gds    [dict get $config gds]
     set series [dict get $config unit_series]
-    puts [format "dac_cell: %.2f x %.2f um, %d + %d units of %s, %s" \
-              $width $height [dict get $config units_a] [dict get $config units_b] \
-              [expr {$series == 1 ? "one device" : "$series devices in series"}] $gds]
+    foreach {cell short} $variants {
+        lassign [draw $config $cell $short] width height
+        set path [file join [file dirname $gds] $cell.gds]
+        if {$cell eq "dac_cell"} {
+            set path $gds
+        }
+        draw::write_gds $cell $path
+        puts [format "%s: %.2f x %.2f um, %d + %d units of %s, %s" \
+                  $cell $width $height [dict get $config units_a] [dict get $config units_b] \
+                  [expr {$series == 1 ? "one device" : "$series devices in series"}] $path]
+    }
 }
 
 if {[catch {dac_cell::main} message]} {

@@ -41,6 +41,12 @@ namespace eval draw {
     variable band_latch_gap    0.45   ;# switch gate contact to the latch's VSS rail
     variable band_switch_gap   0.27   ;# diffusion gap inside a switch pair
 
+    # Rail plan
+    variable array_bottom     0.8    ;# block bottom to the unit fingers
+    variable rail_pitch       0.7    ;# VBS to VSS
+    variable vdda_offset      4.4    ;# low shield to VDDA
+    variable rail_end_gap     0.3    ;# group line to the side of a group-end block
+
     # Kit devices that a switch may be, from the switch_device of the sizes,
     # each with its kind for draw::mosfet
     variable switch_devices {
@@ -358,6 +364,32 @@ proc draw::footprint {x0 count w} {
         x_axis  [expr {($x0 + $x_right) / 2.0}]
 }
 
+# Heights of a finger array whose fingers start at y0: the poly bars, the
+# fingers' top, each strap, the two tap strips and the bars' gate via
+proc draw::array_heights {y0 l series straps} {
+    variable diffusion_end
+    variable poly_space
+    variable strap_half
+    variable strap_pitch
+    variable diffusion_space
+    variable tap_half
+    variable poly_contact_gap
+    variable contact_size
+
+    set bars_y0 [expr {$y0 + $diffusion_end}]
+    set bars_y1 [expr {$bars_y0 + $series * $l + ($series - 1) * $poly_space}]
+    set y_top   [expr {$bars_y1 + $diffusion_end}]
+    set y_strap {}
+    set y [expr {$y_top + $strap_half + 0.07}]
+    foreach strap $straps {
+        dict set y_strap $strap $y
+        set y [expr {$y + $strap_pitch}]
+    }
+    dict create bars_y0 $bars_y0 bars_y1 $bars_y1 y_top $y_top y_strap $y_strap \
+        y_tap_top $y y_tap_bottom [expr {$y0 - $diffusion_space - $tap_half}] \
+        y_pad [expr {$y0 - $poly_contact_gap - 1.5 * $contact_size}]
+}
+
 # Vertical diffusion fingers under shared horizontal poly bars. Finger k
 # starts at x0 + k * (w + 0.27) and carries the label k of labels. The
 # fingers' sources at the bottom join one VSS bar over a tap strip. Each
@@ -385,19 +417,10 @@ proc draw::finger_array {x0 y0 w l series labels straps tap_x0 tap_x1 {type n}} 
     set pitch   [expr {$w + $diffusion_space}]
     set count   [llength $labels]
     set x_right [expr {$x0 + ($count - 1) * $pitch + $w}]
-    set bars_y0 [expr {$y0 + $diffusion_end}]
-    set bars_y1 [expr {$bars_y0 + $series * $l + ($series - 1) * $poly_space}]
-    set y_top   [expr {$bars_y1 + $diffusion_end}]
-
-    # Strap and tap heights
-    set y_strap {}
-    set y [expr {$y_top + $strap_half + 0.07}]
-    foreach strap $straps {
-        dict set y_strap $strap $y
-        set y [expr {$y + $strap_pitch}]
+    set heights [array_heights $y0 $l $series $straps]
+    foreach key {bars_y0 bars_y1 y_top y_strap y_tap_top y_tap_bottom} {
+        set $key [dict get $heights $key]
     }
-    set y_tap_top    $y
-    set y_tap_bottom [expr {$y0 - $diffusion_space - $tap_half}]
 
     # The fingers have taps at their ends only, so their middles must lie
     # within the latch-up reach of the two tap strips
@@ -757,7 +780,7 @@ proc draw::band_geometry {y_low switch_w switch_l} {
 # Returns the x of each pair's line column, which starts at the latch and
 # which the caller runs on up, and the n-well and high-threshold implant
 # boxes.
-proc draw::band {geometry width side_in side_out x_spine supply_x pairs name switch_kind} {
+proc draw::band {geometry width side_in side_out x_spine supply_x pairs name switch_kind {lines 1}} {
     variable pad_half
     variable via_shift
     variable diffusion_space
@@ -767,12 +790,15 @@ proc draw::band {geometry width side_in side_out x_spine supply_x pairs name swi
 
     # ---- Lines ---------------------------------------------------------------
 
-    foreach {y thickness} [list \
-            $shield_low  $band_narrow_width  $outp      $band_line_width \
-            $vbc         $band_narrow_width  $outn      $band_line_width \
-            $shield_high $band_narrow_width  $vddd_line $band_line_width \
-            $clk_line    $band_line_width] {
-        rect metal3 0 [expr {$y - $thickness / 2.0}] $width [expr {$y + $thickness / 2.0}]
+    # A band on the row's rails leaves its lines to draw::rail_lines
+    if {$lines} {
+        foreach {y thickness} [list \
+                $shield_low  $band_narrow_width  $outp      $band_line_width \
+                $vbc         $band_narrow_width  $outn      $band_line_width \
+                $shield_high $band_narrow_width  $vddd_line $band_line_width \
+                $clk_line    $band_line_width] {
+            rect metal3 0 [expr {$y - $thickness / 2.0}] $width [expr {$y + $thickness / 2.0}]
+        }
     }
 
     # ---- Switches -----------------------------------------------------------
@@ -877,3 +903,75 @@ proc draw::side_hints {y x0 x1 x2 x3} {
     set y1 [expr {$y + $tap_half + $implant_reach}]
     list $x0 $y0 $x1 $y1 $x2 $y0 $x3 $y1
 }
+
+# ----------------------------------------------------------------------------
+# Rail plan
+# ----------------------------------------------------------------------------
+
+# Lines that the blocks of the row carry from side to side at the heights of
+# dac_cell, so that neighbours join them by abutment. Each rail has its net,
+# layer, centre and width; the heights follow the unit array and the
+# switches of the sizes, and height is that of dac_cell. VBS and VBC are
+# the lines of one group, which the global array and the loads do not carry.
+proc draw::rail_plan {config} {
+    variable array_bottom
+    variable rail_pitch
+    variable vdda_offset
+    variable band_line_width
+    variable band_narrow_width
+    foreach key {unit_l unit_series switch_w switch_l} {
+        set $key [dict get $config $key]
+    }
+
+    set heights [array_heights $array_bottom $unit_l $unit_series {A B}]
+    set band    [band_geometry [dict get $heights y_tap_top] $switch_w $switch_l]
+    set y_vbs   [dict get $heights y_pad]
+    set line    $band_line_width
+    set narrow  $band_narrow_width
+
+    set rails [dict create]
+    foreach {name net y width} [list \
+            VBS         VBS   $y_vbs                                       $line   \
+            VSS         VSS   [expr {$y_vbs + $rail_pitch}]                $line   \
+            SHIELD_LOW  VSS   [dict get $band shield_low]                  $narrow \
+            OUTP        OUTP  [dict get $band outp]                        $line   \
+            VBC         VBC   [dict get $band vbc]                         $narrow \
+            OUTN        OUTN  [dict get $band outn]                        $line   \
+            SHIELD_HIGH VSS   [dict get $band shield_high]                 $narrow \
+            VDDA        VDDA  [expr {[dict get $band shield_low] + $vdda_offset}] $line \
+            VDDD        VDDD  [dict get $band vddd_line]                   $line   \
+            CLK         CLK   [dict get $band clk_line]                    $line] {
+        dict set rails $name [dict create net $net layer metal3 y $y width $width]
+    }
+    dict create rails $rails group {VBS VBC} \
+        height [ceiling [expr {[dict get $band clk_line] + $line / 2.0 + 0.2}]]
+}
+
+# The rails of the plan that a block carries but does not group
+proc draw::row_rails {plan} {
+    set names {}
+    dict for {name rail} [dict get $plan rails] {
+        if {$name ni [dict get $plan group]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Paint the rails named across a block of the width given. Those listed in
+# short stop rail_end_gap short of the right side, for a block at the end of
+# a group. Returns the box of each rail, for its pin.
+proc draw::rail_lines {plan names width {short {}}} {
+    variable rail_end_gap
+    set boxes [dict create]
+    foreach name $names {
+        set rail [dict get $plan rails $name]
+        set half [expr {[dict get $rail width] / 2.0}]
+        set x1   [expr {$name in $short ? $width - $rail_end_gap : $width}]
+        set box  [list 0 [expr {[dict get $rail y] - $half}] $x1 [expr {[dict get $rail y] + $half}]]
+        rect [dict get $rail layer] {*}$box
+        dict set boxes $name $box
+    }
+    return $boxes
+}
+

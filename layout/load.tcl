@@ -5,14 +5,16 @@
 # generator at the length that bias.tcl gives for load_ohm of the sizes
 # file, so that the layout and the netlist carry one length. The resistors
 # lie along the cell, one over the other, between two P+ tap strips on VSS,
-# which is also the resistors' body terminal.
+# which is also the resistors' body terminal, just under the rails of the
+# row that they feed. The lower tap lies under the low shield, where
+# dac_cell has its tap, so that their implants meet.
 
 namespace eval load {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     set ::auto_path [linsert $::auto_path 0 $root]
     package require fieldsizer
 
-    variable size_keys {load_ohm}
+    variable size_keys {load_ohm unit_l unit_series switch_w switch_l}
 
     # ------------------------------------------------------------------------
     # Floor plan, um
@@ -28,18 +30,12 @@ namespace eval load {
     variable tap_side        0.4    ;# tap strips to the cell sides
     variable column_width    0.26   ;# metal 1 VSS columns at the cell ends
     variable via_half        0.6    ;# half length of the via bars on a head
-    variable line_width      0.4    ;# metal 3 lines
-    variable line_pitch      0.7
-
-    # dac_cell's VBS and VSS lines run across its sides near its bottom,
-    # from its bars' gate contact below the fingers. The VSS line here lies
-    # at the height of dac_cell's, so the two join, and no other line comes
-    # within a line pitch of it.
-    variable array_bottom    0.8    ;# dac_cell's fingers above its bottom
+    variable rail_via_half   0.45   ;# half length of a rail's via bar
 }
 
 source [file join $load::root layout draw.tcl]
 source [file join $load::root design synapse_dac bias.tcl]
+source [file join $load::root design synapse_dac latch.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -62,6 +58,11 @@ proc load::settings {} {
     }
     dict set config load_ohm $ohm
     dict set config length   $length
+    set text [dict get $config unit_series]
+    if {![regexp {^[1-3]$} $text]} {
+        error "unit_series must be an integer from 1 to 3, not '$text'"
+    }
+    set config [draw::grid_sizes $config {unit_l switch_w switch_l}]
 
     dict set config gds [draw::gds_path $root load LOAD_GDS]
     return $config
@@ -111,6 +112,13 @@ proc load::via_bar {x0 x1 y {up 1}} {
     }
 }
 
+# Bar of via 2 along x, from metal 2 up to a rail
+proc load::rail_bar {x0 x1 y} {
+    draw::rect via2   $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
+    draw::rect metal2 [expr {$x0 - 0.045}] [expr {$y - 0.14}] [expr {$x1 + 0.045}] [expr {$y + 0.14}]
+    draw::rect metal3 [expr {$x0 - 0.025}] [expr {$y - 0.165}] [expr {$x1 + 0.025}] [expr {$y + 0.165}]
+}
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
@@ -119,10 +127,12 @@ proc load::draw {config} {
     foreach name [info vars [namespace current]::*] {
         variable [namespace tail $name]
     }
-    foreach name {tap_half implant_reach poly_contact_gap contact_size} {
+    foreach name {tap_half} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
+    set plan [draw::rail_plan $config]
+    set rails [dict get $plan rails]
 
     # ---- Width --------------------------------------------------------------
 
@@ -140,16 +150,15 @@ proc load::draw {config} {
 
     # ---- Heights ------------------------------------------------------------
 
-    set y_vbs  [expr {$array_bottom - $poly_contact_gap - 1.5 * $contact_size}]
-    set y_vss  [expr {$y_vbs + $line_pitch}]
     set half_w [expr {$bias::load_width / 2.0}]
-    set y_rp   [expr {$y_vss + $tap_half + $resistor_to_tap + $half_w}]
+    set y_low  [dict get $rails SHIELD_LOW y]
+    set y_rp   [expr {$y_low + $tap_half + $resistor_to_tap + $half_w}]
     set y_rn   [expr {$y_rp + $bias::load_width + $resistor_space}]
     set y_top  [expr {$y_rn + $half_w + $resistor_to_tap + $tap_half}]
-    set y_vdda [expr {($y_rp + $y_rn) / 2.0}]
-    set height [draw::ceiling [expr {$y_top + $tap_half + $implant_reach}]]
-    if {$y_rp - $y_vss < $line_pitch || $y_vdda - $y_rp < $line_pitch} {
-        error "the lines of the cell stand closer than $line_pitch um"
+    set height [dict get $plan height]
+    if {$y_rp < [dict get $rails OUTP y] || $y_rn < [dict get $rails OUTN y]
+            || $y_top > [dict get $rails VDDA y] + 0.2} {
+        error "the resistors do not lie just under the rails that they feed"
     }
 
     cellname create load
@@ -169,44 +178,61 @@ proc load::draw {config} {
     # ---- Taps and VSS -------------------------------------------------------
 
     # Two tap strips along the resistors, away from the sides, where a
-    # neighbour's N diffusion comes within 0.13 um; metal 1 columns at the
-    # ends join them
+    # neighbour's N diffusion comes within 0.13 um. Metal 1 columns at the
+    # ends join them, and metal 2 columns over those take them down to the
+    # VSS rail and up to both shields.
     set x0_tap $tap_side
     set x1_tap [expr {$width - $tap_side}]
-    draw::tap_strip $x0_tap $x1_tap $y_vss
+    draw::tap_strip $x0_tap $x1_tap $y_low
     draw::tap_strip $x0_tap $x1_tap $y_top
+    set y_vss [dict get $rails VSS y]
     foreach x [list $x0_tap [expr {$x1_tap - $column_width}]] {
-        draw::rect metal1 $x [expr {$y_vss - 0.115}] [expr {$x + $column_width}] [expr {$y_top + 0.115}]
+        set x_column [expr {$x + $column_width / 2.0}]
+        draw::rect metal1 $x [expr {$y_low - 0.115}] [expr {$x + $column_width}] [expr {$y_top + 0.115}]
+        draw::rect metal2 [expr {$x_column - 0.13}] $y_vss [expr {$x_column + 0.13}] $y_top
+        foreach y [list $y_low $y_top] {
+            draw::via1 $x_column $y h v
+        }
+        foreach y [list $y_vss $y_low [dict get $rails SHIELD_HIGH y]] {
+            draw::via2 $x_column $y v
+        }
     }
-    via_bar [expr {$x0_tap + 0.2}] [expr {$x1_tap - 0.2}] $y_vss
 
     # ---- Heads --------------------------------------------------------------
 
-    # VDDA from both inner heads by one metal 2 plate; OUTP and OUTN straight
-    # up from the outer heads to their lines over the resistors
+    # VDDA from both inner heads by one metal 2 plate up to its rail, which
+    # passes over the top tap on metal 2 alone. OUTP and OUTN from the outer
+    # heads down to their rails.
     set x0 [draw::grid [expr {$x_in - $via_half}]]
     set x1 [draw::grid [expr {$x_in + $via_half}]]
     via_bar $x0 $x1 $y_rp 0
     via_bar $x0 $x1 $y_rn 0
-    draw::rect metal2 $x0 [expr {$y_rp - 0.16}] $x1 [expr {$y_rn + 0.16}]
-    via_bar $x0 $x1 $y_vdda
+    set y_vdda [dict get $rails VDDA y]
+    draw::rect metal2 $x0 [expr {$y_rp - 0.16}] $x1 [expr {$y_vdda + 0.14}]
+    rail_bar [expr {$x_in - $rail_via_half}] [expr {$x_in + $rail_via_half}] $y_vdda
+
     set x0 [draw::grid [expr {$x_out - $via_half}]]
     set x1 [draw::grid [expr {$x_out + $via_half}]]
-    via_bar $x0 $x1 $y_rp
-    via_bar $x0 $x1 $y_rn
-
-    # ---- Lines and ports ----------------------------------------------------
-
-    set lines [dict create OUTP $y_rp OUTN $y_rn VDDA $y_vdda VSS $y_vss]
-    set index 0
-    foreach name {OUTP OUTN VDDA VSS} {
-        incr index
-        set y [dict get $lines $name]
-        draw::rect metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
-        draw::pin $name $index metal3 0 [expr {$y - $line_width / 2.0}] $width [expr {$y + $line_width / 2.0}]
+    foreach {y_head rail} [list $y_rp OUTP $y_rn OUTN] {
+        set y_rail [dict get $rails $rail y]
+        via_bar $x0 $x1 $y_head 0
+        draw::rect metal2 $x0 [expr {$y_rail - 0.14}] $x1 [expr {$y_head + 0.16}]
+        rail_bar [expr {$x_out - $rail_via_half}] [expr {$x_out + $rail_via_half}] $y_rail
     }
 
+    # ---- Rails and ports ----------------------------------------------------
+
+    set boxes [draw::rail_lines $plan [draw::row_rails $plan] $width]
+    set index 0
+    foreach name {OUTP OUTN CLK VDDA VDDD VSS} {
+        incr index
+        draw::pin $name $index metal3 {*}[dict get $boxes $name]
+    }
+
+    # The lower tap's implant runs out to the sides, as dac_cell's does
+    set hints [lmap value [draw::side_hints $y_low 0 $x0_tap $x1_tap $width] {draw::internal $value}]
     units internal
+    property MASKHINTS_PSDM $hints
     property FIXED_BBOX "0 0 [draw::internal $width] [draw::internal $height]"
     units microns
     return [list $width $height $slots]

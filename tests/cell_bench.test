@@ -17,13 +17,13 @@ file mkdir $runs
 # The bench's own lines of the least source and cascode margins, as
 # committed
 proc pick_lines {} {
-    set stream [open [file join $::root benches cell.sp]]
+    set stream [open [file join $::root benches cell_body.spice]]
     set lines [split [read $stream] \n]
     close $stream
     set first [lsearch -regexp $lines {^let margin_source_mv\s+=}]
     set last  [lsearch -regexp $lines {^let margin_cascode_mv\s+=}]
     if {$first < 0 || $last < $first} {
-        error "benches/cell.sp holds no margin pick"
+        error "benches/cell_body.spice holds no margin pick"
     }
     join [lrange $lines $first $last] \n
 }

@@ -63,19 +63,45 @@ set header "* tt
 .param vdd=1.8"
 
 set cell {
-.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
+.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS
 XM1 SA VBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16
 XM2 XA VBC SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XM3 OUTP GAP XA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XM4 OUTN GAN XA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM3 OUTP TA XA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM4 OUTN TB XA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends dac_cell
 }
 
 set resistors {
-.subckt dac_cell OUTP OUTN GAP GAN GBP GBN VBS VBC VSS
+.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS
 R1 OUTP VSS 1meg
 R2 OUTN VSS 1meg
 .ends dac_cell
+}
+
+# The node of each port of the cells that a deck of the cost bench places,
+# by the port order of the committed netlist
+proc deck_ports {case} {
+    global root runs
+    set stream [open [file join $root design synapse_dac dac_cell.spice]]
+    set text [read $stream]
+    close $stream
+    if {![regexp -line {^\.subckt dac_cell (.*)$} $text -> ports]} {
+        error "the committed netlist defines no dac_cell"
+    }
+    set stream [open [file join $runs $case cost_klu_1.sp]]
+    set deck [read $stream]
+    close $stream
+    if {![regexp -line {^xcell1 (.*) dac_cell$} $deck -> nodes]} {
+        error "the deck of $case places no cell"
+    }
+    if {[llength $nodes] != [llength $ports]} {
+        error "the deck connects [llength $nodes] nodes to [llength $ports] ports"
+    }
+    set result {}
+    foreach port $ports node $nodes {
+        lappend result $port $node
+    }
+    lsort -stride 2 $result
 }
 
 # ----------------------------------------------------------------------------
@@ -92,6 +118,12 @@ tcltest::test cost-figures {every figure of a good run} -body {
     }
     list $code [regexp -line {^devices_per_cell = 4$} $output] [llength $names]
 } -result {0 1 10}
+
+# Half A steered to the shared output, the bias lines on their sources and
+# the supplies on vdd, as the committed cell orders its ports
+tcltest::test cost-wiring {each cell of the deck sits on its bias and supplies} -body {
+    deck_ports good
+} -result {CLK vdd OUTN out OUTP out TA vdd TB 0 VBC vbc VBS vbs VDDA vdd VDDD vdd VSS 0}
 
 tcltest::test cost-no-netlist {missing netlist} -body {
     lindex [cost no_netlist $header ""] 0

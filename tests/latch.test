@@ -72,7 +72,7 @@ proc switching {name first second transitions {swapped 0} {common {}} {supply {}
     }
     lassign [gates $swapped $a] gpa gna
     lassign [gates [expr {!$swapped}] $b] gpb gnb
-    set text ".subckt synthetic_$name outp outn ta tb clk vbs vbc vddd vss
+    set text ".subckt synthetic_$name outp outn ta tb clk vbs vbc vdda vddd vss
 vgpa  gpa  0  $gpa
 vgna  gna  0  $gna
 vgpb  gpb  0  $gpb
@@ -109,7 +109,7 @@ proc hold_cell {number lost} {
     global level
     set sag  [expr {$lost ? {{30 0.1 1.5}} : {}}]
     set rise [expr {$lost ? {{30 0.1 0.3}} : {}}]
-    return ".subckt synthetic_xhold$number outp outn ta tb clk vbs vbc vddd vss
+    return ".subckt synthetic_xhold$number outp outn ta tb clk vbs vbc vdda vddd vss
 vgpa  gpa  0  [pwl $level $sag]
 vgna  gna  0  [pwl 0 $rise]
 vgpb  gpb  0  [pwl 0 $rise]

@@ -35,7 +35,7 @@ proc pins {case} {
         "box values 0 0 100um 100um"
         "select area labels"
         {puts "labels: [lsort [lmap label [lindex [what -listall] 1] {lrange $label 0 1}]]"}
-        {foreach name {OUTP OUTN VDDA VSS} {findlabel $name; puts "pin: $name [port $name index] [box values]"}}
+        {foreach name {OUTP OUTN CLK VDDA VDDD VSS} {findlabel $name; puts "pin: $name [port $name index] [box values]"}}
     }]
     if {![regexp -line {^labels: (.*)$} $output -> labels]} {
         error "the pin script printed no labels: $output"
@@ -126,19 +126,19 @@ proc card {name} {
 set sizes    [file join $cases sizes_bias.tcl]
 set load_ohm [dict get [fieldsizer::read_sizes $sizes load_ohm] load_ohm]
 
-tcltest::test good-draw {the loads fit one slot of the row} -body {
+tcltest::test good-draw {the loads fit one slot of the row at the height of dac_cell} -body {
     set result [generate good load $sizes]
     list [dict get $result code] [dict get $result gds] \
-         [string match "*load: 12.74 x 5.70 um, 1 slot,*6.48 um*" [dict get $result output]]
+         [string match "*load: 12.74 x 39.04 um, 1 slot,*6.48 um*" [dict get $result output]]
 } -result {0 1 1}
 
-tcltest::test good-pins {the pins are metal 3 lines across the cell in port order} -body {
+tcltest::test good-pins {the pins are the row's rails across the cell, in port order} -body {
     pins good
-} -result {{{OUTN metal3} {OUTP metal3} {VDDA metal3} {VSS metal3}} {{OUTP 1 0 2.125 12.74 2.525} {OUTN 2 0 4.015 12.74 4.415} {VDDA 3 0 3.07 12.74 3.47} {VSS 4 0 0.855 12.74 1.255}}}
+} -result {{{CLK metal3} {OUTN metal3} {OUTP metal3} {VDDA metal3} {VDDD metal3} {VSS metal3}} {{OUTP 1 0 29.06 12.74 29.46} {OUTN 2 0 30.4 12.74 30.8} {CLK 3 0 38.435 12.74 38.835} {VDDA 4 0 32.79 12.74 33.19} {VDDD 5 0 34.91 12.74 35.31} {VSS 6 0 0.855 12.74 1.255}}}
 
 tcltest::test good-devices {the extracted cell holds both resistors at the netlist's length} -body {
     load_devices good
-} -result [list {OUTP OUTN VDDA VSS} \
+} -result [list {OUTP OUTN CLK VDDA VDDD VSS} \
     [list $bias::load_device [format %.2f [bias::load_length $load_ohm]] \
           $bias::load_device [format %.2f [bias::load_length $load_ohm]]]]
 

@@ -65,7 +65,20 @@ tcltest::test good-counts {the per-half unit counts set the unit lines} -body {
     list [llength [lines [file join $runs good dac_cell.spice] {^XM1A_}]] \
          [llength [lines [file join $runs good dac_cell.spice] {^XM1B_}]] \
          [lines [file join $runs good dac_cell.spice] {^\.subckt}]
-} -result {7 8 {{.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDD VSS}}}
+} -result {7 8 {{.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS}}}
+
+tcltest::test good-end {the group-end cell's netlist is dac_cell's under its own name} -body {
+    set texts {}
+    foreach cell {dac_cell dac_cell_end} {
+        set stream [open [file join $runs good $cell.spice]]
+        lappend texts [read $stream]
+        close $stream
+    }
+    lassign $texts cell end
+    set renamed [regsub -all {\ydac_cell_end\y} $end dac_cell]
+    list [lines [file join $runs good dac_cell_end.spice] {^\.(subckt|ends)}] \
+         [expr {[lrange [split $renamed \n] 4 end] eq [lrange [split $cell \n] 4 end]}]
+} -result {{{.subckt dac_cell_end OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS} {.ends dac_cell_end}} 1}
 
 tcltest::test good-others {cascodes and switches carry their sizes} -body {
     list [llength [lines [file join $runs good dac_cell.spice] {W=0\.5  L=2  m=1$}]] \
@@ -311,7 +324,7 @@ tcltest::test good-global {the global array's copies follow the finger rows} -bo
     }
     list $counts [lines $path {^\.subckt}] [lrange [lindex [lines $path {^XPS2_1 }] 0] 0 4]
 } -result [list {3 8 4 4 1 2 1} \
-    {{.subckt bias_global IREF VBS0 VBS1 VBS2 VBS3 VBC0 VBC1 VBC2 VBC3 VDDA VSS}} \
+    {{.subckt bias_global IREF VBS0 VBS1 VBS2 VBS3 VBC0 VBC1 VBC2 VBC3 OUTP OUTN CLK VDDA VDDD VSS}} \
     {XPS2_1 VBS2 PS VDDA VDDA}]
 
 # 1900.5 ohm less 221.01 ohm of heads, over 325 ohm/sq on 1.409 um of

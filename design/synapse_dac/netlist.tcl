@@ -201,9 +201,10 @@ set cell [subst {* $ruler
 * The latch of half A passes TA while CLK is high: DNA is TA inverted, and
 * the pass transistors load LPA from DNA and LNA from TA, so GPA follows TA.
 * The $dummies dummy fingers of the unit array follow, XDUM_d_k being device k of
-* dummy d, each with both ends on VSS and its gates on VBS.
+* dummy d, each with both ends on VSS and its gates on VBS. VDDA only
+* passes through the cell on the row's rail.
 
-.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDD VSS
+.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS
 
 [lindex $halves 0]
 
@@ -315,9 +316,10 @@ set local [subst {* $ruler
 * foot. The global array feeds VBS with the units' current and VBC with
 * one cascode's current. XM1_u_k is device k of unit u, counted from the
 * drain, and S_u_k the node under it. The 2 dummy fingers of the unit
-* array follow.
+* array follow. OUTP, OUTN, CLK, VDDA and VDDD only pass through the block
+* on the row's rails.
 
-.subckt bias_local VBS VBC VSS
+.subckt bias_local OUTP OUTN CLK VBS VBC VDDA VDDD VSS
 
 $local_rows
 
@@ -417,9 +419,10 @@ set global [subst {* $ruler
 * feed VBS<g> of local block g. The copy XN1C and XN2C does the same for
 * the diode XPCR on PC, whose copies XPC<g> feed VBC<g>. XPS<g>_k is finger
 * k of the copy of group g, and the XPD fingers are dummies with both ends
-* on VDDA.
+* on VDDA. OUTP, OUTN, CLK and VDDD only pass through the array on the
+* row's rails.
 
-.subckt bias_global IREF [join $source_lines] [join $cascode_lines] VDDA VSS
+.subckt bias_global IREF [join $source_lines] [join $cascode_lines] OUTP OUTN CLK VDDA VDDD VSS
 
 [align $global_rows]
 
@@ -447,9 +450,10 @@ set load [subst {* $ruler
 * ----------------------------------------------------------------------------
 * One res_high_po resistor from VDDA to each output, drawn $bias::load_width um wide
 * and [format %.2f $load_length] um long for [format %.1f [bias::load_ohm $load_length]] ohm at 30 C, against the
-* $size(load_ohm) ohm of the sizes file.
+* $size(load_ohm) ohm of the sizes file. CLK and VDDD only pass through the
+* cell on the row's rails.
 
-.subckt load OUTP OUTN VDDA VSS
+.subckt load OUTP OUTN CLK VDDA VDDD VSS
 
 [align [list \
     [list XRP VDDA OUTP VSS $bias::load_device $load_size] \
@@ -519,8 +523,18 @@ $stack_lines
 # Each file is written beside its target and moved, so a failed run leaves
 # no partial netlist.
 
+# The group-end cell differs from dac_cell only in the length of its VBS
+# and VBC lines, so its netlist is dac_cell's under its own name
+set cell_end [string map [list \
+    "dac_cell.spice    16-unit current cell, halves A and B" \
+    "dac_cell_end.spice    Group-end variant of the 16-unit current cell" \
+    "* dac_cell\n" "* dac_cell_end\n" \
+    ".subckt dac_cell " ".subckt dac_cell_end " \
+    ".ends dac_cell" ".ends dac_cell_end"] $cell]
+
 file mkdir $folder
-foreach {name text} [list dac_cell.spice $cell lsb_cell.spice $lsb bias_local.spice $local \
+foreach {name text} [list dac_cell.spice $cell dac_cell_end.spice $cell_end \
+                         lsb_cell.spice $lsb bias_local.spice $local \
                          bias_global.spice $global load.spice $load sizes.spice $parameters] {
     set path [file join $folder $name]
     set stream [open $path.partial w]

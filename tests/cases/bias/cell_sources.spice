@@ -5,7 +5,7 @@
 * line and to OUTN for the rest. Resistors under the common switch nodes
 * set SA, XA, SB and XB.
 
-.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDD VSS
+.subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS
 bpa  OUTP  XA   i = 2e-6 * v(TA) / v(VDDD)
 bna  OUTN  XA   i = 2e-6 * (1 - v(TA) / v(VDDD))
 rxa  XA    SA   100k

@@ -4,7 +4,7 @@
 * The group currents are the parameters vbs0_ua to vbc3_ua of each test
 * case. IREF sinks into a resistor.
 
-.subckt bias_global IREF VBS0 VBS1 VBS2 VBS3 VBC0 VBC1 VBC2 VBC3 VDDA VSS
+.subckt bias_global IREF VBS0 VBS1 VBS2 VBS3 VBC0 VBC1 VBC2 VBC3 OUTP OUTN CLK VDDA VDDD VSS
 rref  IREF  VSS   500k
 is0   VDDA  VBS0  dc {vbs0_ua * 1e-6}
 is1   VDDA  VBS1  dc {vbs1_ua * 1e-6}

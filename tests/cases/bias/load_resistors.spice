@@ -4,7 +4,7 @@
 * The resistances are the parameters load_p_ohm and load_n_ohm of each test
 * case.
 
-.subckt load OUTP OUTN VDDA VSS
+.subckt load OUTP OUTN CLK VDDA VDDD VSS
 rp  VDDA  OUTP  {load_p_ohm}
 rn  VDDA  OUTN  {load_n_ohm}
 .ends load
