@@ -335,12 +335,12 @@ With the clamp of 1.5/0.42 µm, both margins keep 50 mV three σ below their mea
 3.1 bias_local
 --------------
 
-``layout/bias_local.tcl`` draws the unit array of ``dac_cell``, with the dummy finger at each end and the units in ABBA groups of four, and the two cascodes at the cascodes' places in ``dac_cell``. Both drain straps carry the replica's node, so they are joined along the array. The cascode drains reach VBS on metal 2 columns across the array. The tracking replica lies above the VBC line: a tap on VSS, the clamp, the copy and the foot turned upright. The clamp's gate and drain, both on the foot's upper node, are joined on metal 1. At a length of 0.42 µm the metal 1 of the gate contact and that of the drain lie closer than the kit's 0.14 µm, which Magic's DRC found on the first draw. The lines VBS, VBC and VSS lie at the heights of ``dac_cell``'s lines, so that the cells of a group reach the block by abutment, and the block draws no metal 3 on ``dac_cell``'s tracks of OUTP, OUTN, the shields, VDDD and CLK, which the row may run through it. The block measures 12.74 µm × 44.42 µm, 565.91 µm², one slot. It draws a replica of 16 units and refuses another count with a message, because a larger replica needs more cascodes than the floor plan holds.
+``layout/bias_local.tcl`` draws the unit array of ``dac_cell``, with the dummy finger at each end and the units in ABBA groups of four, and the two cascodes at the cascodes' places in ``dac_cell``. Both drain straps carry the replica's node, so they are joined along the array. The cascode drains reach VBS on metal 2 columns across the array. The tracking replica lies above the VBC line: a tap on VSS under the high shield, at the height of ``dac_cell``'s tap there, then the clamp, the copy and the foot turned upright. The clamp's gate and drain, both on the foot's upper node, are joined on metal 1. At a length of 0.42 µm the metal 1 of the gate contact and that of the drain lie closer than the kit's 0.14 µm, which Magic's DRC found on the first draw. The block carries every rail of the row at the heights of ``dac_cell`` (*Rails and seams of the synapse DAC row*, section 2), so that the cells of a group reach VBS, VBC and VSS by abutment and OUTP, OUTN, VDDA, VDDD and CLK pass through it. The block measures 12.74 µm × 44.56 µm, 567.69 µm², one slot. It draws a replica of 16 units and refuses another count with a message, because a larger replica needs more cascodes than the floor plan holds.
 
 3.2 Pins
 --------
 
-The ports of the three blocks are listed in the following table. Every pin is a metal 3 line.
+The ports of the three blocks are listed in the following table. Every pin is a metal 3 line. The rails of the row run across each block at the heights of ``dac_cell``, and a rail that a block only passes through is a port that reaches no device.
 
 .. list-table::
    :header-rows: 1
@@ -350,26 +350,26 @@ The ports of the three blocks are listed in the following table. Every pin is a 
      - Ports
      - Lines
    * - ``bias_local``
-     - VBS VBC VSS
-     - across the block, at ``dac_cell``'s heights
+     - OUTP OUTN CLK VBS VBC VDDA VDDD VSS
+     - the rails across the block
    * - ``bias_global``
-     - IREF VBS0 to VBS3 VBC0 to VBC3 VDDA VSS
-     - VSS across the block at ``dac_cell``'s height, the others 0.3 µm short of the sides
+     - IREF VBS0 to VBS3 VBC0 to VBC3 OUTP OUTN CLK VDDA VDDD VSS
+     - the rails but VBS and VBC across the block, the lines of the groups and IREF 0.3 µm short of the sides
    * - ``load``
-     - OUTP OUTN VDDA VSS
-     - across the block, VSS at ``dac_cell``'s height
+     - OUTP OUTN CLK VDDA VDDD VSS
+     - the rails but VBS and VBC across the block
 
 3.3 bias_global
 ---------------
 
 ``layout/bias_global.tcl`` draws the array in two slots, 25.48 µm × 77.35 µm, 1970.9 µm². The NMOS mirror lies at the bottom in three rows, each a bottom device left of its top device, between two taps on VSS. The PMOS rows lie above it in one n-well: two rows of ten fingers of 1.95/16 µm and two rows of seven fingers of 2/4 µm, each drawn as a finger array under one poly bar, with a drain strap for each group and for the diode. The finger rows are kept in ``bias.tcl`` and read by both views. Every VBS copy has two fingers in each of its rows, placed about the rows' middle, so the four copies share one centroid. The diode's error is common to every group, so it takes an end of a row.
 
-The n-well stays 1.27 µm inside the sides, the spacing that the kit needs from the n-well of a neighbour's latches, and every tap stays 0.4 µm inside, clear of a neighbour's N fingers. Only the VSS line runs to the sides. The first draw had its VSS line 0.5 µm above the bottom, where it would have joined the VBS line of the cell beside it, and an n-well 0.21 µm inside the sides. The abutment test found both (``tests/bias_layout.test``, case ``abutted-global``). The array takes two slots of the order, so ``global_width`` of the specification is 2 and the order was searched again. It meets the gradient budget with 0.1182 LSB at worst (*Sizing of the synapse DAC*, section 5.3).
+The n-well stays 1.27 µm inside the sides, the spacing that the kit needs from the n-well of a neighbour's latches, and every tap stays 0.4 µm inside, clear of a neighbour's N fingers. The bottom tap stays 0.45 µm inside, so that its implant keeps the kit's 0.38 µm from that of a cell's bottom tap on its right. The rails of the row but VBS and VBC run to the sides. The VSS column of the mirror runs on up to both shields, and the VDDA column has a via onto the VDDA rail. The first draw had its VSS line 0.5 µm above the bottom, where it would have joined the VBS line of the cell beside it, and an n-well 0.21 µm inside the sides. The abutment test found both (``tests/bias_layout.test``, case ``abutted-global``). The array takes two slots of the order, so ``global_width`` of the specification is 2 and the order was searched again. It meets the gradient budget with 0.1182 LSB at worst (*Sizing of the synapse DAC*, section 5.3).
 
 3.4 load
 --------
 
-``layout/load.tcl`` draws two res_high_po resistors of 1.41 µm × 6.48 µm from the kit's generator, one above the other between two taps on VSS, in one slot of 12.74 µm × 5.70 µm, 72.62 µm². The length comes from the sizes file's 1772.6 Ω through the kit card's sheet, head and width terms (``bias::load_length``), and gives 1772.66 Ω at 30 °C. A load that would need less than the kit's least length of 0.5 µm is refused.
+``layout/load.tcl`` draws two res_high_po resistors of 1.41 µm × 6.48 µm from the kit's generator, one above the other between two taps on VSS, in one slot of 12.74 µm × 39.04 µm, 497.37 µm². The resistors lie just under the rails of the row that they feed, and the lower tap lies under the low shield (*Rails and seams of the synapse DAC row*, section 4.2). The load was 5.70 µm tall, with its lines at heights of its own. The length comes from the sizes file's 1772.6 Ω through the kit card's sheet, head and width terms (``bias::load_length``), and gives 1772.66 Ω at 30 °C. A load that would need less than the kit's least length of 0.5 µm is refused.
 
 4. Results at nine corners
 ==========================
@@ -490,8 +490,8 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - Sizing tt_27
      - Sizing ff_m40
    * - Group σ (%)
-     - 0.315
-     - 0.377
+     - 0.326
+     - 0.391
      - 0.299
      - 0.373
    * - Group σ with the sense (%)
@@ -500,8 +500,8 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - 0.304
      - 0.378
    * - σ of the least source margin (mV)
-     - 13.4
-     - 12.7
+     - 12.1
+     - 11.7
      - 
      - 
    * - σ/mean of the half current (%)
@@ -510,7 +510,7 @@ The bench's group figure compares group 0 with the mean of the four groups. Each
      - 
      - 
 
-The measured group σ lies within 5 % of the sizing's at both corners, well inside the 25 % at which the sizing input would be corrected, and within the ±11 % standard error of a σ from 40 samples. The sizing input stands. The half current spreads far more than the groups do, and the half currents of all groups move together. Most of that spread is the mismatch of the NMOS mirror and of the PMOS diode, which is common to every group, so it moves the full scale and not the linearity. At ff_m40 a spread of 1.46 % with the nominal offset of −0.6 % puts about 0.2 % of dies outside the ±5 % of the full-scale row, before any error of IREF itself. The bottom devices of the mirror run in weak inversion, because the copy into PS has only about 0.24 V, and a larger bottom device lowers the spread only with the root of its area. Widening it from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 % in two extracted runs, which also differed in the VBC copies. The full-scale rows of the dc bench are nominal, so no row of the specification holds this spread.
+The measured group σ lies within 9 % of the sizing's at both corners, well inside the 25 % at which the sizing input would be corrected, and within the ±11 % standard error of a σ from 40 samples. The sizing input stands. The half current spreads far more than the groups do, and the half currents of all groups move together. Most of that spread is the mismatch of the NMOS mirror and of the PMOS diode, which is common to every group, so it moves the full scale and not the linearity. At ff_m40 a spread of 1.46 % with the nominal offset of −0.6 % puts about 0.2 % of dies outside the ±5 % of the full-scale row, before any error of IREF itself. The bottom devices of the mirror run in weak inversion, because the copy into PS has only about 0.24 V, and a larger bottom device lowers the spread only with the root of its area. Widening it from 2/8 to 4/8 µm lowered the spread at ff_m40 from 1.78 % to 1.52 % in two extracted runs, which also differed in the VBC copies. The full-scale rows of the dc bench are nominal, so no row of the specification holds this spread.
 
 The least margins of the cell hold over the same 40 samples at ss_85, tt_27 and ff_m40 in the rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma``, which take the mean less three σ against 50 mV. The bench also prints the margins of each half and their difference over √2, in which VBS and VBC cancel, so that the spread of one half's own devices can be set beside the sizing's (*Sizing of the synapse DAC*, section 4.4). The following table gives these figures in mV.
 
@@ -523,38 +523,38 @@ The least margins of the cell hold over the same 40 samples at ss_85, tt_27 and 
      - tt_27
      - ff_m40
    * - Least source margin, mean − 3σ
-     - 66.7
-     - 86.8
-     - 61.6
+     - 73.0
+     - 90.7
+     - 64.4
    * - Least cascode margin, mean − 3σ
-     - 85.5
-     - 254.0
-     - 452.8
+     - 91.6
+     - 258.1
+     - 456.2
    * - σ of the source margin, half A and half B
-     - 13.9, 14.4
-     - 13.7, 14.1
+     - 12.2, 13.3
+     - 12.4, 13.4
      - 
    * - σ of the source margin, own devices
      - 8.2
      - 8.2
      - 
    * - σ of the cascode margin, half A and half B
-     - 26.9, 18.2
-     - 26.3, 18.5
+     - 24.5, 18.8
+     - 24.5, 18.9
      - 
    * - σ of the cascode margin, own devices
      - 21.3
      - 20.9
      - 
 
-The source margin of each half spreads by about 14 mV, of which about 11 mV is common to both halves of the cell and comes from VBC. The foot of the tracking replica turns about half of a relative error of the VBC current into VBC (section 2.3). Before the new clamp, the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5 gave a group σ of 0.311 % and 0.371 % and a σ of the least source margin of 10.6 mV and 11.1 mV. The new clamp changed the order in which Magic extracts the replica's devices, so each fixed seed gives the devices other draws. On the schematic, whose order did not change, the clamp moved the σ of the least source margin by 0.5 mV at most (section 2.5). The rise is therefore most likely a change of draws and not of the circuit, but no run with the same draws on the extracted blocks tests this.
+The source margin of each half spreads by about 13 mV, of which about 10 mV is common to both halves of the cell and comes from VBC. The foot of the tracking replica turns about half of a relative error of the VBC current into VBC (section 2.3). Before the new clamp, the ``.ci/run`` of 2026-12-20 on a clean clone of d4c63c5 gave a group σ of 0.311 % and 0.371 % and a σ of the least source margin of 10.6 mV and 11.1 mV. The new clamp changed the order in which Magic extracts the replica's devices, so each fixed seed gives the devices other draws. On the schematic, whose order did not change, the clamp moved the σ of the least source margin by 0.5 mV at most (section 2.5). The rise is therefore most likely a change of draws and not of the circuit, but no run with the same draws on the extracted blocks tests this. The redraw of the blocks on the row's rails changed the order once more, and moved the group σ from 0.315 % and 0.377 % to the figures of the table and the σ of the least source margin from 13.4 mV and 12.7 mV, with no device changed.
 
 6. Runs and cost
 ================
 
-The figures of sections 4 and 5 come from ``signoff run signoff/synapse_dac.toml -j 8`` on 2026-12-20 on the tree of 3879576, with the low-threshold switch and the clamp of 1.5/0.42 µm drawn. The figures with the standard switch and the new clamp come from ``signoff run signoff/synapse_dac.toml -j 3`` on e867f32. The mismatch table of section 2.5 comes from ``signoff sim signoff/synapse_dac.toml bias --corner C --schematic --samples 40`` at ss_85, tt_27 and ff_m40, with the switch lines of the ``dac_cell`` and ``lsb_cell`` schematics changed to sky130_fd_pr__nfet_01v8_lvt, and its rows of the clamp of 5/1 µm from the same command on 7e1e9aa with the switch lines changed likewise. The standard switch's figures of section 2.5 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` on 7e1e9aa. The alternatives of section 2.5 are ngspice runs, one thread each, of the bias decks that ``signoff sim`` wrote at the nine corners, with the lines of the foot and the clamp of ``bias_local`` changed.
+The figures of section 4 come from ``signoff run signoff/synapse_dac.toml -j 8`` on 2026-12-20 on the tree of 3879576, with the low-threshold switch and the clamp of 1.5/0.42 µm drawn, and the same command on 84871c4, which draws the blocks on the row's rails, gave the same figures to the digits shown. The figures of section 5 come from the run on 84871c4. The figures with the standard switch and the new clamp come from ``signoff run signoff/synapse_dac.toml -j 3`` on e867f32. The mismatch table of section 2.5 comes from ``signoff sim signoff/synapse_dac.toml bias --corner C --schematic --samples 40`` at ss_85, tt_27 and ff_m40, with the switch lines of the ``dac_cell`` and ``lsb_cell`` schematics changed to sky130_fd_pr__nfet_01v8_lvt, and its rows of the clamp of 5/1 µm from the same command on 7e1e9aa with the switch lines changed likewise. The standard switch's figures of section 2.5 come from ``signoff sim signoff/synapse_dac.toml bias --schematic --samples 0`` on 7e1e9aa. The alternatives of section 2.5 are ngspice runs, one thread each, of the bias decks that ``signoff sim`` wrote at the nine corners, with the lines of the foot and the clamp of ``bias_local`` changed.
 
-One extracted run of the bias bench took 2.67 to 2.84 s and held at most 315 MiB in three runs under ``/usr/bin/time`` of the deck of sample 1 at ss_85 that the ``signoff run`` on 3879576 left, against 1.7 s and 254 MiB on a deck of the ``.ci/run`` on d4c63c5. ``signoff run`` now makes 129 of them, nine corners and 40 samples at tt_27, ss_85 and ff_m40, where it made 89, so the bench takes about 6 CPU-minutes.
+One extracted run of the bias bench took 3.18 to 3.75 s and held at most 316 MiB in three runs under ``/usr/bin/time`` of the deck of sample 1 at ss_85 that the ``signoff run`` on 84871c4 left, against 2.67 to 2.84 s and 315 MiB on the deck of the run on 3879576, before the blocks carried the row's rails. ``signoff run`` makes 129 of them, nine corners and 40 samples at tt_27, ss_85 and ff_m40, so the bench takes about 7 CPU-minutes.
 
 7. Limits of this work
 ======================
@@ -565,4 +565,4 @@ The following points are known and not repaired here.
 - The sizing holds each margin at k σ of one half's own devices with VBS and VBC ideal. The spread of VBC, about 11 mV of source margin common to a group, is held only by the bench's rows over 40 samples at three σ.
 - The 27 °C corners keep 125 to 142 mV of source margin, above the 105 to 124 mV of the other corners, because the clamp carries little current at 27 °C. No size of the clamp or the foot that was run flattens them.
 - The load's high-sheet end of 2085 Ω at 85 °C is not simulated. The slow corners reach 2055.7 Ω at ss_85 with the kit's high resistor corner.
-- The lines of ``bias_global`` other than VSS stop short of the sides, so the row must route IREF, VDDA and the eight bias lines (pending ``cells:row``).
+- The lines of the four groups and IREF stop short of the sides of ``bias_global``, so the row must route IREF and the eight bias lines (pending ``cells:row``).

@@ -9,7 +9,7 @@ Design review table
 1. Scope
 ========
 
-This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC, of the cell floor plan and of the row's assembly, and those of the work on the latches, the LSB cell and the bias blocks. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
+This table lists every finding of the design review of the architecture (*Design review of the architecture*, section 1), every case of the second review of the plan, the findings of the later reviews of the sized DAC, of the cell floor plan and of the row's assembly, and those of the work on the latches, the LSB cell, the bias blocks and the rails of the row. Each entry gives the failing case, its severity, the fix and the test or run that covers it. The status column says whether that test or run is built and what it showed. An entry stays here after it is met.
 
 2. Findings of the design review
 ================================
@@ -327,7 +327,7 @@ Drawing the bias blocks and the loads (*Bias blocks and loads of the synapse DAC
      - serious
      - VBC copies of 2/4 µm units, in two rows about a common centroid.
      - Stretch row ``bias_margin_source_spread`` at tt_27 and ff_m40.
-     - met: σ of 10.6 and 11.1 mV on the extracted blocks with the clamp of 5/1 µm, and 13.4 and 12.7 mV with the clamp of 1.5/0.42 µm, whose extraction gives the fixed seeds other draws (*Bias blocks and loads of the synapse DAC*, section 5). Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` hold the margins with this spread (finding V6).
+     - met: σ of 10.6 and 11.1 mV on the extracted blocks with the clamp of 5/1 µm, 13.4 and 12.7 mV with the clamp of 1.5/0.42 µm, and 12.1 and 11.7 mV with the blocks on the row's rails, each extraction giving the fixed seeds other draws (*Bias blocks and loads of the synapse DAC*, section 5). Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` hold the margins with this spread (finding V6).
    * - B3
      - The global array drawn first had its VSS line 0.5 µm above its bottom, where it would have joined the VBS line of the cell beside it, and an n-well 0.21 µm inside its sides, 1.06 µm short of the spacing to a neighbour's latch well.
      - serious
@@ -385,7 +385,7 @@ The review of the row's assembly (*Design review of the architecture*, section 7
      - serious
      - A group-end variant of ``dac_cell``, the load on the row's heights, a VDDA track in every block, one table of rails.
      - lvs of ``synapse_dac``, abutment tests of every neighbour pair.
-     - not yet repaired (pending ``cells:row``)
+     - repaired for the blocks: every generator reads one rail plan, whose table is in *Rails and seams of the synapse DAC row*, section 2, and every block carries the rails there, VDDA included. ``dac_cell_end`` stops VBS and VBC 0.30 µm short of its right side and sits left of each seam between groups. The review's two mirrored copies 0.15 µm short cannot abut, because ``dac_cell`` breaks poly.2 with its right sides together and difftap.3 with its left sides together (``tests/abutment.test``, cases ``mirror-right`` and ``mirror-left``). The load is redrawn on the row's rails. In ``tests/abutment.test`` all thirteen pairs pass both decks, join their rails and keep VBS and VBC to their group, and ``dac_cell_end`` passes drc, lvs, pex and its rows in the ``signoff run`` on 84871c4. The lvs of the row is not yet run (pending ``cells:row``).
    * - V4
      - The row's 4007 transistors need about 3.2 GB an operating point, and CI's ``-j 16`` would start runs needing 51 to 74 GB on 23 GiB.
      - serious
@@ -397,19 +397,47 @@ The review of the row's assembly (*Design review of the architecture*, section 7
      - minor
      - The local block's top tap at the height of ``dac_cell``'s, the global array's hint run out to its side.
      - drc of ``synapse_dac``.
-     - not yet repaired (pending ``cells:row``)
+     - repaired for the blocks: the local block's tap lies under the high shield, where ``dac_cell`` has its tap. A hint run out to the global array's side would stand 0.055 µm from a cell's bottom tap implant, so the global array's bottom tap moved to 0.45 µm inside its sides instead, which leaves the kit's 0.38 µm. ``tests/abutment.test`` passes both pairs in the kit's deck and breaks psdm.1 0.01 µm closer. The drc of the row is not yet run (pending ``cells:row``).
    * - V6
      - The least cascode margin of a cell spreads by 44 to 45 mV over mismatch, set by the minimum-size switch's threshold. At ss_85, 45 of 100 new-seed samples have a half under 50 mV and 11 a cascode in triode, so nearly every die has cascodes in triode there. The sizing checked the margins at the nominal point only.
      - serious
      - The sizing holds each margin 50 mV above zero at 3.7745 σ below its centre, with σ from a deck of 200 halves of switch, cascode and unit, for every offered switch. The low-threshold switch at minimum size serves with the unit of least area. The clamp of the tracking replica is 1.5/0.42 µm, so that the source margin takes part of the room gained.
      - Rows ``bias_margin_source_3sigma`` and ``bias_margin_cascode_3sigma`` at ss_85, tt_27 and ff_m40, ``make check-margins``, ``tests/size.test`` cases ``margin-*``, ``loop-spread-*`` and ``switch-choice``, ``tests/bias.test`` case ``bias-halves-orders``.
-     - met: three σ below the mean of 40 samples the least source margin keeps 66.7, 86.8 and 61.6 mV and the least cascode margin 85.5, 254.0 and 453 mV at ss_85, tt_27 and ff_m40, against 36.0 and −57.0 mV at ss_85 before. The sizing's σ agrees with the bench's spread of one half's own devices within 6 % at tt_27 and ss_85 (*Sizing of the synapse DAC*, sections 3.7 and 4.4). The spread of VBC, about 11 mV of source margin, is held by the rows and not by the sizing's k σ. The low-threshold switch takes its headroom from its own drain: at ff_85 it keeps 127 mV of drain-source voltage at the lowest output, and Zo of half A there falls from 585 to 222 MΩ, which leaves 70.8 dBc in row ``cell_sfdr_rule`` against 60 dBc. No row holds the switch's own margin.
+     - met: three σ below the mean of 40 samples the least source margin keeps 73.0, 90.7 and 64.4 mV and the least cascode margin 91.6, 258.1 and 456.2 mV at ss_85, tt_27 and ff_m40 in the ``signoff run`` on 84871c4, against 36.0 and −57.0 mV at ss_85 before. The sizing's σ agrees with the bench's spread of one half's own devices within 6 % at tt_27 and ss_85 (*Sizing of the synapse DAC*, sections 3.7 and 4.4). The spread of VBC, about 11 mV of source margin, is held by the rows and not by the sizing's k σ. The low-threshold switch takes its headroom from its own drain: at ff_85 it keeps 127 mV of drain-source voltage at the lowest output, and Zo of half A there falls from 585 to 222 MΩ, which leaves 70.8 dBc in row ``cell_sfdr_rule`` against 60 dBc. No row holds the switch's own margin.
    * - Corners
      - The locked corners set no resistor corner, so the loads were simulated on the typical sheet, and their high end of 2085 Ω at 85 °C rested on the sizing's own arithmetic.
      - minor
      - The locked ss corners take the kit's high resistor and capacitor corner and the ff corners the low one.
      - Row ``load_low`` and every row of the cell, LSB, latch and bias benches at nine corners.
      - met: with the lock of 745761a every row stays met, and the lowest loaded output at ss_85 reads 1.248 V against 1.24 V, with the load at 2055.7 Ω, in the ``signoff run`` on 3879576
+
+8.1 Findings of the rail work
+-----------------------------
+
+Drawing the blocks on one rail plan brought up the findings of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - The cost bench placed each cell with the ports of the cell before the latches. Since the latches came, its cells had VBS at 0 V, VBC on the VBS source and VDDD on the VBC source, so every run of the bench since then timed cells that carried no current. Its test used a stand-in cell with the same old ports, so it could not see this. The figures of *Mismatch and cost facts of dac_cell*, section 3, were taken before the latches and are not affected.
+     - minor
+     - The deck follows the port order of the committed netlist, and the stand-in cells of the test follow it too.
+     - ``tests/cost.test``, case ``cost-wiring``, which reads the port of every node of a written deck from the committed netlist.
+     - repaired
+   * - A2
+     - With Magic's full rules loaded, Magic's extraction finds no res_high_po device in the load of a pair, and the load drops out of the pair's netlist.
+     - minor
+     - The abutment tests extract each pair before they run Magic's rules on it.
+     - ``tests/abutment.test``, cases ``abut-*`` with the load, which need both blocks in the netlist.
+     - worked round in the tests; ``signoff`` runs drc and extraction in separate runs of Magic
 
 9. Cases found sound
 ====================
@@ -432,6 +460,9 @@ The design review and the review of the cell floor plan also worked cases that d
    * - The LFSR's period is exactly 2^35 − 1, so all zeros is its only lock-up state, and reset loads a non-zero seed.
      - LFSR testbench against a Tcl reference model.
      - not yet built (pending ``rtl:lfsr``)
+   * - The commonest seam of the row, ``dac_cell`` beside ``dac_cell``, is clean: the next cell's poly bars stand 0.235 µm from the spine, against 0.21 µm.
+     - ``tests/abutment.test``, case ``abut-dac_cell-dac_cell`` in the kit's KLayout deck and Magic's full rules, and case ``closer-dac_cell-dac_cell``.
+     - passes, and 0.01 µm closer breaks difftap.3, on 84871c4
    * - Two poly bars 0.21 µm apart over an uncontacted node, at the finger pitch of 0.42 µm plus the 0.27 µm diffusion spacing, break no rule of the kit.
      - ``drc`` of ``dac_cell``, in the kit's KLayout deck and Magic's full rules.
      - passes in ``signoff run`` on the finger array cell

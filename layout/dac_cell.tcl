@@ -276,7 +276,7 @@ proc dac_cell::draw {config cell short} {
 
     # Rails of the row, the band's lines among them
     if {abs([dict get $plan rails OUTP y] - [dict get $band outp]) > 1e-6
-            || abs([dict get $plan rails VSS y] - $y_vss) > 1e-6} {
+            || abs([dict get $plan rails VBS y] - $y_vbs) > 1e-6} {
         error "the cell's lines differ from the rail plan"
     }
     set boxes [draw::rail_lines $plan [dict keys [dict get $plan rails]] $width $short]

@@ -771,11 +771,11 @@ proc draw::band_geometry {y_low switch_w switch_l} {
         plan       $plan
 }
 
-# One band across a cell of the width given: its lines, a switch pair at
-# each riser of pairs (x, sign, suffix), the latch of each pair, the rails
-# and the taps. sign 1 puts the pair's OUTN switch left of its OUTP switch,
-# and switch_kind is the switches' kind of draw::mosfet, from
-# draw::switch_kind. The common node of each pair is a metal 1 strap
+# One band across a cell of the width given: its lines, unless lines is 0,
+# a switch pair at each riser of pairs (x, sign, suffix), the latch of each
+# pair, the rails and the taps. sign 1 puts the pair's OUTN switch left of
+# its OUTP switch, and switch_kind is the switches' kind of draw::mosfet,
+# from draw::switch_kind. The common node of each pair is a metal 1 strap
 # between the inner contacts at switch_middle, which the caller feeds.
 # Returns the x of each pair's line column, which starts at the latch and
 # which the caller runs on up, and the n-well and high-threshold implant

@@ -26,10 +26,7 @@ namespace eval lsb_cell {
     # ------------------------------------------------------------------------
     variable left_margin     0.13   ;# first finger to cell side
     variable side_inset      0.135  ;# tap strip to cell side
-    variable array_bottom    0.8    ;# cell bottom to the fingers
     variable line_width      0.4    ;# metal 3 lines
-    variable line_pitch      0.7    ;# VBS to VSS
-    variable narrow_width    0.34
     variable top_margin      0.2
     variable riser_drop      0.5    ;# drain contact to the via of a riser
     variable strap_column    0.7    ;# x of the column from strap A3
@@ -37,7 +34,6 @@ namespace eval lsb_cell {
     variable supply_offset   4.785  ;# cell axis to the band's CLK and VDDD via stacks
     variable cascode_pitch   1.2    ;# diffusion centres of the rotated cascodes
     variable jog_space       0.65   ;# metal 3 jog to the line it passes
-    variable vdda_offset     4.4    ;# low shield to the VDDA line
 
     # Line channels of the bits whose bands lie lower, x from the cell's left
     # side in half A
@@ -101,7 +97,7 @@ proc lsb_cell::draw {config} {
         variable [namespace tail $name]
     }
     foreach name {contact_size diffusion_end diffusion_space contact_inset li_extension
-                  pad_half band_line_width} {
+                  pad_half band_line_width array_bottom} {
         namespace upvar ::draw $name $name
     }
     dict with config {}
@@ -153,23 +149,19 @@ proc lsb_cell::draw {config} {
 
     # ---- Standard lines -----------------------------------------------------
 
-    # The lines of dac_cell at its heights, so that cells side by side join
-    # them. Here they pass over the cascodes.
+    # The rails of the row, so that cells side by side join them. Here they
+    # pass over the cascodes.
+    set row_plan [draw::rail_plan $config]
     set standard [draw::band_geometry $top_tap $switch_w $switch_l]
     dict with standard {}
     lassign [dict get $array pad] x_pad y_vbs
-    set y_vss  [expr {$y_vbs + $line_pitch}]
-    set y_vdda [expr {$shield_low + $vdda_offset}]
-    set lines [dict create \
-        OUTP $outp  OUTN $outn  VBC $vbc  VBS $y_vbs  VSS $y_vss \
-        VDDD $vddd_line  CLK $clk_line  VDDA $y_vdda]
-    foreach {name y} $lines {
-        set half [expr {($name eq "VBC" ? $narrow_width : $line_width) / 2.0}]
-        draw::rect metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    set y_vss  [dict get $row_plan rails VSS y]
+    set y_vdda [dict get $row_plan rails VDDA y]
+    if {abs([dict get $row_plan rails OUTP y] - $outp) > 1e-6
+            || abs([dict get $row_plan rails VBS y] - $y_vbs) > 1e-6} {
+        error "the cell's lines differ from the rail plan"
     }
-    foreach y [list $shield_low $shield_high] {
-        draw::rect metal3 0 [expr {$y - $narrow_width / 2.0}] $width [expr {$y + $narrow_width / 2.0}]
-    }
+    set lines [draw::rail_lines $row_plan [dict keys [dict get $row_plan rails]] $width]
 
     # VBS from the bars' gate contact
     set x_vbs_via [expr {$x_right - 0.2}]
@@ -412,9 +404,7 @@ proc lsb_cell::draw {config} {
             draw::pin $name $index metal2 [expr {$x - 0.13}] [expr {$height - 0.32}] \
                                           [expr {$x + 0.13}] $height
         } else {
-            set y [dict get $lines $name]
-            set half [expr {($name eq "VBC" ? $narrow_width : $line_width) / 2.0}]
-            draw::pin $name $index metal3 0 [expr {$y - $half}] $width [expr {$y + $half}]
+            draw::pin $name $index metal3 {*}[dict get $lines $name]
         }
     }
 

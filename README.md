@@ -11,7 +11,7 @@ The make targets are given in the following table. Each time is the wall-clock t
 | Command | What it does | Time |
 |---|---|---|
 | `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 235 s |
-| `make test` | runs the fifteen tcltest suites | 118 s |
+| `make test` | runs the sixteen tcltest suites, among them the abutment tests of every pair of neighbours in the row | 118 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
 | `make check-margins` | sets the sizing's σ of each saturation margin beside the bias bench's spread in the table of the last `signoff run`, and fails where they differ by more than 25 % | under 1 s |
 | `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 75 s |
@@ -34,12 +34,12 @@ The folders are listed in the following table.
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `doc/` | design review table and study reports |
-| `tests/` | tcltest suites, own inputs in `cases/`, taken files in `fixtures/`, deliberate test bugs in `faults/` |
+| `tests/` | tcltest suites, the KLayout macro `pair.py` that places two blocks side by side for them, own inputs in `cases/`, taken files in `fixtures/`, deliberate test bugs in `faults/` |
 | `.ci/run` | continuous integration script |
 
-The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, the sizing of the DAC in *Sizing of the synapse DAC*, the latches and the LSB cell in *Latch, drivers and the LSB cell*, and the bias blocks and the loads in *Bias blocks and loads of the synapse DAC*. `bin/fieldsizer help` lists its commands.
+The engine's rules, their units and their proof cases are described in *Sizing rules of fieldsizer*, the mismatch fit in *Mismatch fit of nfet_01v8*, the sizing of the DAC in *Sizing of the synapse DAC*, the latches and the LSB cell in *Latch, drivers and the LSB cell*, the bias blocks and the loads in *Bias blocks and loads of the synapse DAC*, and the rails that the blocks share in the row, with the abutment tests of every pair of neighbours, in *Rails and seams of the synapse DAC row*. `bin/fieldsizer help` lists its commands.
 
-`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes the netlists of `dac_cell`, `lsb_cell`, `bias_local`, `bias_global` and `load` into `build/design/`, with the bench parameters `build/design/sizes.spice`, from the sizes, and `make layout` draws the same five cells into `build/layout/`. Netlists and layouts take the switch device from the sizes, the sizes of the latch from `design/synapse_dac/latch.tcl` and those of the bias devices and loads from `design/synapse_dac/bias.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl` and the five cell netlists are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
+`make` runs five steps in order. `make fit` writes `build/fit/mismatch.tcl`, the `mismatch.tcl` of `build/fit/w1`, `w2` and `w4`, and the width check `build/fit/widths.tcl`. `make order` runs `bin/fieldsizer order` on the specification and writes the placement order `build/order/order.tcl`, whose groups the sizing's Monte Carlo reads. `make size` runs `bin/fieldsizer size` on `design/synapse_dac/dac_spec.tcl` and writes `build/size/sizes.tcl`. `make netlist` writes the netlists of `dac_cell`, its group-end variant `dac_cell_end`, `lsb_cell`, `bias_local`, `bias_global` and `load` into `build/design/`, with the bench parameters `build/design/sizes.spice`, from the sizes, and `make layout` draws the same six cells into `build/layout/`. Every layout generator reads the rails of the row from `draw::rail_plan` in `layout/draw.tcl`. Netlists and layouts take the switch device from the sizes, the sizes of the latch from `design/synapse_dac/latch.tcl` and those of the bias devices and loads from `design/synapse_dac/bias.tcl`. The fit files, the width check, `order.tcl`, `sizes.tcl` and the six cell netlists are committed as copies, and the sign-off check rebuilt compares each with the file just built, so after a change the new files are copied over the committed ones.
 
 The fit, the width check and the sizing each claim their run folder under `build/` with a lock file, so a second run in the same folder is refused while the first lives. A run whose `make` is stopped stops its ngspice runs and writes nothing, so the next `make` starts clean.
 
