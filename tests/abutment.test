@@ -184,14 +184,33 @@ proc pair_nodes {case left right} {
         error "the netlist of $case holds [expr {[llength $instances] / 3}] block instances, not 2"
     }
 
-    # Two instances of one cell are numbered in the order placed
-    if {$left eq $right} {
-        set instances [lsort -stride 3 -index 0 -dictionary $instances]
-    } elseif {[lindex $instances 1] ne $left} {
-        set instances [concat [lrange $instances 3 5] [lrange $instances 0 2]]
+    # The left block is the instance of the lesser x offset in the pair's
+    # extraction; Magic numbers two instances of one cell in no set order
+    set path [file join $::runs $case pair.ext]
+    if {![file exists $path]} {
+        error "Magic wrote no extraction of $case"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set offsets {}
+    foreach {- name x} [regexp -all -inline -line {^use \S+ (\S+) \S+ \S+ (-?\d+) } $text] {
+        dict set offsets X$name $x
+    }
+    set placed {}
+    foreach {name cell nodes} $instances {
+        if {![dict exists $offsets $name]} {
+            error "the extraction of $case does not place $name"
+        }
+        lappend placed [list [dict get $offsets $name] $name $cell $nodes]
+    }
+    set placed [lsort -integer -index 0 $placed]
+    if {[lindex $placed 0 2] ne $left || [lindex $placed 1 2] ne $right} {
+        error "the blocks of $case lie in the other order"
     }
     set result {}
-    foreach {name cell nodes} $instances {
+    foreach entry $placed {
+        lassign $entry - name cell nodes
         set names [dict get $ports $cell]
         if {[llength $names] != [llength $nodes]} {
             error "instance $name of $case has [llength $nodes] nodes for [llength $names] ports"
@@ -448,6 +467,35 @@ tcltest::test magic-garbled {a Magic log without its result line fails} -body {
     close $stream
     list [catch {magic_items garbled} message] $message
 } -result {1 {Magic printed no result for garbled}}
+
+# A made-up extraction of two blocks, each given as its cell, instance name,
+# x offset and nodes
+proc made_pair {case blocks} {
+    set folder [file join $::runs $case]
+    file mkdir $folder
+    set spice ".subckt cell A B\n.ends\n.subckt other A B\n.ends\n.subckt pair\n"
+    set ext "tech sky130A\n"
+    foreach {cell name x nodes} $blocks {
+        append spice "X$name $nodes $cell\n"
+        append ext "use $cell $name 1 0 $x 0 1 0\n"
+    }
+    append spice ".ends\n"
+    foreach {file text} [list pair.spice $spice pair.ext $ext] {
+        set stream [open [file join $folder $file] w]
+        puts -nonewline $stream $text
+        close $stream
+    }
+}
+
+tcltest::test nodes-same-cell {of two instances of one cell, the one of lesser x is the left block} -body {
+    made_pair same {cell cell_0 2548 {n1 n2} cell cell_1 0 {n3 n2}}
+    pair_nodes same cell cell
+} -result {{A n3 B n2} {A n1 B n2}}
+
+tcltest::test nodes-other-order {blocks that lie in the other order fail} -body {
+    made_pair swapped {cell cell_0 2548 {n1 n2} other other_0 0 {n3 n2}}
+    list [catch {pair_nodes swapped cell other} message] $message
+} -result {1 {the blocks of swapped lie in the other order}}
 
 tcltest::test netlist-missing {a case without an extracted netlist fails} -body {
     list [catch {pair_nodes empty dac_cell dac_cell} message] $message
