@@ -262,7 +262,7 @@ The ``signoff run`` on 84871c4 passed drc, lvs and pex of all six blocks, ``dac_
 7. Cost
 =======
 
-``tclsh tests/abutment.test`` took 111 s of wall-clock time on this machine (8 cores), with four cases at a time, and its largest process held 396 MiB, under ``/usr/bin/time -v`` on 84871c4. The kit's KLayout deck takes about 7 s a pair and Magic about 3 s. The group-end cell adds 89 runs of its bench to ``signoff run``, nine corners and 40 samples at two corners.
+``tclsh tests/abutment.test`` took 111 s of wall-clock time on this machine (8 cores), with four cases at a time, and its largest process held 396 MiB, under ``/usr/bin/time -v`` on 84871c4. The kit's KLayout deck takes about 7 s a pair and Magic about 3 s. The group-end cell adds 89 runs of its bench to ``signoff run``, nine corners and 40 samples at two corners. In the ``.ci/run`` on a clean clone of 7ba44ed, ``make test`` took 221 s against 128 s in the run on 016955d before this work, and ``signoff run`` 89 s against 81 s.
 
 8. Limits of this work
 ======================

@@ -6,16 +6,16 @@ fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for lineari
 
 The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib (`math::special`), and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `.ci/run` installs the Debian packages and checks that the other tools are present.
 
-The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of e76307e on this machine (8 cores), where `make` ran first and the other targets found the build done.
+The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of 7ba44ed on this machine (8 cores), where `make` ran first and the other targets found the build done.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 235 s |
-| `make test` | runs the sixteen tcltest suites, among them the abutment tests of every pair of neighbours in the row | 118 s |
+| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 289 s |
+| `make test` | runs the sixteen tcltest suites, among them the abutment tests of every pair of neighbours in the row | 221 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
 | `make check-margins` | sets the sizing's σ of each saturation margin beside the bias bench's spread in the table of the last `signoff run`, and fails where they differ by more than 25 % | under 1 s |
-| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 75 s |
-| `make check` | runs `make test`, `make check-gradient`, `make signoff` and `make check-margins`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 193 s |
+| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 89 s |
+| `make check` | runs `make test`, `make check-gradient`, `make signoff` and `make check-margins`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 310 s |
 | `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
