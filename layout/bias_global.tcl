@@ -57,11 +57,7 @@ proc bias_global::settings {} {
         error "unit_w must be a size in um of at least 0.42, not '$text'"
     }
     dict set config unit_w $value
-    set text [dict get $config unit_series]
-    if {![regexp {^[1-3]$} $text]} {
-        error "unit_series must be an integer from 1 to 3, not '$text'"
-    }
-    set config [draw::grid_sizes $config {unit_l switch_w switch_l}]
+    set config [draw::rail_sizes $config]
 
     dict set config gds [draw::gds_path $root bias_global BIAS_GLOBAL_GDS]
     return $config

@@ -89,6 +89,16 @@ proc draw::grid_sizes {config keys} {
     return $config
 }
 
+# The sizes that the rail plan reads, checked as the cell generators check
+# them, for a generator that reads them only for its rails
+proc draw::rail_sizes {config} {
+    set text [dict get $config unit_series]
+    if {![regexp {^[1-3]$} $text]} {
+        error "unit_series must be an integer from 1 to 3, not '$text'"
+    }
+    grid_sizes $config {unit_l switch_w switch_l}
+}
+
 # Kind of draw::mosfet of the switch_device of the sizes
 proc draw::switch_kind {config} {
     variable switch_devices

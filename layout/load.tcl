@@ -58,11 +58,7 @@ proc load::settings {} {
     }
     dict set config load_ohm $ohm
     dict set config length   $length
-    set text [dict get $config unit_series]
-    if {![regexp {^[1-3]$} $text]} {
-        error "unit_series must be an integer from 1 to 3, not '$text'"
-    }
-    set config [draw::grid_sizes $config {unit_l switch_w switch_l}]
+    set config [draw::rail_sizes $config]
 
     dict set config gds [draw::gds_path $root load LOAD_GDS]
     return $config

@@ -142,6 +142,10 @@ tcltest::test good-devices {the extracted cell holds both resistors at the netli
     [list $bias::load_device [format %.2f [bias::load_length $load_ohm]] \
           $bias::load_device [format %.2f [bias::load_length $load_ohm]]]]
 
+tcltest::test series-refused {a unit_series that the rail plan does not take is refused} -body {
+    refused [generate series load [variant series $sizes "unit_series   2" "unit_series   4"]] load unit_series
+} -result 1
+
 tcltest::test missing-load {a sizes file without load_ohm is refused} -body {
     refused [generate missing load [variant missing $sizes "load_ohm      1772.6\n" ""]] load load_ohm
 } -result 1
