@@ -27,7 +27,7 @@ all: fit order size netlist layout
 # compares the copy with the file built here: fit/mismatch.tcl, the
 # mismatch.tcl of fit/w1, fit/w2 and fit/w4, fit/widths.tcl,
 # design/synapse_dac/order.tcl, sizes.tcl, and the netlists of dac_cell,
-# dac_cell_end, lsb_cell, bias_local, bias_global and load.
+# dac_cell_end, lsb_cell, bias_local, bias_global, load and synapse_dac.
 FITS := build/fit/mismatch.tcl build/fit/w1/mismatch.tcl build/fit/w2/mismatch.tcl \
 	build/fit/w4/mismatch.tcl
 
@@ -77,20 +77,23 @@ build/size/sizes.tcl: design/synapse_dac/dac_spec.tcl signoff/synapse_dac.limits
 		-runs build/size/runs -jobs $(SIZE_JOBS) -out $@; \
 	status=$$?; echo "==== stage size took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# One run writes both the cell netlist and the bench parameters that
+# One run writes the cell netlists, the row's and the bench parameters that
 # signoff includes, so they are grouped targets.
 NETLISTS := build/design/dac_cell.spice build/design/dac_cell_end.spice build/design/lsb_cell.spice \
 	build/design/bias_local.spice build/design/bias_global.spice build/design/load.spice \
-	build/design/sizes.spice
+	build/design/synapse_dac.spice build/design/sizes.spice
 
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: build/size/sizes.tcl design/synapse_dac/netlist.tcl design/synapse_dac/latch.tcl \
+$(NETLISTS) &: build/size/sizes.tcl build/order/order.tcl design/synapse_dac/dac_spec.tcl \
+		design/synapse_dac/netlist.tcl design/synapse_dac/latch.tcl \
 		design/synapse_dac/bias.tcl $(wildcard fieldsizer/*.tcl)
-	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design
+	$(TCLSH) design/synapse_dac/netlist.tcl build/size/sizes.tcl build/design build/order/order.tcl
 
-layout: build/layout/dac_cell.gds build/layout/dac_cell_end.gds build/layout/lsb_cell.gds \
+BLOCKS := build/layout/dac_cell.gds build/layout/dac_cell_end.gds build/layout/lsb_cell.gds \
 	build/layout/bias_local.gds build/layout/bias_global.gds build/layout/load.gds
+
+layout: $(BLOCKS) build/layout/synapse_dac.gds
 
 # One run draws dac_cell and its group-end variant
 build/layout/dac_cell.gds build/layout/dac_cell_end.gds &: layout/dac_cell.tcl layout/draw.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
@@ -112,6 +115,14 @@ build/layout/bias_global.gds: layout/bias_global.tcl layout/draw.tcl design/syna
 build/layout/load.gds: layout/load.tcl layout/draw.tcl design/synapse_dac/bias.tcl design/synapse_dac/latch.tcl build/size/sizes.tcl $(wildcard fieldsizer/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/load.tcl
+
+# The row places the blocks as drawn, in the slots of the order
+build/layout/synapse_dac.gds: layout/row.tcl layout/draw.tcl design/synapse_dac/latch.tcl \
+		design/synapse_dac/dac_spec.tcl build/order/order.tcl build/size/sizes.tcl \
+		$(BLOCKS) $(wildcard fieldsizer/*.tcl)
+	@mkdir -p build/layout
+	@start=$$(date +%s); $(MAGIC) layout/row.tcl; \
+	status=$$?; echo "==== stage row took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ----------------------------------------------------------------------------
 # Checks

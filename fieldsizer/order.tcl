@@ -9,7 +9,7 @@
 # endpoint line.
 
 namespace eval fieldsizer {
-    variable row_keys {bits thermometer_bits groups local_width global_width
+    variable row_keys {bits thermometer_bits groups local_width global_width load_width
         gradient_linear gradient_quadratic gradient_budget}
 
     variable order_keys  {slots groups thermometer lsb_slot slot_groups}
@@ -36,7 +36,7 @@ proc fieldsizer::check_row {row} {
         fail "groups must be an even number that divides the $slots slots into spans\
 of an even count, so that every local block and the global array sit between two slots, not '$groups'"
     }
-    foreach key {local_width global_width gradient_linear gradient_quadratic} {
+    foreach key {local_width global_width load_width gradient_linear gradient_quadratic} {
         dict set row $key [not_negative $key [dict get $row $key]]
     }
     dict set row gradient_budget [positive gradient_budget [dict get $row gradient_budget]]
@@ -64,7 +64,7 @@ proc fieldsizer::row_geometry {row} {
     set block_x {}
     for {set g 0} {$g < $groups} {incr g} {
         if {$g == $groups / 2} {
-            set x [expr {$x + [dict get $row global_width]}]
+            set x [expr {$x + [dict get $row global_width] + [dict get $row load_width]}]
         }
         for {set k 0} {$k < $span} {incr k} {
             if {$k == $span / 2} {
@@ -81,6 +81,95 @@ proc fieldsizer::row_geometry {row} {
         block_x [lmap value $block_x {expr {$value - $centre}}] \
         end     [expr {$centre - 0.5}] \
         span    $span
+}
+
+# Slots of a group's last cell where a cell of the next group abuts it. The
+# row draws the group-end variant of the cell there, and the LSB cell has
+# none, so it never takes these slots.
+proc fieldsizer::group_end_slots {row} {
+    set slots  [dict get $row slots]
+    set groups [dict get $row groups]
+    set span   [expr {$slots / $groups}]
+    set ends {}
+    for {set g 0} {$g < $groups - 1} {incr g} {
+        if {$g != $groups / 2 - 1} {
+            lappend ends [expr {($g + 1) * $span - 1}]
+        }
+    }
+    return $ends
+}
+
+# Blocks of the row from the left, each with its kind, its slot count, its
+# slot of the order, the group of the order that it serves, and its left
+# side in slot pitches. A local block sits in the middle of its span, and
+# the loads and the global array at the row's centre, as the gradient check
+# has them.
+proc fieldsizer::row_blocks {row order} {
+    set slots  [dict get $row slots]
+    set groups [dict get $row groups]
+    set span   [expr {$slots / $groups}]
+    set lsb    [dict get $order lsb_slot]
+    set ends   [group_end_slots $row]
+    if {$lsb in $ends} {
+        fail "the order puts the LSB cell in slot $lsb, the last slot of a group beside the\
+next group's first cell, where the row needs the group-end cell"
+    }
+
+    set widths {}
+    foreach key {local_width global_width load_width} {
+        set value [dict get $row $key]
+        if {$value != round($value) || $value < 1} {
+            fail "$key of the specification must be a whole number of slots, at least 1, to draw the row, not '$value'"
+        }
+        dict set widths $key [expr {int(round($value))}]
+    }
+
+    set slot_groups [dict get $order slot_groups]
+    set x 0
+    set sequence {}
+    for {set span_index 0} {$span_index < $groups} {incr span_index} {
+        set g [lindex $slot_groups [expr {$span_index * $span}]]
+        if {$span_index == $groups / 2} {
+            lappend sequence [dict create kind load slots [dict get $widths load_width] x $x]
+            incr x [dict get $widths load_width]
+            lappend sequence [dict create kind bias_global slots [dict get $widths global_width] x $x]
+            incr x [dict get $widths global_width]
+        }
+        for {set k 0} {$k < $span} {incr k} {
+            if {$k == $span / 2} {
+                lappend sequence [dict create kind bias_local slots [dict get $widths local_width] \
+                                      group $g x $x]
+                incr x [dict get $widths local_width]
+            }
+            set slot [expr {$span_index * $span + $k}]
+            if {$slot == $lsb} {
+                set kind lsb_cell
+            } elseif {$slot in $ends} {
+                set kind dac_cell_end
+            } else {
+                set kind dac_cell
+            }
+            lappend sequence [dict create kind $kind slots 1 slot $slot group $g x $x]
+            incr x
+        }
+    }
+    return [list $sequence $x]
+}
+
+# Index of the input lines of the MSB cell in each slot, the cells counted
+# from the left
+proc fieldsizer::line_index {order} {
+    set lsb [dict get $order lsb_slot]
+    set slots [expr {[llength [dict get $order thermometer]] + 1}]
+    set index {}
+    set k 0
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        if {$slot != $lsb} {
+            dict set index $slot $k
+            incr k
+        }
+    }
+    return $index
 }
 
 # ----------------------------------------------------------------------------
@@ -377,7 +466,8 @@ proc fieldsizer::search_order {row} {
         }
     }
 
-    # Descent
+    # Descent, keeping the LSB cell out of the group-end slots
+    set ends [group_end_slots $row]
     set best [order_score $row $cases $entries]
     set sweeps 0
     set improved 1
@@ -392,6 +482,9 @@ proc fieldsizer::search_order {row} {
                     continue
                 }
                 set trial [lreplace [lreplace $entries $i $i $b] $j $j $a]
+                if {[lindex $trial end] in $ends} {
+                    continue
+                }
                 set score [order_score $row $cases $trial]
                 if {[better $score $best]} {
                     set best $score
@@ -419,8 +512,9 @@ proc fieldsizer::order_text {row order check source} {
         "# Slots are numbered from the left end of the row. thermometer gives the slot of" \
         "# each thermometer element in switching order, and slot_groups the local bias group" \
         "# of each slot. Each group is [dict get [row_geometry $row] span] adjacent slots with its local block in the" \
-        "# middle, and the global array sits at the row's centre. In slot pitches a local" \
-        [format "# block is %g wide and the global array %g." [dict get $row local_width] [dict get $row global_width]] \
+        "# middle, and the global array sits at the row's centre with the loads beside it." \
+        [format "# In slot pitches a local block is %g wide, the global array %g and the loads %g." \
+            [dict get $row local_width] [dict get $row global_width] [dict get $row load_width]] \
         "# The search took [dict get $order sweeps] sweeps of its descent." \
         "#" \
         [format "# Gradient check, linear %g %% and quadratic %g %% over the row:" \

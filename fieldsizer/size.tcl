@@ -8,7 +8,7 @@ namespace eval fieldsizer {
         width_check widths series_max length_step inl_yield dnl_yield image_dbc image_share
         record cycles dies seed confirm_pairs confirm_seed confirm_runs
         groups replica_units tracking_current global_current bias_first bias_max
-        order local_width global_width gradient_linear gradient_quadratic gradient_budget
+        order local_width global_width load_width gradient_linear gradient_quadratic gradient_budget
         output_low load_device resistor_models load_spread margin source_target
         margin_yield margin_copies margin_seed margin_runs margin_agreement
         cascode_w cascode_l switch_devices switch_w switch_l splitter_w splitter_l}

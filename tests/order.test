@@ -45,6 +45,7 @@ proc row {args} {
         groups             4
         local_width        1
         global_width       1
+        load_width         0
         gradient_linear    0.01
         gradient_quadratic 0.01
         gradient_budget    0.2
@@ -218,6 +219,15 @@ tcltest::test direct-sum {extremes of the segments against every code, committed
 
 # Block widths move the slots: with a local block of 1 pitch and a global
 # array of 2, the row is 64 + 4 + 2 = 70 pitches, and slot 0 sits at -34.5
+# The loads sit beside the global array, so with loads of 1 pitch the row
+# is 71 pitches, slot 0 sits at -35, and group 2's block at 37 + 8.5 - 35.5
+tcltest::test geometry-loads {slot and block positions with the loads' width, by hand} -body {
+    set geometry [fieldsizer::row_geometry [row global_width 2 load_width 1]]
+    list [lindex [dict get $geometry slot_x] 0] [lindex [dict get $geometry slot_x] 8] \
+        [lindex [dict get $geometry block_x] 0] [lindex [dict get $geometry block_x] 2] \
+        [dict get $geometry end]
+} -result {-35.0 -26.0 -27.0 10.0 35.0}
+
 tcltest::test geometry {slot and block positions with block widths, by hand} -body {
     set geometry [fieldsizer::row_geometry [row global_width 2]]
     list [lindex [dict get $geometry slot_x] 0] [lindex [dict get $geometry slot_x] 8] \
@@ -253,7 +263,7 @@ tcltest::test worst-signs {worst signs under unequal amplitudes in both orders} 
         }
     }
     return $result
-} -result {1 -1-1 1 1-1 1 -1-1 1 1-1}
+} -result {1 -1-1 1 1-1 1 1-1 1 1-1}
 
 tcltest::test worst-models {worst model is the centre for one order and the blocks for another} -body {
     set row [fieldsizer::read_row $row16]
@@ -302,8 +312,9 @@ tcltest::test committed-order {committed order: interleaved, within the budget w
     set order [fieldsizer::read_order $committed $row]
     set check [fieldsizer::gradient_check $row $order]
     puts [format "    committed order: worst |INL| %.4f LSB" [dict get $check worst inl]]
-    list [fieldsizer::interleaved $order 4] [expr {[dict get $check worst inl] < 0.15}]
-} -result {1 1}
+    list [fieldsizer::interleaved $order 4] [expr {[dict get $check worst inl] < 0.15}] \
+        [expr {[dict get $order lsb_slot] in [fieldsizer::group_end_slots $row]}]
+} -result {1 1 0}
 
 # A sequential order fails both models, at 0.33 LSB or more against the
 # blocks
@@ -395,6 +406,11 @@ tcltest::test order-lsb-twice {the LSB cell in an element's slot} -body {
     bad_order lsb_twice {"lsb_slot     63" "lsb_slot     0"}
 } -result {1 {fieldsizer: order file ORDER gives slot 0 twice}}
 
+tcltest::test group-end-slots {group-end slots of rows of 2, 4 and 8 groups} -body {
+    list [fieldsizer::group_end_slots [row groups 2]] [fieldsizer::group_end_slots [row]] \
+        [fieldsizer::group_end_slots [row groups 8]]
+} -result {{} {15 47} {7 15 23 39 47 55}}
+
 tcltest::test order-slot-range {a slot past the row} -body {
     bad_order range {" 61 62\n" " 61 64\n"}
 } -result {1 {fieldsizer: the slot of thermometer element 62 in ORDER is '64', not a slot number from 0 to 63}}
@@ -430,8 +446,9 @@ tcltest::test order-not-read-as-spec {a folder given as the order} -body {
 
 tcltest::test row-bad {odd groups, spans of odd count, negative width, zero budget} -body {
     list [lindex [refused row groups 3] 1] [lindex [refused row groups 64] 1] \
-        [lindex [refused row local_width -1] 1] [lindex [refused row gradient_budget 0] 1]
-} -result {{groups must be an even number that divides the 64 slots into spans of an even count, so that every local block and the global array sit between two slots, not '3'} {groups must be an even number that divides the 64 slots into spans of an even count, so that every local block and the global array sit between two slots, not '64'} {local_width must not be negative, not -1.0} {gradient_budget must be positive, not 0.0}}
+        [lindex [refused row local_width -1] 1] [lindex [refused row gradient_budget 0] 1] \
+        [lindex [refused row load_width -0.5] 1]
+} -result {{groups must be an even number that divides the 64 slots into spans of an even count, so that every local block and the global array sit between two slots, not '3'} {groups must be an even number that divides the 64 slots into spans of an even count, so that every local block and the global array sit between two slots, not '64'} {local_width must not be negative, not -1.0} {gradient_budget must be positive, not 0.0} {load_width must not be negative, not -0.5}}
 
 tcltest::test row-missing-key {a specification without the budget} -body {
     set path [edited $row16 nobudget.tcl {"gradient_budget    0.2" ""}]

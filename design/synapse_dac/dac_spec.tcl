@@ -50,10 +50,11 @@ bias_first         30e-6
 bias_max           90e-6
 
 # Placement order, which the Monte Carlo reads for each element's group. The
-# block widths are in slot pitches.
+# block widths are in slot pitches, and the loads sit beside the global array.
 order              ../../build/order/order.tcl
 local_width        1
 global_width       2
+load_width         1
 
 # Gradient check. Each term spans 1 % over the row, and the INL budget is
 # 0.2 LSB, after the linear and quadratic gradient model of Van der Plas et

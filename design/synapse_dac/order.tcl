@@ -5,30 +5,30 @@
 # Slots are numbered from the left end of the row. thermometer gives the slot of
 # each thermometer element in switching order, and slot_groups the local bias group
 # of each slot. Each group is 16 adjacent slots with its local block in the
-# middle, and the global array sits at the row's centre. In slot pitches a local
-# block is 1 wide and the global array 2.
-# The search took 11 sweeps of its descent.
+# middle, and the global array sits at the row's centre with the loads beside it.
+# In slot pitches a local block is 1 wide, the global array 2 and the loads 1.
+# The search took 15 sweeps of its descent.
 #
 # Gradient check, linear 1 % and quadratic 1 % over the row:
 #   reference          linear quadratic   INL_LSB   code
-#   the row's centre        +         +    0.1173    816
-#   the row's centre        +         -    0.1167    720
-#   the row's centre        -         +    0.1159    720
-#   the row's centre        -         -    0.1182    816
-#   the local blocks        +         +    0.0649    975
-#   the local blocks        +         -    0.0887    719
-#   the local blocks        -         +    0.0887    719
-#   the local blocks        -         -    0.0649    975
-# gradient check met: worst |INL| 0.1182 LSB within the budget of 0.2 LSB (linear -, quadratic -, referred to the row's centre, code 816)
+#   the row's centre        +         +    0.1102    143
+#   the row's centre        +         -    0.1158    976
+#   the row's centre        -         +    0.1150    976
+#   the row's centre        -         -    0.1110    143
+#   the local blocks        +         +    0.0850    975
+#   the local blocks        +         -    0.0943    975
+#   the local blocks        -         +    0.0943    975
+#   the local blocks        -         -    0.0851    975
+# gradient check met: worst |INL| 0.1158 LSB within the budget of 0.2 LSB (linear +, quadratic -, referred to the row's centre, code 976)
 
 slots        64
 groups       4
-lsb_slot     51
+lsb_slot     49
 thermometer {
-    42 19 9 59 12 29 47 54 21 2 36 57 15 16 38 56
-    7 17 33 58 11 30 44 55 3 24 40 52 5 27 34 61
-    18 13 32 62 14 25 35 60 28 6 41 48 0 46 20 49
-    31 10 39 63 8 23 37 53 4 26 43 50 1 22 45
+    11 42 55 24 1 30 36 63 32 20 15 60 9 28 56 34
+    5 27 33 62 10 25 40 58 7 16 39 51 6 31 37 52
+    21 2 38 61 13 23 44 57 12 19 35 59 8 43 26 54
+    4 29 45 53 3 18 50 41 17 14 46 48 0 22 47
 }
 slot_groups {
     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -50,6 +50,7 @@ bias_max           90e-6
 order              ../order/mod4.tcl
 local_width        1
 global_width       1
+load_width         0
 gradient_linear    0.01
 gradient_quadratic 0.01
 gradient_budget    0.2
