@@ -15,7 +15,7 @@ CHECK_DIR ?= build/check
 
 export PDK_ROOT PDK
 
-.PHONY: all fit order size netlist layout check test check-gradient check-margins signoff clean
+.PHONY: all fit order size netlist layout check test check-gradient check-antenna check-margins signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -118,9 +118,11 @@ build/layout/load.gds: layout/load.tcl layout/draw.tcl design/synapse_dac/bias.t
 # ----------------------------------------------------------------------------
 
 # The verdict of the signoff run is printed again after the pending list, so
-# that it is the last line of make check. check-margins reads the table of
+# that it is the last line of make check. check-antenna runs before signoff,
+# which does not check antenna rules, so that a layout that breaks them stops
+# make check before the long signoff run. check-margins reads the table of
 # the signoff run before it, so it stays after signoff in this list.
-check: test check-gradient signoff check-margins
+check: test check-gradient check-antenna signoff check-margins
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@grep '^SIGNOFF ' $(CHECK_DIR)/signoff.txt | tail -n 1 | grep . || \
@@ -133,6 +135,12 @@ test:
 # The committed order against the specification's gradients
 check-gradient:
 	$(TCLSH) bin/fieldsizer gradient design/synapse_dac/order.tcl -spec design/synapse_dac/dac_spec.tcl
+
+# Magic's antenna check with the kit's rules on the drawn row
+check-antenna: build/layout/synapse_dac.gds
+	@start=$$(date +%s); $(TCLSH) bin/antenna build/layout/synapse_dac.gds -cell synapse_dac \
+		-runs build/antenna/synapse_dac; \
+	status=$$?; echo "==== stage antenna took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The sizing's margin sigmas against the bias bench's spread in the table
 # of the last signoff run

@@ -472,11 +472,12 @@ tcltest::test make-signoff-files {every build file that signoff reads is a make 
     list [expr {[llength $paths] >= 10}] [lmap path $paths {expr {$path in $targets ? [continue] : $path}}]
 } -result {1 {}}
 
-# The stand-ins write no sign-off table, so the margins step is left out
+# The stand-ins write no sign-off table, so the margins step is left out,
+# and the antenna step with it, as no row is drawn here
 tcltest::test make-check-verdict {the last line of make check is the verdict} -body {
     set out {}
     foreach stand_in {verdict.sh no_verdict.sh} {
-        set code [catch {exec make -s -C $root -o all -o test -o check-gradient -o check-margins check \
+        set code [catch {exec make -s -C $root -o all -o test -o check-gradient -o check-antenna -o check-margins check \
             SIGNOFF=[file join $front $stand_in] CHECK_DIR=[file join $runs check_$stand_in] 2>@1} output]
         regsub {\nchild process exited abnormally$} $output {} output
         lappend out [list $code [lindex [split [string trim $output] \n] end]]
