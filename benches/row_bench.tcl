@@ -174,6 +174,17 @@ proc deck {netlist header deck_path probes_path} {
         }
     }
 
+    # Only the probed nodes are saved, since a plot of every node of the
+    # extracted row makes each lookup slow
+    set saved {i(voutp) i(voutn) i(vdda) v(outp)}
+    dict for {block probe} $probes {
+        foreach kind {vss outp} {
+            foreach node [dict get $probe $kind] {
+                lappend saved v(xdut.$node)
+            }
+        }
+    }
+
     set lines [list \
         "* synapse_dac at code 1023, outputs held at output_low" \
         ".include \"$header\"" \
@@ -188,6 +199,7 @@ proc deck {netlist header deck_path probes_path} {
         "voutn outn  0  {output_low}" \
         "xdut  [join $nodes] synapse_dac" \
         ".control" \
+        "save [join $saved]" \
         "op" \
         "let ifs = (i(voutn) - i(voutp)) * 1e6" \
         "let idda = -i(vdda) * 1e6" \
@@ -235,6 +247,7 @@ proc mean {values} {
 proc figures {log_path probes_path} {
     set text   [read_file $log_path]
     set probes [lindex [read_file $probes_path] 0]
+    set out    {}
 
     set values {}
     foreach line [split $text \n] {
@@ -253,8 +266,8 @@ proc figures {log_path probes_path} {
             fail "the log gives no $name"
         }
     }
-    puts [format "ifs_ua = %.4f" [dict get $values ifs]]
-    puts [format "idda_ua = %.3f" [dict get $values idda]]
+    lappend out [format "ifs_ua = %.4f" [dict get $values ifs]]
+    lappend out [format "idda_ua = %.3f" [dict get $values idda]]
 
     # Drops, against the VSS port and the OUTP port
     if {[dict size $probes]} {
@@ -290,21 +303,23 @@ proc figures {log_path probes_path} {
             foreach cell [dict get $cells $g] {
                 set span [expr {max($span, abs($cell - $local))}]
             }
-            puts [format "vss_local%d_mv = %.4f" $g $local]
-            puts [format "vss_far%d_mv = %.4f" $g $far]
+            lappend out [format "vss_local%d_mv = %.4f" $g $local]
+            lappend out [format "vss_far%d_mv = %.4f" $g $far]
         }
-        puts [format "vss_span_mv = %.4f" $span]
-        puts [format "outp_drop_mv = %.4f" $outp_far]
+        lappend out [format "vss_span_mv = %.4f" $span]
+        lappend out [format "outp_drop_mv = %.4f" $outp_far]
     }
 
     # Cost of the run
-    puts [format "load_s = %.3f" [usage $text "Netlist loading time"]]
-    puts [format "expand_s = %.3f" [expr {[usage $text "Subckt and Param expansion time"] + [usage $text "Netlist parsing time"]}]]
-    puts [format "iterations = %d" [expr {int([usage $text "Total iterations"])}]]
-    puts [format "newton_s = %.3f" [expr {[usage $text "Matrix load time"] + [usage $text "Matrix factor time"] + [usage $text "Matrix solve time"]}]]
-    puts [format "reorder_s = %.3f" [usage $text "Matrix reorder time"]]
-    puts [format "op_s = %.3f" [usage $text "Total analysis time (seconds)"]]
-    puts [format "memory_mb = %.1f" [usage $text "Maximum ngspice program size"]]
+    lappend out [format "load_s = %.3f" [usage $text "Netlist loading time"]]
+    lappend out [format "expand_s = %.3f" [expr {[usage $text "Subckt and Param expansion time"] + [usage $text "Netlist parsing time"]}]]
+    lappend out [format "iterations = %d" [expr {int([usage $text "Total iterations"])}]]
+    lappend out [format "newton_s = %.3f" [expr {[usage $text "Matrix load time"] + [usage $text "Matrix factor time"] + [usage $text "Matrix solve time"]}]]
+    lappend out [format "reorder_s = %.3f" [usage $text "Matrix reorder time"]]
+    lappend out [format "op_s = %.3f" [usage $text "Total analysis time (seconds)"]]
+    lappend out [format "memory_mb = %.1f" [usage $text "Maximum ngspice program size"]]
+
+    puts [join $out \n]
 }
 
 # ----------------------------------------------------------------------------

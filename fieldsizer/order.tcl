@@ -103,8 +103,9 @@ proc fieldsizer::group_end_slots {row} {
 # slot of the order, the group of the order that it serves, and its left
 # side in slot pitches. A local block sits in the middle of its span, and
 # the loads and the global array at the row's centre, as the gradient check
-# has them.
-proc fieldsizer::row_blocks {row order} {
+# has them. A cell of another unit count, from unit_counts, is the variant
+# <kind>_u<count>.
+proc fieldsizer::row_blocks {row order {counts {}}} {
     set slots  [dict get $row slots]
     set groups [dict get $row groups]
     set span   [expr {$slots / $groups}]
@@ -113,6 +114,15 @@ proc fieldsizer::row_blocks {row order} {
     if {$lsb in $ends} {
         fail "the order puts the LSB cell in slot $lsb, the last slot of a group beside the\
 next group's first cell, where the row needs the group-end cell"
+    }
+
+    dict for {slot count} $counts {
+        if {$slot >= $slots} {
+            fail "slot_units names slot $slot, past the row's $slots slots"
+        }
+        if {$slot == $lsb} {
+            fail "slot_units names slot $slot, the LSB cell's, which has no unit count of its own"
+        }
     }
 
     set widths {}
@@ -149,11 +159,49 @@ next group's first cell, where the row needs the group-end cell"
             } else {
                 set kind dac_cell
             }
+            if {[dict exists $counts $slot]} {
+                set kind ${kind}_u[dict get $counts $slot]
+            }
             lappend sequence [dict create kind $kind slots 1 slot $slot group $g x $x]
             incr x
         }
     }
     return [list $sequence $x]
+}
+
+# Unit counts of the slot_units key of a sizes file, as a dict of slot and
+# count, for cells of full units. A count lies between 2 and full - 1, so
+# that each half keeps a unit and the cell differs from a full one.
+proc fieldsizer::unit_counts {text full} {
+    if {[catch {llength $text} length] || $length % 2} {
+        fail "slot_units must be a list of slots each with its unit count, not '$text'"
+    }
+    set counts {}
+    foreach {slot count} $text {
+        if {![regexp {^(0|[1-9][0-9]*)$} $slot]} {
+            fail "slot_units names a slot '$slot' that is no slot number"
+        }
+        if {![regexp {^[1-9][0-9]*$} $count] || $count < 2 || $count >= $full} {
+            fail "slot_units gives slot $slot the count '$count', not an integer from 2 to [expr {$full - 1}]"
+        }
+        if {[dict exists $counts $slot]} {
+            fail "slot_units gives slot $slot twice"
+        }
+        dict set counts $slot $count
+    }
+    return $counts
+}
+
+# Units of halves A and B of a cell of count units: half B gives up units
+# first, down to half the count
+proc fieldsizer::unit_split {count units_a units_b} {
+    set b [expr {min($units_b, $count / 2)}]
+    set a [expr {$count - $b}]
+    if {$a > $units_a} {
+        set b [expr {$count - $units_a}]
+        set a $units_a
+    }
+    list $a $b
 }
 
 # Index of the input lines of the MSB cell in each slot, the cells counted

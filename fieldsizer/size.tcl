@@ -19,10 +19,12 @@ namespace eval fieldsizer {
         switch_device splitter_w splitter_l replica_units load_ohm load_high_ohm load_corner worst_corner unit_sigma
         fitted_sigma confirm_sigma confirm_ratio width_error_pct
         group_sigma copy_sigma bias_current bias_first unit_area_um2 source_area_um2
-        margin_k source_sigma cascode_sigma}
+        margin_k source_sigma cascode_sigma slot_units}
 
-    # Keys of a sizes file that hold a list of corners and values
-    variable size_lists {source_sigma cascode_sigma}
+    # Keys of a sizes file that hold a list: corners and values, and the
+    # slots whose cell has another unit count than units_a + units_b, each
+    # slot with its count
+    variable size_lists {source_sigma cascode_sigma slot_units}
 
     # Keys of the width check, of which the sizing reads the first
     variable width_check_keys {width_error_pct width_error_deck width_error_point

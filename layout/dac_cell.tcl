@@ -326,16 +326,32 @@ proc dac_cell::main {} {
     set config [settings]
     set gds    [dict get $config gds]
     set series [dict get $config unit_series]
-    foreach {cell short} $variants {
-        lassign [draw $config $cell $short] width height
-        set path [file join [file dirname $gds] $cell.gds]
-        if {$cell eq "dac_cell"} {
-            set path $gds
+
+    # Cells of the unit counts of slot_units, drawn with the units that they
+    # lack as dummy fingers
+    set units_a [dict get $config units_a]
+    set units_b [dict get $config units_b]
+    set text [expr {[dict exists $config slot_units] ? [dict get $config slot_units] : {}}]
+    set counts [lsort -integer -unique [dict values [fieldsizer::unit_counts $text [expr {$units_a + $units_b}]]]]
+    set cells [list {} $units_a $units_b]
+    foreach count $counts {
+        lappend cells _u$count {*}[fieldsizer::unit_split $count $units_a $units_b]
+    }
+
+    foreach {suffix a b} $cells {
+        foreach {base short} $variants {
+            set cell $base$suffix
+            set drawn [dict replace $config units_a $a units_b $b]
+            lassign [draw $drawn $cell $short] width height
+            set path [file join [file dirname $gds] $cell.gds]
+            if {$cell eq "dac_cell"} {
+                set path $gds
+            }
+            draw::write_gds $cell $path
+            puts [format "%s: %.2f x %.2f um, %d + %d units of %s, %s" \
+                      $cell $width $height $a $b \
+                      [expr {$series == 1 ? "one device" : "$series devices in series"}] $path]
         }
-        draw::write_gds $cell $path
-        puts [format "%s: %.2f x %.2f um, %d + %d units of %s, %s" \
-                  $cell $width $height [dict get $config units_a] [dict get $config units_b] \
-                  [expr {$series == 1 ? "one device" : "$series devices in series"}] $path]
     }
 }
 

@@ -7,7 +7,7 @@ namespace eval row {
     set ::auto_path [linsert $::auto_path 0 $root]
     package require fieldsizer
 
-    variable size_keys {unit_l unit_series switch_w switch_l}
+    variable size_keys {unit_l unit_series switch_w switch_l units_a units_b}
     variable blocks    {dac_cell dac_cell_end lsb_cell bias_local bias_global load}
 
     # Labels of the blocks that the row wires to
@@ -22,8 +22,10 @@ namespace eval row {
     # ------------------------------------------------------------------------
     # The group lines of the global array run under the blocks on metal 3
     # and rise to the local blocks on metal 4. The VSS strap lies under
-    # them, so that no metal 4 line crosses it.
-    variable strap_width    1.2    ;# VSS strap on metal 4
+    # them, so that no metal 4 line crosses it. The extraction gives VSS
+    # one port node at one of its three pins, so the strap is wide enough
+    # that a group stays within 0.3 mV when the row is fed at one end.
+    variable strap_width    5.0    ;# VSS strap on metal 4
     variable track_width    0.34   ;# group lines under the blocks, metal 3
     variable track_pitch    0.7
     variable track_gap      0.3    ;# strap to the first track, blocks' lowest rail to the last
@@ -64,6 +66,11 @@ proc row::settings {} {
     set row   [fieldsizer::read_row $spec]
     dict set config row   $row
     dict set config order [fieldsizer::read_order $order $row]
+
+    # Cells of other unit counts
+    set full [expr {[dict get $config units_a] + [dict get $config units_b]}]
+    set text [expr {[dict exists $config slot_units] ? [dict get $config slot_units] : {}}]
+    dict set config counts [fieldsizer::unit_counts $text $full]
     dict set config blocks [env_path ROW_BLOCKS [file join $root build layout]]
     dict set config gds    [draw::gds_path $root synapse_dac ROW_GDS]
     return $config
@@ -96,8 +103,7 @@ proc row::tracks {local_x global_x} {
 # Read each block's GDS read-only, so that the row writes them as drawn,
 # and take its extent and the centres of the labels that the row needs,
 # in um. Magic finds a label only in a cell that no other cell places yet.
-proc row::read_blocks {folder} {
-    variable blocks
+proc row::read_blocks {folder blocks} {
     variable labels
     gds readonly true
     set found {}
@@ -140,13 +146,14 @@ proc row::draw {config} {
     set order [dict get $config order]
     set groups [dict get $row groups]
 
-    set found [read_blocks [dict get $config blocks]]
+    lassign [fieldsizer::row_blocks $row $order [dict get $config counts]] sequence slot_count
+    set kinds [lsort -unique [concat $blocks [lmap part $sequence {dict get $part kind}]]]
+    set found [read_blocks [dict get $config blocks] $kinds]
     set extents [dict create]
     dict for {block values} $found {
         dict set extents $block [dict get $values extent]
     }
     lassign [dict get $extents dac_cell] - - pitch
-    lassign [fieldsizer::row_blocks $row $order] sequence slot_count
     set width [expr {$slot_count * $pitch}]
 
     # ---- Block sides and tops ------------------------------------------------

@@ -138,18 +138,6 @@ proc steer_rows {suffix drain cascode line} {
         [latch_rows $suffix $line]
 }
 
-set halves {}
-foreach {half line} {A TA B TB} {
-    set units $size(units_[string tolower $half])
-    set numbers {}
-    for {set number 1} {$number <= $units} {incr number} {
-        lappend numbers $number
-    }
-    set rows [unit_rows $half S$half $numbers]
-    lappend rows {*}[steer_rows $half S$half $cascode $line]
-    lappend halves [align $rows]
-}
-
 # Dummy fingers of the unit array: one at each end, and one for each slot
 # of the 16 that a half leaves empty. Each is a stack like a unit, gated by
 # VBS under the shared bars, with both ends on VSS.
@@ -172,8 +160,24 @@ proc dummy_lines {count} {
     }
     align $rows
 }
-set dummies [expr {2 + 2 * $footprint - $size(units_a) - $size(units_b)}]
-set dummy_lines [dummy_lines $dummies]
+# Halves A and B and the dummy fingers of a cell of the unit counts given,
+# and the count of dummies
+proc cell_body {units_a units_b} {
+    global cascode footprint
+    set halves {}
+    foreach {half line units} [list A TA $units_a B TB $units_b] {
+        set numbers {}
+        for {set number 1} {$number <= $units} {incr number} {
+            lappend numbers $number
+        }
+        set rows [unit_rows $half S$half $numbers]
+        lappend rows {*}[steer_rows $half S$half $cascode $line]
+        lappend halves [align $rows]
+    }
+    set dummies [expr {2 + 2 * $footprint - $units_a - $units_b}]
+    list {*}$halves [dummy_lines $dummies] $dummies
+}
+lassign [cell_body $size(units_a) $size(units_b)] half_a half_b dummy_lines dummies
 
 if {$series == 1} {
     set stack "one device"
@@ -206,9 +210,9 @@ set cell [subst {* $ruler
 
 .subckt dac_cell OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS
 
-[lindex $halves 0]
+$half_a
 
-[lindex $halves 1]
+$half_b
 
 $dummy_lines
 
@@ -474,10 +478,13 @@ if {$order_path ne ""} {
     if {[info exists env(DAC_SPEC)] && $env(DAC_SPEC) ne ""} {
         set spec_path $env(DAC_SPEC)
     }
+    set full [expr {$size(units_a) + $size(units_b)}]
+    set text [expr {[dict exists $body slot_units] ? [dict get $body slot_units] : {}}]
     if {[catch {
-        set row   [fieldsizer::read_row $spec_path]
-        set order [fieldsizer::read_order $order_path $row]
-        lassign [fieldsizer::row_blocks $row $order] blocks
+        set row    [fieldsizer::read_row $spec_path]
+        set order  [fieldsizer::read_order $order_path $row]
+        set counts [fieldsizer::unit_counts $text $full]
+        lassign [fieldsizer::row_blocks $row $order $counts] blocks
     } message]} {
         fail $message
     }
@@ -486,6 +493,7 @@ if {$order_path ne ""} {
     set thermometer [dict get $order thermometer]
 
     set rows {}
+    set variants {}
     foreach block $blocks {
         set kind [dict get $block kind]
         switch $kind {
@@ -511,6 +519,9 @@ if {$order_path ne ""} {
                                   {LB[3]} {LB[2]} {LB[1]} {LB[0]} CLK VBS$g VBC$g VDDA VDDD VSS lsb_cell]
             }
             default {
+                if {[regexp {^(dac_cell(_end)?)_u([0-9]+)$} $kind -> base - count]} {
+                    dict set variants $kind [list $base $count]
+                }
                 set slot [dict get $block slot]
                 set g [dict get $block group]
                 set k [dict get $index $slot]
@@ -547,6 +558,31 @@ if {$order_path ne ""} {
         lappend port_lines "+ [join [lrange $ports $first [expr {$first + 11}]] { }]"
     }
 
+    # Cells of another unit count than the sizes', from slot_units
+    set variant_text ""
+    dict for {kind variant} $variants {
+        lassign $variant base count
+        lassign [fieldsizer::unit_split $count $size(units_a) $size(units_b)] a b
+        lassign [cell_body $a $b] variant_a variant_b variant_dummies
+        append variant_text [subst {
+
+* ----------------------------------------------------------------------------
+* $kind
+* ----------------------------------------------------------------------------
+* $base with $count units, $a in half A and $b in half B, from slot_units of
+* the sizes file. The units it lacks are dummy fingers.
+
+.subckt $kind OUTP OUTN TA TB CLK VBS VBC VDDA VDDD VSS
+
+$variant_a
+
+$variant_b
+
+$variant_dummies
+
+.ends $kind}]
+    }
+
     set row_text [subst {* $ruler
 * synapse_dac.spice    Row of the 10-bit synapse DAC
 * $ruler
@@ -570,7 +606,7 @@ if {$order_path ne ""} {
 
 [align $rows]
 
-.ends synapse_dac}]
+.ends synapse_dac$variant_text}]
 }
 
 # ----------------------------------------------------------------------------
