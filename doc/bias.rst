@@ -565,4 +565,4 @@ The following points are known and not repaired here.
 - The sizing holds each margin at k σ of one half's own devices with VBS and VBC ideal. The spread of VBC, about 11 mV of source margin common to a group, is held only by the bench's rows over 40 samples at three σ.
 - The 27 °C corners keep 125 to 142 mV of source margin, above the 105 to 124 mV of the other corners, because the clamp carries little current at 27 °C. No size of the clamp or the foot that was run flattens them.
 - The load's high-sheet end of 2085 Ω at 85 °C is not simulated. The slow corners reach 2055.7 Ω at ss_85 with the kit's high resistor corner.
-- The lines of the four groups and IREF stop short of the sides of ``bias_global``, so the row must route IREF and the eight bias lines (pending ``cells:row``).
+- The lines of the four groups and IREF stop short of the sides of ``bias_global``. The row takes them out on risers inside the array (*Drawn row of the synapse DAC*, section 3.2).

@@ -55,7 +55,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - Levels are solved as operating points with CLK held, ``signoff run -j`` is given twice the core count, and the CI table is rebuilt from timed runs.
      - Timed run on the first extracted netlist, stage times printed by ``.ci/run``.
-     - started: one run on the extracted cell is timed and scaled to 3000 transistors in *Mismatch and cost facts of dac_cell*, section 3. A static run is estimated at 60 to 76 s with KLU, which is now set for every simulation, against the 50 s target. ``.ci/run`` prints its stage times. The static bench is not yet built (pending ``synapse_dac:spec:inl_nominal``).
+     - started: one run on the extracted cell is timed and scaled to 3000 transistors in *Mismatch and cost facts of dac_cell*, section 3. A static run was estimated at 60 to 76 s with KLU, which is now set for every simulation, against the 50 s target. One operating point of the extracted row is now timed (*Drawn row of the synapse DAC*, section 7): with resistance it needs 225 Newton iterations at 0.165 s each, 43 s, after 33 s of loading and expansion, where the estimate assumed 40 iterations at about 0.02 s (finding W2). ``.ci/run`` prints its stage times. The static bench is not yet built (pending ``synapse_dac:spec:inl_nominal``).
    * - R6
      - In random return-to-zero mode one half carries the code, so the full scale is halved. Two full sub-DACs would exceed the 350 µA supply limit.
      - serious
@@ -217,7 +217,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - Counted in the cost budget.
      - Cost report.
-     - met for the cell: the netlister writes each dummy finger as a stack like a unit, and LVS meets the devices of the cell, 4 of them in the two dummy fingers, one for one, now 58 with the latches (``tests/netlist.test``, cases ``good-dummies`` and ``series2-dummies``). 64 such cells hold 256 dummy devices. The count of the whole row waits for the row (pending ``cells:row``).
+     - met for the cell: the netlister writes each dummy finger as a stack like a unit, and LVS meets the devices of the cell, 4 of them in the two dummy fingers, one for one, now 58 with the latches (``tests/netlist.test``, cases ``good-dummies`` and ``series2-dummies``). 64 such cells hold 256 dummy devices. The lvs of the drawn row meets 4009 devices one for one in the ``signoff run`` named in *Drawn row of the synapse DAC*, section 5.
    * - U5
      - The bias ceiling of 90 µA with the 268.8 µA that 1024 units draw at +5 % full scale allows 358.8 µA against the 350 µA supply row.
      - minor
@@ -229,7 +229,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - rc extraction of the row and a hand check of the VSS rail.
      - Row, dc bench.
-     - not yet built (pending ``cells:row``)
+     - met for the row: ``synapse_dac`` is extracted with resistance, 111 814 wiring resistors. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.95 mV by hand at the row's far end (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
    * - U7
      - The cell bench read gm/Id from two copies of the units, so under mismatch it read their mismatch, from −3.1 to 15.7 at ff_m40.
      - minor
@@ -259,7 +259,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - serious
      - ``-j`` set from memory as well as cores, transient benches at three corners in CI.
      - CI stage times and peak memory.
-     - not yet built (pending ``cells:row``). One run of the cell bench holds at most 125 MiB (*Mismatch and cost facts of dac_cell*, section 3.4).
+     - not yet built; no row bench runs in ``signoff run`` yet (pending ``synapse_dac:spec:inl_nominal``). One run of the cell bench holds at most 125 MiB (*Mismatch and cost facts of dac_cell*, section 3.4), and one operating point of the extracted row 3.03 GB in ngspice's own count (*Drawn row of the synapse DAC*, section 7).
 
 6. Findings of the latch and LSB cell work
 ==========================================
@@ -299,7 +299,7 @@ Building the latches and the LSB cell (*Latch, drivers and the LSB cell*) brough
      - minor
      - Two bits a band with narrower latches, which would remove two bands of 12.2 µm.
      - Stretch row ``area`` on the row.
-     - not repaired (pending ``cells:row``)
+     - not repaired: the drawn row's outline is 0.0866 mm², with the LSB cell setting its height (*Drawn row of the synapse DAC*, section 5.1)
 
 7. Findings of the bias block work
 ==================================
@@ -373,19 +373,19 @@ The review of the row's assembly (*Design review of the architecture*, section 7
      - serious
      - First row at the present heights, then every block at the height of ``dac_cell`` with slot counts from the specification.
      - ``synapse_dac.area_um2`` in ``signoff run``.
-     - not yet built (pending ``cells:row``)
+     - first step drawn: the row at the blocks' own heights is 904.54 µm × 95.71 µm, 0.0866 mm², over the stretch row, while its blocks add up to 0.0372 mm² (*Drawn row of the synapse DAC*, section 5.1). The band under the blocks for the VSS strap and the global array's tracks takes 7.89 µm of the height. At the height of ``dac_cell`` over the same band the outline would be about 0.0448 mm². The second step is not drawn.
    * - V2
      - The drawn VSS carries 283 µA to one pin, so group 0's local block sits 1.26 mV above its end cell, four times the 0.3 mV rule, in a sawtooth that the gradient cases do not describe.
      - serious
      - VSS pins at both ends and the centre, a metal 4 strap over the row, benches fed at the pins, rc extraction of the row.
      - Row extracted with resistance, static bench.
-     - not yet built (pending ``cells:row``)
+     - repaired otherwise: VSS has pins at both ends and the centre and a metal 4 strap over the row, tied to the VSS rail in every slot, and the row is extracted with resistance. ``signoff`` gives VSS one port node, at the right-end pin, so the benches feed VSS there alone (finding W1), and the strap is 5.0 µm wide so that the rule holds with that feed. The row bench reads at most 0.174 mV between a cell and its local block at tt_27 (*Drawn row of the synapse DAC*, section 6.3). The static bench is not yet built (pending ``synapse_dac:spec:inl_nominal``).
    * - V3
      - ``dac_cell``, ``lsb_cell`` and ``bias_local`` run VBS and VBC from edge to edge, so two seams would join the lines of two groups. The load carries OUTP, OUTN and VDDA at other heights, and only ``lsb_cell`` carries VDDA.
      - serious
      - A group-end variant of ``dac_cell``, the load on the row's heights, a VDDA track in every block, one table of rails.
      - lvs of ``synapse_dac``, abutment tests of every neighbour pair.
-     - repaired for the blocks: every generator reads one rail plan, whose table is in *Rails and seams of the synapse DAC row*, section 2, and every block carries the rails there, VDDA included. ``dac_cell_end`` stops VBS and VBC 0.30 µm short of its right side and sits left of each seam between groups. The review's two mirrored copies 0.15 µm short cannot abut, because ``dac_cell`` breaks poly.2 with its right sides together and difftap.3 with its left sides together (``tests/abutment.test``, cases ``mirror-right`` and ``mirror-left``). The load is redrawn on the row's rails. In ``tests/abutment.test`` all thirteen pairs pass both decks, join their rails and keep VBS and VBC to their group, and ``dac_cell_end`` passes drc, lvs, pex and its rows in the ``signoff run`` on 84871c4. The lvs of the row is not yet run (pending ``cells:row``).
+     - repaired for the blocks: every generator reads one rail plan, whose table is in *Rails and seams of the synapse DAC row*, section 2, and every block carries the rails there, VDDA included. ``dac_cell_end`` stops VBS and VBC 0.30 µm short of its right side and sits left of each seam between groups. The review's two mirrored copies 0.15 µm short cannot abut, because ``dac_cell`` breaks poly.2 with its right sides together and difftap.3 with its left sides together (``tests/abutment.test``, cases ``mirror-right`` and ``mirror-left``). The load is redrawn on the row's rails. In ``tests/abutment.test`` all thirteen pairs pass both decks, join their rails and keep VBS and VBC to their group, and ``dac_cell_end`` passes drc, lvs, pex and its rows in the ``signoff run`` on 84871c4. The lvs of the drawn row meets its four groups and 4009 devices in the ``signoff run`` named in *Drawn row of the synapse DAC*, section 5.
    * - V4
      - The row's 4007 transistors need about 3.2 GB an operating point, and CI's ``-j 16`` would start runs needing 51 to 74 GB on 23 GiB.
      - serious
@@ -397,7 +397,7 @@ The review of the row's assembly (*Design review of the architecture*, section 7
      - minor
      - The local block's top tap at the height of ``dac_cell``'s, the global array's hint run out to its side.
      - drc of ``synapse_dac``.
-     - repaired for the blocks: the local block's tap lies under the high shield, where ``dac_cell`` has its tap. A hint run out to the global array's side would stand 0.055 µm from a cell's bottom tap implant, so the global array's bottom tap moved to 0.45 µm inside its sides instead, which leaves the kit's 0.38 µm. ``tests/abutment.test`` passes both pairs in the kit's deck and breaks psdm.1 0.01 µm closer. The drc of the row is not yet run (pending ``cells:row``).
+     - repaired for the blocks: the local block's tap lies under the high shield, where ``dac_cell`` has its tap. A hint run out to the global array's side would stand 0.055 µm from a cell's bottom tap implant, so the global array's bottom tap moved to 0.45 µm inside its sides instead, which leaves the kit's 0.38 µm. ``tests/abutment.test`` passes both pairs in the kit's deck and breaks psdm.1 0.01 µm closer. The drc of the drawn row, whose blocks Magic writes as drawn, finds nothing in the ``signoff run`` named in *Drawn row of the synapse DAC*, section 5.
    * - V6
      - The least cascode margin of a cell spreads by 44 to 45 mV over mismatch, set by the minimum-size switch's threshold. At ss_85, 45 of 100 new-seed samples have a half under 50 mV and 11 a cascode in triode, so nearly every die has cascodes in triode there. The sizing checked the margins at the nominal point only.
      - serious
@@ -438,6 +438,40 @@ Drawing the blocks on one rail plan brought up the findings of the following tab
      - The abutment tests extract each pair before they run Magic's rules on it.
      - ``tests/abutment.test``, cases ``abut-*`` with the load, which need both blocks in the netlist.
      - worked round in the tests; ``signoff`` runs drc and extraction in separate runs of Magic
+
+8.2 Findings of the row work
+----------------------------
+
+Drawing and extracting the row brought up the findings of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - ``signoff`` extracts VSS of the row with one port node, at its right-end pin, so every bench feeds VSS at one end, not at the three pins of *fieldsizer architecture*, section 5. With the planned strap of 1.2 µm the row bench put the cells of group 3 up to 0.478 mV from their local block, against the 0.3 mV rule, and group 0's block 2.55 mV above the pin.
+     - serious
+     - The strap is 5.0 µm wide, sized for the whole current entering at one end.
+     - Row bench, figure ``vss_span_mv``, by ``signoff sim``; ``tests/row.test``, case ``drawn-strap``.
+     - met: 0.174 mV at tt_27 (*Drawn row of the synapse DAC*, section 6.3)
+   * - W2
+     - The row extracted with resistance holds 111 814 resistors and 28 194 capacitors beside its 4009 devices. Its first operating point needs gmin stepping and 225 Newton iterations at 0.165 s each, 43 s, against 32 iterations and 0.9 s on the schematic.
+     - serious
+     - None here. The static bench is planned on the measured figures.
+     - Cost table of *Drawn row of the synapse DAC*, section 7.
+     - open (pending ``synapse_dac:spec:inl_nominal``)
+   * - W3
+     - The LSB cell has no group-end variant. Once the loads' slot entered the order's geometry, the search put the LSB cell in slot 47, where it would join VBS2 to VBS3.
+     - minor
+     - The search keeps the LSB cell out of the group-end slots, and the row generator and the netlister refuse an order that puts it there.
+     - ``tests/order.test``, case ``committed-order``; ``tests/row.test``, cases ``plan-lsb-group-end`` and ``bad-order-lsb``.
+     - repaired
 
 9. Cases found sound
 ====================

@@ -354,5 +354,5 @@ The following points are open.
 - ``lsb_cell`` is 87.82 µm tall, and the row's outline follows it (section 3.3). Two bits a band, with latches narrowed to about 3 µm, would remove two of the four bands, 12.2 µm each. It was not tried.
 - The latch nodes are dynamic in the low phase. Their hold was checked for 20 µs only in a throwaway run on the schematic, not on the extracted cell.
 - Hold is resolved to 25 ps and reads −50 ps at every corner, so the bench shows only that the figure lies between −75 and −50 ps.
-- The skew is read from two updates in one pattern of line arrivals, with the bench's sources driving the lines. The decoder's own drive and wiring are not in it (pending ``rtl:decoder`` and ``cells:row``).
+- The skew is read from two updates in one pattern of line arrivals, with the bench's sources driving the lines. The decoder's own drive and wiring are not in it (pending ``rtl:decoder``).
 - The setup check of section 5 was made on the schematic before the driver PMOS were widened.

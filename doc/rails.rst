@@ -9,7 +9,7 @@ Rails and seams of the synapse DAC row
 1. Scope
 ========
 
-The row of the synapse DAC is drawn by abutment, so every block carries its rails at the heights of ``dac_cell`` and every seam between neighbours must pass the kit's rules. This report gives the rail plan, the rails and ports of each block, the repairs at the seams, and the abutment tests of every pair of neighbours that the row holds. The row itself is not drawn yet (pending ``cells:row``). Unless a section names another run, the figures come from the layouts that ``make`` draws from the committed sizes at 84871c4, from ``tclsh tests/abutment.test`` on that tree, and from ``signoff run signoff/synapse_dac.toml -j 8`` on the same tree.
+The row of the synapse DAC is drawn by abutment, so every block carries its rails at the heights of ``dac_cell`` and every seam between neighbours must pass the kit's rules. This report gives the rail plan, the rails and ports of each block, the repairs at the seams, and the abutment tests of every pair of neighbours that the row holds. The row itself is described in *Drawn row of the synapse DAC*. Unless a section names another run, the figures come from the layouts that ``make`` draws from the committed sizes at 84871c4, from ``tclsh tests/abutment.test`` on that tree, and from ``signoff run signoff/synapse_dac.toml -j 8`` on the same tree.
 
 2. Rail plan
 ============
@@ -269,6 +269,6 @@ The ``signoff run`` on 84871c4 passed drc, lvs and pex of all six blocks, ``dac_
 
 The following points are known and not repaired here.
 
-- The row is not drawn. The abutment tests cover each pair of neighbours alone, not the row's VSS drop, the global array's eight lines or the pins of the top cell (pending ``cells:row``).
+- The abutment tests cover each pair of neighbours alone. The row's VSS drop, the global array's eight lines and the pins of the top cell are covered in *Drawn row of the synapse DAC*.
 - The load now takes a full slot height, 497.37 µm² where it took 72.62 µm², which adds 0.0004 mm² to the sum of the blocks but nothing to the row's outline at the present heights.
 - The pairs with the load have slack at the seam, so their 0.01 µm cases cannot show that the decks see that seam.
