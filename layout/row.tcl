@@ -28,7 +28,8 @@ namespace eval row {
     variable strap_width    5.0    ;# VSS strap on metal 4
     variable track_width    0.34   ;# group lines under the blocks, metal 3
     variable track_pitch    0.7
-    variable track_gap      0.3    ;# strap to the first track, blocks' lowest rail to the last
+    variable strap_gap      0.45   ;# strap to the first track, 0.4 um from metal 4 over 3 um wide
+    variable track_gap      0.3    ;# last track to the blocks' lowest rail
     variable drop_width     0.34   ;# metal 4 risers
     variable drop_pitch     0.7
     variable global_drop    1.0    ;# global array side to its outermost riser
@@ -179,7 +180,7 @@ proc row::draw {config} {
     set vbs_bottom [expr {[dict get $rails VBS y] - [dict get $rails VBS width] / 2.0}]
     set track_count [expr {$groups}]
     set track_y {}
-    set y [expr {$strap_width + $track_gap + $track_width / 2.0}]
+    set y [expr {$strap_width + $strap_gap + $track_width / 2.0}]
     for {set t 0} {$t < $track_count} {incr t} {
         lappend track_y $y
         set y [expr {$y + $track_pitch}]
