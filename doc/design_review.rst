@@ -229,7 +229,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - rc extraction of the row and a hand check of the VSS rail.
      - Row, dc bench.
-     - met for the row: ``synapse_dac`` is extracted with resistance, 111 814 wiring resistors. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.95 mV by hand at the row's far end (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the row: ``synapse_dac`` is extracted with resistance, 111 814 wiring resistors. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.97 mV by hand (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
    * - U7
      - The cell bench read gm/Id from two copies of the units, so under mismatch it read their mismatch, from −3.1 to 15.7 at ff_m40.
      - minor
@@ -299,7 +299,7 @@ Building the latches and the LSB cell (*Latch, drivers and the LSB cell*) brough
      - minor
      - Two bits a band with narrower latches, which would remove two bands of 12.2 µm.
      - Stretch row ``area`` on the row.
-     - not repaired: the drawn row's outline is 0.0866 mm², with the LSB cell setting its height (*Drawn row of the synapse DAC*, section 5.1)
+     - not repaired: the drawn row's outline is 0.0867 mm², with the LSB cell setting its height (*Drawn row of the synapse DAC*, section 5.1)
 
 7. Findings of the bias block work
 ==================================
@@ -373,7 +373,7 @@ The review of the row's assembly (*Design review of the architecture*, section 7
      - serious
      - First row at the present heights, then every block at the height of ``dac_cell`` with slot counts from the specification.
      - ``synapse_dac.area_um2`` in ``signoff run``.
-     - first step drawn: the row at the blocks' own heights is 904.54 µm × 95.71 µm, 0.0866 mm², over the stretch row, while its blocks add up to 0.0372 mm² (*Drawn row of the synapse DAC*, section 5.1). The band under the blocks for the VSS strap and the global array's tracks takes 7.89 µm of the height. At the height of ``dac_cell`` over the same band the outline would be about 0.0448 mm². The second step is not drawn.
+     - first step drawn: the row at the blocks' own heights is 904.54 µm × 95.86 µm, 0.0867 mm², over the stretch row, while its blocks add up to 0.0372 mm² (*Drawn row of the synapse DAC*, section 5.1). The band under the blocks for the VSS strap and the global array's tracks takes 8.04 µm of the height. At the height of ``dac_cell`` over the same band the outline would be about 0.0450 mm². The second step is not drawn.
    * - V2
      - The drawn VSS carries 283 µA to one pin, so group 0's local block sits 1.26 mV above its end cell, four times the 0.3 mV rule, in a sawtooth that the gradient cases do not describe.
      - serious
@@ -471,6 +471,18 @@ Drawing and extracting the row brought up the findings of the following table.
      - minor
      - The search keeps the LSB cell out of the group-end slots, and the row generator and the netlister refuse an order that puts it there.
      - ``tests/order.test``, case ``committed-order``; ``tests/row.test``, cases ``plan-lsb-group-end`` and ``bad-order-lsb``.
+     - repaired
+   * - W4
+     - A metal 4 plate over 3 µm wide needs 0.4 µm to other metal 4. Once the strap was 5.0 µm wide, the pads of the risers on the first track stood 0.30 µm from it, and the drc of the row in the ``.ci/run`` on a clean clone of f4bf4a6 found 4 marks of m4.5ab in the kit's deck and 16 of met4.5b in Magic's rules.
+     - minor
+     - The first track lies 0.45 µm from the strap.
+     - drc of ``synapse_dac``.
+     - repaired
+   * - W5
+     - The deliberate test bug ``sequential_order`` patches the committed order, whose header changed when the order was searched again, so the patch no longer applied and the fault failed to run in the same ``.ci/run``.
+     - minor
+     - The patch is written again against the new order.
+     - The faults check of ``signoff run``.
      - repaired
 
 9. Cases found sound

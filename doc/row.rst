@@ -9,7 +9,7 @@ Drawn row of the synapse DAC
 1. Scope
 ========
 
-This report describes ``synapse_dac``, the row of the whole DAC that ``layout/row.tcl`` draws by abutment from the signed-off blocks, its top netlist, its sign-off and the first runs of the extracted row. The rails that the blocks share and the tests of every pair of neighbours are described in *Rails and seams of the synapse DAC row*. Unless a section names another run, the layout figures come from ``make`` on the committed sizes and order at RUN_LAYOUT, and the simulated figures from ``signoff sim signoff/synapse_dac.toml row`` on the same tree.
+This report describes ``synapse_dac``, the row of the whole DAC that ``layout/row.tcl`` draws by abutment from the signed-off blocks, its top netlist, its sign-off and the first runs of the extracted row. The rails that the blocks share and the tests of every pair of neighbours are described in *Rails and seams of the synapse DAC row*. Unless a section names another run, the layout figures come from ``make`` on the committed sizes and order at RUN_LAYOUT, and the simulated figures from ``signoff sim signoff/synapse_dac.toml row --corner tt_27`` on f1c0415.
 
 2. Floor plan
 =============
@@ -52,7 +52,7 @@ The LSB cell has no group-end variant, so the order search keeps it out of slots
 2.2 Outline
 -----------
 
-The outline is 904.54 µm × 95.71 µm. The blocks stand 7.89 µm above the row's bottom edge, over a band that holds the VSS strap and the tracks of the global array's lines (section 3). The LSB cell, 87.82 µm tall, sets the top edge.
+The outline is 904.54 µm × 95.86 µm. The blocks stand 8.04 µm above the row's bottom edge, over a band that holds the VSS strap and the tracks of the global array's lines (section 3). The LSB cell, 87.82 µm tall, sets the top edge.
 
 3. Wiring
 =========
@@ -67,7 +67,7 @@ The strap is wider than the 1 µm of *fieldsizer architecture*, section 5. ``sig
 3.2 Lines of the global array
 -----------------------------
 
-The eight lines VBS0 to VBC3 leave the global array on metal 4 risers, 0.7 µm apart, those of groups 0 and 1 at its left side and those of groups 2 and 3 at its right side. Each riser drops to its own metal 3 track in the band under the blocks. There are four tracks, 0.34 µm wide at a pitch of 0.7 µm, and each side of the centre uses them for its two groups. At its local block each track rises on metal 4 to the group's VBS rail, 8.0 µm from the block's left side, or to its VBC rail, 9.4 µm from it. The global array's current thus enters each group at its local block. No metal 4 crosses the strap, because the strap lies under the tracks.
+The eight lines VBS0 to VBC3 leave the global array on metal 4 risers, 0.7 µm apart, those of groups 0 and 1 at its left side and those of groups 2 and 3 at its right side. Each riser drops to its own metal 3 track in the band under the blocks. There are four tracks, 0.34 µm wide at a pitch of 0.7 µm, the first 0.45 µm above the strap, which a metal 4 plate over 3 µm wide needs from other metal 4. Each side of the centre uses them for its two groups. At its local block each track rises on metal 4 to the group's VBS rail, 8.0 µm from the block's left side, or to its VBC rail, 9.4 µm from it. The global array's current thus enters each group at its local block. No metal 4 crosses the strap, because the strap lies under the tracks.
 
 3.3 Input lines and pins
 ------------------------
@@ -104,7 +104,7 @@ TA[k] and TB[k] are the lines of the k-th MSB cell from the left, so the pins st
 4. Top netlist
 ==============
 
-``design/synapse_dac/netlist.tcl`` writes ``synapse_dac.spice`` when it is given the order, from the same sizes, order and specification as the layout. Each block is one instance, named after its slot (``XSLOT00`` to ``XSLOT63``), its group (``XLOCAL0`` to ``XLOCAL3``) or its kind (``XGLOBAL``, ``XLOAD``, ``XLSB``). The subcircuits of the blocks come from their own netlists.
+``design/synapse_dac/netlist.tcl`` writes ``synapse_dac.spice`` when it is given the order, from the same sizes, order and specification as the layout. Each block is one instance. An MSB cell is named after its slot, from ``XSLOT00`` to ``XSLOT63`` without the LSB cell's slot, a local block after its group, from ``XLOCAL0`` to ``XLOCAL3``, and the other blocks after their kind, ``XLSB``, ``XLOAD`` and ``XGLOBAL``. The subcircuits of the blocks come from their own netlists.
 
 The key ``slot_units`` of the sizes file gives a slot another unit count than ``units_a`` + ``units_b``, as a list of slots each with its count. Half B gives up units first, down to half the count. ``layout/dac_cell.tcl`` then draws ``dac_cell_u<count>`` and ``dac_cell_end_u<count>`` with the missing units as dummy fingers, the row places the variant in that slot, and the netlister writes the variant's subcircuit into ``synapse_dac.spice``. The sizing writes no ``slot_units``, so every cell of the design has 16 units. ``tests/row.test``, case ``short-cell-views``, draws and netlists a 15-unit cell in slot 40 and finds it in both views.
 
@@ -140,24 +140,24 @@ The area of each part of the row is listed in the following table. The blocks' a
      - Share
    * - 63 cells (``dac_cell`` and ``dac_cell_end``)
      - 31 334
-     - AREA_CELLS
+     - 36.1 %
    * - ``lsb_cell``
      - 1 119
-     - AREA_LSB
+     - 1.3 %
    * - Four ``bias_local`` and ``bias_global``
      - 4 242
-     - AREA_BIAS
+     - 4.9 %
    * - ``load``
      - 497
-     - AREA_LOAD
+     - 0.6 %
    * - Wiring and empty space
-     - AREA_WIRING
-     - AREA_WIRING_SHARE
+     - 49 517
+     - 57.1 %
    * - Outline
-     - AREA_OUTLINE
+     - 86 709
      - 100 %
 
-The blocks add up to 37 192 µm², 0.0372 mm², and the outline is AREA_OUTLINE_MM mm², over the 0.05 mm² of the stretch row ``area`` (review case V1). Drawn at the height of ``dac_cell``, with the LSB cell in three slots and the global array in four as *fieldsizer architecture*, section 5, plans, the row would take 75 slots, 955.5 µm, and over the same band of 7.89 µm its outline would be 955.5 µm × 46.93 µm, 0.0448 mm², under the stretch row. That step is not drawn.
+The blocks add up to 37 192 µm², 0.0372 mm², and the outline is 0.0867 mm², over the 0.05 mm² of the stretch row ``area`` (review case V1). Drawn at the height of ``dac_cell``, with the LSB cell in three slots and the global array in four as *fieldsizer architecture*, section 5, plans, the row would take 75 slots, 955.5 µm, and over the same band of 8.04 µm its outline would be 955.5 µm × 47.08 µm, 0.0450 mm², under the stretch row. That step is not drawn.
 
 5.2 Antenna
 -----------
@@ -190,7 +190,7 @@ The full-scale current at tt_27 without mismatch is listed in the following tabl
    * - Difference
      - −0.03
 
-The extracted row carries 0.01 % less. Its cells stand up to 0.17 mV above their local block on VSS, which moves a cell by about 0.1 % at the unit's gm/Id of 5.1 V⁻¹ at tt_27, and they stand above and below their block about equally, so the sum moves less. The cells farthest from the loads also lose 4.0 mV of drain voltage on OUTP, which moves a cell's current through its output impedance by far less. Both nominal figures are 0.56 % under 255.75 µA, which the cell bench also shows for a cell held at the lowest output.
+The extracted row carries 0.01 % less. Its cells stand up to 0.17 mV above their local block on VSS, which moves a cell by about 0.1 % at the unit's gm/Id of 5.1 V⁻¹ at tt_27, and they stand above and below their block about equally, so the sum moves less. The cells farthest from the loads also lose 4.0 mV of drain voltage on OUTP, which moves a cell's current through its output impedance by far less. Both figures are 0.56 % under 255.75 µA. The bias bench reads the same share at tt_27, 1.9889 µA for a half of 8 units fed through the whole bias chain, so the shortfall is that of the chain from IREF, not of the row.
 
 6.3 Drops
 ---------
@@ -205,26 +205,26 @@ The drops along VSS at code 1023, with VSS fed at the right end, are listed in t
      - Local block (mV)
      - Farthest cell (mV)
    * - 0
-     - 1.021
-     - 1.025
+     - 1.0212
+     - 1.0248
    * - 1
-     - 0.973
-     - 1.003
+     - 0.9728
+     - 1.0030
    * - 2
-     - 0.707
-     - 0.832
+     - 0.7067
+     - 0.8322
    * - 3
-     - 0.357
-     - 0.531
+     - 0.3575
+     - 0.5311
 
-The largest difference between a cell and its own local block is 0.174 mV, under the 0.3 mV of the rule. By hand, a uniform current of 273 µA on 0.0077 Ω/µm, fed at one end of 904.5 µm, puts the far end I r L / 2 = 0.95 mV above the pin, and the run reads 1.02 mV at group 0's block, 108 µm from that end. The hand figures of *fieldsizer architecture*, section 5, assume pins at both ends and the centre: 0.26 mV with the metal 3 rails alone, about half that with a strap. The row fed at one end holds the rule with the wider strap of section 3.1.
+The largest difference between a cell and its own local block is 0.174 mV, under the 0.3 mV of the rule. By hand, the row's 283 µA (*fieldsizer architecture*, section 5) spread evenly along 904.5 µm of 0.0077 Ω/µm and fed at one end puts the far end I r L / 2 = 0.99 mV above the pin, and group 0's block, 108 µm from that end, 0.97 mV. The run reads 1.02 mV there. The hand figures of *fieldsizer architecture*, section 5, assume pins at both ends and the centre: 0.26 mV with the metal 3 rails alone, about half that with a strap. The row fed at one end holds the rule with the wider strap of section 3.1.
 
-The largest drop along OUTP from its pin over the loads to a cell's switch is 4.04 mV at full scale, under the 5 mV of the issue that drew the row. The 0.4 µm output rails carry half the current to each side of the loads.
+The largest drop along OUTP from its pin over the loads to a cell's switch is 4.04 mV at full scale, under the 5 mV that *fieldsizer architecture*, section 5, allows. The 0.4 µm output rails carry about half the current to each side of the loads. By hand, 128 µA spread evenly along the 465 µm right of the pin, on 0.1175 Ω/µm, gives I r L / 2 = 3.5 mV at the right end. The hand figure leaves out the wiring inside the cells, and the run reads 15 % more.
 
 7. Cost
 =======
 
-One operating point of the row at tt_27 is split in the following table, from ngspice's own timers, beside the estimates of *fieldsizer architecture*, section 8.2. The runs are ``signoff sim signoff/synapse_dac.toml row --corner tt_27``, the same with ``--schematic``, and the same with ``--samples 2``, whose two samples ran at once, on c1c2dc4.
+One operating point of the row at tt_27 is split in the following table, from ngspice's own timers, beside the estimates of *fieldsizer architecture*, section 8.2. The runs are ``signoff sim signoff/synapse_dac.toml row --corner tt_27``, the same with ``--schematic``, and the same with ``--samples 2``, whose two samples ran at once, each on c1c2dc4 and again on f1c0415, so each figure is given as the range of its runs. The runs of one figure spread by up to half, as the machine's load changed.
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +237,13 @@ One operating point of the row at tt_27 is split in the following table, from ng
      - Section 8.2
    * - netlist loading
      - 25.0 to 27.4 s
-     - 14.8 s
-     - 0.7 s
+     - 14.8 to 23.9 s
+     - 0.4 to 0.7 s
      - 0.4 s
    * - expansion
-     - 24.8 to 26.4 s
-     - 18.8 s
-     - 20.6 s
+     - 24.8 to 36.8 s
+     - 18.8 to 24.7 s
+     - 20.6 to 27.1 s
      - 14 s
    * - Newton iterations
      - 287 to 329
@@ -251,9 +251,9 @@ One operating point of the row at tt_27 is split in the following table, from ng
      - 32
      - 40
    * - operating point
-     - 64.7 to 95.6 s
-     - 43.0 s
-     - 0.9 s
+     - 64.7 to 103.6 s
+     - 43.0 to 46.8 s
+     - 0.9 to 1.4 s
      - 0.7 to 0.9 s
    * - ngspice's largest size
      - 3.03 GB
@@ -261,7 +261,7 @@ One operating point of the row at tt_27 is split in the following table, from ng
      - 2.89 GB
      - 3.2 GB
 
-The extracted row holds 111 814 wiring resistors and 28 194 capacitors besides its 4009 devices, so its matrix has about 28 times the nodes of the schematic's. Newton iterations cost 0.165 s each on it against 0.021 s on the schematic, and the first operating point needed gmin stepping. The memory is that of the devices, as section 8.2 estimated. The static bench of the row, which solves 68 levels, has to be planned on these figures (review case R5). The extraction of the row with resistance took PEX_TIME of the ``signoff run`` at RUN_SIGNOFF, and the whole ``signoff sim`` of one run about 6.6 minutes.
+The extracted row holds 111 814 wiring resistors and 28 194 capacitors besides its 4009 devices. Its matrix has 38 106 equations and 438 354 non-zeroes, against 22 238 and 142 432 for the schematic, by ngspice's count. A Newton iteration costs 0.165 to 0.184 s on it against 0.021 to 0.030 s on the schematic, and its operating point needed gmin stepping. The memory is that of the devices, as section 8.2 estimated. The static bench of the row, which solves 68 levels, has to be planned on these figures (review case R5). The extraction of the row with resistance took PEX_TIME of the ``signoff run`` at RUN_SIGNOFF, and the whole ``signoff sim`` of one run about 6.6 minutes.
 
 8. Antenna check
 ================
@@ -305,6 +305,6 @@ The other cases are a missing GDS, a GDS without the named cell, a file that is 
 The following points are known and not repaired here.
 
 - ``signoff`` gives VSS one port node, at the right-end pin, so no bench feeds VSS at the three pins. The strap is sized for that feed.
-- The blocks keep their heights, so the outline is 0.0866 mm². The row at one height is not drawn.
+- The blocks keep their heights, so the outline is 0.0867 mm². The row at one height is not drawn.
 - The bench ``row`` runs one code. The drop along OUTN at code 0 is taken to be that along OUTP at code 1023, since both rails are 0.4 µm wide and meet the loads at the same place, and was not run.
 - The extracted loads draw 5.4 µA less each than the schematic's with the outputs held at 1.24 V (``idda_ua`` 648.85 against 659.74 µA). The cause is not studied here.

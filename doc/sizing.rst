@@ -362,7 +362,7 @@ The fitted σ lies 1.7 to 6.2 % under the review's runs. A σ from 400 pairs has
 3.6 Area
 --------
 
-The 1024 unit sources hold 11 182 µm² of gate, against 28 672 µm² for the 2/14 µm unit. The drawn ``dac_cell`` of the new unit is 27.75 × 25.25 µm, 700.7 µm² by its outline and 709.66 µm² by the area figure of ``signoff run``, against 766.97 µm² for the 2/14 µm cell. Its 16 units hold 174.7 µm² of gate, 24.9 % of the outline, against 58 % before. A narrow unit drawn along the row costs as much height for its tap, gate contact and gap as a wide one, so that cell shrank by only 8.5 % while the gate area fell by 61 %. The cell is now drawn as a finger array of the same unit, 12.74 × 32.12 µm and 409.21 µm² by ``signoff run``, with 42.7 % of it unit gate, so 64 cells take 26 189 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification (*Mismatch and cost facts of dac_cell*, section 4.2). The drawn row's outline is 0.0866 mm² at the blocks' own heights (*Drawn row of the synapse DAC*, section 5.1), so the stretch row ``area`` is not met.
+The 1024 unit sources hold 11 182 µm² of gate, against 28 672 µm² for the 2/14 µm unit. The drawn ``dac_cell`` of the new unit is 27.75 × 25.25 µm, 700.7 µm² by its outline and 709.66 µm² by the area figure of ``signoff run``, against 766.97 µm² for the 2/14 µm cell. Its 16 units hold 174.7 µm² of gate, 24.9 % of the outline, against 58 % before. A narrow unit drawn along the row costs as much height for its tap, gate contact and gap as a wide one, so that cell shrank by only 8.5 % while the gate area fell by 61 %. The cell is now drawn as a finger array of the same unit, 12.74 × 32.12 µm and 409.21 µm² by ``signoff run``, with 42.7 % of it unit gate, so 64 cells take 26 189 µm² before the bias blocks and loads, against the 50 000 µm² stretch row of the specification (*Mismatch and cost facts of dac_cell*, section 4.2). The drawn row's outline is 0.0867 mm² at the blocks' own heights (*Drawn row of the synapse DAC*, section 5.1), so the stretch row ``area`` is not met.
 
 3.7 Switch and margins over mismatch
 ------------------------------------
