@@ -178,10 +178,9 @@ proc row::draw {config} {
     # ---- Heights --------------------------------------------------------------
 
     set vbs_bottom [expr {[dict get $rails VBS y] - [dict get $rails VBS width] / 2.0}]
-    set track_count [expr {$groups}]
     set track_y {}
     set y [expr {$strap_width + $strap_gap + $track_width / 2.0}]
-    for {set t 0} {$t < $track_count} {incr t} {
+    for {set t 0} {$t < $groups} {incr t} {
         lappend track_y $y
         set y [expr {$y + $track_pitch}]
     }

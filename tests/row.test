@@ -201,6 +201,34 @@ tcltest::test plan-committed {the committed order: 70 blocks in 71 slots, the lo
     list $width [lsort -stride 2 $kinds] $centre $ends
 } -result {71 {bias_global 1 bias_local 4 dac_cell 61 dac_cell_end 2 load 1 lsb_cell 1} {34 35} {15 47}}
 
+# The gradient check's positions, in pitches from the row's centre, are
+# those of the drawn slots and local blocks
+tcltest::test plan-geometry {the order's geometry and the drawn plan agree, slot by slot} -body {
+    set row [fieldsizer::read_row $spec]
+    lassign [fieldsizer::row_blocks $row [fieldsizer::read_order $order $row]] sequence width
+    set geometry [fieldsizer::row_geometry $row]
+    set wrong {}
+    set checked 0
+    set blocks_seen 0
+    foreach part $sequence {
+        set centre [expr {[dict get $part x] + [dict get $part slots] / 2.0 - $width / 2.0}]
+        if {[dict exists $part slot]} {
+            set expected [lindex [dict get $geometry slot_x] [dict get $part slot]]
+            incr checked
+        } elseif {[dict get $part kind] eq "bias_local"} {
+            set expected [lindex [dict get $geometry block_x] $blocks_seen]
+            incr blocks_seen
+            incr checked
+        } else {
+            continue
+        }
+        if {abs($centre - $expected) > 1e-9} {
+            lappend wrong [dict get $part kind]
+        }
+    }
+    list $checked $wrong
+} -result {68 {}}
+
 # ----------------------------------------------------------------------------
 # Drawn row
 # ----------------------------------------------------------------------------

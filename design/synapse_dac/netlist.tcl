@@ -489,7 +489,7 @@ if {$order_path ne ""} {
         fail $message
     }
     set index [fieldsizer::line_index $order]
-    set cells [expr {[dict size $index]}]
+    set cells [dict size $index]
     set thermometer [dict get $order thermometer]
 
     set rows {}
