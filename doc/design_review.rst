@@ -55,7 +55,7 @@ The findings R1 to R11 are listed in the following table.
      - serious
      - Levels are solved as operating points with CLK held, ``signoff run -j`` is given twice the core count, and the CI table is rebuilt from timed runs.
      - Timed run on the first extracted netlist, stage times printed by ``.ci/run``.
-     - started: one run on the extracted cell is timed and scaled to 3000 transistors in *Mismatch and cost facts of dac_cell*, section 3. A static run was estimated at 60 to 76 s with KLU, which is now set for every simulation, against the 50 s target. One operating point of the extracted row is now timed (*Drawn row of the synapse DAC*, section 7): with resistance it needs 225 Newton iterations at 0.165 s each, 43 s, after 33 s of loading and expansion, where the estimate assumed 40 iterations at about 0.02 s (finding W2). ``.ci/run`` prints its stage times. The static bench is not yet built (pending ``synapse_dac:spec:inl_nominal``).
+     - started: one run on the extracted cell is timed and scaled to 3000 transistors in *Mismatch and cost facts of dac_cell*, section 3. A static run was estimated at 60 to 76 s with KLU, which is now set for every simulation, against the 50 s target. One operating point of the extracted row is now timed (*Drawn row of the synapse DAC*, section 7): with resistance it needs 225 Newton iterations at 0.165 to 0.184 s each, 43 to 47 s, after 34 to 49 s of loading and expansion, where the estimate assumed 40 iterations at about 0.02 s (finding W2). ``.ci/run`` prints its stage times. The static bench is not yet built (pending ``synapse_dac:spec:inl_nominal``).
    * - R6
      - In random return-to-zero mode one half carries the code, so the full scale is halved. Two full sub-DACs would exceed the 350 µA supply limit.
      - serious
@@ -229,7 +229,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - rc extraction of the row and a hand check of the VSS rail.
      - Row, dc bench.
-     - met for the row: ``synapse_dac`` is extracted with resistance, 111 814 wiring resistors. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.97 mV by hand (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the row: ``synapse_dac`` is extracted with resistance, 111 817 wiring resistors in the ``.ci/run`` on a clean clone of f70022d. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.97 mV by hand (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
    * - U7
      - The cell bench read gm/Id from two copies of the units, so under mismatch it read their mismatch, from −3.1 to 15.7 at ff_m40.
      - minor
@@ -461,7 +461,7 @@ Drawing and extracting the row brought up the findings of the following table.
      - Row bench, figure ``vss_span_mv``, by ``signoff sim``; ``tests/row.test``, case ``drawn-strap``.
      - met: 0.174 mV at tt_27 (*Drawn row of the synapse DAC*, section 6.3)
    * - W2
-     - The row extracted with resistance holds 111 814 resistors and 28 194 capacitors beside its 4009 devices. Its first operating point needs gmin stepping and 225 Newton iterations at 0.165 s each, 43 s, against 32 iterations and 0.9 s on the schematic.
+     - The row extracted with resistance holds 111 814 resistors and 28 194 capacitors beside its 4009 devices. Its operating point needs gmin stepping and 225 Newton iterations at 0.165 to 0.184 s each, 43 to 47 s, against 32 iterations and 0.9 to 1.4 s on the schematic.
      - serious
      - None here. The static bench is planned on the measured figures.
      - Cost table of *Drawn row of the synapse DAC*, section 7.

@@ -9,7 +9,7 @@ Drawn row of the synapse DAC
 1. Scope
 ========
 
-This report describes ``synapse_dac``, the row of the whole DAC that ``layout/row.tcl`` draws by abutment from the signed-off blocks, its top netlist, its sign-off and the first runs of the extracted row. The rails that the blocks share and the tests of every pair of neighbours are described in *Rails and seams of the synapse DAC row*. Unless a section names another run, the layout figures come from ``make`` on the committed sizes and order at RUN_LAYOUT, and the simulated figures from ``signoff sim signoff/synapse_dac.toml row --corner tt_27`` on f1c0415.
+This report describes ``synapse_dac``, the row of the whole DAC that ``layout/row.tcl`` draws by abutment from the signed-off blocks, its top netlist, its sign-off and the first runs of the extracted row. The rails that the blocks share and the tests of every pair of neighbours are described in *Rails and seams of the synapse DAC row*. Unless a section names another run, the layout and sign-off figures come from the ``.ci/run`` on a clean clone of f70022d, and the simulated figures from ``signoff sim signoff/synapse_dac.toml row --corner tt_27`` on f1c0415.
 
 2. Floor plan
 =============
@@ -111,7 +111,7 @@ The key ``slot_units`` of the sizes file gives a slot another unit count than ``
 5. Sign-off
 ===========
 
-``synapse_dac`` is a cell of ``signoff/synapse_dac.toml`` with resistance extracted as well as capacitance. Its results in the ``signoff run`` at RUN_SIGNOFF are listed in the following table.
+``synapse_dac`` is a cell of ``signoff/synapse_dac.toml`` with resistance extracted as well as capacitance. Its results in the ``signoff run`` of that ``.ci/run`` are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ The key ``slot_units`` of the sizes file gives a slot another unit count than ``
    * - Check
      - Result
    * - drc
-     - RESULT_DRC
+     - no violation in the kit's KLayout deck or in Magic's full rules
    * - lvs
-     - RESULT_LVS
+     - 4009 devices and 141 ports match, the ports in the configuration's order
    * - pex
-     - RESULT_PEX
+     - 5373 fF and 111 817 resistors of wiring
 
 5.1 Area
 --------
@@ -162,7 +162,7 @@ The blocks add up to 37 192 µm², 0.0372 mm², and the outline is 0.0867 mm², 
 5.2 Antenna
 -----------
 
-``signoff`` does not check antenna rules, so ``make check`` runs ``bin/antenna`` on the row before ``signoff``. It runs Magic's antenna check with the kit's rules and fails on any violation or on a run that does not finish. On the row it found ANTENNA_RESULT. Its method and tests are described in section 8.
+``signoff`` does not check antenna rules, so ``make check`` runs ``bin/antenna`` on the row before ``signoff``. It runs Magic's antenna check with the kit's rules and fails on any violation or on a run that does not finish. On the row it found no violation in 687 gate nets. Its method and tests are described in section 8.
 
 6. Extracted row
 ================
@@ -190,7 +190,7 @@ The full-scale current at tt_27 without mismatch is listed in the following tabl
    * - Difference
      - −0.03
 
-The extracted row carries 0.01 % less. Its cells stand up to 0.17 mV above their local block on VSS, which moves a cell by about 0.1 % at the unit's gm/Id of 5.1 V⁻¹ at tt_27, and they stand above and below their block about equally, so the sum moves less. The cells farthest from the loads also lose 4.0 mV of drain voltage on OUTP, which moves a cell's current through its output impedance by far less. Both figures are 0.56 % under 255.75 µA. The bias bench reads the same share at tt_27, 1.9889 µA for a half of 8 units fed through the whole bias chain, so the shortfall is that of the chain from IREF, not of the row.
+The extracted row carries 0.01 % less. Its cells stand up to 0.17 mV above their local block on VSS, which moves a cell by about 0.1 % at the unit's gm/Id of 5.1 V⁻¹ at tt_27, and they stand above and below their block about equally, so the sum moves less. The cells farthest from the loads also lose 4.0 mV of drain voltage on OUTP, which moves a cell's current through its output impedance by far less. Both figures are 0.56 % under 255.75 µA. The bias bench reads the same share at tt_27 in the ``signoff run`` of section 5, 1.9889 µA for a half of 8 units fed through the whole bias chain, so the shortfall is that of the chain from IREF, not of the row.
 
 6.3 Drops
 ---------
@@ -261,7 +261,37 @@ One operating point of the row at tt_27 is split in the following table, from ng
      - 2.89 GB
      - 3.2 GB
 
-The extracted row holds 111 814 wiring resistors and 28 194 capacitors besides its 4009 devices. Its matrix has 38 106 equations and 438 354 non-zeroes, against 22 238 and 142 432 for the schematic, by ngspice's count. A Newton iteration costs 0.165 to 0.184 s on it against 0.021 to 0.030 s on the schematic, and its operating point needed gmin stepping. The memory is that of the devices, as section 8.2 estimated. The static bench of the row, which solves 68 levels, has to be planned on these figures (review case R5). The extraction of the row with resistance took PEX_TIME of the ``signoff run`` at RUN_SIGNOFF, and the whole ``signoff sim`` of one run about 6.6 minutes.
+The extracted row of these runs holds 111 814 wiring resistors and 28 194 capacitors besides its 4009 devices. The ``signoff run`` of section 5 counted 111 817 resistors on the same layout. Its matrix has 38 106 equations and 438 354 non-zeroes, against 22 238 and 142 432 for the schematic, by ngspice's count. A Newton iteration costs 0.165 to 0.184 s on it against 0.021 to 0.030 s on the schematic, and its operating point needed gmin stepping. The memory is that of the devices, as section 8.2 estimated. The static bench of the row, which solves 68 levels, has to be planned on these figures (review case R5). The whole ``signoff sim`` of one nominal run of the extracted row took 6.6 to 7.0 minutes, most of it the extraction.
+
+The stage times of the ``.ci/run`` on a clean clone of f70022d, 1060 s in all, are listed in the following table beside *fieldsizer architecture*, section 8.2. Tests of this work ran on the same machine during that run, so its times are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Stage
+     - Measured
+     - Section 8.2, at six runs at once
+   * - build
+     - 375 s
+     - 3 minutes
+   * - tests
+     - 328 s
+     - 2 minutes
+   * - antenna check of the row
+     - 56 s
+     - not planned
+   * - ``signoff run``
+     - 296 s
+     - not given as one stage
+   * - of it: drc, lvs and pex of all cells
+     - 57 s, 129 s and 262 s, in parallel
+     - 8 minutes for the row
+   * - of it: cell, LSB, latch and bias benches
+     - 115 s
+     - 1 minute
+
+No bench of the row runs in ``signoff run`` yet, so the static, dc, settle and sfdr stages of section 8.2 are still to come. The peak memory of the whole run was 3.13 GB, by ``/usr/bin/time``.
 
 8. Antenna check
 ================
