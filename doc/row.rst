@@ -17,7 +17,7 @@ This report describes ``synapse_dac``, the row of the whole DAC that ``layout/ro
 2.1 Blocks
 ----------
 
-The row holds 70 blocks in 71 slots of 12.74 µm. From the left, each group of 16 slots has its local block in its middle, after its eighth cell. The loads and the global array stand between groups 1 and 2, the loads on the left. Every block keeps its own height and stands on one base line, so ``lsb_cell`` and ``bias_global`` rise above the cells. The slot count of each block comes from the specification's ``local_width``, ``global_width`` and ``load_width``, and the generator refuses a block whose drawn width differs. ``fieldsizer::row_blocks`` gives the sequence of blocks, and both the layout generator and the netlister take the row from it. The order search places the blocks in the same way, so the positions of its gradient check are those of the drawn cells.
+The row holds 70 blocks in 71 slots of 12.74 µm. From the left, each group of 16 slots has its local block in its middle, after its eighth cell. The loads and the global array stand between groups 1 and 2, the loads on the left. Every block keeps its own height and stands on one base line, so ``lsb_cell`` and ``bias_global`` rise above the cells. The slot count of each block comes from the specification's ``local_width``, ``global_width`` and ``load_width``, and the generator refuses a block whose drawn width differs. ``fieldsizer::row_blocks`` gives the sequence of blocks, and both the layout generator and the netlister take the row from it. The order search places the blocks in the same way, so the positions of its gradient check are those of the drawn cells (``tests/row.test``, case ``plan-geometry``).
 
 The blocks of the row are listed in the following table, for the committed order.
 
@@ -47,7 +47,7 @@ The blocks of the row are listed in the following table, for the committed order
      - 1
      - two slots at the row's centre
 
-The LSB cell has no group-end variant, so the order search keeps it out of slots 15 and 47, and the row generator and the netlister refuse an order that puts it there. Adding ``load_width`` to the specification moved every position of the right half by one slot, and the order was searched again, with a worst gradient INL of 0.1158 LSB against the 0.2 LSB budget. The LSB cell moved from slot 51 to slot 49.
+The LSB cell has no group-end variant, so the order search keeps it out of slots 15 and 47, and the row generator and the netlister refuse an order that puts it there. Adding ``load_width`` to the specification widened the gap at the row's centre by one slot, and the order was searched again, with a worst gradient INL of 0.1158 LSB against the 0.2 LSB budget. The LSB cell moved from slot 51 to slot 49.
 
 2.2 Outline
 -----------
