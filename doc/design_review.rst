@@ -229,7 +229,7 @@ The review of the cell floor plan and the bench plan (*Design review of the arch
      - minor
      - rc extraction of the row and a hand check of the VSS rail.
      - Row, dc bench.
-     - met for the row: ``synapse_dac`` is extracted with resistance, 111 817 wiring resistors in the ``.ci/run`` on a clean clone of f70022d. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.97 mV by hand (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
+     - met for the row: ``synapse_dac`` is extracted with resistance, 111 805 wiring resistors in the ``.ci/run`` on a clean clone of 4bc2fe6. Fed at one end, the row bench reads 1.02 mV at group 0's local block against 0.97 mV by hand (*Drawn row of the synapse DAC*, section 6.3). The dc bench is not yet built (pending ``synapse_dac:spec:full_scale``).
    * - U7
      - The cell bench read gm/Id from two copies of the units, so under mismatch it read their mismatch, from −3.1 to 15.7 at ff_m40.
      - minor

@@ -9,7 +9,7 @@ Drawn row of the synapse DAC
 1. Scope
 ========
 
-This report describes ``synapse_dac``, the row of the whole DAC that ``layout/row.tcl`` draws by abutment from the signed-off blocks, its top netlist, its sign-off and the first runs of the extracted row. The rails that the blocks share and the tests of every pair of neighbours are described in *Rails and seams of the synapse DAC row*. Unless a section names another run, the layout and sign-off figures come from the ``.ci/run`` on a clean clone of f70022d, and the simulated figures from ``signoff sim signoff/synapse_dac.toml row --corner tt_27`` on f1c0415.
+This report describes ``synapse_dac``, the row of the whole DAC that ``layout/row.tcl`` draws by abutment from the signed-off blocks, its top netlist, its sign-off and the first runs of the extracted row. The rails that the blocks share and the tests of every pair of neighbours are described in *Rails and seams of the synapse DAC row*. Unless a section names another run, the layout and sign-off figures come from the ``.ci/run`` on a clean clone of 4bc2fe6, and the simulated figures from ``signoff sim signoff/synapse_dac.toml row --corner tt_27`` on f1c0415.
 
 2. Floor plan
 =============
@@ -124,7 +124,7 @@ The key ``slot_units`` of the sizes file gives a slot another unit count than ``
    * - lvs
      - 4009 devices and 141 ports match, the ports in the configuration's order
    * - pex
-     - 5373 fF and 111 817 resistors of wiring
+     - 5373 fF and 111 805 resistors of wiring
 
 5.1 Area
 --------
@@ -190,7 +190,7 @@ The full-scale current at tt_27 without mismatch is listed in the following tabl
    * - Difference
      - −0.03
 
-The extracted row carries 0.01 % less. Its cells stand up to 0.17 mV above their local block on VSS, which moves a cell by about 0.1 % at the unit's gm/Id of 5.1 V⁻¹ at tt_27, and they stand above and below their block about equally, so the sum moves less. The cells farthest from the loads also lose 4.0 mV of drain voltage on OUTP, which moves a cell's current through its output impedance by far less. Both figures are 0.56 % under 255.75 µA. The bias bench reads the same share at tt_27 in the ``signoff run`` of section 5, 1.9889 µA for a half of 8 units fed through the whole bias chain, so the shortfall is that of the chain from IREF, not of the row.
+The extracted row carries 0.01 % less. Its cells stand at most 0.17 mV from their local block on VSS, which moves a cell by at most about 0.1 % at the unit's gm/Id of 5.1 V⁻¹ at tt_27. Each local block stands in the middle of its group, so along VSS its cells lie on both sides of it, and the sum moves less than the largest cell. The cells farthest from the loads also lose 4.0 mV of drain voltage on OUTP, which moves a cell's current through its output impedance by far less. Both figures are 0.56 % under 255.75 µA. The bias bench reads the same share at tt_27 in the ``signoff run`` of section 5, 1.9889 µA for a half of 8 units fed through the whole bias chain, so the shortfall is that of the chain from IREF, not of the row.
 
 6.3 Drops
 ---------
@@ -224,7 +224,7 @@ The largest drop along OUTP from its pin over the loads to a cell's switch is 4.
 7. Cost
 =======
 
-One operating point of the row at tt_27 is split in the following table, from ngspice's own timers, beside the estimates of *fieldsizer architecture*, section 8.2. The runs are ``signoff sim signoff/synapse_dac.toml row --corner tt_27``, the same with ``--schematic``, and the same with ``--samples 2``, whose two samples ran at once, each on c1c2dc4 and again on f1c0415, so each figure is given as the range of its runs. The runs of one figure spread by up to half, as the machine's load changed.
+One operating point of the row at tt_27 is split in the following table, from ngspice's own timers, beside the estimates that *Mismatch and cost facts of dac_cell*, section 3.3, scaled from one cell to 3000 transistors, and the memory that *fieldsizer architecture*, section 8.2, gives for the row. The runs are ``signoff sim signoff/synapse_dac.toml row --corner tt_27``, the same with ``--schematic``, and the same with ``--samples 2``, whose two samples ran at once, each on c1c2dc4 and again on f1c0415, so each figure is given as the range of its runs. The runs of one figure spread by up to half, as the machine's load changed.
 
 .. list-table::
    :header-rows: 1
@@ -234,17 +234,17 @@ One operating point of the row at tt_27 is split in the following table, from ng
      - Extracted, with mismatch
      - Extracted, without
      - Schematic, without
-     - Section 8.2
+     - Estimate
    * - netlist loading
      - 25.0 to 27.4 s
      - 14.8 to 23.9 s
      - 0.4 to 0.7 s
-     - 0.4 s
+     - 0.36 to 0.48 s
    * - expansion
      - 24.8 to 36.8 s
      - 18.8 to 24.7 s
      - 20.6 to 27.1 s
-     - 14 s
+     - 11 to 15 s with the loading
    * - Newton iterations
      - 287 to 329
      - 225
@@ -254,16 +254,16 @@ One operating point of the row at tt_27 is split in the following table, from ng
      - 64.7 to 103.6 s
      - 43.0 to 46.8 s
      - 0.9 to 1.4 s
-     - 0.7 to 0.9 s
+     - 0.72 to 0.90 s
    * - ngspice's largest size
      - 3.03 GB
      - 3.03 GB
      - 2.89 GB
      - 3.2 GB
 
-The extracted row of these runs holds 111 814 wiring resistors and 28 194 capacitors besides its 4009 devices. The ``signoff run`` of section 5 counted 111 817 resistors on the same layout. Its matrix has 38 106 equations and 438 354 non-zeroes, against 22 238 and 142 432 for the schematic, by ngspice's count. A Newton iteration costs 0.165 to 0.184 s on it against 0.021 to 0.030 s on the schematic, and its operating point needed gmin stepping. The memory is that of the devices, as section 8.2 estimated. The static bench of the row, which solves 68 levels, has to be planned on these figures (review case R5). The whole ``signoff sim`` of one nominal run of the extracted row took 6.6 to 7.0 minutes, most of it the extraction.
+The extracted row of these runs holds 111 814 wiring resistors and 28 194 capacitors besides its 4009 devices. The ``signoff run`` of section 5 counted 111 805 resistors on the same layout, and that of the ``.ci/run`` on f70022d 111 817, so Magic's resistance extraction varies by a few resistors from run to run. Its matrix has 38 106 equations and 438 354 non-zeroes, against 22 238 and 142 432 for the schematic, by ngspice's count. A Newton iteration costs 0.165 to 0.184 s on it against 0.021 to 0.030 s on the schematic, and its operating point needed gmin stepping. The memory is that of the devices, as section 8.2 estimated. The static bench of the row, which solves 68 levels, has to be planned on these figures (review case R5). The whole ``signoff sim`` of one nominal run of the extracted row took 6.6 to 7.0 minutes, most of it the extraction.
 
-The stage times of the ``.ci/run`` on a clean clone of f70022d, 1060 s in all, are listed in the following table beside *fieldsizer architecture*, section 8.2. Tests of this work ran on the same machine during that run, so its times are upper bounds.
+The stage times of the ``.ci/run`` on a clean clone of 4bc2fe6, 826 s in all, are listed in the following table beside *fieldsizer architecture*, section 8.2.
 
 .. list-table::
    :header-rows: 1
@@ -273,25 +273,25 @@ The stage times of the ``.ci/run`` on a clean clone of f70022d, 1060 s in all, a
      - Measured
      - Section 8.2, at six runs at once
    * - build
-     - 375 s
+     - 242 s
      - 3 minutes
    * - tests
-     - 328 s
+     - 261 s
      - 2 minutes
    * - antenna check of the row
-     - 56 s
+     - 43 s
      - not planned
    * - ``signoff run``
-     - 296 s
+     - 274 s
      - not given as one stage
    * - of it: drc, lvs and pex of all cells
-     - 57 s, 129 s and 262 s, in parallel
+     - 50 s, 113 s and 246 s, in parallel
      - 8 minutes for the row
    * - of it: cell, LSB, latch and bias benches
-     - 115 s
+     - 98 s
      - 1 minute
 
-No bench of the row runs in ``signoff run`` yet, so the static, dc, settle and sfdr stages of section 8.2 are still to come. The peak memory of the whole run was 3.13 GB, by ``/usr/bin/time``.
+No bench of the row runs in ``signoff run`` yet, so the static, dc, settle and sfdr stages of section 8.2 are still to come. Its largest single process held 3.13 GB, by ``/usr/bin/time``.
 
 8. Antenna check
 ================

@@ -6,17 +6,17 @@ fieldsizer sizes current-steering weight DACs on the SKY130 open PDK for lineari
 
 The project needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice 45, tclsh with tcllib (`math::special`), and the sign-off command `signoff`, which judges DRC, LVS, extraction and every row of the specification. `signoff` checks no antenna rules, so the project runs Magic's antenna check on the row itself. `.ci/run` installs the Debian packages and checks that the other tools are present.
 
-The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of f70022d on this machine (8 cores), where `make` ran first and the other targets found the build done. Other work ran on the machine during that run, so the times are upper bounds.
+The make targets are given in the following table. Each time is the wall-clock time of the target in the `.ci/run` of 2026-12-20 on a clean clone of 4bc2fe6 on this machine (8 cores), where `make` ran first and the other targets found the build done.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 375 s |
-| `make test` | runs the eighteen tcltest suites, among them the abutment tests of every pair of neighbours in the row and the tests of the drawn row | 328 s |
+| `make` | fits the mismatch constants, writes the placement order, sizes the DAC, and builds every netlist and layout from source into `build/` | 242 s |
+| `make test` | runs the eighteen tcltest suites, among them the abutment tests of every pair of neighbours in the row and the tests of the drawn row | 261 s |
 | `make check-gradient` | checks the committed placement order against the specification's gradients | under 1 s |
-| `make check-antenna` | runs Magic's antenna check with the kit's rules on the drawn row, `bin/antenna`, and fails on a violation or on a check that does not finish | 56 s |
+| `make check-antenna` | runs Magic's antenna check with the kit's rules on the drawn row, `bin/antenna`, and fails on a violation or on a check that does not finish | 43 s |
 | `make check-margins` | sets the sizing's σ of each saturation margin beside the bias bench's spread in the table of the last `signoff run`, and fails where they differ by more than 25 % | under 1 s |
-| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 296 s |
-| `make check` | runs `make test`, `make check-gradient`, `make check-antenna`, `make signoff` and `make check-margins`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 680 s |
+| `make signoff` | runs `make`, then `signoff run signoff/synapse_dac.toml`, whose output it keeps in `build/check/signoff.txt` | 274 s |
+| `make check` | runs `make test`, `make check-gradient`, `make check-antenna`, `make signoff` and `make check-margins`, prints `signoff/pending`, and repeats the signoff verdict as its last line | 580 s |
 | `make clean` | removes `build/` | under 1 s |
 
 `make check` is the project's test command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items.
