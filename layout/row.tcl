@@ -160,15 +160,11 @@ proc row::draw {config} {
     # ---- Block sides and tops ------------------------------------------------
 
     set top 0.0
-    foreach block [dict keys $extents] {
+    foreach part $sequence {
+        set block [dict get $part kind]
+        set slots [dict get $part slots]
         lassign [dict get $extents $block] x0 - x1 y1
-        set slots [expr {$block in {bias_local bias_global load} ? "" : 1}]
-        foreach part $sequence {
-            if {[dict get $part kind] eq $block} {
-                set slots [dict get $part slots]
-            }
-        }
-        if {$slots ne "" && (abs($x0) > 0.003 || abs($x1 - $slots * $pitch) > 0.003)} {
+        if {abs($x0) > 0.003 || abs($x1 - $slots * $pitch) > 0.003} {
             error [format "block %s spans %.3f to %.3f um, not the %d slots of %.2f um that the specification gives" \
                        $block $x0 $x1 $slots $pitch]
         }
