@@ -240,7 +240,7 @@ Before the latches, Magic extracted 42 devices: 32 unit devices, the 4 devices o
      - 112.39 fF
      - 24.80 fF
 
-The earlier drain straps ran over the channels of the top devices, while the new straps run above the array. Zo of half A at 2.5 MHz rose from 182 to 266 MΩ over the nine corners, in the ``signoff run`` of commit 8711416, to 593 to 1272 MΩ. A throwaway run of the cell bench with the difference of the two layouts added as capacitors on SA and SB (15.45 fF and 14.87 fF) read 591 MΩ at tt_27, against 1212 MΩ without them and 261 MΩ for the earlier cell, and 402 MΩ at ff_m40. The drain wiring therefore accounts for about half of the rise in decibels, and the rest was not split further. The earlier cell also joined the two devices of a unit through contacted diffusion and a metal 1 strap, where the finger array has 0.21 µm of uncontacted diffusion. SB carries 1.08 fF more than SA, most of it to VSS (2.42 fF against 0.94 fF), and strap B runs 0.14 µm from the metal 1 of the top tap strip along the whole cell. The two straps couple to each other by 1.93 fF.
+The earlier drain straps ran over the channels of the top devices, while the new straps run above the array. Zo of half A at 2.5 MHz rose from 182 to 266 MΩ over the nine corners, in the ``signoff run`` of commit 8711416, to 593 to 1272 MΩ. These figures, and those of the throwaway run below, are of the cell with the standard switch nfet_01v8. With the low-threshold switch of the shipped cell, Zo of half A at the lowest output falls to 222 MΩ at ff_85 (*Sizing of the synapse DAC*, section 3.7). A throwaway run of the cell bench with the difference of the two layouts added as capacitors on SA and SB (15.45 fF and 14.87 fF) read 591 MΩ at tt_27, against 1212 MΩ without them and 261 MΩ for the earlier cell, and 402 MΩ at ff_m40. The drain wiring therefore accounts for about half of the rise in decibels, and the rest was not split further. The earlier cell also joined the two devices of a unit through contacted diffusion and a metal 1 strap, where the finger array has 0.21 µm of uncontacted diffusion. SB carries 1.08 fF more than SA, most of it to VSS (2.42 fF against 0.94 fF), and strap B runs 0.14 µm from the metal 1 of the top tap strip along the whole cell. The two straps couple to each other by 1.93 fF.
 
 4.4 Rows at nine corners
 ------------------------
@@ -311,7 +311,7 @@ The cell bench on the extracted finger array cell gives the figures of the follo
      - 299.3
      - 79.4
 
-With the latch and drivers drawn, the same rows in the ``.ci/run`` on a clean clone of bd1a859 keep the currents and margins of the table to the digits shown, I_A − I_B stays below 2·10⁻⁷ nA, the SFDR rule gives 79.2 dBc or more, and Zo of half A lies between 585 and 1251 MΩ.
+With the latch and drivers drawn, the same rows in the ``.ci/run`` on a clean clone of bd1a859 keep the currents and margins of the table to the digits shown, I_A − I_B stays below 2·10⁻⁷ nA, the SFDR rule gives 79.2 dBc or more, and Zo of half A lies between 585 and 1251 MΩ. The table and these figures are of the cell with the standard switch nfet_01v8. With the low-threshold switch of the shipped cell, Zo of half A at the lowest output falls to 222 MΩ at ff_85, and the SFDR rule there to 70.8 dBc (*Sizing of the synapse DAC*, section 3.7).
 
 Every row of the cell bench is met at every corner: the half currents lie within 1 % of 2 µA, the least source margin is 71.2 mV and the least cascode margin 74.8 mV, both at ss_85, and the SFDR rule gives 79.3 dBc or more against 60 dBc. The currents and margins equal those of the earlier cell, because the bench's replicas set the node voltages and the extracted capacitance does not act at DC. The unit σ from 40 and 300 mismatch samples is compared with the sizing in *Sizing of the synapse DAC*, section 4.3.
 
